@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and the findings below were fixed in it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names its key in ``signoff/pending``. Rows A to E were found later, while building step 1 and from a second reading of the plan, and got the same treatment.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - Crossover study. A 5 mV sweep of every side state at two temperatures, with bisection of every arc, is about 14,000 transients per process corner.
+     - high
+     - One side state per arc (the slowest at typ_1p20V_25C), a 10 mV sweep, tt in CI and ss, ff in the release run.
+     - Not built yet (``plan:part:crossover``).
+   * - 2
+     - Refinement cost. Growth capped only by rounds allows 49 values per axis, and twelve corners then cost 59 to 105 CPU-minutes.
+     - high
+     - At most three rounds and twelve values per axis (``nldm.MAX_VALUES``). The CI sample of three corners with the committed release is not built yet (``plan:part:release_lib``).
+     - ``tests/test_nldm.py``; probe counts in ``reports/bench.md``.
+   * - 3
+     - signoff and fault time. The ``.temp`` fault changes every deck of its corner, so a fault copy would re-characterise the whole corner.
+     - medium
+     - The fault rebuilds only sg13g2_nand2_2 at typ_0p90V_125C, and its ``fails`` is narrowed to the arcs of that cell and corner. The signoff time on a22oi_1 and mux2_1 waits for those cells (their rows in ``signoff/pending``).
+     - The ``drop_temp_line`` fault of ``signoff run``: caught by the A to Y fall delay, 14.0% off at 1263 ps and 46.8 fF. ``signoff run`` time in ``reports/bench.md``.
+   * - 4
+     - Margin at cell centres. With curvature in both axes the error at a centre is the sum of the two edge errors, and our deck differs from signoff's by a small offset.
+     - medium
+     - Centres are probed with the edge midpoints. The margin is half the bound less the offset between our deck and signoff's at its grid points (0.7% and 0.1 ps, see the method notes).
+     - ``tests/test_nldm.py`` (off grid in both axes, last interval); ``bench/offset.py`` on signoff's report.
+   * - 5
+     - Default group transitions. Where the slowest state swaps, taking its transition too makes the default table jump (mux2_1 S to X, 25.6 to 97.0 ps near 7 fF).
+     - high
+     - Each of the four default tables holds its own maximum over the side states. signoff was seen to judge a default group against the range over the states its ``when`` allows, for example o21ai_1 B1 to Y fall at typ_1p20V_25C: "the table gives 299.6 ps ...; ngspice 258.5 to 299.4 ps", a pass. So the per-table maximum agrees with it, and no 'tool:' row is needed. mux2_1 is not built yet.
+     - ``tests/test_default_group.py`` (crossing tables, both orders); ``signoff run`` on o21ai_1.
+   * - 6
+     - CI red from step 1 to 4, because unbuilt accuracy rows would stand in pending.
+     - high
+     - Unbuilt parts take part keys (``plan:part:NAME``, ``plan:fault:NAME``). ``python -m iptherm.pending`` fails on an accuracy row, on a part key whose bench or fault is configured, on a miss that is not listed, and on a listed miss without its measured error.
+     - ``tests/test_pending.py``; the last step of ``.ci/run``.
+   * - 7
+     - Nominal values. A kit header copied into typ_0p90V_125C would declare 1.2 V and 25 C.
+     - medium
+     - nom_process, nom_voltage and nom_temperature come from the corner and equal operating_conditions and voltage_map.
+     - ``tests/test_header.py``.
+   * - 8
+     - PMOS mobility sign. With Id, Vds and Vt negative, the formula gives a negative mobility and the fit returns nan.
+     - medium
+     - Magnitudes for PMOS at Vgs = Vt - 0.3 V.
+     - Not built yet (``plan:part:device_study``).
+   * - 9
+     - Cache key. A change in the measurement code or in a kit OSDI file would hit the cache and return old results.
+     - medium
+     - The key holds the deck text, the thresholds, every model file the deck loads, the netlist, the ``.spiceinit`` text, the OSDI files it loads, the raw reader and measurement source, and the ngspice version.
+     - ``tests/test_cache.py``.
+   * - 10
+     - Missing PDK_ROOT. The kit's ``.spiceinit`` loads the OSDI files through ``$PDK_ROOT/$PDK``, and every deck exits with an error without it.
+     - high
+     - ``kit.Kit`` resolves the kit root once and raises naming PDK_ROOT. The engine passes PDK_ROOT, PDK=ihp-sg13g2 and OMP_NUM_THREADS=1 to every run.
+     - ``tests/test_kit.py``: kit resolution in a process without PDK_ROOT, and the kit name nokit. No deck is run under ``env -i``.
+   * - 11
+     - Two-point KT check. Vt(T) of the PMOS is curved, so a hand value over 25 to 125 C sits 10% from the fit with no fault.
+     - high
+     - The hand value is taken over the fit's end temperatures, -40 and 125 C.
+     - Not built yet (``plan:part:device_study``, ``plan:fault:pmos_sign``).
+   * - 12
+     - Mux fault escape. Rise and fall delay of mux2_1 are 0.02% apart at one point, so swapping only the delay tables can pass.
+     - medium
+     - The patch swaps the transition tables too, on every arc of mux2_1.
+     - Not built yet (``plan:fault:swap_mux_edges``).
+   * - 13
+     - Window near threshold. At 0.6 V, ss and -40 C a window scaled from nominal delays runs out after three doublings.
+     - medium
+     - The first window comes from the load charge over the output stage's DC on-current at the corner (the drive deck), with at most five doublings.
+     - ``tests/test_window.py`` at 0.6 V, ss, -40 C.
+   * - A
+     - Leakage. signoff takes leakage as the power from every source, inputs included. Supply power alone gave 216.4 pW for nand2_2 A&B at typ_1p20V_25C against 316.1 pW from all sources, because the gate leakage fed by the inputs was missed.
+     - medium
+     - Liberty leakage is the power from every source. Internal energy still subtracts the supply's own leakage, since it is the supply's energy.
+     - The ``*_leakage`` rows of the power benches; ``tests/test_second_simulation.py``.
+   * - B
+     - Energy, leakage and capacitance could be 30% off and pass, since signoff compares them within a factor of 1.35 and refinement probed only the timing tables.
+     - high
+     - A bench per cell (``iptherm.powerbench``) compares capacitance, leakage and internal energy with separate direct runs on and off the grid, and [[spec]] rows hold each to 5%. Refinement probes rise_power and fall_power too. An edge's energy error is taken over the energy of the whole cycle, because fall energy can sit near zero.
+     - The ``*_capacitance``, ``*_leakage``, ``*_energy_grid`` and ``*_energy_between`` rows of ``signoff run``.
+   * - C
+     - A factor of 2 in Cox doubles every extracted mobility. The fit and the check temperatures then agree with each other, and the row passes.
+     - medium
+     - The device study must add a row that compares one long-channel NMOS and one PMOS mobility at 25 C with a hand value from the oxide thickness in the kit's model file, within 30%.
+     - Not built yet (``plan:part:device_study``, whose reason holds the rule).
+   * - D
+     - An arc whose crossover check finds several sign changes claims no crossover, drops out of the 20 mV row, and the row passes without it.
+     - medium
+     - The crossover study must add a row for the number of cells whose crossover both methods confirm, equal to the number of cells, and list each cell without one by name as unmet.
+     - Not built yet (``plan:part:crossover``, whose reason holds the rule).
+   * - E
+     - Capacitance, leakage and energy are compared by signoff only roughly, so a factor of 2 or a swapped edge in their definitions would pass.
+     - medium
+     - Each is compared at one point with a second simulation: capacitance with an integral of AC input capacitance over the swing, leakage with the power of every source at an operating point, and internal energy with a full input cycle in one transient.
+     - ``tests/test_second_simulation.py``.

@@ -1,0 +1,96 @@
+Characterisation method
+=======================
+
+iptherm runs ngspice 45 on the kit's own cell netlists (``sg13g2_stdcell.spice``) with the low-voltage MOSFET corners of ``cornerMOSlv.lib``. Each deck is rendered from a template in ``iptherm/decks``, gets the kit's ``.spiceinit`` copied beside it, and runs with one thread in the run folder of its worker. The raw files are measured with NumPy and deleted. Results are cached under ``build/cache`` by the SHA-256 of the deck text, the thresholds and everything outside the deck that the result depends on (model files, netlist, ``.spiceinit``, OSDI files, the reader and measurement source, the ngspice version).
+
+Decks
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - template
+     - serves
+     - per point
+   * - ``static.sp``
+     - truth table, leakage
+     - ``op`` at one input vector; output levels and every source current
+   * - ``drive.sp``
+     - first transient window
+     - ``op`` with the output clamped at VDD/2; the output stage's on-current
+   * - ``transition.sp``
+     - delay, slew, internal energy, pin capacitance
+     - ``tran`` of one input edge at one slew and load, under one side state
+   * - ``direct.sp``
+     - the power benches
+     - the same points, with signoff's model header and netlist
+
+A deck serves many points from one model load. Its ``.control`` block alters the load capacitor and the input source, runs, writes ``p<k>.raw`` and destroys the plot, once per point. Temperature is never changed inside a deck.
+
+Stimulus and measurement
+------------------------
+
+The input is a straight full-swing ramp that starts after 50 ps and lasts slew / 0.6, so that its 20 to 80% time equals the table index (slew derate 1, as the kit header declares). Side inputs are held by DC sources at the rails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - delay
+     - input 50% to output 50%, crossings interpolated linearly between samples, after the input edge starts
+   * - slew
+     - output 20 to 80% (rise) or 80 to 20% (fall), over the slew derate
+   * - pin capacitance
+     - charge delivered by the input source over the swing, at the kit's second slew and its lightest load, rise and fall apart; the Liberty value is the mean over the side states and the range their extremes
+   * - leakage
+     - power from every source at DC, per input vector
+   * - internal energy
+     - supply energy over the window, less the supply leakage of the states before and after the output's 50% crossing, less C\ :sub:`L` V\ :sub:`DD` times the output swing where the output rises
+
+Gate leakage enters the cell through its inputs, so Liberty leakage is taken from every source. The internal energy subtracts only the supply's own leakage, because it is the supply's energy. Fall energy can be negative: the input's coupling returns charge to VDD.
+
+The first window is 4 tau + 100 ps after the ramp, with tau the load charge over the on-current from ``drive.sp`` at that corner, and the step is tau/40 or a tenth of the ramp over 40, held between 0.1 and 20 ps. A point whose output has not settled within 1% of its rail is run again with twice the window, at most five times, and then fails. A failed run raises with its deck, which is kept in ``build/failed``, and the last lines of its log.
+
+Grids and refinement
+--------------------
+
+index_1 starts from the kit header's delay template and index_2 from the kit's own load index of that cell at typ_1p20V_25C. Each round probes the midpoint of every edge and the centre of every grid cell, and compares every table of every side state and of the default group with its bilinear value. An edge probe that misses splits its interval. A centre that misses splits the axis whose adjacent edge errors are larger. At most three rounds and twelve values per axis are run, and every grid remains a superset of the kit's.
+
+The margin is half the specification's bound less the offset between our transition deck and signoff's own deck. An edge's energy is judged against the energy of the whole cycle (rise plus fall magnitudes) at that point, with the same percentage. After the last round an arc whose worst probe misses the bound less the offset is left out of the library and printed as a row for ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bound
+     - offset
+     - refinement margin
+     - acceptance
+   * - delay and slew above 40 ps
+     - 5%
+     - 0.7%
+     - 1.8%
+     - 4.3%
+   * - delay and slew below 40 ps
+     - 2 ps
+     - 0.1 ps
+     - 0.9 ps
+     - 1.9 ps
+   * - internal energy
+     - 5% of the cycle
+     - none taken
+     - 2.5%
+     - 5%
+
+The offsets come from ``python bench/offset.py`` on the report of ``signoff run signoff/iptherm.toml`` at 14:2x UTC on 2026-12-22, for sg13g2_nand2_2 and sg13g2_o21ai_1 at typ_1p20V_25C and typ_0p90V_125C. At its 64 grid points the table (our deck) and signoff's ngspice differed by at most 0.619% where the percentage bound governs and 0.089 ps where the 2 ps floor does. signoff uses gear integration and ``reltol=1e-3`` where our decks use ngspice's defaults.
+
+Default group
+-------------
+
+An arc with several side states gets a timing group per state, with ``when`` and ``sdf_cond``, and one default group without ``when``. Each of the default group's four tables holds its own maximum over the states at every point. signoff judges a default group against the range of ngspice values over the states that its ``when`` allows, and the per-table maximum lies at the top of that range.
+
+Power benches
+-------------
+
+``python -m iptherm.powerbench CELL`` runs as a signoff ``[[bench]]`` at each built corner. It reads the written Liberty, builds its own decks on signoff's model header and netlist, and prints the worst error of each figure in percent. Leakage is compared state by state, capacitance (rise, fall and both ends of each range) at the point where it was taken, and internal energy per edge at one grid point and at three points between grid points (the centre of an inner cell, of the first cell and of the last cell). The ``[[spec]]`` rows hold every figure to 5%.

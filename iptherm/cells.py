@@ -1,0 +1,205 @@
+import itertools
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+SUPPLIES = ("VDD", "VSS")
+
+
+class CellError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Subckt:
+    name: str
+    ports: tuple
+    devices: tuple     # (name, drain, gate, source, bulk, model)
+
+
+@dataclass(frozen=True)
+class SideState:
+    pin: str
+    values: tuple      # ((other pin, 0 or 1), ...) in port order
+    sense: int         # +1 output follows the pin, -1 output inverts it
+
+    @property
+    def label(self):
+        return "_".join(f"{name}{value}" for name, value in self.values) or "none"
+
+    @property
+    def when(self):
+        return "&".join(name if value else f"!{name}" for name, value in self.values)
+
+    @property
+    def sdf_cond(self):
+        return " && ".join(f"{name} == 1'b{value}" for name, value in self.values)
+
+
+def read_subckt(netlist, cell):
+    lines = []
+    inside = False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside = True
+            ports = tuple(words[2:])
+            continue
+        if inside:
+            if words[0].lower() == ".ends":
+                break
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif not line.startswith("*"):
+                lines.append(line)
+    if not inside:
+        raise CellError(f"{netlist}: no .subckt {cell}")
+    devices = []
+    for line in lines:
+        words = line.split()
+        nodes = [w for w in words[1:] if "=" not in w]
+        if words[0][0].lower() != "x" or len(nodes) != 5:
+            raise CellError(f"{cell}: unexpected netlist line: {line}")
+        devices.append((words[0], *nodes))
+    return Subckt(cell, ports, tuple(devices))
+
+
+def classify_ports(subckt):
+    """Inputs reach only gates; supplies are VDD and VSS; every other port is an output."""
+    for supply in SUPPLIES:
+        if supply not in subckt.ports:
+            raise CellError(f"{subckt.name}: no {supply} port")
+    inputs, outputs = [], []
+    for port in subckt.ports:
+        if port in SUPPLIES:
+            continue
+        gates = sum(1 for device in subckt.devices if device[2] == port)
+        channel = sum(1 for device in subckt.devices if port in (device[1], device[3], device[4]))
+        if gates and not channel:
+            inputs.append(port)
+        elif channel:
+            outputs.append(port)
+        else:
+            raise CellError(f"{subckt.name}: port {port} is connected to nothing")
+    return inputs, outputs
+
+
+def vectors(inputs):
+    """Every input vector, first input as the most significant bit."""
+    return [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
+
+
+def side_states(inputs, table):
+    """Side states of each input: other-input values under which the output follows it.
+
+    table maps a tuple of input values (port order) to the output value.
+    """
+    arcs = {}
+    for position, pin in enumerate(inputs):
+        others = [name for name in inputs if name != pin]
+        states = []
+        for bits in itertools.product((0, 1), repeat=len(others)):
+            low = list(bits)
+            low.insert(position, 0)
+            high = list(bits)
+            high.insert(position, 1)
+            out_low, out_high = table[tuple(low)], table[tuple(high)]
+            if out_low != out_high:
+                states.append(SideState(pin, tuple(zip(others, bits)), 1 if out_high else -1))
+        arcs[pin] = states
+    return arcs
+
+
+def timing_sense(states):
+    senses = {state.sense for state in states}
+    if senses == {1}:
+        return "positive_unate"
+    if senses == {-1}:
+        return "negative_unate"
+    return "non_unate"
+
+
+# FUNCTION STRINGS
+def _order(term):
+    return [-1 if v is None else v for v in term]
+
+
+def _prime_implicants(minterms, width):
+    terms = {tuple((m >> (width - 1 - i)) & 1 for i in range(width)) for m in minterms}
+    primes = set()
+    while terms:
+        merged = set()
+        used = set()
+        for a, b in itertools.combinations(sorted(terms, key=_order), 2):
+            diff = [i for i in range(width) if a[i] != b[i]]
+            if len(diff) == 1 and None not in (a[diff[0]], b[diff[0]]):
+                term = list(a)
+                term[diff[0]] = None
+                merged.add(tuple(term))
+                used.update((a, b))
+        primes |= terms - used
+        terms = merged
+    return primes
+
+
+def _covers(term, minterm, width):
+    return all(v is None or v == (minterm >> (width - 1 - i)) & 1 for i, v in enumerate(term))
+
+
+def minimal_cover(minterms, width):
+    """Fewest literals, then fewest terms; exact search, fine for the few inputs of a cell."""
+    if not minterms:
+        return None
+    primes = sorted(_prime_implicants(minterms, width), key=_order)
+    best = None
+    for count in range(1, len(primes) + 1):
+        for choice in itertools.combinations(primes, count):
+            if all(any(_covers(t, m, width) for t in choice) for m in minterms):
+                cost = (sum(v is not None for t in choice for v in t), count)
+                if best is None or cost < best[0]:
+                    best = (cost, choice)
+        if best is not None:
+            break
+    return best
+
+
+def _sop(cover, names):
+    products = []
+    for term in cover:
+        literals = [name if v else f"!{name}" for name, v in zip(names, term) if v is not None]
+        products.append("&".join(literals) if literals else "1")
+    if len(products) == 1:
+        return products[0]
+    return "|".join(f"({p})" if "&" in p else p for p in products)
+
+
+def function_string(inputs, table):
+    """A Liberty function for the output, in the shorter of its direct and complemented sums."""
+    width = len(inputs)
+    ones = [m for m in range(2 ** width) if table[tuple((m >> (width - 1 - i)) & 1 for i in range(width))]]
+    zeros = [m for m in range(2 ** width) if m not in ones]
+    if not ones:
+        return "0"
+    if not zeros:
+        return "1"
+    direct = minimal_cover(ones, width)
+    inverse = minimal_cover(zeros, width)
+    if inverse[0] < direct[0]:
+        body = _sop(inverse[1], inputs)
+        return f"!({body})" if ("&" in body or "|" in body) else f"!{body}"
+    return _sop(direct[1], inputs)
+
+
+def evaluate(function, values):
+    """Value of a Liberty function string (! & | and parentheses) at one input vector."""
+    def value(match):
+        if match.group(0) not in values:
+            raise CellError(f"function {function!r} names {match.group(0)}, which is no input")
+        return str(values[match.group(0)])
+    expression = re.sub(r"[A-Za-z_][A-Za-z0-9_]*", value, function)
+    if re.search(r"[^01!&|() ]", expression):
+        raise CellError(f"function {function!r} holds an unknown operator")
+    expression = expression.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    return int(bool(eval(expression, {"__builtins__": {}})))

@@ -1,0 +1,364 @@
+import json
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import cells, nldm
+from .engine import EngineError, Job, render
+
+# BOUNDS
+BOUND_PCT = 5.0        # the specification's arc bound against ngspice
+BOUND_PS = 2.0
+OFFSET_PCT = 0.7       # our deck against signoff's, see doc/method.rst
+OFFSET_PS = 0.1
+MARGIN_PCT = BOUND_PCT / 2 - OFFSET_PCT
+MARGIN_PS = BOUND_PS / 2 - OFFSET_PS
+ACCEPT_PCT = BOUND_PCT - OFFSET_PCT
+ACCEPT_PS = BOUND_PS - OFFSET_PS
+
+TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
+
+# STIMULUS
+T0 = 0.05e-9            # quiet time before the input edge
+SELF_LOAD = 0.005e-12   # output's own capacitance, for the first window only
+POINTS_PER_DECK = 24
+MAX_DOUBLINGS = 5
+
+
+@dataclass
+class Arc:
+    cell: str
+    pin: str
+    output: str
+    states: list
+    xs: list            # input transition, ns
+    ys: list            # load, pF
+    measured: dict = field(default_factory=dict)   # (state label, x, y, edge) -> result
+    rounds: int = 0
+    probes: int = 0     # transients off the grid of their round
+    done: bool = False
+    worst: dict = field(default_factory=dict)
+    failed: str = ""
+
+    def grid_points(self):
+        return [(x, y) for x in self.xs for y in self.ys]
+
+    def needed(self):
+        points = self.grid_points() + [(x, y) for x, y, _, _ in nldm.probe_points(self.xs, self.ys)]
+        missing = []
+        for state in self.states:
+            for x, y in points:
+                for edge in ("rise", "fall"):
+                    if (state.label, x, y, edge) not in self.measured:
+                        missing.append((state, x, y, edge))
+        return sorted(set(missing), key=lambda p: (p[0].label, p[3], p[1], p[2]))
+
+    # TABLES AT A POINT
+    def values(self, state, x, y):
+        out = {}
+        for edge in ("rise", "fall"):
+            result = self.measured[(state.label, x, y, edge)]
+            word = "rise" if result["rising_out"] else "fall"
+            out[f"cell_{word}"] = result["delay"] * 1e9
+            out[f"{word}_transition"] = result["slew"] * 1e9
+            out[f"{word}_power"] = result["energy"] * 1e12
+        return out
+
+    def default_values(self, x, y):
+        per_state = [self.values(state, x, y) for state in self.states]
+        return {name: max(v[name] for v in per_state) for name in TIMING_TABLES}
+
+    def table(self, name, state=None):
+        source = (lambda x, y: self.values(state, x, y)) if state else self.default_values
+        return [[source(x, y)[name] for y in self.ys] for x in self.xs]
+
+
+def probe_ratios(arc, percent, floor_ps):
+    """Worst error over allowed error at each probe, over every table of every group.
+
+    An edge's energy is judged against the energy of the whole cycle (rise plus fall magnitudes),
+    because the fall energy of a gate can sit near zero or below it.
+    """
+    probes = nldm.probe_points(arc.xs, arc.ys)
+    groups = [(state, TIMING_TABLES + POWER_TABLES) for state in arc.states]
+    groups.append((None, TIMING_TABLES))
+    tables = {(state.label if state else "default", name): arc.table(name, state)
+              for state, names in groups for name in names}
+    ratios, worst = [], {"ratio": 0.0}
+    for x, y, _, _ in probes:
+        ratio = 0.0
+        for state, names in groups:
+            measured = arc.values(state, x, y) if state else arc.default_values(x, y)
+            for name in names:
+                key = (state.label if state else "default", name)
+                guess = nldm.bilinear(arc.xs, arc.ys, tables[key], x, y)
+                error = abs(guess - measured[name])
+                if name in POWER_TABLES:
+                    cycle = abs(measured["rise_power"]) + abs(measured["fall_power"])
+                    limit = percent / 100 * cycle
+                else:
+                    limit = nldm.allowed(measured[name], percent, floor_ps / 1000.0)
+                ratio = max(ratio, error / limit)
+                if error / limit > worst["ratio"]:
+                    worst = {"ratio": error / limit, "group": key[0], "table": name,
+                             "transition_ns": x, "load_pf": y, "table_value": guess,
+                             "ngspice_value": measured[name]}
+        ratios.append(ratio)
+    return probes, ratios, worst
+
+
+class CornerRun:
+    def __init__(self, engine, kit, corner, cells_wanted, results_root):
+        self.engine = engine
+        self.kit = kit
+        self.corner = corner
+        self.cells = cells_wanted
+        self.results_root = Path(results_root) / corner.name
+        self.thresholds = {key: kit.header[key] for key in kit.header
+                           if "threshold" in key or key == "slew_derate_from_library"}
+        # full-swing ramp whose measured slew, derated, equals the table index
+        share = (kit.header["slew_upper_threshold_pct_rise"] - kit.header["slew_lower_threshold_pct_rise"]) / 100
+        self.ramp_per_slew = kit.header["slew_derate_from_library"] / share
+
+    # DECK PIECES
+    def _common(self, cell):
+        return {"cell": cell, "corner": self.corner.name, "process": self.corner.process,
+                "temp": f"{self.corner.temp:g}", "vdd": f"{self.corner.vdd:g}"}
+
+    def _nodes(self, subckt):
+        return " ".join({"VDD": "vdd", "VSS": "vss"}.get(port, port.lower()) for port in subckt.ports)
+
+    def _static_jobs(self, subckt, inputs, outputs):
+        vdd = self.corner.vdd
+        sources = "\n".join(f"v{name.lower()} {name.lower()} 0 0" for name in inputs)
+        blocks, points, drive_points = [], [], []
+        for number, vector in enumerate(cells.vectors(inputs)):
+            lines = [f"alter v{name.lower()} dc = {vdd * value:g}" for name, value in vector.items()]
+            saved = " ".join([f"v({name.lower()})" for name in outputs]
+                             + [f"i(v{name.lower()})" for name in inputs])
+            blocks.append("\n".join(lines + ["op", f"write p{number}.raw {saved} i(vdd)", "destroy all"]))
+            drive = lines + ["op", f"write p{number}.raw i(vclamp)", "destroy all"]
+            drive_points.append("\n".join(drive))
+            levels = {name.lower(): vdd * value for name, value in vector.items()}
+            points.append({"vdd": vdd, "outputs": outputs, "inputs": levels})
+        common = self._common(subckt.name)
+        static = Job("static", f"{subckt.name}/{self.corner.name}/static",
+                     render("static", **common, sources=sources, nodes=self._nodes(subckt),
+                            points="\n".join(blocks)), points)
+        drive = Job("drive", f"{subckt.name}/{self.corner.name}/drive",
+                    render("drive", **common, sources=sources, nodes=self._nodes(subckt),
+                           output=outputs[0].lower(), half=f"{vdd / 2:g}",
+                           points="\n".join(drive_points)), [{"vdd": vdd}] * len(points))
+        return static, drive
+
+    def _transition_job(self, info, arc, state, batch):
+        vdd = self.corner.vdd
+        sides = "\n".join(f"vside_{name.lower()} {name.lower()} 0 {vdd * value:g}"
+                          for name, value in state.values)
+        blocks, specs = [], []
+        for number, (x, y, edge, times) in enumerate(batch):
+            ramp = x * 1e-9 * self.ramp_per_slew
+            v0, v1 = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+            final = dict(state.values)
+            final[arc.pin] = 1 if edge == "rise" else 0
+            initial = dict(final)
+            initial[arc.pin] = 1 - final[arc.pin]
+            before = tuple(initial[name] for name in info["inputs"])
+            after = tuple(final[name] for name in info["inputs"])
+            current = info["drive"][after]
+            tau = (y * 1e-12 + SELF_LOAD) * vdd / current
+            step = min(max(max(tau, ramp / 10) / 40, 1e-13), 2e-11)
+            stop = T0 + ramp + times * (4 * tau + 1e-10)
+            blocks.append("\n".join([
+                f"alter cload = {y * 1e-12:.6e}",
+                f"alter @vin[pwl] = [ 0 {v0:g} {T0:.6e} {v0:g} {T0 + ramp:.6e} {v1:g} ]",
+                f"tran {step:.4e} {stop:.6e}",
+                f"write p{number}.raw v({arc.pin.lower()}) v({arc.output.lower()}) i(vdd) i(vin)",
+                "destroy all"]))
+            specs.append({"input": arc.pin.lower(), "output": arc.output.lower(), "vdd": vdd,
+                          "edge": edge, "sense": state.sense, "t0": T0, "load": y * 1e-12,
+                          "leakage_before": info["supply_leakage"][before],
+                          "leakage_after": info["supply_leakage"][after]})
+        deck = render("transition", **self._common(arc.cell), pin=arc.pin, state=state.label,
+                      sides=sides, input=arc.pin.lower(), output=arc.output.lower(),
+                      nodes=info["nodes"], points="\n".join(blocks))
+        label = f"{arc.cell}/{self.corner.name}/{arc.pin}/{state.label}"
+        return Job("transition", label, deck, specs, self.thresholds)
+
+    # CELL ANALYSIS
+    def analyse(self, names):
+        infos = {}
+        jobs = []
+        for name in names:
+            subckt = cells.read_subckt(self.kit.netlist, name)
+            inputs, outputs = cells.classify_ports(subckt)
+            if len(outputs) != 1:
+                raise cells.CellError(f"{name}: {len(outputs)} outputs; one is handled")
+            infos[name] = {"subckt": subckt, "inputs": inputs, "outputs": outputs,
+                           "nodes": self._nodes(subckt)}
+            jobs.extend(self._static_jobs(subckt, inputs, outputs))
+        results = self.engine.run(jobs, return_errors=True)
+        for number, name in enumerate(names):
+            info = infos[name]
+            static, drive = results[2 * number], results[2 * number + 1]
+            for outcome in (static, drive):
+                if isinstance(outcome, EngineError):
+                    info["failed"] = str(outcome)
+            if "failed" in info:
+                continue
+            keys = [tuple(v.values()) for v in cells.vectors(info["inputs"])]
+            output = info["outputs"][0]
+            info["table"] = {key: point["levels"][output] for key, point in zip(keys, static)}
+            info["leakage"] = {key: point["leakage"] for key, point in zip(keys, static)}
+            info["supply_leakage"] = {key: point["supply_leakage"] for key, point in zip(keys, static)}
+            info["drive"] = {key: point["current"] for key, point in zip(keys, drive)}
+            info["function"] = cells.function_string(info["inputs"], info["table"])
+            info["arcs"] = cells.side_states(info["inputs"], info["table"])
+        return infos
+
+    # MEASUREMENT ROUNDS
+    def measure(self, infos, arcs):
+        wanted = []
+        for arc in arcs:
+            if arc.done:
+                continue
+            by_state = {}
+            if arc.failed:
+                continue
+            for state, x, y, edge in arc.needed():
+                by_state.setdefault(state, []).append((x, y, edge))
+            for state, points in by_state.items():
+                wanted.extend((arc, state, x, y, edge) for x, y, edge in points)
+        times = {id(item): 1 for item in wanted}
+        for _ in range(MAX_DOUBLINGS + 1):
+            if not wanted:
+                return
+            jobs, members = [], []
+            groups = {}
+            for item in wanted:
+                groups.setdefault((id(item[0]), item[1].label), []).append(item)
+            for items in groups.values():
+                for start in range(0, len(items), POINTS_PER_DECK):
+                    chunk = items[start:start + POINTS_PER_DECK]
+                    arc, state = chunk[0][0], chunk[0][1]
+                    batch = [(x, y, edge, times[id(item)]) for item in chunk for x, y, edge in [item[2:]]]
+                    jobs.append(self._transition_job(infos[arc.cell], arc, state, batch))
+                    members.append(chunk)
+            results = self.engine.run(jobs, return_errors=True)
+            again = []
+            for chunk, points in zip(members, results):
+                if isinstance(points, EngineError):
+                    chunk[0][0].failed = str(points)
+                    chunk[0][0].done = True
+                    continue
+                for item, result in zip(chunk, points):
+                    arc, state, x, y, edge = item
+                    if arc.failed:
+                        continue
+                    if result is None:
+                        times[id(item)] *= 2
+                        again.append(item)
+                    else:
+                        arc.measured[(state.label, x, y, edge)] = result
+                        if x not in arc.xs or y not in arc.ys:
+                            arc.probes += 1
+            wanted = again
+        raise EngineError(f"{len(wanted)} points did not settle after {MAX_DOUBLINGS} doublings, "
+                          f"first {wanted[0][0].cell} {wanted[0][0].pin} {wanted[0][1].label}")
+
+    def refine(self, infos, arcs):
+        while True:
+            self.measure(infos, arcs)
+            open_arcs = 0
+            for arc in arcs:
+                if arc.done or arc.failed:
+                    arc.done = True
+                    continue
+                probes, ratios, worst = probe_ratios(arc, MARGIN_PCT, MARGIN_PS)
+                arc.worst = worst
+                if max(ratios) <= 1 or arc.rounds >= nldm.MAX_ROUNDS:
+                    arc.done = True
+                    continue
+                xs, ys = nldm.split_intervals(arc.xs, arc.ys, probes, ratios)
+                arc.rounds += 1
+                if (xs, ys) == (arc.xs, arc.ys):
+                    arc.done = True
+                    continue
+                arc.xs, arc.ys = xs, ys
+                open_arcs += 1
+            if not open_arcs:
+                return
+
+    # WHOLE CORNER
+    def run(self):
+        misses = []
+        infos = self.analyse(list(self.cells))
+        for name, info in infos.items():
+            if "failed" in info:
+                misses.append({"kind": "cell", "cell": name, "corner": self.corner.name,
+                               "reason": info["failed"]})
+        names = [name for name in self.cells if "failed" not in infos[name]]
+        arcs = []
+        for name in names:
+            info = infos[name]
+            xs = list(self.kit.header["index_1"])
+            ys = self.kit.load_index(name)
+            info["arcs_run"] = []
+            for pin in info["inputs"]:
+                arc = Arc(name, pin, info["outputs"][0], info["arcs"][pin], list(xs), list(ys))
+                arcs.append(arc)
+                info["arcs_run"].append(arc)
+        self.refine(infos, arcs)
+
+        self.results_root.mkdir(parents=True, exist_ok=True)
+        for name in names:
+            failed = [arc for arc in infos[name]["arcs_run"] if arc.failed]
+            path = self.results_root / f"{name}.json"
+            if failed:
+                misses.append({"kind": "cell", "cell": name, "corner": self.corner.name,
+                               "reason": failed[0].failed})
+                path.unlink(missing_ok=True)
+                continue
+            result = self.cell_result(infos[name], misses)
+            path.write_text(json.dumps(result, indent=1))
+        return misses
+
+    def cell_result(self, info, misses):
+        vdd = self.corner.vdd
+        xs0 = self.kit.header["index_1"]
+        ys0 = self.kit.load_index(info["subckt"].name)
+        arcs_out = []
+        for arc in info["arcs_run"]:
+            _, ratios, worst = probe_ratios(arc, ACCEPT_PCT, ACCEPT_PS)
+            entry = {"pin": arc.pin, "index_1": arc.xs, "index_2": arc.ys, "rounds": arc.rounds,
+                     "transients": len(arc.measured), "probes": arc.probes,
+                     "worst_probe": worst, "states": []}
+            for state in arc.states:
+                group = {"when": state.when, "sdf_cond": state.sdf_cond, "sense": state.sense,
+                         "label": state.label}
+                for name in TIMING_TABLES + POWER_TABLES:
+                    group[name] = arc.table(name, state)
+                entry["states"].append(group)
+            entry["default"] = {name: arc.table(name) for name in TIMING_TABLES}
+            entry["timing_sense"] = cells.timing_sense(arc.states)
+            if max(ratios) > 1:
+                entry["left_out"] = True
+                misses.append({"kind": "arc", "cell": arc.cell, "corner": self.corner.name,
+                               "pin": arc.pin, "error": worst})
+            # capacitance at the second transition and the lightest load
+            x, y = xs0[1], ys0[0]
+            rise = [arc.measured[(s.label, x, y, "rise")]["capacitance"] * 1e12 for s in arc.states]
+            fall = [arc.measured[(s.label, x, y, "fall")]["capacitance"] * 1e12 for s in arc.states]
+            entry["rise_capacitance"] = [float(np.mean(rise)), min(rise), max(rise)]
+            entry["fall_capacitance"] = [float(np.mean(fall)), min(fall), max(fall)]
+            arcs_out.append(entry)
+        leakage = []
+        for key, value in info["leakage"].items():
+            when = "&".join(n if v else f"!{n}" for n, v in zip(info["inputs"], key))
+            leakage.append({"when": when, "value": value * 1e12})
+        return {"cell": info["subckt"].name, "corner": self.corner.name, "vdd": vdd,
+                "inputs": info["inputs"], "output": info["outputs"][0],
+                "function": info["function"], "area": self.kit.area(info["subckt"].name),
+                "max_capacitance": ys0[-1], "leakage": leakage, "arcs": arcs_out}

@@ -1,0 +1,17 @@
+* iptherm static states: ${cell} at ${corner}
+.lib cornerMOSlv.lib mos_${process}
+.include sg13g2_stdcell.spice
+.temp ${temp}
+.options num_threads=1
+
+vdd vdd 0 ${vdd}
+vss vss 0 0
+${sources}
+xdut ${nodes} ${cell}
+
+.control
+set filetype=binary
+${points}
+quit
+.endc
+.end

@@ -1,0 +1,184 @@
+import hashlib
+import json
+import os
+import re
+import resource
+import shutil
+import subprocess
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+
+from . import measure, raw
+from .kit import PROJECT
+
+DECKS = Path(__file__).resolve().parent / "decks"
+ERROR_LINE = re.compile(r"^\s*(error\b|.*\berror:|.*timestep too small|.*singular matrix|.*could not find)", re.I)
+
+
+class EngineError(RuntimeError):
+    pass
+
+
+@dataclass
+class Job:
+    kind: str      # measurement in measure.MEASURES
+    label: str     # cell/corner/what, for messages
+    deck: str      # rendered deck text
+    points: list   # one measurement spec per raw file p<k>.raw
+    thresholds: dict = field(default_factory=dict)
+
+
+def render(template, **values):
+    text = (DECKS / f"{template}.sp").read_text()
+    return Template(text).substitute(values)
+
+
+def ngspice_version():
+    result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise EngineError("ngspice -v failed; is ngspice on PATH?")
+    return result.stdout.strip()
+
+
+MEASURE_SOURCES = (Path(__file__).resolve().parent / "raw.py", Path(__file__).resolve().parent / "measure.py")
+
+
+def inputs_digest(kit, sources=MEASURE_SOURCES):
+    """Digest of everything outside the deck text that a result depends on."""
+    digest = hashlib.sha256()
+    files = list(kit.model_files) + [kit.netlist, kit.spiceinit] + list(kit.osdi_files)
+    files += list(sources)
+    for path in files:
+        digest.update(Path(path).name.encode())
+        digest.update(Path(path).read_bytes())
+    digest.update(ngspice_version().encode())
+    return digest.hexdigest()
+
+
+def job_key(job, digest):
+    text = json.dumps({"kind": job.kind, "deck": job.deck, "points": job.points,
+                       "thresholds": job.thresholds, "inputs": digest}, sort_keys=True)
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+# WORKER
+_run_root = None
+
+
+def _start_worker(run_root):
+    global _run_root
+    _run_root = Path(run_root) / f"worker-{os.getpid()}"
+    _run_root.mkdir(parents=True, exist_ok=True)
+
+
+def run_job(job, spiceinit, env, failed_root, keep_raw=False, folder=None):
+    folder = Path(folder or _run_root)
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob("p*.raw"):
+        old.unlink()
+    shutil.copyfile(spiceinit, folder / ".spiceinit")
+    deck = folder / "deck.sp"
+    deck.write_text(job.deck)
+    log = folder / "run.log"
+    started = time.process_time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice_seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+    def fail(reason):
+        keep = Path(failed_root) / re.sub(r"[^\w.-]+", "_", job.label)
+        keep.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(deck, keep / "deck.sp")
+        shutil.copyfile(log, keep / "run.log")
+        shutil.copyfile(folder / ".spiceinit", keep / ".spiceinit")
+        tail = "\n".join(log.read_text(errors="replace").splitlines()[-12:])
+        raise EngineError(f"{job.label}: {reason}\ndeck: {keep / 'deck.sp'}\n{tail}")
+
+    if result.returncode != 0:
+        fail(f"ngspice exited with {result.returncode}")
+    errors = [line for line in log.read_text(errors="replace").splitlines() if ERROR_LINE.match(line)]
+    if errors:
+        fail(f"ngspice log has an error: {errors[0].strip()}")
+
+    measured = []
+    for number, spec in enumerate(job.points):
+        path = folder / f"p{number}.raw"
+        try:
+            wave = raw.read_raw(path)
+            value = measure.MEASURES[job.kind](wave, spec, job.thresholds)
+        except (raw.RawError, measure.MeasureError) as error:
+            fail(f"point {number}: {error}")
+        measured.append(value)
+        if not keep_raw:
+            path.unlink()
+    return {"points": measured, "spice_seconds": spice_seconds,
+            "python_seconds": time.process_time() - started}
+
+
+class Engine:
+    """Runs jobs on a pool of worker processes, each in its own run folder, with a result cache."""
+
+    def __init__(self, kit, build=None, workers=None, keep_raw=False, executor=None):
+        self.kit = kit
+        self.build = Path(build or PROJECT / "build")
+        self.cache = self.build / "cache"
+        self.failed = self.build / "failed"
+        self.runs = self.build / "run"
+        self.workers = workers or len(os.sched_getaffinity(0))
+        self.keep_raw = keep_raw
+        self.env = kit.environment()
+        self.digest = inputs_digest(kit)
+        self.executor = executor
+        self.stats = {"jobs": 0, "cached": 0, "points": 0, "spice_seconds": 0.0, "python_seconds": 0.0}
+
+    def __enter__(self):
+        if self.executor is None:
+            self.executor = ProcessPoolExecutor(max_workers=self.workers, initializer=_start_worker,
+                                                initargs=(str(self.runs),))
+        return self
+
+    def __exit__(self, *exc):
+        self.executor.shutdown()
+
+    def _cache_path(self, key):
+        return self.cache / key[:2] / f"{key}.json"
+
+    def run(self, jobs, return_errors=False):
+        """Measured points of every job, in order.
+
+        A failed job raises, or with return_errors stands in the list as its EngineError.
+        """
+        results = [None] * len(jobs)
+        futures = {}
+        for index, job in enumerate(jobs):
+            key = job_key(job, self.digest)
+            path = self._cache_path(key)
+            if path.exists():
+                results[index] = json.loads(path.read_text())["points"]
+                self.stats["cached"] += 1
+                continue
+            future = self.executor.submit(run_job, job, str(self.kit.spiceinit), self.env,
+                                          str(self.failed), self.keep_raw)
+            futures[index] = (future, path)
+        for index, (future, path) in futures.items():
+            try:
+                outcome = future.result()
+            except EngineError as error:
+                if not return_errors:
+                    raise
+                results[index] = error
+                continue
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps({"label": jobs[index].label, "points": outcome["points"]}))
+            results[index] = outcome["points"]
+            self.stats["jobs"] += 1
+            self.stats["points"] += len(jobs[index].points)
+            self.stats["spice_seconds"] += outcome["spice_seconds"]
+            self.stats["python_seconds"] += outcome["python_seconds"]
+        return results

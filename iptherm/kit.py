@@ -1,0 +1,207 @@
+import os
+import re
+import tomllib
+from dataclasses import dataclass
+from functools import cached_property
+from pathlib import Path
+
+KIT_NAME = "ihp-sg13g2"
+PROJECT = Path(__file__).resolve().parent.parent
+LIMITS = PROJECT / "signoff" / "iptherm.limits.toml"
+REFERENCE_CORNER = "typ_1p20V_25C"
+MODEL_RANGE_C = (-40.0, 125.0)
+PROCESS_PREFIX = {"tt": "typ", "ss": "slow", "ff": "fast"}
+
+
+class KitError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+    @property
+    def extrapolated(self):
+        return not (MODEL_RANGE_C[0] <= self.temp <= MODEL_RANGE_C[1])
+
+
+def corner_name(process, vdd, temp):
+    if process not in PROCESS_PREFIX:
+        raise KitError(f"process {process!r} is not one of {sorted(PROCESS_PREFIX)}")
+    volts = f"{vdd:.2f}".replace(".", "p")
+    degrees = f"{temp:g}".replace("-", "m").replace(".", "p")
+    return f"{PROCESS_PREFIX[process]}_{volts}V_{degrees}C"
+
+
+def release_corners(path=LIMITS):
+    with open(path, "rb") as handle:
+        spec = tomllib.load(handle)
+    corners = [Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"]))
+               for c in spec["corner"]]
+    return {c.name: c for c in corners}
+
+
+def release_cells(path=LIMITS):
+    with open(path, "rb") as handle:
+        return list(tomllib.load(handle)["library"]["cells"])
+
+
+def find_corner(name=None, process=None, vdd=None, temp=None):
+    corners = release_corners()
+    if name:
+        if name not in corners:
+            raise KitError(f"corner {name} is not in {LIMITS.name}; give --process --vdd --temp")
+        return corners[name]
+    if process is None or vdd is None or temp is None:
+        raise KitError("a corner needs a name, or all of process, vdd and temp")
+    return Corner(corner_name(process, vdd, temp), process, float(vdd), float(temp))
+
+
+class Kit:
+    def __init__(self, name=KIT_NAME, pdk_root=None):
+        root = pdk_root or os.environ.get("PDK_ROOT")
+        if not root:
+            raise KitError("PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2")
+        self.name = name
+        self.pdk_root = Path(root)
+        self.path = self.pdk_root / name
+        if name != KIT_NAME:
+            raise KitError(f"kit {name} is not supported; iptherm reads {KIT_NAME}")
+        if not self.path.is_dir():
+            raise KitError(f"kit {name} not found under PDK_ROOT={root}")
+        self.stdcell = self.path / "libs.ref" / "sg13g2_stdcell"
+        self.models = self.path / "libs.tech" / "ngspice" / "models"
+        self.spiceinit = self.path / "libs.tech" / "ngspice" / ".spiceinit"
+        self.netlist = self.stdcell / "spice" / "sg13g2_stdcell.spice"
+        self.verilog = self.stdcell / "verilog" / "sg13g2_stdcell.v"
+        self.lef = self.stdcell / "lef" / "sg13g2_stdcell.lef"
+        for path in (self.models, self.spiceinit, self.netlist, self.lef):
+            if not path.exists():
+                raise KitError(f"kit file missing: {path}")
+
+    def environment(self):
+        env = dict(os.environ)
+        env["PDK_ROOT"] = str(self.pdk_root)
+        env["PDK"] = self.name
+        env["OMP_NUM_THREADS"] = "1"
+        return env
+
+    def liberty(self, corner_name):
+        return self.stdcell / "lib" / f"sg13g2_stdcell_{corner_name}.lib"
+
+    def ships(self, corner_name):
+        return self.liberty(corner_name).exists()
+
+    # MODEL FILES
+    @cached_property
+    def model_files(self):
+        seen = []
+        pending = [self.models / "cornerMOSlv.lib"]
+        pattern = re.compile(r"^[ \t]*\.(?:include[ \t]+['\"]?([^\s'\"]+)|lib[ \t]+['\"]?([^\s'\"]+)['\"]?[ \t]+\S+)", re.I | re.M)
+        while pending:
+            path = pending.pop()
+            if path in seen:
+                continue
+            if not path.exists():
+                raise KitError(f"model file missing: {path}")
+            seen.append(path)
+            for included, library in pattern.findall(path.read_text(errors="replace")):
+                pending.append(self.models / (included or library))
+        return sorted(seen)
+
+    @cached_property
+    def osdi_files(self):
+        paths = []
+        for line in self.spiceinit.read_text().splitlines():
+            match = re.match(r"^\s*osdi\s+'?([^'\s]+)'?", line)
+            if match:
+                text = match.group(1).replace("$PDK_ROOT", str(self.pdk_root)).replace("$PDK", self.name)
+                paths.append(Path(text))
+        if not paths:
+            raise KitError(f"no osdi line in {self.spiceinit}")
+        return paths
+
+    # LIBERTY CONVENTIONS
+    @cached_property
+    def header(self):
+        return read_header(self.liberty(REFERENCE_CORNER))
+
+    def load_index(self, cell):
+        return read_load_index(self.liberty(REFERENCE_CORNER), cell)
+
+    # LEF
+    @cached_property
+    def areas(self):
+        areas = {}
+        macro = None
+        for line in self.lef.read_text().splitlines():
+            words = line.split()
+            if len(words) >= 2 and words[0] == "MACRO":
+                macro = words[1]
+            elif macro and len(words) >= 4 and words[0] == "SIZE" and words[2] == "BY":
+                areas[macro] = float(words[1]) * float(words[3].rstrip(";"))
+        return areas
+
+    def area(self, cell):
+        if cell not in self.areas:
+            raise KitError(f"{cell} has no SIZE in {self.lef}")
+        return self.areas[cell]
+
+
+HEADER_KEYS = {
+    "capacitive_load_unit": "raw",
+    "current_unit": "str",
+    "leakage_power_unit": "str",
+    "pulling_resistance_unit": "str",
+    "time_unit": "str",
+    "voltage_unit": "str",
+    "default_max_transition": "float",
+    "input_threshold_pct_fall": "float",
+    "input_threshold_pct_rise": "float",
+    "output_threshold_pct_fall": "float",
+    "output_threshold_pct_rise": "float",
+    "slew_derate_from_library": "float",
+    "slew_lower_threshold_pct_fall": "float",
+    "slew_lower_threshold_pct_rise": "float",
+    "slew_upper_threshold_pct_fall": "float",
+    "slew_upper_threshold_pct_rise": "float",
+}
+DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
+
+
+def read_header(path):
+    text = Path(path).read_text()
+    head = text[:text.index("  cell (")]
+    header = {}
+    for key, kind in HEADER_KEYS.items():
+        if kind == "raw":
+            match = re.search(rf"^\s*{key}\s*\(([^)]*)\)\s*;", head, re.M)
+        else:
+            match = re.search(rf"^\s*{key}\s*:\s*\"?([^\";]+)\"?\s*;", head, re.M)
+        if not match:
+            raise KitError(f"{path}: header has no {key}")
+        value = match.group(1).strip()
+        header[key] = float(value) if kind == "float" else value
+    match = re.search(rf"lu_table_template\s*\({DELAY_TEMPLATE}\)\s*{{(.*?)}}", head, re.S)
+    if not match:
+        raise KitError(f"{path}: no lu_table_template {DELAY_TEMPLATE}")
+    index = re.search(r"index_1\s*\(\"([^\"]+)\"\)", match.group(1))
+    header["index_1"] = [float(v) for v in index.group(1).split(",")]
+    return header
+
+
+def read_load_index(path, cell):
+    text = Path(path).read_text()
+    start = text.find(f"cell ({cell})")
+    if start < 0:
+        raise KitError(f"{path}: no cell {cell}")
+    end = text.find("\n  cell (", start + 1)
+    body = text[start:end if end > 0 else len(text)]
+    match = re.search(r"cell_rise\s*\(\w+\)\s*{\s*index_1\s*\(\"[^\"]+\"\);\s*index_2\s*\(\"([^\"]+)\"\)", body)
+    if not match:
+        raise KitError(f"{path}: {cell} has no cell_rise index_2")
+    return [float(v) for v in match.group(1).split(",")]

@@ -1,0 +1,183 @@
+from . import __version__
+from .characterize import POWER_TABLES, TIMING_TABLES
+
+HEADER_ORDER = (
+    "time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit",
+    "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library", "default_max_transition",
+)
+QUOTED = {"time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit"}
+
+
+def library_name(corner_name):
+    return f"iptherm_sg13g2_{corner_name}"
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def numbers(values):
+    return ", ".join(number(v) for v in values)
+
+
+class Writer:
+    def __init__(self, header, corner, run_note):
+        self.header = header
+        self.corner = corner
+        self.run_note = run_note
+        self.lines = []
+        self.templates = {}
+
+    def put(self, depth, text):
+        self.lines.append("  " * depth + text)
+
+    def template_name(self, kind, xs, ys):
+        name = f"{kind}_{len(xs)}x{len(ys)}"
+        self.templates.setdefault(name, (kind, xs, ys))
+        return name
+
+    def table(self, depth, name, kind, xs, ys, values):
+        template = self.template_name(kind, xs, ys)
+        self.put(depth, f"{name} ({template}) {{")
+        self.put(depth + 1, f'index_1 ("{numbers(xs)}");')
+        self.put(depth + 1, f'index_2 ("{numbers(ys)}");')
+        self.put(depth + 1, "values ( \\")
+        rows = [f'"{numbers(row)}"' for row in values]
+        for position, row in enumerate(rows):
+            self.put(depth + 2, row + (", \\" if position < len(rows) - 1 else " \\"))
+        self.put(depth + 1, ");")
+        self.put(depth, "}")
+
+    # CELL
+    def cell(self, result):
+        name = result["cell"]
+        states = len(result["leakage"])
+        self.put(1, f"cell ({name}) {{")
+        self.put(2, f"area : {number(result['area'])};")
+        mean = sum(entry["value"] for entry in result["leakage"]) / states
+        self.put(2, f"cell_leakage_power : {number(mean)};")
+        for entry in result["leakage"]:
+            self.put(2, "leakage_power () {")
+            self.put(3, f"value : {number(entry['value'])};")
+            self.put(3, f'when : "{entry["when"]}";')
+            self.put(3, 'related_pg_pin : "VDD";')
+            self.put(2, "}")
+        self.put(2, "pg_pin (VDD) {")
+        self.put(3, "pg_type : primary_power;")
+        self.put(3, 'voltage_name : "VDD";')
+        self.put(2, "}")
+        self.put(2, "pg_pin (VSS) {")
+        self.put(3, "pg_type : primary_ground;")
+        self.put(3, 'voltage_name : "VSS";')
+        self.put(2, "}")
+
+        for arc in result["arcs"]:
+            self.put(2, f"pin ({arc['pin']}) {{")
+            self.put(3, "direction : input;")
+            self.put(3, 'related_power_pin : "VDD";')
+            self.put(3, 'related_ground_pin : "VSS";')
+            rise, fall = arc["rise_capacitance"], arc["fall_capacitance"]
+            self.put(3, f"capacitance : {number(0.5 * (rise[0] + fall[0]))};")
+            self.put(3, f"rise_capacitance : {number(rise[0])};")
+            self.put(3, f"rise_capacitance_range ({number(rise[1])}, {number(rise[2])});")
+            self.put(3, f"fall_capacitance : {number(fall[0])};")
+            self.put(3, f"fall_capacitance_range ({number(fall[1])}, {number(fall[2])});")
+            self.put(3, f"max_transition : {number(self.header['default_max_transition'])};")
+            self.put(2, "}")
+
+        self.put(2, f"pin ({result['output']}) {{")
+        self.put(3, "direction : output;")
+        self.put(3, 'related_power_pin : "VDD";')
+        self.put(3, 'related_ground_pin : "VSS";')
+        self.put(3, f'function : "{result["function"]}";')
+        self.put(3, f"max_capacitance : {number(result['max_capacitance'])};")
+        for arc in result["arcs"]:
+            if arc.get("left_out"):
+                continue
+            xs, ys = arc["index_1"], arc["index_2"]
+            groups = []
+            if len(arc["states"]) > 1:
+                groups += [(state, state["sense"]) for state in arc["states"]]
+            groups.append((None, None))
+            for state, sense in groups:
+                self.put(3, "timing () {")
+                self.put(4, f'related_pin : "{arc["pin"]}";')
+                if state is None:
+                    self.put(4, f"timing_sense : {arc['timing_sense']};")
+                else:
+                    word = "positive_unate" if sense > 0 else "negative_unate"
+                    self.put(4, f"timing_sense : {word};")
+                self.put(4, "timing_type : combinational;")
+                if state is not None:
+                    self.put(4, f'when : "{state["when"]}";')
+                    self.put(4, f'sdf_cond : "{state["sdf_cond"]}";')
+                source = state if state is not None else arc["default"]
+                for table in TIMING_TABLES:
+                    self.table(4, table, "delay", xs, ys, source[table])
+                self.put(3, "}")
+            for state in arc["states"]:
+                self.put(3, "internal_power () {")
+                self.put(4, f'related_pin : "{arc["pin"]}";')
+                if len(arc["states"]) > 1:
+                    self.put(4, f'when : "{state["when"]}";')
+                self.put(4, 'related_pg_pin : "VDD";')
+                for table in POWER_TABLES:
+                    self.table(4, table, "energy", xs, ys, state[table])
+                self.put(3, "}")
+        self.put(2, "}")
+        self.put(1, "}")
+
+    # LIBRARY
+    def text(self, results):
+        self.lines = []
+        for result in results:
+            self.cell(result)
+        cells = self.lines
+        self.lines = []
+        corner = self.corner
+        name = library_name(corner.name)
+        if corner.extrapolated:
+            self.put(0, f"/* {name}: {corner.temp:g} C lies outside the models' -40 to 125 C; "
+                        "every figure here is model extrapolation. */")
+        self.put(0, f"library ({name}) {{")
+        self.put(1, f'comment : "iptherm {__version__}; {self.run_note}";')
+        self.put(1, "delay_model : table_lookup;")
+        self.put(1, "capacitive_load_unit (" + self.header["capacitive_load_unit"] + ");")
+        for key in HEADER_ORDER:
+            value = self.header[key]
+            self.put(1, f'{key} : "{value}";' if key in QUOTED else f"{key} : {number(value)};")
+        self.put(1, "nom_process : 1;")
+        self.put(1, f"nom_voltage : {number(corner.vdd)};")
+        self.put(1, f"nom_temperature : {number(corner.temp)};")
+        self.put(1, f"voltage_map (VDD, {number(corner.vdd)});")
+        self.put(1, "voltage_map (VSS, 0);")
+        self.put(1, f"operating_conditions ({corner.name}) {{")
+        self.put(2, "process : 1;")
+        self.put(2, f"temperature : {number(corner.temp)};")
+        self.put(2, f"voltage : {number(corner.vdd)};")
+        self.put(1, "}")
+        self.put(1, f"default_operating_conditions : {corner.name};")
+        for template, (kind, xs, ys) in sorted(self.templates.items()):
+            keyword = "power_lut_template" if kind == "energy" else "lu_table_template"
+            variable_1 = "input_transition_time" if kind == "energy" else "input_net_transition"
+            self.put(1, f"{keyword} ({template}) {{")
+            self.put(2, f"variable_1 : {variable_1};")
+            self.put(2, "variable_2 : total_output_net_capacitance;")
+            self.put(2, f'index_1 ("{numbers(xs)}");')
+            self.put(2, f'index_2 ("{numbers(ys)}");')
+            self.put(1, "}")
+        self.lines.extend(cells)
+        self.put(0, "}")
+        return "\n".join(self.lines) + "\n"
+
+
+def write_library(path, header, corner, results, run_note):
+    writer = Writer(header, corner, run_note)
+    text = writer.text(results)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path

@@ -1,0 +1,131 @@
+import numpy as np
+
+SETTLE_FRACTION = 0.01
+RAIL_FRACTION = 0.1
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+def integrate(t, y):
+    return float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(t)))
+
+
+def crossing(t, v, level, rising, after=0.0):
+    """First time after `after` that v crosses level in the given direction, linearly interpolated."""
+    t = np.asarray(t)
+    v = np.asarray(v)
+    if t.size < 2 or t.size != v.size:
+        raise MeasureError("waveform has fewer than two samples or unequal lengths")
+    if rising:
+        hits = np.nonzero((v[:-1] < level) & (v[1:] >= level) & (t[1:] > after))[0]
+    else:
+        hits = np.nonzero((v[:-1] > level) & (v[1:] <= level) & (t[1:] > after))[0]
+    if hits.size == 0:
+        sense = "rising" if rising else "falling"
+        raise MeasureError(f"no {sense} crossing of {level:.6g} after {after:.6g} s")
+    times = t[hits] + (level - v[hits]) * (t[hits + 1] - t[hits]) / (v[hits + 1] - v[hits])
+    times = times[times >= after]
+    if times.size == 0:
+        sense = "rising" if rising else "falling"
+        raise MeasureError(f"no {sense} crossing of {level:.6g} after {after:.6g} s")
+    return float(times[0])
+
+
+def settled(v, vdd, rising_out):
+    final = vdd if rising_out else 0.0
+    return abs(float(v[-1]) - final) <= SETTLE_FRACTION * vdd
+
+
+def transition(wave, spec, thresholds):
+    """Delay, output slew, internal energy and input charge of one switching event.
+
+    Returns None when the output has not settled inside the window, so the caller can widen it.
+    """
+    t = wave["time"]
+    vin = wave[f"v({spec['input']})"]
+    vout = wave[f"v({spec['output']})"]
+    idd = wave["i(vdd)"]
+    iin = wave["i(vin)"]
+    vdd = spec["vdd"]
+    rising_in = spec["edge"] == "rise"
+    rising_out = rising_in == (spec["sense"] > 0)
+
+    if not settled(vout, vdd, rising_out):
+        return None
+    start = 0.0 if rising_out else vdd
+    if abs(float(vout[0]) - start) > RAIL_FRACTION * vdd:
+        raise MeasureError(f"output starts at {vout[0]:.4g} V, not at {start:.4g} V")
+
+    # CROSSINGS
+    rise_in_pct = thresholds["input_threshold_pct_rise" if rising_in else "input_threshold_pct_fall"]
+    t_in = crossing(t, vin, vdd * rise_in_pct / 100, rising_in, spec["t0"])
+    out_pct = thresholds["output_threshold_pct_rise" if rising_out else "output_threshold_pct_fall"]
+    t_out = crossing(t, vout, vdd * out_pct / 100, rising_out, spec["t0"])
+    suffix = "rise" if rising_out else "fall"
+    lower = vdd * thresholds[f"slew_lower_threshold_pct_{suffix}"] / 100
+    upper = vdd * thresholds[f"slew_upper_threshold_pct_{suffix}"] / 100
+    if rising_out:
+        t_first = crossing(t, vout, lower, True, spec["t0"])
+        t_second = crossing(t, vout, upper, True, t_first)
+    else:
+        t_first = crossing(t, vout, upper, False, spec["t0"])
+        t_second = crossing(t, vout, lower, False, t_first)
+    slew = (t_second - t_first) / thresholds["slew_derate_from_library"]
+
+    # ENERGY
+    power = -vdd * idd
+    supplied = integrate(t, power)
+    leakage = spec["leakage_before"] * (t_out - t[0]) + spec["leakage_after"] * (t[-1] - t_out)
+    load_share = spec["load"] * vdd * (float(vout[-1]) - float(vout[0])) if rising_out else 0.0
+    energy = supplied - leakage - load_share
+
+    # INPUT CHARGE
+    swing = float(vin[-1]) - float(vin[0])
+    if abs(swing) < 0.9 * vdd:
+        raise MeasureError(f"input swings {swing:.4g} V of {vdd:.4g} V")
+    charge = -integrate(t, iin)
+    capacitance = charge / swing
+
+    return {
+        "delay": t_out - t_in,
+        "slew": slew,
+        "energy": energy,
+        "capacitance": capacitance,
+        "rising_out": rising_out,
+    }
+
+
+def static_state(wave, spec, thresholds=None):
+    """Output levels and leakage at one DC input vector.
+
+    Liberty leakage is the power from every source, so the gate leakage that the inputs feed
+    counts too. Internal energy takes only the supply's share.
+    """
+    vdd = spec["vdd"]
+    levels = {}
+    for name in spec["outputs"]:
+        value = float(wave[f"v({name.lower()})"][0])
+        if value >= (1 - RAIL_FRACTION) * vdd:
+            levels[name] = 1
+        elif value <= RAIL_FRACTION * vdd:
+            levels[name] = 0
+        else:
+            raise MeasureError(f"output {name} sits at {value:.4g} V, not near a rail")
+    supply = -vdd * float(wave["i(vdd)"][0])
+    total = supply
+    for name, level in spec["inputs"].items():
+        total -= level * float(wave[f"i(v{name})"][0])
+    return {"levels": levels, "leakage": total, "supply_leakage": supply}
+
+
+def drive_current(wave, spec, thresholds=None):
+    """Magnitude of the current that the output stage drives into a clamp at half supply."""
+    current = abs(float(wave["i(vclamp)"][0]))
+    if current <= 0:
+        raise MeasureError("output drives no current into the clamp")
+    return {"current": current}
+
+
+MEASURES = {"transition": transition, "static": static_state, "drive": drive_current}

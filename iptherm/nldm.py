@@ -1,0 +1,89 @@
+import numpy as np
+
+MAX_VALUES = 12
+MAX_ROUNDS = 3
+
+
+def _interval(axis, value):
+    index = int(np.searchsorted(axis, value, side="right")) - 1
+    return min(max(index, 0), len(axis) - 2)
+
+
+def bilinear(xs, ys, table, x, y):
+    """Bilinear value of table[i][j] (xs[i], ys[j]) at (x, y); the end intervals extend outward."""
+    xs = np.asarray(xs, dtype=float)
+    ys = np.asarray(ys, dtype=float)
+    table = np.asarray(table, dtype=float)
+    if table.shape != (len(xs), len(ys)):
+        raise ValueError(f"table is {table.shape}, axes are {len(xs)} by {len(ys)}")
+    if len(xs) < 2 or len(ys) < 2:
+        raise ValueError("each axis needs two values")
+    i = _interval(xs, x)
+    j = _interval(ys, y)
+    u = (x - xs[i]) / (xs[i + 1] - xs[i])
+    v = (y - ys[j]) / (ys[j + 1] - ys[j])
+    return float((1 - u) * (1 - v) * table[i, j] + u * (1 - v) * table[i + 1, j]
+                 + (1 - u) * v * table[i, j + 1] + u * v * table[i + 1, j + 1])
+
+
+def midpoints(axis):
+    return [0.5 * (a + b) for a, b in zip(axis[:-1], axis[1:])]
+
+
+def probe_points(xs, ys):
+    """Edge midpoints along both axes and cell centres, each with the intervals it tests."""
+    probes = []
+    for i, x in enumerate(midpoints(xs)):
+        for y in ys:
+            probes.append((x, y, i, None))
+    for j, y in enumerate(midpoints(ys)):
+        for x in xs:
+            probes.append((x, y, None, j))
+    for i, x in enumerate(midpoints(xs)):
+        for j, y in enumerate(midpoints(ys)):
+            probes.append((x, y, i, j))
+    return probes
+
+
+def allowed(value, percent, floor):
+    return max(abs(value) * percent / 100.0, floor)
+
+
+def split_intervals(xs, ys, probes, ratios):
+    """Axes with the midpoints of failed intervals added, worst first, at most MAX_VALUES each.
+
+    ratios[k] is probe k's worst error over its allowed error; above 1 it missed. A missed edge
+    probe splits its own interval. A missed centre splits the axis whose edges around it erred
+    more, unless an edge probe already splits one of its intervals.
+    """
+    x_edges, y_edges = {}, {}
+    for (x, y, i, j), ratio in zip(probes, ratios):
+        if i is not None and j is None:
+            x_edges[(i, y)] = ratio
+        elif j is not None and i is None:
+            y_edges[(x, j)] = ratio
+
+    worst_x, worst_y = {}, {}
+    for (x, y, i, j), ratio in zip(probes, ratios):
+        if ratio <= 1:
+            continue
+        if j is None:
+            worst_x[i] = max(worst_x.get(i, 0.0), ratio)
+        elif i is None:
+            worst_y[j] = max(worst_y.get(j, 0.0), ratio)
+    for (x, y, i, j), ratio in zip(probes, ratios):
+        if ratio <= 1 or i is None or j is None or i in worst_x or j in worst_y:
+            continue
+        along_x = max(x_edges.get((i, ys[j]), 0.0), x_edges.get((i, ys[j + 1]), 0.0))
+        along_y = max(y_edges.get((xs[i], j), 0.0), y_edges.get((xs[i + 1], j), 0.0))
+        if along_x >= along_y:
+            worst_x[i] = max(worst_x.get(i, 0.0), ratio)
+        else:
+            worst_y[j] = max(worst_y.get(j, 0.0), ratio)
+
+    def grow(axis, worst):
+        room = MAX_VALUES - len(axis)
+        chosen = sorted(worst, key=lambda k: (-worst[k], k))[:max(room, 0)]
+        return sorted(list(axis) + [0.5 * (axis[k] + axis[k + 1]) for k in chosen])
+
+    return grow(xs, worst_x), grow(ys, worst_y)

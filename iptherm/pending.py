@@ -1,0 +1,143 @@
+import argparse
+import fnmatch
+import json
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ACCURACY_CHECKS = ("arcs", "reference", "spec", "rebuilt")
+SIGNOFF_CHECKS = ("lock", "liberty", "logic", "arcs", "reference", "spec", "rebuilt", "goals", "faults")
+ROW = re.compile(r"^(\S+)\s+(\S.*)$")
+MEASURED = re.compile(r"\d(\.\d+)?\s*(%|ps)")
+
+
+class PendingError(RuntimeError):
+    pass
+
+
+def read_rows(path):
+    path = Path(path)
+    if not path.exists():
+        raise PendingError(f"{path}: no pending list")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        match = ROW.match(line)
+        if not match:
+            raise PendingError(f"{path}:{number}: a row needs a key and a reason: {line!r}")
+        rows.append((number, match.group(1), match.group(2)))
+    return rows
+
+
+def read_config(path):
+    """The configuration with its includes, as one dict of lists."""
+    path = Path(path)
+    if not path.exists():
+        raise PendingError(f"{path}: no configuration")
+    root = path.parent.parent
+    merged = {"bench": [], "fault": [], "spec": [], "corner": []}
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    includes = config.get("include", [])
+    for name in [includes] if isinstance(includes, str) else includes:
+        with open(root / name, "rb") as handle:
+            for key, value in tomllib.load(handle).items():
+                if key in merged:
+                    merged[key] += value
+    for key in merged:
+        merged[key] += config.get(key, [])
+    merged["name"] = config.get("name", path.stem)
+    return merged
+
+
+def read_misses(results):
+    misses = []
+    for path in sorted(Path(results).glob("*/misses.json")):
+        misses += json.loads(path.read_text())
+    return misses
+
+
+def miss_keys(miss):
+    cell, corner = miss["cell"], miss["corner"]
+    if miss["kind"] == "cell":
+        return [f"iptherm:liberty:{cell}/{corner}/present", f"plan:miss:{cell}/*/{corner}"]
+    return [f"plan:miss:{cell}/{miss['pin']}/{corner}"]
+
+
+def check(rows, config, misses, corners_run):
+    """Problems of a pending list, one line each; an empty list passes."""
+    problems = []
+    name = config["name"]
+    benches = {bench["name"] for bench in config["bench"]}
+    faults = {fault.get("name") or Path(fault.get("patch", "")).stem for fault in config["fault"]}
+    built = {corner["name"] for corner in config["corner"] if corner.get("lib")}
+    keys = [key for _, key, _ in rows]
+
+    for number, key, reason in rows:
+        parts = key.split(":")
+        if parts[0] == "plan" and len(parts) == 3:
+            kind, part = parts[1], parts[2]
+            if kind == "part":
+                configured = [b for b in benches if b == part or b.startswith(part + "_")]
+                if configured:
+                    problems.append(f"line {number}: {key} stands, but its bench {configured[0]} is configured")
+            elif kind == "fault":
+                if part in faults:
+                    problems.append(f"line {number}: {key} stands, but its [[fault]] is configured")
+            elif kind == "corner":
+                if part in built:
+                    problems.append(f"line {number}: {key} stands, but the corner has a lib")
+            elif kind == "miss":
+                corner = part.rsplit("/", 1)[-1]
+                if not MEASURED.search(reason):
+                    problems.append(f"line {number}: {key} gives no measured error")
+                if corner not in corners_run:
+                    problems.append(f"line {number}: {key} names corner {corner}, which was not run")
+                elif not any(key in miss_keys(m) for m in misses):
+                    problems.append(f"line {number}: {key} stands, but nothing of it missed")
+            else:
+                problems.append(f"line {number}: {key} is no part, corner, fault or miss key")
+        elif fnmatch.fnmatch(name, parts[0]) and len(parts) in (2, 3):
+            check_name = parts[1]
+            covered = [c for c in ACCURACY_CHECKS if fnmatch.fnmatch(c, check_name)]
+            if covered:
+                problems.append(f"line {number}: {key} is an accuracy row ({covered[0]}); "
+                                "it can never stand on the list")
+            elif check_name not in SIGNOFF_CHECKS:
+                problems.append(f"line {number}: {key} names no check of signoff")
+        else:
+            problems.append(f"line {number}: {key} is not a key of this project")
+
+    for miss in misses:
+        wanted = miss_keys(miss)
+        if not any(fnmatch.fnmatch(w, key) for w in wanted for key in keys):
+            problems.append(f"miss not listed: {wanted[0]}")
+    return problems
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m iptherm.pending")
+    parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--config", default="signoff/iptherm.toml")
+    parser.add_argument("--results", default="build/results")
+    args = parser.parse_args(argv)
+    try:
+        rows = read_rows(args.pending)
+        config = read_config(args.config)
+        misses = read_misses(args.results)
+        corners = {path.name for path in Path(args.results).glob("*") if path.is_dir()}
+        problems = check(rows, config, misses, corners)
+    except (PendingError, tomllib.TOMLDecodeError, OSError, KeyError, json.JSONDecodeError) as error:
+        print(f"pending: {error}", file=sys.stderr)
+        return 1
+    for problem in problems:
+        print(f"pending: {problem}")
+    print(f"pending: {len(rows)} rows, {len(misses)} misses, "
+          f"{'clean' if not problems else str(len(problems)) + ' problems'}")
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,262 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from . import cells, libread, nldm
+from .engine import EngineError, Job, render, run_job
+from .kit import Kit, KitError
+from .liberty import library_name
+from .measure import MeasureError
+
+T0 = 0.05e-9
+MAX_DOUBLINGS = 5
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def signoff_environment():
+    names = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    return {name: os.environ[name] for name in names}
+
+
+class Bench:
+    """Capacitance, leakage and internal energy of one cell's Liberty against direct ngspice runs."""
+
+    def __init__(self, kit, cell, library, vdd, header, netlist, folder):
+        self.kit = kit
+        self.cell = cell
+        self.vdd = vdd
+        self.header_file = header
+        self.netlist_file = netlist
+        self.folder = Path(folder)
+        self.thresholds = {key: kit.header[key] for key in kit.header
+                           if "threshold" in key or key == "slew_derate_from_library"}
+        share = (kit.header["slew_upper_threshold_pct_rise"] - kit.header["slew_lower_threshold_pct_rise"]) / 100
+        self.ramp_per_slew = kit.header["slew_derate_from_library"] / share
+        self.group = library.one("cell", cell)
+        pins = self.group.find("pin")
+        self.inputs = [p.args[0] for p in pins if p.value("direction") == "input"]
+        outputs = [p for p in pins if p.value("direction") == "output"]
+        if len(outputs) != 1:
+            raise BenchError(f"{cell}: {len(outputs)} outputs in the Liberty")
+        self.output = outputs[0]
+        subckt = cells.read_subckt(kit.netlist, cell)
+        self.nodes = " ".join({"VDD": "vdd", "VSS": "vss"}.get(port, port.lower()) for port in subckt.ports)
+        function = self.output.value("function")
+        self.table = {tuple(v.values()): int(cells.evaluate(function, v)) for v in cells.vectors(self.inputs)}
+        self.states = cells.side_states(self.inputs, self.table)
+        self.runs = 0
+
+    # RUNNING
+    def run(self, what, kind, sources, points, specs, load="cload out 0 1f"):
+        deck = render("direct", what=what, cell=self.cell, corner=os.environ.get("SIGNOFF_CORNER", ""),
+                      header=self.header_file, netlist=self.netlist_file, vdd=f"{self.vdd:g}",
+                      sources=sources, nodes=self.nodes, load=load, points="\n".join(points))
+        job = Job(kind, f"{self.cell}/{what}", deck, specs, self.thresholds)
+        self.runs += 1
+        return run_job(job, str(self.kit.spiceinit), self.kit.environment(), str(self.folder / "failed"),
+                       folder=self.folder / "run")["points"]
+
+    def static(self):
+        vdd = self.vdd
+        sources = "\n".join(f"v{n.lower()} {n.lower()} 0 0" for n in self.inputs)
+        points, specs = [], []
+        output = self.output.args[0]
+        for number, vector in enumerate(cells.vectors(self.inputs)):
+            lines = [f"alter v{n.lower()} dc = {vdd * value:g}" for n, value in vector.items()]
+            saved = " ".join([f"v({output.lower()})"] + [f"i(v{n.lower()})" for n in self.inputs])
+            points.append("\n".join(lines + ["op", f"write p{number}.raw {saved} i(vdd)", "destroy all"]))
+            specs.append({"vdd": vdd, "outputs": [output],
+                          "inputs": {n.lower(): vdd * value for n, value in vector.items()}})
+        results = self.run("leakage", "static", sources, points, specs, load="")
+        keys = [tuple(v.values()) for v in cells.vectors(self.inputs)]
+        for key, result in zip(keys, results):
+            if result["levels"][output] != self.table[key]:
+                raise BenchError(f"{self.cell}: output at {key} disagrees with the Liberty function")
+        return dict(zip(keys, results))
+
+    def transitions(self, pin, state, points, static, estimate):
+        """Measured results at (slew ns, load pF, edge) points of one side state."""
+        vdd = self.vdd
+        output = self.output.args[0].lower()
+        sides = "\n".join(f"vside_{n.lower()} {n.lower()} 0 {vdd * v:g}" for n, v in state.values)
+        sources = sides + f"\nvin {pin.lower()} 0 pwl(0 0 1n 0)"
+        times = [1] * len(points)
+        results = [None] * len(points)
+        for _ in range(MAX_DOUBLINGS + 1):
+            wanted = [k for k, r in enumerate(results) if r is None]
+            if not wanted:
+                return results
+            blocks, specs = [], []
+            for number, k in enumerate(wanted):
+                x, y, edge = points[k]
+                ramp = x * 1e-9 * self.ramp_per_slew
+                v0, v1 = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+                final = dict(state.values)
+                final[pin] = 1 if edge == "rise" else 0
+                initial = dict(final)
+                initial[pin] = 1 - final[pin]
+                before = tuple(initial[n] for n in self.inputs)
+                after = tuple(final[n] for n in self.inputs)
+                settle = estimate(x, y, edge) * 1e-9
+                step = min(max(min(settle, ramp) / 100, 2e-14), 1e-11)
+                stop = T0 + ramp + times[k] * (6 * settle + 2e-10)
+                blocks.append("\n".join([
+                    f"alter cload = {y * 1e-12:.6e}",
+                    f"alter @vin[pwl] = [ 0 {v0:g} {T0:.6e} {v0:g} {T0 + ramp:.6e} {v1:g} ]",
+                    f"tran {step:.4e} {stop:.6e}",
+                    f"write p{number}.raw v({pin.lower()}) v({output}) i(vdd) i(vin)",
+                    "destroy all"]))
+                specs.append({"input": pin.lower(), "output": output, "vdd": vdd, "edge": edge,
+                              "sense": state.sense, "t0": T0, "load": y * 1e-12,
+                              "leakage_before": static[before]["supply_leakage"],
+                              "leakage_after": static[after]["supply_leakage"]})
+            measured = self.run(f"{pin} when {state.when or 'always'}", "transition", sources,
+                                blocks, specs, load=f"cload {output} 0 1f")
+            for k, result in zip(wanted, measured):
+                if result is None:
+                    times[k] *= 2
+                else:
+                    results[k] = result
+        raise BenchError(f"{self.cell} {pin}: output did not settle after {MAX_DOUBLINGS} doublings")
+
+
+def relative(table_value, simulated):
+    return 100 * abs(table_value - simulated) / abs(simulated)
+
+
+def judge(bench):
+    kit = bench.kit
+    static = bench.static()
+    figures = {}
+    notes = []
+
+    # LEAKAGE
+    worst = (0.0, "")
+    for group in bench.group.find("leakage_power"):
+        when = group.value("when")
+        matches = [k for k in static if cells.evaluate(when, dict(zip(bench.inputs, k)))]
+        if len(matches) != 1:
+            raise BenchError(f"{bench.cell}: leakage when {when} names {len(matches)} vectors")
+        simulated = static[matches[0]]["leakage"] * 1e12
+        error = relative(group.number("value"), simulated)
+        if error >= worst[0]:
+            worst = (error, f"leakage when {when}: Liberty {group.number('value'):.4g} pW, "
+                            f"ngspice {simulated:.4g} pW")
+    if len(bench.group.find("leakage_power")) != len(static):
+        raise BenchError(f"{bench.cell}: {len(bench.group.find('leakage_power'))} leakage states "
+                         f"for {len(static)} vectors")
+    figures["leakage_error_pct"] = worst[0]
+    notes.append(worst[1])
+
+    # INTERNAL POWER GROUPS
+    power = {}
+    for group in bench.output.find("internal_power"):
+        power[(group.value("related_pin"), group.attributes.get("when", ""))] = group
+
+    def energy_tables(pin, state):
+        group = power.get((pin, state.when)) or (power.get((pin, "")) if len(bench.states[pin]) == 1 else None)
+        if group is None:
+            raise BenchError(f"{bench.cell}: no internal_power for {pin} when {state.when}")
+        return {name: libread.table(group.one(name)) for name in ("rise_power", "fall_power")}
+
+    timing = {}
+    for group in bench.output.find("timing"):
+        if "when" not in group.attributes:
+            timing[group.value("related_pin")] = {
+                name: libread.table(group.one(name))
+                for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+
+    def estimator(pin):
+        tables = timing[pin]
+
+        def estimate(x, y, edge):
+            return max(nldm.bilinear(*tables[name], x, y) for name in tables)
+        return estimate
+
+    # POINTS
+    x_cap, y_cap = kit.header["index_1"][1], kit.load_index(bench.cell)[0]
+    worst_cap = (0.0, "")
+    worst_energy = {"grid": (0.0, ""), "between": (0.0, "")}
+    for pin in bench.inputs:
+        pin_group = bench.group.one("pin", pin)
+        captured = {"rise": [], "fall": []}
+        for state in bench.states[pin]:
+            tables = energy_tables(pin, state)
+            xs, ys, _ = tables["rise_power"]
+            places = [("grid", xs[2], ys[2]),
+                      ("between", 0.5 * (xs[3] + xs[4]), 0.5 * (ys[3] + ys[4])),
+                      ("between", 0.5 * (xs[-2] + xs[-1]), 0.5 * (ys[-2] + ys[-1])),
+                      ("between", 0.5 * (xs[0] + xs[1]), 0.5 * (ys[0] + ys[1]))]
+            points = [(x_cap, y_cap, "rise"), (x_cap, y_cap, "fall")]
+            points += [(x, y, edge) for _, x, y in places for edge in ("rise", "fall")]
+            results = bench.transitions(pin, state, points, static, estimator(pin))
+            captured["rise"].append(results[0]["capacitance"] * 1e12)
+            captured["fall"].append(results[1]["capacitance"] * 1e12)
+            for number, (where, x, y) in enumerate(places):
+                pair = results[2 + 2 * number: 4 + 2 * number]
+                by_output = {("rise" if r["rising_out"] else "fall"): r["energy"] * 1e12 for r in pair}
+                cycle = abs(by_output["rise"]) + abs(by_output["fall"])
+                for word in ("rise", "fall"):
+                    table_value = nldm.bilinear(*tables[f"{word}_power"], x, y)
+                    error = 100 * abs(table_value - by_output[word]) / cycle
+                    if error >= worst_energy[where][0]:
+                        worst_energy[where] = (error, (
+                            f"{where} energy {pin} when {state.when or 'always'} {word}_power at "
+                            f"{x:.4g} ns, {y:.4g} pF: Liberty {table_value * 1e3:.4g} fJ, "
+                            f"ngspice {by_output[word] * 1e3:.4g} fJ of a {cycle * 1e3:.4g} fJ cycle"))
+
+        # CAPACITANCE
+        for word in ("rise", "fall"):
+            values = captured[word]
+            mean = sum(values) / len(values)
+            declared = pin_group.number(f"{word}_capacitance")
+            low, high = (float(v) for v in pin_group.value(f"{word}_capacitance_range"))
+            for name, table_value, simulated in ((f"{word}_capacitance", declared, mean),
+                                                 ("range low", low, min(values)),
+                                                 ("range high", high, max(values))):
+                error = relative(table_value, simulated)
+                if error >= worst_cap[0]:
+                    worst_cap = (error, f"{pin} {name}: Liberty {table_value * 1e3:.4g} fF, "
+                                        f"ngspice {simulated * 1e3:.4g} fF")
+
+    figures["capacitance_error_pct"] = worst_cap[0]
+    figures["energy_grid_error_pct"] = worst_energy["grid"][0]
+    figures["energy_between_error_pct"] = worst_energy["between"][0]
+    notes += [worst_cap[1], worst_energy["grid"][1], worst_energy["between"][1]]
+    return figures, notes
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m iptherm.powerbench")
+    parser.add_argument("cell")
+    parser.add_argument("--lib", help="Liberty to judge (default: build/lib of the corner)")
+    args = parser.parse_args(argv)
+    try:
+        env = signoff_environment()
+        kit = Kit()
+        corner = env["SIGNOFF_CORNER"]
+        path = Path(args.lib or f"build/lib/{library_name(corner)}.lib")
+        library = libread.read(path)
+        bench = Bench(kit, args.cell, library, float(env["SIGNOFF_VDD"]), env["SIGNOFF_HEADER"],
+                      env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"])
+        figures, notes = judge(bench)
+    except (BenchError, KitError, EngineError, MeasureError, libread.LibertyError, cells.CellError) as error:
+        print(f"powerbench: {error}", file=sys.stderr)
+        return 1
+    for note in notes:
+        print(f"# {note}")
+    print(f"# {bench.runs} ngspice decks")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

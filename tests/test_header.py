@@ -1,0 +1,179 @@
+import re
+
+import pytest
+
+from iptherm.kit import find_corner
+from iptherm.liberty import write_library
+
+CORNER = "typ_0p90V_125C"
+TOKEN = re.compile(r'\s*(?:/\*.*?\*/|\\\n|("[^"]*")|([(){}:;,])|([^\s(){}:;,"\\]+))', re.S)
+
+
+# LIBERTY READER
+def tokens(text):
+    found, position = [], 0
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if not match or match.end() == position:
+            break
+        position = match.end()
+        quoted, mark, word = match.groups()
+        if quoted is not None:
+            found.append(("word", quoted[1:-1]))
+        elif mark:
+            found.append((mark, mark))
+        elif word:
+            found.append(("word", word))
+    assert not text[position:].strip(), f"unread text at {position}"
+    return found
+
+
+def group(items, k):
+    """Statements of a group body from items[k]; returns (attributes, complex attributes, groups), next k."""
+    simple, complex_, groups = {}, {}, []
+    while items[k][0] != "}":
+        name = items[k][1]
+        if items[k + 1][0] == ":":
+            simple[name] = items[k + 2][1]
+            assert items[k + 3][0] == ";", name
+            k += 4
+            continue
+        assert items[k + 1][0] == "(", name
+        k += 2
+        args = []
+        while items[k][0] != ")":
+            if items[k][0] == "word":
+                args.append(items[k][1])
+            k += 1
+        k += 1
+        if items[k][0] == ";":
+            complex_.setdefault(name, []).append(args)
+            k += 1
+        else:
+            assert items[k][0] == "{", name
+            body, k = group(items, k + 1)
+            groups.append((name, args, body))
+            k += 1
+    return (simple, complex_, groups), k
+
+
+def parse(text):
+    items = tokens(text)
+    assert items[0] == ("word", "library") and items[1][0] == "("
+    name = items[2][1]
+    assert items[3][0] == ")" and items[4][0] == "{"
+    body, k = group(items, 5)
+    assert k == len(items) - 1
+    return name, body
+
+
+def subgroups(body, kind):
+    return {tuple(args): inner for name, args, inner in body[2] if name == kind}
+
+
+# FAKE CELL
+def table(base):
+    return [[base, base + 0.1], [base + 0.2, base + 0.4]]
+
+
+def inverter():
+    timing = {"cell_rise": table(0.02), "rise_transition": table(0.03),
+              "cell_fall": table(0.01), "fall_transition": table(0.04)}
+    state = {"when": "", "sdf_cond": "", "sense": -1, "label": "none", **timing,
+             "rise_power": table(0.005), "fall_power": table(0.001)}
+    arc = {"pin": "A", "index_1": [0.0186, 0.3294], "index_2": [0.001, 0.05], "rounds": 0,
+           "worst_probe": {"ratio": 0.2}, "states": [state], "default": timing,
+           "timing_sense": "negative_unate", "rise_capacitance": [0.0031, 0.0031, 0.0031],
+           "fall_capacitance": [0.0029, 0.0029, 0.0029]}
+    return {"cell": "sg13g2_inv_1", "corner": CORNER, "vdd": 0.9, "inputs": ["A"], "output": "Y",
+            "function": "!A", "area": 5.4432, "max_capacitance": 0.05,
+            "leakage": [{"when": "!A", "value": 10.0}, {"when": "A", "value": 30.0}], "arcs": [arc]}
+
+
+@pytest.fixture
+def header(kit):
+    return kit.header
+
+
+@pytest.fixture
+def skewed(kit):
+    # every threshold different, so a swapped rise and fall key shows
+    header = dict(kit.header)
+    for number, key in enumerate(sorted(k for k in header if "threshold" in k)):
+        header[key] = 10.0 + 7 * number
+    header["slew_derate_from_library"] = 0.6
+    return header
+
+
+def written(tmp_path, header, results):
+    corner = find_corner(CORNER)
+    path = write_library(tmp_path / "lib" / f"{CORNER}.lib", header, corner, results, "run: test")
+    return parse(path.read_text())
+
+
+# HEADER
+@pytest.mark.parametrize("which", ["header", "skewed"])
+@pytest.mark.parametrize("results", [[], [inverter()]], ids=["no-cells", "one-cell"])
+def test_header_at_corner(tmp_path, request, which, results):
+    header = request.getfixturevalue(which)
+    name, body = written(tmp_path, header, results)
+    simple, complex_, _ = body
+
+    assert name == f"iptherm_sg13g2_{CORNER}"
+    assert float(simple["nom_voltage"]) == 0.9
+    assert float(simple["nom_temperature"]) == 125.0
+    assert float(simple["nom_process"]) == 1.0
+    maps = {args[0]: float(args[1]) for args in complex_["voltage_map"]}
+    assert maps == {"VDD": 0.9, "VSS": 0.0}
+
+    conditions = subgroups(body, "operating_conditions")
+    assert list(conditions) == [(CORNER,)]
+    inner = conditions[(CORNER,)][0]
+    assert float(inner["voltage"]) == 0.9
+    assert float(inner["temperature"]) == 125.0
+    assert float(inner["process"]) == 1.0
+    assert simple["default_operating_conditions"] == CORNER
+
+    assert complex_["capacitive_load_unit"] == [[v.strip() for v in header["capacitive_load_unit"].split(",")]]
+    for key in ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit"):
+        assert simple[key] == header[key], key
+    floats = [k for k in header if "threshold" in k] + ["slew_derate_from_library", "default_max_transition"]
+    assert len(floats) == 10
+    for key in floats:
+        assert float(simple[key]) == pytest.approx(header[key], rel=1e-6), key
+
+
+def test_kit_header_values(header):
+    assert header["time_unit"] == "1ns"
+    assert header["capacitive_load_unit"] == "1,pf"
+    assert header["output_threshold_pct_rise"] == 50.0
+    assert header["slew_lower_threshold_pct_fall"] == 20.0
+    assert header["slew_upper_threshold_pct_rise"] == 80.0
+
+
+# CELL
+def test_one_cell_body(tmp_path, header):
+    _, body = written(tmp_path, header, [inverter()])
+    cell = subgroups(body, "cell")[("sg13g2_inv_1",)]
+    assert float(cell[0]["area"]) == pytest.approx(5.4432)
+    assert float(cell[0]["cell_leakage_power"]) == pytest.approx(20.0)
+
+    pins = subgroups(cell, "pin")
+    assert float(pins[("A",)][0]["capacitance"]) == pytest.approx(0.003)
+    assert float(pins[("A",)][0]["rise_capacitance"]) == pytest.approx(0.0031)
+    assert float(pins[("A",)][0]["fall_capacitance"]) == pytest.approx(0.0029)
+    output = pins[("Y",)]
+    assert output[0]["function"] == "!A"
+
+    timings = [inner for name, _, inner in output[2] if name == "timing"]
+    assert len(timings) == 1
+    assert timings[0][0]["timing_sense"] == "negative_unate"
+    tables = {name: inner for name, _, inner in timings[0][2]}
+    for name, base in (("cell_rise", 0.02), ("rise_transition", 0.03), ("cell_fall", 0.01), ("fall_transition", 0.04)):
+        values = [[float(v) for v in row.split(",")] for row in tables[name][1]["values"][0]]
+        assert values == [pytest.approx(row) for row in table(base)], name
+        assert [float(v) for v in tables[name][1]["index_1"][0][0].split(",")] == [0.0186, 0.3294]
+        assert [float(v) for v in tables[name][1]["index_2"][0][0].split(",")] == [0.001, 0.05]
+    templates = subgroups(body, "lu_table_template")
+    assert list(templates) == [("delay_2x2",)]
+    assert templates[("delay_2x2",)][0]["variable_1"] == "input_net_transition"

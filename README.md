@@ -1,0 +1,71 @@
+# iptherm
+
+iptherm characterises IHP SG13G2 standard cells at supply and temperature corners that the kit does not ship. It runs ngspice in batch on the kit's own cell netlists and device models, measures the raw files with NumPy, and writes NLDM Liberty that OpenSTA and Yosys read. The units, thresholds, slew derate and index grids come from the kit's shipped typ_1p20V_25C header; every table value comes from our own runs.
+
+Build step 1 is in place: the engine, and sg13g2_nand2_2 and sg13g2_o21ai_1 at typ_1p20V_25C and typ_0p90V_125C. Everything else that the specification names stands in `signoff/pending`.
+
+## Fresh machine
+
+Set up and run the main job (characterise every cell and corner built so far into `build/lib` and print where each library went):
+
+    make libs
+
+Run the tests:
+
+    make test
+
+Both create `.venv` in the checkout on first use and install the packages that `pyproject.toml` lists (NumPy, and pytest for the tests). PDK_ROOT defaults to /opt/pdk.
+
+## Tools
+
+| tool | use |
+|---|---|
+| ngspice 45 | every simulation, one thread per run |
+| `signoff` | the project's sign-off: reads the Liberty in OpenSTA and Yosys and simulates it again |
+| OpenSTA (`sta`), Yosys | called by `signoff` |
+| ihp-sg13g2 under PDK_ROOT | netlists, models, `.spiceinit`, shipped Liberty header, LEF |
+
+`signoff run signoff/iptherm.toml` judges the libraries. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+## Command line
+
+    python -m iptherm.cli characterize --corner typ_0p90V_125C [--cells sg13g2_nand2_2 ...]
+    python -m iptherm.cli characterize --process tt --vdd 1.0 --temp 85
+
+| option | meaning |
+|---|---|
+| `--corner` | a corner of `signoff/iptherm.limits.toml`, by name |
+| `--process --vdd --temp` | any other corner (tt, ss or ff); named as the kit names its corners |
+| `--cells` | cells to run; default the specification's seven |
+| `--workers` | worker processes; default one per core |
+| `--keep-raw` | keep the raw files in the run folders |
+
+After `pip install .` the same command is `iptherm characterize`. A library goes to `build/lib/iptherm_sg13g2_<corner>.lib`. Results per cell are kept in `build/results/<corner>` and merged, so a corner can be built one cell at a time. A table that still misses after refinement is left out and printed as a row for `signoff/pending`, with its measured error.
+
+## Layout
+
+| path | contents |
+|---|---|
+| iptherm/kit.py | kit paths, corners, header conventions, load grids, LEF areas |
+| iptherm/decks/ | SPICE deck templates |
+| iptherm/engine.py | rendering, cache key, worker pool, ngspice runs |
+| iptherm/raw.py, measure.py | raw reader and waveform measurement |
+| iptherm/cells.py | ports, truth table, function, side states |
+| iptherm/nldm.py, characterize.py | interpolation, grid refinement, the corner run |
+| iptherm/liberty.py, libread.py | Liberty writer and reader |
+| iptherm/powerbench.py | capacitance, leakage and energy against direct runs, a signoff bench |
+| iptherm/pending.py | the rules of the pending list |
+| bench/ | benchmark of the characterisation, and the deck offset against signoff |
+| reports/ | committed reports, each naming its run |
+| doc/ | method notes and the design review table |
+
+## Make targets
+
+| target | does |
+|---|---|
+| `setup` | `.venv` with the dependencies |
+| `libs` | the main job |
+| `test` | unit tests and the second-simulation checks |
+| `signoff` | `libs`, then `signoff run` |
+| `pending` | prints `signoff/pending` and checks its rules |
+| `bench` | `bench/run.py`, which rewrites `reports/bench.md` |

@@ -55,8 +55,10 @@ def main():
                 states = len(arc["states"])
                 grid = len(arc["index_1"]) * len(arc["index_2"])
                 points += grid * states
+                probes = arc["transients"] - 2 * grid * states
                 rows.append((corner, cell, arc["pin"], states, f"{len(arc['index_1'])}x{len(arc['index_2'])}",
-                             arc["rounds"], arc["transients"] / states, arc["probes"] / states))
+                             arc["rounds"], arc["transients"] / states, probes / states,
+                             100 * arc["worst_probe"]["ratio"]))
         totals.append((corner, wall, cpu, stats, points))
 
     # SIGNOFF
@@ -77,10 +79,14 @@ def main():
     lines += ["", "A table point is one slew and load of one side state, both edges. CPU seconds are those of "
               "the command and every process under it. The ngspice share is the CPU time of the ngspice "
               "runs over that total.", "",
-              "| corner | cell | pin | side states | grid | rounds | transients per state | probes per state |",
-              "|---|---|---|---|---|---|---|---|"]
-    for corner, cell, pin, states, grid, rounds, transients, probes in rows:
-        lines.append(f"| {corner} | {cell} | {pin} | {states} | {grid} | {rounds} | {transients:.0f} | {probes:.0f} |")
+              "A probe is a transient off the final grid. The worst probe is the largest interpolation error "
+              "over every table and group of the arc, in percent of the bound less the deck offset.", "",
+              "| corner | cell | pin | side states | grid | rounds | transients per state | probes per state "
+              "| worst probe |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for corner, cell, pin, states, grid, rounds, transients, probes, worst in rows:
+        lines.append(f"| {corner} | {cell} | {pin} | {states} | {grid} | {rounds} | {transients:.0f} "
+                     f"| {probes:.0f} | {worst:.0f}% |")
     lines += ["", f"`signoff run signoff/iptherm.toml` took {wall_signoff:.1f} s of wall time. "
               "Its checks took (seconds, as report.json gives them):", "",
               "| check | seconds |", "|---|---|"]

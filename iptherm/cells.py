@@ -203,3 +203,63 @@ def evaluate(function, values):
         raise CellError(f"function {function!r} holds an unknown operator")
     expression = expression.replace("!", " not ").replace("&", " and ").replace("|", " or ")
     return int(bool(eval(expression, {"__builtins__": {}})))
+
+
+# VERILOG MODEL
+GATES = {
+    "and": lambda values: int(all(values)),
+    "nand": lambda values: int(not all(values)),
+    "or": lambda values: int(any(values)),
+    "nor": lambda values: int(not any(values)),
+    "xor": lambda values: sum(values) % 2,
+    "xnor": lambda values: 1 - sum(values) % 2,
+    "buf": lambda values: values[0],
+    "not": lambda values: 1 - values[0],
+}
+
+
+def verilog_gates(path, cell):
+    """Gate instances (kind, output, inputs) of the cell's module, in order."""
+    text = Path(path).read_text()
+    match = re.search(rf"^module\s+{cell}\s*\((.*?)^endmodule", text, re.S | re.M)
+    if not match:
+        raise CellError(f"{path}: no module {cell}")
+    body = match.group(1).split(";", 1)[1] if ";" in match.group(1) else ""
+    body = re.sub(r"specify.*?endspecify", "", body, flags=re.S)
+    body = re.sub(r"//[^\n]*", "", body)
+    gates = []
+    for statement in body.split(";"):
+        words = statement.split(None, 1)
+        if not words or words[0] in ("output", "input", "wire"):
+            continue
+        kind = words[0]
+        pins = re.fullmatch(r"\s*(?:\w+\s*)?\(([^)]*)\)\s*", words[1] if len(words) > 1 else "")
+        if kind not in GATES or not pins:
+            raise CellError(f"{cell}: the Verilog model holds {statement.strip()!r}, which is not read here")
+        names = [name.strip() for name in pins.group(1).split(",")]
+        gates.append((kind, names[0], names[1:]))
+    if not gates:
+        raise CellError(f"{cell}: the Verilog model has no gates")
+    return gates
+
+
+def verilog_value(gates, output, values):
+    nets = dict(values)
+    pending = list(gates)
+    while pending:
+        ready = [gate for gate in pending if all(name in nets for name in gate[2])]
+        if not ready:
+            raise CellError("the Verilog model has a loop or an undriven net")
+        for kind, out, inputs in ready:
+            nets[out] = GATES[kind]([nets[name] for name in inputs])
+            pending.remove((kind, out, inputs))
+    if output not in nets:
+        raise CellError(f"the Verilog model does not drive {output}")
+    return nets[output]
+
+
+def compare_verilog(path, cell, inputs, output, table):
+    """Input vectors at which the simulated truth table and the kit's Verilog model differ."""
+    gates = verilog_gates(path, cell)
+    return [key for key, level in table.items()
+            if verilog_value(gates, output, dict(zip(inputs, key))) != level]

@@ -37,7 +37,6 @@ class Arc:
     ys: list            # load, pF
     measured: dict = field(default_factory=dict)   # (state label, x, y, edge) -> result
     rounds: int = 0
-    probes: int = 0     # transients off the grid of their round
     done: bool = False
     worst: dict = field(default_factory=dict)
     failed: str = ""
@@ -214,6 +213,14 @@ class CornerRun:
             info["leakage"] = {key: point["leakage"] for key, point in zip(keys, static)}
             info["supply_leakage"] = {key: point["supply_leakage"] for key, point in zip(keys, static)}
             info["drive"] = {key: point["current"] for key, point in zip(keys, drive)}
+            try:
+                wrong = cells.compare_verilog(self.kit.verilog, name, info["inputs"], output, info["table"])
+            except cells.CellError as error:
+                info["failed"] = f"Verilog comparison could not run: {error}"
+                continue
+            if wrong:
+                info["failed"] = f"truth table differs from the kit's Verilog model at {wrong}"
+                continue
             info["function"] = cells.function_string(info["inputs"], info["table"])
             info["arcs"] = cells.side_states(info["inputs"], info["table"])
         return infos
@@ -262,8 +269,6 @@ class CornerRun:
                         again.append(item)
                     else:
                         arc.measured[(state.label, x, y, edge)] = result
-                        if x not in arc.xs or y not in arc.ys:
-                            arc.probes += 1
             wanted = again
         raise EngineError(f"{len(wanted)} points did not settle after {MAX_DOUBLINGS} doublings, "
                           f"first {wanted[0][0].cell} {wanted[0][0].pin} {wanted[0][1].label}")
@@ -333,7 +338,7 @@ class CornerRun:
         for arc in info["arcs_run"]:
             _, ratios, worst = probe_ratios(arc, ACCEPT_PCT, ACCEPT_PS)
             entry = {"pin": arc.pin, "index_1": arc.xs, "index_2": arc.ys, "rounds": arc.rounds,
-                     "transients": len(arc.measured), "probes": arc.probes,
+                     "transients": len(arc.measured),
                      "worst_probe": worst, "states": []}
             for state in arc.states:
                 group = {"when": state.when, "sdf_cond": state.sdf_cond, "sense": state.sense,

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and the findings below were fixed in it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names its key in ``signoff/pending``. Rows A to E were found later, while building step 1 and from a second reading of the plan, and got the same treatment.
+Rows 1 to 13 are the findings of the design review held on the plan before any design work, each fixed in the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names its key in ``signoff/pending``. Rows A to E were found later, while building step 1 and in a second reading of the plan.
 
 .. list-table::
    :header-rows: 1

@@ -54,7 +54,7 @@ class Bench:
         self.runs = 0
 
     # RUNNING
-    def run(self, what, kind, sources, points, specs, load="cload out 0 1f"):
+    def run(self, what, kind, sources, points, specs, load=""):
         deck = render("direct", what=what, cell=self.cell, corner=os.environ.get("SIGNOFF_CORNER", ""),
                       header=self.header_file, netlist=self.netlist_file, vdd=f"{self.vdd:g}",
                       sources=sources, nodes=self.nodes, load=load, points="\n".join(points))
@@ -74,7 +74,7 @@ class Bench:
             points.append("\n".join(lines + ["op", f"write p{number}.raw {saved} i(vdd)", "destroy all"]))
             specs.append({"vdd": vdd, "outputs": [output],
                           "inputs": {n.lower(): vdd * value for n, value in vector.items()}})
-        results = self.run("leakage", "static", sources, points, specs, load="")
+        results = self.run("leakage", "static", sources, points, specs)
         keys = [tuple(v.values()) for v in cells.vectors(self.inputs)]
         for key, result in zip(keys, results):
             if result["levels"][output] != self.table[key]:
@@ -139,6 +139,7 @@ def judge(bench):
 
     # LEAKAGE
     worst = (0.0, "")
+    named = []
     for group in bench.group.find("leakage_power"):
         when = group.value("when")
         matches = [k for k in static if cells.evaluate(when, dict(zip(bench.inputs, k)))]
@@ -149,9 +150,9 @@ def judge(bench):
         if error >= worst[0]:
             worst = (error, f"leakage when {when}: Liberty {group.number('value'):.4g} pW, "
                             f"ngspice {simulated:.4g} pW")
-    if len(bench.group.find("leakage_power")) != len(static):
-        raise BenchError(f"{bench.cell}: {len(bench.group.find('leakage_power'))} leakage states "
-                         f"for {len(static)} vectors")
+        named.append(matches[0])
+    if sorted(named) != sorted(static):
+        raise BenchError(f"{bench.cell}: the leakage states do not name each of the {len(static)} vectors once")
     figures["leakage_error_pct"] = worst[0]
     notes.append(worst[1])
 
@@ -174,6 +175,8 @@ def judge(bench):
                 for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
 
     def estimator(pin):
+        if pin not in timing:
+            raise BenchError(f"{bench.cell}: no timing group without when for {pin}")
         tables = timing[pin]
 
         def estimate(x, y, edge):

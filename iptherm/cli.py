@@ -32,7 +32,9 @@ def characterize(args):
         path = folder / f"{name}.json"
         if path.exists():
             cells.append(json.loads(path.read_text()))
-    note = f"run: iptherm characterize --corner {corner.name}"
+    names = " ".join(cell["cell"] for cell in cells)
+    note = (f"generated from ngspice runs by iptherm characterize at corner {corner.name} "
+            f"(process {corner.process}, {corner.vdd:g} V, {corner.temp:g} C); cells {names}")
     library = build / "lib" / f"{library_name(corner.name)}.lib"
     write_library(library, kit.header, corner, cells, note)
     (folder / "stats.json").write_text(json.dumps(stats, indent=1))

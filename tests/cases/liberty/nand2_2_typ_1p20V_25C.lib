@@ -1,5 +1,5 @@
 library (iptherm_sg13g2_typ_1p20V_25C) {
-  comment : "iptherm 0.1.0; run: iptherm characterize --corner typ_1p20V_25C";
+  comment : "iptherm 0.1.0; generated from ngspice runs by iptherm characterize at corner typ_1p20V_25C (process tt, 1.2 V, 25 C); cells sg13g2_nand2_2";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   time_unit : "1ns";

@@ -74,16 +74,18 @@ The margin is half the specification's bound less the offset between our transit
      - 4.3%
    * - delay and slew below 40 ps
      - 2 ps
-     - 0.1 ps
-     - 0.9 ps
-     - 1.9 ps
+     - 0.15 ps
+     - 0.85 ps
+     - 1.85 ps
    * - internal energy
      - 5% of the cycle
-     - none taken
-     - 2.5%
-     - 5%
+     - 1.0%
+     - 1.5%
+     - 4.0%
 
-The offsets come from ``python bench/offset.py`` on the report of ``signoff run signoff/iptherm.toml`` at 14:2x UTC on 2026-12-22, for sg13g2_nand2_2 and sg13g2_o21ai_1 at typ_1p20V_25C and typ_0p90V_125C. At its 64 grid points the table (our deck) and signoff's ngspice differed by at most 0.619% where the percentage bound governs and 0.089 ps where the 2 ps floor does. signoff uses gear integration and ``reltol=1e-3`` where our decks use ngspice's defaults.
+The offsets come from ``python bench/offset.py`` on the report of ``signoff run signoff/iptherm.toml``, for sg13g2_nand2_2 and sg13g2_o21ai_1 at typ_1p20V_25C and typ_0p90V_125C. It was run twice on 2026-12-22, on the libraries of the uncommitted tree before the first commit and on those that ``bench/run.py`` built at commit 04b56d9. At the 64 grid points of each run, the table (our deck) and signoff's ngspice differed by at most 0.619% and 0.593% where the percentage bound governs, and by 0.089 ps and 0.107 ps where the 2 ps floor does. The offsets above cover both runs. signoff uses gear integration and ``reltol=1e-3`` where our decks use ngspice's defaults.
+
+The energy offset is the power benches' error at their grid point, where the table holds our own run and only the decks differ (the bench's time step is finer). In the ``signoff run`` of ``bench/run.py`` at commit 04b56d9 it was 0.515% and 0.875% for sg13g2_nand2_2 and 0.238% and 0.386% for sg13g2_o21ai_1, at typ_1p20V_25C and typ_0p90V_125C.
 
 Default group
 -------------

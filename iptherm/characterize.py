@@ -11,11 +11,14 @@ from .engine import EngineError, Job, render
 BOUND_PCT = 5.0        # the specification's arc bound against ngspice
 BOUND_PS = 2.0
 OFFSET_PCT = 0.7       # our deck against signoff's, see doc/method.rst
-OFFSET_PS = 0.1
+OFFSET_PS = 0.15
+ENERGY_OFFSET_PCT = 1.0  # our deck against the power bench's at a grid point
 MARGIN_PCT = BOUND_PCT / 2 - OFFSET_PCT
 MARGIN_PS = BOUND_PS / 2 - OFFSET_PS
+MARGIN_ENERGY_PCT = BOUND_PCT / 2 - ENERGY_OFFSET_PCT
 ACCEPT_PCT = BOUND_PCT - OFFSET_PCT
 ACCEPT_PS = BOUND_PS - OFFSET_PS
+ACCEPT_ENERGY_PCT = BOUND_PCT - ENERGY_OFFSET_PCT
 
 TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
@@ -74,7 +77,7 @@ class Arc:
         return [[source(x, y)[name] for y in self.ys] for x in self.xs]
 
 
-def probe_ratios(arc, percent, floor_ps):
+def probe_ratios(arc, percent, floor_ps, energy_percent):
     """Worst error over allowed error at each probe, over every table of every group.
 
     An edge's energy is judged against the energy of the whole cycle (rise plus fall magnitudes),
@@ -96,7 +99,7 @@ def probe_ratios(arc, percent, floor_ps):
                 error = abs(guess - measured[name])
                 if name in POWER_TABLES:
                     cycle = abs(measured["rise_power"]) + abs(measured["fall_power"])
-                    limit = percent / 100 * cycle
+                    limit = energy_percent / 100 * cycle
                 else:
                     limit = nldm.allowed(measured[name], percent, floor_ps / 1000.0)
                 ratio = max(ratio, error / limit)
@@ -281,7 +284,7 @@ class CornerRun:
                 if arc.done or arc.failed:
                     arc.done = True
                     continue
-                probes, ratios, worst = probe_ratios(arc, MARGIN_PCT, MARGIN_PS)
+                probes, ratios, worst = probe_ratios(arc, MARGIN_PCT, MARGIN_PS, MARGIN_ENERGY_PCT)
                 arc.worst = worst
                 if max(ratios) <= 1 or arc.rounds >= nldm.MAX_ROUNDS:
                     arc.done = True
@@ -336,7 +339,7 @@ class CornerRun:
         ys0 = self.kit.load_index(info["subckt"].name)
         arcs_out = []
         for arc in info["arcs_run"]:
-            _, ratios, worst = probe_ratios(arc, ACCEPT_PCT, ACCEPT_PS)
+            _, ratios, worst = probe_ratios(arc, ACCEPT_PCT, ACCEPT_PS, ACCEPT_ENERGY_PCT)
             entry = {"pin": arc.pin, "index_1": arc.xs, "index_2": arc.ys, "rounds": arc.rounds,
                      "transients": len(arc.measured),
                      "worst_probe": worst, "states": []}

@@ -26,7 +26,7 @@ Rows 1 to 13 are the findings of the design review held on the plan before any d
      - signoff and fault time. The ``.temp`` fault changes every deck of its corner, so a fault copy would re-characterise the whole corner.
      - medium
      - The fault rebuilds only sg13g2_nand2_2 at typ_0p90V_125C, and its ``fails`` is narrowed to the arcs of that cell and corner. The signoff time on a22oi_1 and mux2_1 waits for those cells (their rows in ``signoff/pending``).
-     - The ``drop_temp_line`` fault of ``signoff run``: caught by the A to Y fall delay, 14.0% off at 1263 ps and 46.8 fF. ``signoff run`` time in ``reports/bench.md``.
+     - The ``drop_temp_line`` fault in the ``signoff run`` of ``.ci/run`` at commit ebe8fdc: caught by the A to Y fall delay, 14.0% off at 1263 ps and 46.8 fF. ``signoff run`` time in ``reports/bench.md``.
    * - 4
      - Margin at cell centres. With curvature in both axes the error at a centre is the sum of the two edge errors, and our deck differs from signoff's by a small offset.
      - medium
@@ -35,7 +35,7 @@ Rows 1 to 13 are the findings of the design review held on the plan before any d
    * - 5
      - Default group transitions. Where the slowest state swaps, taking its transition too makes the default table jump (mux2_1 S to X, 25.6 to 97.0 ps near 7 fF).
      - high
-     - Each of the four default tables holds its own maximum over the side states. signoff was seen to judge a default group against the range over the states its ``when`` allows, for example o21ai_1 B1 to Y fall at typ_1p20V_25C: "the table gives 299.6 ps ...; ngspice 258.5 to 299.4 ps", a pass. So the per-table maximum agrees with it, and no 'tool:' row is needed. mux2_1 is not built yet.
+     - Each of the four default tables holds its own maximum over the side states. signoff was seen to judge a default group against the range over the states its ``when`` allows, for example o21ai_1 B1 to Y fall at typ_1p20V_25C in the ``signoff run`` of ``.ci/run`` at commit ebe8fdc: "the table gives 299.6 ps ...; ngspice 258.5 to 299.4 ps", a pass. So the per-table maximum agrees with it, and no 'tool:' row is needed. mux2_1 is not built yet.
      - ``tests/test_default_group.py`` (crossing tables, both orders); ``signoff run`` on o21ai_1.
    * - 6
      - CI red from step 1 to 4, because unbuilt accuracy rows would stand in pending.
@@ -78,7 +78,7 @@ Rows 1 to 13 are the findings of the design review held on the plan before any d
      - The first window comes from the load charge over the output stage's DC on-current at the corner (the drive deck), with at most five doublings.
      - ``tests/test_window.py`` at 0.6 V, ss, -40 C.
    * - A
-     - Leakage. signoff takes leakage as the power from every source, inputs included. Supply power alone gave 216.4 pW for nand2_2 A&B at typ_1p20V_25C against 316.1 pW from all sources, because the gate leakage fed by the inputs was missed.
+     - Leakage. signoff takes leakage as the power from every source, inputs included. For nand2_2 A&B at typ_1p20V_25C the supply alone gives 216.4 pW and all sources 316.1 pW (both from the operating points of ``tests/test_second_simulation.py``), so supply power misses the gate leakage fed by the inputs.
      - medium
      - Liberty leakage is the power from every source. Internal energy still subtracts the supply's own leakage, since it is the supply's energy.
      - The ``*_leakage`` rows of the power benches; ``tests/test_second_simulation.py``.

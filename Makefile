@@ -15,10 +15,14 @@ setup: .venv/ready
 	$(PYTHON) -m pip install --no-cache-dir --quiet $(DEPENDENCIES)
 	touch $@
 
+# status 3 is a library with a cell or arc left out, accepted only when signoff/pending lists it
 libs: setup
-	@for corner in $(CORNERS); do \
-		$(PYTHON) -m iptherm.cli characterize --corner $$corner --cells $(CELLS) || exit 1; \
-	done
+	@left_out=0; \
+	for corner in $(CORNERS); do \
+		$(PYTHON) -m iptherm.cli characterize --corner $$corner --cells $(CELLS); status=$$?; \
+		if [ $$status -eq 3 ]; then left_out=1; elif [ $$status -ne 0 ]; then exit 1; fi; \
+	done; \
+	if [ $$left_out -eq 1 ]; then $(PYTHON) -m iptherm.pending || exit 1; fi
 
 test: setup
 	$(PYTHON) -m pytest tests -q -p no:cacheprovider

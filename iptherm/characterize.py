@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from . import cells, nldm
-from .engine import EngineError, Job, render
+from .engine import EngineError, Job, render, write_atomic
 
 # BOUNDS
 BOUND_PCT = 5.0        # the specification's arc bound against ngspice
@@ -330,7 +330,7 @@ class CornerRun:
                 path.unlink(missing_ok=True)
                 continue
             result = self.cell_result(infos[name], misses)
-            path.write_text(json.dumps(result, indent=1))
+            write_atomic(path, json.dumps(result, indent=1))
         return misses
 
     def cell_result(self, info, misses):
@@ -367,6 +367,7 @@ class CornerRun:
             when = "&".join(n if v else f"!{n}" for n, v in zip(info["inputs"], key))
             leakage.append({"when": when, "value": value * 1e12})
         return {"cell": info["subckt"].name, "corner": self.corner.name, "vdd": vdd,
+                "temp": self.corner.temp, "model_extrapolation": self.corner.extrapolation_flag,
                 "inputs": info["inputs"], "output": info["outputs"][0],
                 "function": info["function"], "area": self.kit.area(info["subckt"].name),
                 "max_capacitance": ys0[-1], "leakage": leakage, "arcs": arcs_out}

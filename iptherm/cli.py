@@ -1,48 +1,123 @@
 import argparse
 import json
+import math
 import sys
 from pathlib import Path
 
+from . import cells as cellmod
 from . import kit as kitmod
 from .characterize import CornerRun
-from .engine import Engine, EngineError
+from .engine import Engine, EngineError, write_atomic
 from .liberty import library_name, write_library
 
+# EXIT STATUS
+EXIT_BUILT = 0
+EXIT_ERROR = 1          # refused input, or a run that could not finish
+EXIT_LEFT_OUT = 3       # library written, but a cell or arc asked for is left out
+ABSOLUTE_ZERO_C = -273.15
 
+
+class UsageError(RuntimeError):
+    pass
+
+
+# CORNER FROM THE OPTIONS
+def parse_number(option, text):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise UsageError(f"{option} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise UsageError(f"{option} {text!r} is not a finite number")
+    return value
+
+
+def corner_from(args):
+    given = [name for name in ("process", "vdd", "temp") if getattr(args, name) is not None]
+    if args.corner and given:
+        raise UsageError(f"--corner names a corner already; drop --{' --'.join(given)}")
+    if args.corner:
+        return kitmod.find_corner(args.corner)
+    if len(given) != 3:
+        raise UsageError("a corner needs --corner, or all of --process, --vdd and --temp")
+    vdd = parse_number("--vdd", args.vdd)
+    if vdd <= 0:
+        raise UsageError(f"--vdd {args.vdd} is no supply; give a positive number of volts")
+    temp = parse_number("--temp", args.temp)
+    if temp <= ABSOLUTE_ZERO_C:
+        raise UsageError(f"--temp {args.temp} is at or below absolute zero")
+    return kitmod.find_corner(None, args.process, vdd, temp)
+
+
+def check_cells(kit, names):
+    """Every cell must be a one-output cell of the kit's netlist before anything runs."""
+    for name in names:
+        try:
+            subckt = cellmod.read_subckt(kit.netlist, name)
+        except cellmod.CellError:
+            raise UsageError(f"no cell {name} in {kit.netlist}") from None
+        _, outputs = cellmod.classify_ports(subckt)
+        if len(outputs) != 1:
+            raise UsageError(f"{name} has {len(outputs)} outputs ({' '.join(outputs)}); "
+                             "iptherm characterises cells with one output")
+
+
+def read_json(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except (ValueError, OSError) as error:
+        raise UsageError(f"damaged result {path} ({error}); run its cell again with --cells") from None
+
+
+# CHARACTERIZE
 def characterize(args):
+    corner = corner_from(args)
+    if args.workers is not None and args.workers < 1:
+        raise UsageError(f"--workers {args.workers}: give one or more")
     kit = kitmod.Kit(args.kit)
-    corner = kitmod.find_corner(args.corner, args.process, args.vdd, args.temp)
     release = kitmod.release_cells()
-    wanted = args.cells or release
+    wanted = list(dict.fromkeys(args.cells or release))
+    check_cells(kit, wanted)
+    if corner.extrapolated:
+        print(f"iptherm: {corner.name}: {corner.extrapolation_flag}", file=sys.stderr)
+
     build = Path(args.build)
     results = build / "results"
+    folder = results / corner.name
+    miss_file = folder / "misses.json"
+    earlier = read_json(miss_file) if miss_file.exists() else []
     with Engine(kit, build=build, workers=args.workers, keep_raw=args.keep_raw) as engine:
         misses = CornerRun(engine, kit, corner, wanted, results).run()
         stats = dict(engine.stats)
 
     # keep earlier results of cells not asked for this time
-    folder = results / corner.name
-    miss_file = folder / "misses.json"
-    earlier = json.loads(miss_file.read_text()) if miss_file.exists() else []
-    misses += [m for m in earlier if m["cell"] not in wanted]
-    miss_file.write_text(json.dumps(misses, indent=1))
+    folder.mkdir(parents=True, exist_ok=True)
+    kept = misses + [m for m in earlier if m["cell"] not in wanted]
+    write_atomic(miss_file, json.dumps(kept, indent=1))
+    write_atomic(folder / "corner.json", json.dumps({
+        "name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
+        "model_extrapolation": corner.extrapolation_flag}, indent=1))
 
-    cells = []
+    results_in = []
     for name in release + [c for c in wanted if c not in release]:
         path = folder / f"{name}.json"
         if path.exists():
-            cells.append(json.loads(path.read_text()))
-    names = " ".join(cell["cell"] for cell in cells)
+            results_in.append(read_json(path))
+    names = " ".join(cell["cell"] for cell in results_in)
     note = (f"generated from ngspice runs by iptherm characterize at corner {corner.name} "
             f"(process {corner.process}, {corner.vdd:g} V, {corner.temp:g} C); cells {names}")
     library = build / "lib" / f"{library_name(corner.name)}.lib"
-    write_library(library, kit.header, corner, cells, note)
-    (folder / "stats.json").write_text(json.dumps(stats, indent=1))
+    write_library(library, kit.header, corner, results_in, note)
+    write_atomic(folder / "stats.json", json.dumps(stats, indent=1))
 
-    print(f"{corner.name}: {len(cells)} cells in {library}")
-    for miss in misses:
+    print(f"{corner.name}: {len(results_in)} cells in {library}")
+    for miss in kept:
         print(f"  left out: {miss_row(miss)}")
-    return 0
+    if misses:
+        print(f"iptherm: {corner.name}: {len(misses)} of the cells and arcs asked for are left out; "
+              "each must stand in signoff/pending", file=sys.stderr)
+        return EXIT_LEFT_OUT
+    return EXIT_BUILT
 
 
 def miss_row(miss):
@@ -65,8 +140,8 @@ def main(argv=None):
     run = commands.add_parser("characterize", help="characterise cells at one corner into build/lib")
     run.add_argument("--corner", help="a corner of the specification, by name")
     run.add_argument("--process", choices=sorted(kitmod.PROCESS_PREFIX))
-    run.add_argument("--vdd", type=float)
-    run.add_argument("--temp", type=float)
+    run.add_argument("--vdd", help="supply, V")
+    run.add_argument("--temp", help="temperature, C")
     run.add_argument("--cells", nargs="+")
     run.add_argument("--kit", default=kitmod.KIT_NAME)
     run.add_argument("--build", default=str(kitmod.PROJECT / "build"))
@@ -75,9 +150,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return characterize(args)
-    except (kitmod.KitError, EngineError) as error:
+    except (UsageError, kitmod.KitError, cellmod.CellError, EngineError) as error:
         print(f"iptherm: {error}", file=sys.stderr)
-        return 1
+        return EXIT_ERROR
 
 
 if __name__ == "__main__":

@@ -5,6 +5,8 @@ import re
 import resource
 import shutil
 import subprocess
+import sys
+import tempfile
 import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
@@ -29,6 +31,20 @@ class Job:
     deck: str      # rendered deck text
     points: list   # one measurement spec per raw file p<k>.raw
     thresholds: dict = field(default_factory=dict)
+
+
+def write_atomic(path, text):
+    """Write through a temporary file in the same folder, so a killed run leaves no half file."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle = tempfile.NamedTemporaryFile("w", dir=path.parent, prefix=f".{path.name}.", delete=False)
+    try:
+        with handle:
+            handle.write(text)
+        os.replace(handle.name, path)
+    except BaseException:
+        Path(handle.name).unlink(missing_ok=True)
+        raise
 
 
 def render(template, **values):
@@ -149,6 +165,19 @@ class Engine:
     def _cache_path(self, key):
         return self.cache / key[:2] / f"{key}.json"
 
+    def _cached(self, path, job):
+        """Points of a cache entry, or None; a damaged entry is named and run again."""
+        if not path.exists():
+            return None
+        try:
+            points = json.loads(path.read_text())["points"]
+            if not isinstance(points, list) or len(points) != len(job.points):
+                raise ValueError(f"{len(points)} points where the job has {len(job.points)}")
+        except (ValueError, KeyError, TypeError, OSError) as error:
+            print(f"iptherm: damaged cache entry {path} ({error}); running {job.label} again", file=sys.stderr)
+            return None
+        return points
+
     def run(self, jobs, return_errors=False):
         """Measured points of every job, in order.
 
@@ -159,8 +188,9 @@ class Engine:
         for index, job in enumerate(jobs):
             key = job_key(job, self.digest)
             path = self._cache_path(key)
-            if path.exists():
-                results[index] = json.loads(path.read_text())["points"]
+            points = self._cached(path, job)
+            if points is not None:
+                results[index] = points
                 self.stats["cached"] += 1
                 continue
             future = self.executor.submit(run_job, job, str(self.kit.spiceinit), self.env,
@@ -174,8 +204,7 @@ class Engine:
                     raise
                 results[index] = error
                 continue
-            path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(json.dumps({"label": jobs[index].label, "points": outcome["points"]}))
+            write_atomic(path, json.dumps({"label": jobs[index].label, "points": outcome["points"]}))
             results[index] = outcome["points"]
             self.stats["jobs"] += 1
             self.stats["points"] += len(jobs[index].points)

@@ -28,6 +28,15 @@ class Corner:
     def extrapolated(self):
         return not (MODEL_RANGE_C[0] <= self.temp <= MODEL_RANGE_C[1])
 
+    @property
+    def extrapolation_flag(self):
+        """The model extrapolation flag of a temperature outside the models' range, else empty."""
+        if not self.extrapolated:
+            return ""
+        low, high = MODEL_RANGE_C
+        return (f"model extrapolation: {self.temp:g} C lies outside the models' {low:g} to {high:g} C, "
+                "so every figure at this corner is extrapolated")
+
 
 def corner_name(process, vdd, temp):
     if process not in PROCESS_PREFIX:

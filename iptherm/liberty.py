@@ -144,7 +144,8 @@ class Writer:
             self.put(0, f"/* {name}: {corner.temp:g} C lies outside the models' -40 to 125 C; "
                         "every figure here is model extrapolation. */")
         self.put(0, f"library ({name}) {{")
-        self.put(1, f'comment : "iptherm {__version__}; {self.run_note}";')
+        flag = f"; {corner.extrapolation_flag}" if corner.extrapolated else ""
+        self.put(1, f'comment : "iptherm {__version__}; {self.run_note}{flag}";')
         self.put(1, "delay_model : table_lookup;")
         self.put(1, "capacitive_load_unit (" + self.header["capacitive_load_unit"] + ");")
         for key in HEADER_ORDER:

@@ -1,10 +1,13 @@
+import json
+import os
 import shutil
+from concurrent.futures import Future
 from pathlib import Path
 
 import pytest
 
 from iptherm import engine
-from iptherm.engine import Job, inputs_digest, job_key, render
+from iptherm.engine import Engine, Job, inputs_digest, job_key, render, write_atomic
 
 PACKAGE = Path(engine.__file__).resolve().parent
 DIGEST = "0" * 64
@@ -31,7 +34,10 @@ def job(process="tt", temp=25, vdd=1.2):
 
 # INPUT DIGEST
 def test_digest_same_inputs(kit, sources):
-    assert inputs_digest(kit, sources=sources) == inputs_digest(kit, sources=sources)
+    first = inputs_digest(kit, sources=sources)
+    assert inputs_digest(kit, sources=sources) == first
+    sources[0].write_text(sources[0].read_text() + "\n")
+    assert inputs_digest(kit, sources=sources) != first
 
 
 def test_digest_copies_match_package(kit, sources):
@@ -62,7 +68,9 @@ def test_digest_follows_spiceinit(kit, sources, tmp_path):
 
 # JOB KEY
 def test_key_same_job():
-    assert job_key(job(), DIGEST) == job_key(job(), DIGEST)
+    first = job_key(job(), DIGEST)
+    assert job_key(job(), DIGEST) == first
+    assert job_key(job(temp=25.5), DIGEST) != first
 
 
 @pytest.mark.parametrize("other", [{"temp": 125}, {"process": "ss"}, {"vdd": 0.9}],
@@ -85,3 +93,73 @@ def test_key_other_thresholds_and_points():
 
 def test_key_other_inputs():
     assert job_key(job(), DIGEST) != job_key(job(), "1" + DIGEST[1:])
+
+
+# DAMAGED ENTRIES
+class Stub:
+    """Executor that answers every job with fixed points and counts the jobs."""
+
+    def __init__(self):
+        self.submitted = 0
+
+    def submit(self, function, job, *args):
+        self.submitted += 1
+        future = Future()
+        future.set_result({"points": [{"delay": 1.5e-11}] * len(job.points),
+                           "spice_seconds": 0.0, "python_seconds": 0.0})
+        return future
+
+    def shutdown(self):
+        pass
+
+
+@pytest.fixture
+def stub_engine(kit, tmp_path):
+    stub = Stub()
+    with Engine(kit, build=tmp_path / "build", workers=1, executor=stub) as running:
+        yield running, stub
+
+
+def entry(running, item):
+    return running._cache_path(job_key(item, running.digest))
+
+
+def test_entry_written_then_hit(stub_engine):
+    running, stub = stub_engine
+    first = running.run([job()])
+    assert running.run([job()]) == first
+    assert (stub.submitted, running.stats["cached"]) == (1, 1)
+    assert not [p for p in entry(running, job()).parent.iterdir() if p.name.startswith(".")]
+
+
+@pytest.mark.parametrize("damage", ["half", "empty", "no_points", "wrong_count", "not_a_list"])
+def test_damaged_entry_named_and_run_again(stub_engine, capsys, damage):
+    running, stub = stub_engine
+    running.run([job()])
+    path = entry(running, job())
+    whole = path.read_text()
+    path.write_text({"half": whole[:len(whole) // 2], "empty": "",
+                     "no_points": json.dumps({"label": "x"}),
+                     "wrong_count": json.dumps({"points": [1, 2]}),
+                     "not_a_list": json.dumps([1])}[damage])
+
+    points = running.run([job()])
+    assert points == [[{"delay": 1.5e-11}]]
+    assert stub.submitted == 2
+    err = capsys.readouterr().err
+    assert "damaged cache entry" in err and str(path) in err
+    assert json.loads(path.read_text())["points"] == points[0]
+
+
+def test_killed_write_keeps_old_entry(tmp_path, monkeypatch):
+    path = tmp_path / "entry.json"
+    write_atomic(path, "old")
+
+    def killed(source, target):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(os, "replace", killed)
+    with pytest.raises(KeyboardInterrupt):
+        write_atomic(path, "new")
+    assert path.read_text() == "old"
+    assert [p.name for p in tmp_path.iterdir()] == ["entry.json"]

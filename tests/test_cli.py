@@ -1,0 +1,140 @@
+import argparse
+import json
+
+import pytest
+
+from iptherm import cli
+from iptherm.kit import corner_name
+from test_header import inverter, parse
+
+
+def characterize(tmp_path, *options):
+    return cli.main(["characterize", "--build", str(tmp_path / "build"), *options])
+
+
+def one_line(capsys):
+    lines = capsys.readouterr().err.strip().splitlines()
+    assert len(lines) == 1, lines
+    return lines[0]
+
+
+# REFUSED VALUES
+@pytest.mark.parametrize("option, value, words", [
+    ("--vdd", "0", "no supply"),
+    ("--vdd", "-1.2", "no supply"),
+    ("--vdd", "-0.0001", "no supply"),
+    ("--vdd", "volts", "not a number"),
+    ("--vdd", "nan", "not a finite number"),
+    ("--vdd", "inf", "not a finite number"),
+    ("--temp", "hot", "not a number"),
+    ("--temp", "nan", "not a finite number"),
+    ("--temp", "-273.15", "absolute zero"),
+])
+def test_refused_value(tmp_path, capsys, option, value, words):
+    values = {"--vdd": "1.2", "--temp": "25"}
+    values[option] = value
+    status = characterize(tmp_path, "--process", "tt", "--vdd", values["--vdd"], "--temp", values["--temp"])
+    assert status == cli.EXIT_ERROR
+    line = one_line(capsys)
+    assert words in line and option in line
+    assert not (tmp_path / "build").exists()
+
+
+@pytest.mark.parametrize("vdd, temp", [("0.0001", "25"), ("1.2", "-273.14")])
+def test_values_just_inside(vdd, temp):
+    args = argparse.Namespace(corner=None, process="tt", vdd=vdd, temp=temp)
+    corner = cli.corner_from(args)
+    assert corner.vdd == float(vdd) and corner.temp == float(temp)
+
+
+def test_corner_and_values_together(tmp_path, capsys):
+    status = characterize(tmp_path, "--corner", "typ_1p20V_25C", "--vdd", "0.9")
+    assert status == cli.EXIT_ERROR
+    assert "drop --vdd" in one_line(capsys)
+
+
+def test_workers_zero(tmp_path, capsys):
+    assert characterize(tmp_path, "--corner", "typ_1p20V_25C", "--workers", "0") == cli.EXIT_ERROR
+    assert "--workers 0" in one_line(capsys)
+
+
+# UNKNOWN CELL
+def test_unknown_cell(tmp_path, capsys, kit):
+    status = characterize(tmp_path, "--corner", "typ_1p20V_25C", "--cells", "sg13g2_nand2_2", "sg13g2_nosuch_1")
+    assert status == cli.EXIT_ERROR
+    line = one_line(capsys)
+    assert "sg13g2_nosuch_1" in line and str(kit.netlist) in line
+    assert not (tmp_path / "build").exists()
+
+
+def test_two_output_cell(tmp_path, capsys):
+    assert characterize(tmp_path, "--corner", "typ_1p20V_25C", "--cells", "sg13g2_dfrbp_1") == cli.EXIT_ERROR
+    assert "2 outputs" in one_line(capsys)
+    assert not (tmp_path / "build").exists()
+
+
+# EXIT STATUS AND FLAG
+class FakeRun:
+    """Stands in for CornerRun: writes an inverter result and returns the misses it is given."""
+    misses = []
+
+    def __init__(self, engine, kit, corner, cells, results):
+        self.corner = corner
+        self.folder = results / corner.name
+
+    def run(self):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        result = dict(inverter(), corner=self.corner.name, model_extrapolation=self.corner.extrapolation_flag)
+        (self.folder / "sg13g2_inv_1.json").write_text(json.dumps(result))
+        return [dict(miss, corner=self.corner.name) for miss in self.misses]
+
+
+@pytest.fixture
+def fake_run(monkeypatch):
+    monkeypatch.setattr(cli, "CornerRun", FakeRun)
+    monkeypatch.setattr(FakeRun, "misses", [])
+    return FakeRun
+
+
+def test_all_built_exits_zero(tmp_path, fake_run):
+    assert characterize(tmp_path, "--corner", "typ_1p20V_25C", "--cells", "sg13g2_inv_1") == cli.EXIT_BUILT
+
+
+def test_left_out_exits_three(tmp_path, capsys, fake_run):
+    fake_run.misses = [{"kind": "cell", "cell": "sg13g2_inv_1", "reason": "no crossing"}]
+    status = characterize(tmp_path, "--corner", "typ_1p20V_25C", "--cells", "sg13g2_inv_1")
+    assert status == cli.EXIT_LEFT_OUT not in (0, 1)
+    assert "iptherm:liberty:sg13g2_inv_1/typ_1p20V_25C/present" in capsys.readouterr().out
+
+
+def test_earlier_miss_of_other_cell_exits_zero(tmp_path, fake_run):
+    folder = tmp_path / "build" / "results" / "typ_1p20V_25C"
+    folder.mkdir(parents=True)
+    earlier = [{"kind": "cell", "cell": "sg13g2_nand2_2", "corner": "typ_1p20V_25C", "reason": "old"}]
+    (folder / "misses.json").write_text(json.dumps(earlier))
+    assert characterize(tmp_path, "--corner", "typ_1p20V_25C", "--cells", "sg13g2_inv_1") == cli.EXIT_BUILT
+    assert json.loads((folder / "misses.json").read_text()) == earlier
+
+
+def test_damaged_result_named(tmp_path, capsys, fake_run):
+    folder = tmp_path / "build" / "results" / "typ_1p20V_25C"
+    folder.mkdir(parents=True)
+    (folder / "misses.json").write_text('[{"kind": "cell", "ce')
+    assert characterize(tmp_path, "--corner", "typ_1p20V_25C", "--cells", "sg13g2_inv_1") == cli.EXIT_ERROR
+    assert str(folder / "misses.json") in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("temp, flagged", [("125", False), ("125.5", True), ("-40", False), ("-40.5", True)])
+def test_extrapolation_flag(tmp_path, capsys, fake_run, temp, flagged):
+    status = characterize(tmp_path, "--process", "tt", "--vdd", "1.2", "--temp", temp, "--cells", "sg13g2_inv_1")
+    assert status == cli.EXIT_BUILT
+    err = capsys.readouterr().err
+    assert ("model extrapolation" in err) == flagged
+
+    name = corner_name("tt", 1.2, float(temp))
+    library = tmp_path / "build" / "lib" / f"iptherm_sg13g2_{name}.lib"
+    _, body = parse(library.read_text())
+    assert ("model extrapolation" in body[0]["comment"]) == flagged
+    folder = tmp_path / "build" / "results" / name
+    assert bool(json.loads((folder / "corner.json").read_text())["model_extrapolation"]) == flagged
+    assert bool(json.loads((folder / "sg13g2_inv_1.json").read_text())["model_extrapolation"]) == flagged

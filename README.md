@@ -35,12 +35,25 @@ Both create `.venv` in the checkout on first use and install the packages that `
 | option | meaning |
 |---|---|
 | `--corner` | a corner of `signoff/iptherm.limits.toml`, by name |
-| `--process --vdd --temp` | any other corner (tt, ss or ff); named as the kit names its corners |
+| `--process --vdd --temp` | any other corner (tt, ss or ff), in V and C; named as the kit names its corners |
 | `--cells` | cells to run; default the specification's seven |
 | `--workers` | worker processes; default one per core |
 | `--keep-raw` | keep the raw files in the run folders |
 
 After `pip install .` the same command is `iptherm characterize`. A library goes to `build/lib/iptherm_sg13g2_<corner>.lib`. Results per cell are kept in `build/results/<corner>` and merged, so a corner can be built one cell at a time. A table that still misses after refinement is left out and printed as a row for `signoff/pending`, with its measured error.
+
+A supply that is not a positive number, a temperature that is not a number, and a cell that is not a one-output cell of the kit's netlist are refused with one line on stderr before anything runs. A temperature outside -40 to 125 C is flagged as model extrapolation on stderr when the run starts, in the library's `comment`, and in `build/results/<corner>/corner.json` and each cell's result.
+
+| exit status | meaning |
+|---|---|
+| 0 | every cell and arc asked for is in the library |
+| 1 | refused input, or a run that could not finish; nothing is judged |
+| 2 | bad options (argparse) |
+| 3 | the library is written, but a cell or arc asked for is left out |
+
+`make libs` accepts status 3 only when `python -m iptherm.pending` then finds every miss listed in `signoff/pending`.
+
+The result cache in `build/cache` is keyed by deck hash and holds derived data only. Entries are written through a temporary file and renamed into place. An entry that cannot be read is named on stderr and run again.
 
 ## Layout
 

@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from . import cells as cellmod
+from . import device as devicemod
 from . import kit as kitmod
 from .characterize import CornerRun
 from .engine import Engine, EngineError, write_atomic
@@ -120,6 +121,39 @@ def characterize(args):
     return EXIT_BUILT
 
 
+# DEVICE STUDY
+def device(args):
+    if args.workers is not None and args.workers < 1:
+        raise UsageError(f"--workers {args.workers}: give one or more")
+    kit = kitmod.Kit(args.kit)
+    build = Path(args.build)
+    found = []
+    with Engine(kit, build=build, workers=args.workers) as engine:
+        for process in dict.fromkeys(args.process):
+            study = devicemod.run_study(engine, process, kit.model_files)
+            data = devicemod.result(study)
+            write_atomic(build / "device" / f"{process}.json", json.dumps(data, indent=1))
+            found += data["misses"]
+            if args.bench:
+                for name, value in data["figures"].items():
+                    print(f"{name} = {value:.6g}")
+                continue
+            print(f"mos_{process}: {build / 'device' / f'{process}.json'}")
+            for name, value in data["figures"].items():
+                print(f"  {name} = {value:.6g}")
+    if args.bench:
+        return EXIT_BUILT
+    for miss in found:
+        print(f"  left out: {device_row(miss)}")
+    return EXIT_LEFT_OUT if found else EXIT_BUILT
+
+
+def device_row(miss):
+    """A device miss as a row of signoff/pending, with its measured error."""
+    return (f"plan:device:{miss['device']}/L{miss['length_um']:g}/{miss['process']}  "
+            f"{miss['law']} law {miss['error']} off the extraction at the check temperatures")
+
+
 def miss_row(miss):
     """The miss as a row of signoff/pending, with its measured error."""
     if miss["kind"] == "cell":
@@ -147,10 +181,20 @@ def main(argv=None):
     run.add_argument("--build", default=str(kitmod.PROJECT / "build"))
     run.add_argument("--workers", type=int)
     run.add_argument("--keep-raw", action="store_true")
+    run.set_defaults(action=characterize)
+
+    study = commands.add_parser("device", help="threshold, mobility and ZTC of the LV MOSFETs")
+    study.add_argument("--process", nargs="+", default=["tt"], choices=sorted(kitmod.PROCESS_PREFIX))
+    study.add_argument("--kit", default=kitmod.KIT_NAME)
+    study.add_argument("--build", default=str(kitmod.PROJECT / "build"))
+    study.add_argument("--workers", type=int)
+    study.add_argument("--bench", action="store_true", help="print only the figures, as name = value")
+    study.set_defaults(action=device)
+
     args = parser.parse_args(argv)
     try:
-        return characterize(args)
-    except (UsageError, kitmod.KitError, cellmod.CellError, EngineError) as error:
+        return args.action(args)
+    except (UsageError, kitmod.KitError, cellmod.CellError, EngineError, devicemod.ExtractionError) as error:
         print(f"iptherm: {error}", file=sys.stderr)
         return EXIT_ERROR
 

@@ -41,6 +41,7 @@ def write_atomic(path, text):
     try:
         with handle:
             handle.write(text)
+        os.chmod(handle.name, 0o644)
         os.replace(handle.name, path)
     except BaseException:
         Path(handle.name).unlink(missing_ok=True)

@@ -128,4 +128,44 @@ def drive_current(wave, spec, thresholds=None):
     return {"current": current}
 
 
-MEASURES = {"transition": transition, "static": static_state, "drive": drive_current}
+def drain_currents(wave, spec, thresholds=None):
+    """Drain currents of a DC sweep or operating point, positive into the drain.
+
+    Each drain is fed by its own source, whose current ngspice reports from the + node through
+    the source, so the drain current is its negative.
+    """
+    currents = {}
+    for device, source in spec["drains"].items():
+        name = f"i({source})"
+        if name not in wave:
+            raise MeasureError(f"no {name} in the raw file")
+        currents[device] = (-wave[name]).tolist()
+    out = {"currents": currents}
+    if spec.get("sweep"):
+        gate = wave.get(spec["sweep"])
+        if gate is None:
+            raise MeasureError(f"no {spec['sweep']} in the raw file")
+        out["gate"] = gate.tolist()
+    return out
+
+
+def gate_capacitance(wave, spec, thresholds=None):
+    """Gate capacitance from the AC current of each gate source, driven with 1 V."""
+    frequency = wave.get("frequency")
+    if frequency is None or frequency.size != 1:
+        raise MeasureError("gate capacitance needs one AC frequency")
+    omega = 2 * np.pi * float(frequency[0].real)
+    capacitance = {}
+    for device, source in spec["gates"].items():
+        name = f"i({source})"
+        if name not in wave:
+            raise MeasureError(f"no {name} in the raw file")
+        value = -float(wave[name][0].imag) / omega
+        if value <= 0:
+            raise MeasureError(f"{device}: gate capacitance {value:.4g} F is not positive")
+        capacitance[device] = value
+    return {"capacitance": capacitance}
+
+
+MEASURES = {"transition": transition, "static": static_state, "drive": drive_current,
+            "currents": drain_currents, "capacitance": gate_capacitance}

@@ -34,15 +34,16 @@ def read_raw(path):
         points = int(fields["No. Points"])
     except (KeyError, ValueError):
         raise RawError(f"{path}: header lacks the variable or point count") from None
-    if "complex" in fields.get("Flags", ""):
-        raise RawError(f"{path}: complex data is not read here")
     if len(names) != count:
         raise RawError(f"{path}: {len(names)} variable names for {count} variables")
 
+    # complex plots (AC) hold a real and an imaginary double for every value
+    complex_data = "complex" in fields.get("Flags", "")
+    width = 16 if complex_data else 8
     body = data[marker + len(b"Binary:\n"):]
-    if len(body) != 8 * count * points:
-        raise RawError(f"{path}: {len(body)} bytes of data, {8 * count * points} expected")
-    values = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if len(body) != width * count * points:
+        raise RawError(f"{path}: {len(body)} bytes of data, {width * count * points} expected")
+    values = np.frombuffer(body, dtype="<c16" if complex_data else "<f8").reshape(points, count)
     if not np.all(np.isfinite(values)):
         raise RawError(f"{path}: data holds nan or inf")
     return {name: values[:, column].copy() for column, name in enumerate(names)}

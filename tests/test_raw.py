@@ -14,7 +14,7 @@ def header(names=NAMES, points=len(ROWS), count=None, flags="real"):
     count = len(names) if count is None else count
     lines = ["Title: * iptherm test", "Date: Thu Jan  1 00:00:00  1970", "Plotname: Transient Analysis",
              f"Flags: {flags}", f"No. Variables: {count}", f"No. Points: {points}", "Variables:"]
-    kinds = {"t": "time", "v": "voltage", "i": "current"}
+    kinds = {"t": "time", "v": "voltage", "i": "current", "f": "frequency"}
     lines += [f"\t{k}\t{name}\t{kinds[name[0].lower()]}" for k, name in enumerate(names)]
     return ("\n".join(lines) + "\n").encode()
 
@@ -54,9 +54,9 @@ def test_extra_row(tmp_path):
     (header(points=3), b"Binary:\n", "bytes of data"),
     (header().replace(b"No. Points: 4\n", b""), b"Binary:\n", "point count"),
     (header().replace(b"No. Variables: 3", b"No. Variables: three"), b"Binary:\n", "variable or point count"),
-    (header(flags="complex"), b"Binary:\n", "complex"),
+    (header(flags="complex"), b"Binary:\n", "bytes of data"),
 ], ids=["no-binary", "count-high", "count-low", "points-high", "points-low", "no-points",
-        "count-word", "complex"])
+        "count-word", "complex-flag-real-body"])
 def test_garbled_header(tmp_path, head, marker, message):
     with pytest.raises(RawError, match=message):
         read_raw(write(tmp_path / "p0.raw", head=head, marker=marker))
@@ -90,3 +90,27 @@ def test_ngspice_raw(tmp_path, cases):
     assert sorted(wave) == ["v(1)", "v(2)"]
     assert wave["v(1)"].tolist() == pytest.approx([1.5], rel=1e-9, abs=0)
     assert wave["v(2)"].tolist() == pytest.approx([1.125], rel=1e-9, abs=0)
+
+
+# COMPLEX PLOTS
+def test_complex_read_back(tmp_path):
+    rows = [[1e6 + 0j, 0.5 - 2j, -1e-9 + 3e-6j], [2e6 + 0j, 0.25 - 1j, -2e-9 + 6e-6j]]
+    head = header(names=("frequency", "V(A)", "I(Vg)"), points=2, flags="complex")
+    path = tmp_path / "p0.raw"
+    path.write_bytes(head + b"Binary:\n" + np.asarray(rows, dtype="<c16").tobytes())
+    wave = read_raw(path)
+    assert wave["i(vg)"].dtype == np.complex128
+    assert wave["v(a)"].tolist() == [0.5 - 2j, 0.25 - 1j]
+    assert wave["i(vg)"].imag.tolist() == [3e-6, 6e-6]
+
+
+def test_ngspice_ac_capacitor(tmp_path):
+    # 1 pF at 1 MHz from a 1 V source: the source carries -j 2 pi f C
+    (tmp_path / "cap.sp").write_text("* capacitor\nv1 1 0 dc 0 ac 1\nc1 1 0 1p\n.control\nset filetype=binary\n"
+                                     "ac lin 1 1e6 1e6\nwrite out.raw i(v1)\nquit\n.endc\n.end\n")
+    run = subprocess.run(["ngspice", "-b", "cap.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    wave = read_raw(tmp_path / "out.raw")
+    current = complex(wave["i(v1)"][0])
+    assert -current.imag / (2 * np.pi * 1e6) == pytest.approx(1e-12, rel=1e-6)
+    assert abs(current.real) < 1e-9 * abs(current.imag)

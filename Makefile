@@ -1,12 +1,13 @@
 PYTHON := .venv/bin/python
 CORNERS := typ_1p20V_25C typ_0p90V_125C
 CELLS := sg13g2_nand2_2 sg13g2_o21ai_1
+PROCESSES := tt
 export PDK_ROOT ?= /opt/pdk
 
 # dependencies as pyproject.toml lists them; the package itself runs from the checkout
 DEPENDENCIES = $(shell python3 -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(chr(39) + d + chr(39) for d in p["dependencies"] + p["optional-dependencies"]["test"]))')
 
-.PHONY: setup libs test signoff pending bench clean
+.PHONY: all setup libs device device-report test signoff pending bench clean
 
 setup: .venv/ready
 
@@ -15,19 +16,35 @@ setup: .venv/ready
 	$(PYTHON) -m pip install --no-cache-dir --quiet $(DEPENDENCIES)
 	touch $@
 
-# status 3 is a library with a cell or arc left out, accepted only when signoff/pending lists it
-libs: setup
-	@left_out=0; \
-	for corner in $(CORNERS); do \
+# status 3 is a library or law with something left out, accepted only when signoff/pending lists it
+RUN_LIBS = for corner in $(CORNERS); do \
 		$(PYTHON) -m iptherm.cli characterize --corner $$corner --cells $(CELLS); status=$$?; \
 		if [ $$status -eq 3 ]; then left_out=1; elif [ $$status -ne 0 ]; then exit 1; fi; \
-	done; \
-	if [ $$left_out -eq 1 ]; then $(PYTHON) -m iptherm.pending || exit 1; fi
+	done
+RUN_DEVICE = $(PYTHON) -m iptherm.cli device --process $(PROCESSES); status=$$?; \
+	if [ $$status -eq 3 ]; then left_out=1; elif [ $$status -ne 0 ]; then exit 1; fi
+CHECK_LEFT_OUT = if [ $$left_out -eq 1 ]; then $(PYTHON) -m iptherm.pending || exit 1; fi
+
+# main job
+all: setup
+	@left_out=0; $(RUN_LIBS); $(RUN_DEVICE); $(CHECK_LEFT_OUT)
+
+libs: setup
+	@left_out=0; $(RUN_LIBS); $(CHECK_LEFT_OUT)
+
+device: setup
+	@left_out=0; $(RUN_DEVICE); $(CHECK_LEFT_OUT)
+
+# reports/device.md and its plots, at every process
+device-report: PROCESSES = tt ss ff
+device-report: device
+	$(PYTHON) -m iptherm.devreport --build build --out reports \
+		--run "make device-report at commit $$(git rev-parse --short HEAD) on $$(date -u +%F)"
 
 test: setup
 	$(PYTHON) -m pytest tests -q -p no:cacheprovider
 
-signoff: libs
+signoff: all
 	signoff run signoff/iptherm.toml
 
 pending: setup

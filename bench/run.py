@@ -37,7 +37,7 @@ def commit():
 
 def main():
     workers = int(sys.argv[1]) if len(sys.argv) > 1 else len(os.sched_getaffinity(0))
-    for folder in ("cache", "results", "lib"):
+    for folder in ("cache", "results", "lib", "device"):
         shutil.rmtree(ROOT / "build" / folder, ignore_errors=True)
 
     # CHARACTERISATION
@@ -60,6 +60,10 @@ def main():
                              arc["rounds"], arc["transients"] / states, probes / states,
                              100 * arc["worst_probe"]["ratio"]))
         totals.append((corner, wall, cpu, stats, points))
+
+    # DEVICE STUDY
+    study = [sys.executable, "-m", "iptherm.cli", "device", "--process", "tt", "--workers", str(workers)]
+    device_runs = [run(study)[:2], run(study)[:2]]
 
     # SIGNOFF
     wall_signoff, _, _ = run(["signoff", "run", "signoff/iptherm.toml"])
@@ -87,6 +91,11 @@ def main():
     for corner, cell, pin, states, grid, rounds, transients, probes, worst in rows:
         lines.append(f"| {corner} | {cell} | {pin} | {states} | {grid} | {rounds} | {transients:.0f} "
                      f"| {probes:.0f} | {worst:.0f}% |")
+    lines += ["", "The device study at tt (`iptherm.cli device --process tt`), as `make all` runs it in CI, "
+              "first from an empty cache and then again from the cache, as the signoff bench and its fault see it:",
+              "", "| run | wall s | CPU s |", "|---|---|---|"]
+    for label, (wall, cpu) in zip(("empty cache", "cached"), device_runs):
+        lines.append(f"| {label} | {wall:.1f} | {cpu:.1f} |")
     lines += ["", f"`signoff run signoff/iptherm.toml` took {wall_signoff:.1f} s of wall time. "
               "Its checks took (seconds, as report.json gives them):", "",
               "| check | seconds |", "|---|---|"]

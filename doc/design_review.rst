@@ -51,7 +51,7 @@ Rows 1 to 13 are the findings of the design review held on the plan before any d
      - PMOS mobility sign. With Id, Vds and Vt negative, the formula gives a negative mobility and the fit returns nan.
      - medium
      - Magnitudes for PMOS at Vgs = Vt - 0.3 V.
-     - Not built yet (``plan:part:device_study``).
+     - ``tests/test_device.py`` (synthetic square law of both signs); the ``pmos_mobility_check`` row of ``signoff run``, whose log-log fit would fail on a negative mobility.
    * - 9
      - Cache key. A change in the measurement code or in a kit OSDI file would hit the cache and return old results.
      - medium
@@ -66,7 +66,7 @@ Rows 1 to 13 are the findings of the design review held on the plan before any d
      - Two-point KT check. Vt(T) of the PMOS is curved, so a hand value over 25 to 125 C sits 10% from the fit with no fault.
      - high
      - The hand value is taken over the fit's end temperatures, -40 and 125 C.
-     - Not built yet (``plan:part:device_study``, ``plan:fault:pmos_sign``).
+     - The ``pmos_kt_hand`` and ``pmos_kt_hand_sign`` rows of ``signoff run`` (tt: fitted -0.2024 V against the two-point -0.2074 V, 2.4% apart, in the run of reports/device.md). The ``pmos_sign`` fault flips the sign of equation 3 in the fit and is caught by ``pmos_kt_hand`` at 197.6%.
    * - 12
      - Mux fault escape. Rise and fall delay of mux2_1 are 0.02% apart at one point, so swapping only the delay tables can pass.
      - medium
@@ -90,8 +90,8 @@ Rows 1 to 13 are the findings of the design review held on the plan before any d
    * - C
      - A factor of 2 in Cox doubles every extracted mobility. The fit and the check temperatures then agree with each other, and the row passes.
      - medium
-     - The device study must add a row that compares one long-channel NMOS and one PMOS mobility at 25 C with a hand value from the oxide thickness in the kit's model file, within 30%.
-     - Not built yet (``plan:part:device_study``, whose reason holds the rule).
+     - The device study adds a row that compares one long-channel NMOS and one PMOS mobility at 25 C with a hand value from the oxide thickness in the kit's model file, within 30%. The NMOS row passes at 21.6%. The PMOS row misses at 43.4% and stands in ``signoff/pending``. The PMOS card's toxo (1.97 nm) is no electrical thickness, because the AC gate capacitance in strong inversion is 12.2 fF/um2 against 17.5 fF/um2 from toxo (NMOS 12.7 against 15.4). A doubled Cox would move the PMOS figure to 28%, so only the NMOS row can catch a factor of 2 in Cox.
+     - The ``nmos_mobility_hand`` and ``pmos_mobility_hand`` rows of ``signoff run``; ``tests/test_device_models.py`` holds the AC Cox of both types between half and all of the toxo value.
    * - D
      - An arc whose crossover check finds several sign changes claims no crossover, drops out of the 20 mV row, and the row passes without it.
      - medium

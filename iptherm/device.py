@@ -80,6 +80,8 @@ def constant_current_threshold(gate, current, width_um, length_um, sign):
     if above.size == 0 or above[0] == 0:
         raise ExtractionError(f"|Id| does not cross {level:.3g} A inside the sweep")
     k = above[0]
+    if magnitude[k - 1] <= 0:
+        raise ExtractionError(f"|Id| is zero at {vg[k - 1]:.3g} V, next to the crossing, so log interpolation cannot run")
     low, high = np.log(magnitude[k - 1]), np.log(magnitude[k])
     vt = vg[k - 1] + (np.log(level) - low) * (vg[k] - vg[k - 1]) / (high - low)
     return sign * float(vt)
@@ -158,17 +160,28 @@ def ztc_gate(gate, current_cool, current_hot):
     cool = np.abs(np.asarray(current_cool, dtype=float))
     hot = np.abs(np.asarray(current_hot, dtype=float))
     difference = CubicSpline(vg, hot - cool)
-    sampled = hot - cool
+    signs = np.sign(hot - cool)
     live = np.minimum(cool, hot) >= MIN_ZTC_CURRENT
-    changes = [k for k in range(vg.size - 1)
-               if live[k] and live[k + 1] and np.sign(sampled[k]) != np.sign(sampled[k + 1])]
+
+    # a sample exactly on the crossing is skipped, so it is counted once and a touch not at all
+    changes = []
+    previous = None
+    for k in range(vg.size):
+        if not live[k]:
+            previous = None
+            continue
+        if signs[k] == 0:
+            continue
+        if previous is not None and signs[previous] != signs[k]:
+            changes.append((previous, k))
+        previous = k
     if not changes:
         raise ExtractionError("the drain currents at the two temperatures do not cross in the sweep")
     if len(changes) > 1:
-        where = ", ".join(f"{vg[k]:.3f}" for k in changes)
+        where = ", ".join(f"{vg[low]:.3f}" for low, _ in changes)
         raise ExtractionError(f"the drain currents cross {len(changes)} times (near {where} V)")
-    k = changes[0]
-    return float(brentq(difference, vg[k], vg[k + 1], xtol=1e-9))
+    low, high = changes[0]
+    return float(brentq(difference, vg[low], vg[high], xtol=1e-9))
 
 
 def percent(value, reference):
@@ -334,6 +347,16 @@ def fit_laws(study):
             kept.remove(worst)
         vt0_of = dict(zip(kept, vt0s))
         kept = [length for length in kept if errors[length] <= VT_CHECK_MV]
+
+        # a length outside the law is judged against the final KT1 and KT1L, with its own Vt(T0)
+        for length in LENGTHS_UM:
+            if length in kept:
+                continue
+            kt = kt1 + kt1l / length
+            fitted = [study.vt[(kind, length, t)] - sign * kt * x_of(t) for t in FIT_TEMPS_C]
+            law = threshold_law(float(np.mean(fitted)), kt, np.array(CHECK_TEMPS_C), sign)
+            measured = np.array([study.vt[(kind, length, t)] for t in CHECK_TEMPS_C])
+            errors[length] = float(np.max(np.abs(law - measured)) * 1e3)
         for length in LENGTHS_UM:
             law = per_length[length]
             law["mobility_check_pct"] = max(
@@ -439,7 +462,7 @@ def result(study):
                 "vt_check_mv": fits["vt_check_mv"][length], "in_threshold_law": length in fits["lengths"],
                 "joint_vt0": fits["vt0"].get(length),
                 "mobility_check_pct": law["mobility_check_pct"],
-                    "in_mobility_law": bool(law["mobility_check_pct"] <= MOBILITY_CHECK_PCT),
+                "in_mobility_law": bool(law["mobility_check_pct"] <= MOBILITY_CHECK_PCT),
                 "ztc": {"gate_v": ztc["gate"], f"current_{ZTC_TEMPS_C[0]}C_a": ztc["current_cool"],
                         f"current_{ZTC_TEMPS_C[1]}C_a": ztc["current_hot"], "difference_pct": ztc["difference_pct"]},
             }

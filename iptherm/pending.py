@@ -8,8 +8,9 @@ from pathlib import Path
 
 ACCURACY_CHECKS = ("arcs", "reference", "spec", "rebuilt")
 SIGNOFF_CHECKS = ("lock", "liberty", "logic", "arcs", "reference", "spec", "rebuilt", "goals", "faults")
+HAND_ROW = "*_hand*"     # spec rows against a hand value, which are no accuracy gate
 ROW = re.compile(r"^(\S+)\s+(\S.*)$")
-MEASURED = re.compile(r"\d(\.\d+)?\s*(%|ps)")
+MEASURED = re.compile(r"\d(\.\d+)?\s*(%|ps|mV)")
 
 
 class PendingError(RuntimeError):
@@ -59,14 +60,26 @@ def read_misses(results):
     return misses
 
 
+def read_device(folder):
+    """Device misses and the processes studied, from build/device/<process>.json."""
+    misses, processes = [], set()
+    for path in sorted(Path(folder).glob("*.json")):
+        data = json.loads(path.read_text())
+        processes.add(data["process"])
+        misses += data["misses"]
+    return misses, processes
+
+
 def miss_keys(miss):
+    if miss["kind"] == "device":
+        return [f"plan:device:{miss['device']}/L{miss['length_um']:g}/{miss['process']}"]
     cell, corner = miss["cell"], miss["corner"]
     if miss["kind"] == "cell":
         return [f"iptherm:liberty:{cell}/{corner}/present", f"plan:miss:{cell}/*/{corner}"]
     return [f"plan:miss:{cell}/{miss['pin']}/{corner}"]
 
 
-def check(rows, config, misses, corners_run):
+def check(rows, config, misses, corners_run, processes_run=()):
     """Problems of a pending list, one line each; an empty list passes."""
     problems = []
     name = config["name"]
@@ -89,20 +102,25 @@ def check(rows, config, misses, corners_run):
             elif kind == "corner":
                 if part in built:
                     problems.append(f"line {number}: {key} stands, but the corner has a lib")
-            elif kind == "miss":
-                corner = part.rsplit("/", 1)[-1]
+            elif kind in ("miss", "device"):
+                where = part.rsplit("/", 1)[-1]
+                run = corners_run if kind == "miss" else processes_run
                 if not MEASURED.search(reason):
                     problems.append(f"line {number}: {key} gives no measured error")
-                if corner not in corners_run:
-                    problems.append(f"line {number}: {key} names corner {corner}, which was not run")
+                if where not in run:
+                    problems.append(f"line {number}: {key} names {where}, which was not run")
                 elif not any(key in miss_keys(m) for m in misses):
                     problems.append(f"line {number}: {key} stands, but nothing of it missed")
             else:
-                problems.append(f"line {number}: {key} is no part, corner, fault or miss key")
+                problems.append(f"line {number}: {key} is no part, corner, fault, miss or device key")
         elif fnmatch.fnmatch(name, parts[0]) and len(parts) in (2, 3):
             check_name = parts[1]
             covered = [c for c in ACCURACY_CHECKS if fnmatch.fnmatch(c, check_name)]
-            if covered:
+            hand = check_name == "spec" and len(parts) == 3 and fnmatch.fnmatch(parts[2], HAND_ROW) \
+                and "*" not in parts[2]
+            if hand and not MEASURED.search(reason):
+                problems.append(f"line {number}: {key} gives no measured figure")
+            elif covered and not hand:
                 problems.append(f"line {number}: {key} is an accuracy row ({covered[0]}); "
                                 "it can never stand on the list")
             elif check_name not in SIGNOFF_CHECKS:
@@ -122,13 +140,16 @@ def main(argv=None):
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--config", default="signoff/iptherm.toml")
     parser.add_argument("--results", default="build/results")
+    parser.add_argument("--device", default="build/device")
     args = parser.parse_args(argv)
     try:
         rows = read_rows(args.pending)
         config = read_config(args.config)
         misses = read_misses(args.results)
         corners = {path.name for path in Path(args.results).glob("*") if path.is_dir()}
-        problems = check(rows, config, misses, corners)
+        device_misses, processes = read_device(args.device)
+        misses += device_misses
+        problems = check(rows, config, misses, corners, processes)
     except (PendingError, tomllib.TOMLDecodeError, OSError, KeyError, json.JSONDecodeError) as error:
         print(f"pending: {error}", file=sys.stderr)
         return 1

@@ -8,15 +8,19 @@ PROJECT = Path(__file__).resolve().parent.parent
 FAKE = PROJECT / "tests" / "cases" / "fake_python.sh"
 
 
-def make_libs(tmp_path, characterize, pending):
+def make(tmp_path, target, characterize=0, device=0, pending=0):
     calls = tmp_path / "calls"
     calls.touch()
     env = dict(os.environ, FAKE_CALLS=str(calls), FAKE_CHARACTERIZE_STATUS=str(characterize),
-               FAKE_PENDING_STATUS=str(pending))
-    run = subprocess.run(["make", "--no-print-directory", "-o", ".venv/ready", "libs", f"PYTHON={FAKE}",
+               FAKE_DEVICE_STATUS=str(device), FAKE_PENDING_STATUS=str(pending))
+    run = subprocess.run(["make", "--no-print-directory", "-o", ".venv/ready", target, f"PYTHON={FAKE}",
                           "CORNERS=typ_1p20V_25C typ_0p90V_125C"],
                          cwd=PROJECT, env=env, capture_output=True, text=True)
     return run.returncode, calls.read_text().splitlines()
+
+
+def count(calls, word):
+    return sum(1 for call in calls if word in call)
 
 
 @pytest.mark.parametrize("characterize, pending, status, pending_run", [
@@ -27,8 +31,27 @@ def make_libs(tmp_path, characterize, pending):
     (2, 0, 2, False),
 ])
 def test_libs_status(tmp_path, characterize, pending, status, pending_run):
-    returncode, calls = make_libs(tmp_path, characterize, pending)
+    returncode, calls = make(tmp_path, "libs", characterize=characterize, pending=pending)
     assert returncode == status
-    assert any("iptherm.pending" in call for call in calls) == pending_run
-    runs = [call for call in calls if "iptherm.cli" in call]
-    assert len(runs) == (2 if characterize in (0, 3) else 1)
+    assert (count(calls, "iptherm.pending") == 1) == pending_run
+    assert count(calls, "characterize") == (2 if characterize in (0, 3) else 1)
+    assert count(calls, " device") == 0
+
+
+@pytest.mark.parametrize("characterize, device, pending, status, pending_runs", [
+    (0, 0, 1, 0, 0),
+    (3, 0, 0, 0, 1),
+    (0, 3, 0, 0, 1),
+    (3, 3, 0, 0, 1),
+    (0, 3, 1, 2, 1),
+    (0, 1, 0, 2, 0),
+    (1, 0, 0, 2, 0),
+])
+def test_all_status(tmp_path, characterize, device, pending, status, pending_runs):
+    returncode, calls = make(tmp_path, "all", characterize=characterize, device=device, pending=pending)
+    assert returncode == status
+    assert count(calls, "iptherm.pending") == pending_runs
+    # the list is checked once, after every corner and the device study have run
+    if pending_runs:
+        assert "iptherm.pending" in calls[-1]
+    assert count(calls, " device") == (0 if characterize == 1 else 1)

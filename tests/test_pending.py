@@ -19,7 +19,7 @@ kit = "ihp-sg13g2"
 """
 
 
-def project(tmp_path, rows, misses=()):
+def project(tmp_path, rows, misses=(), device_misses=None):
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "iptherm.toml").write_text(CONFIG)
     (tmp_path / "signoff" / "limits.toml").write_text(LIMITS)
@@ -27,9 +27,13 @@ def project(tmp_path, rows, misses=()):
     corner = tmp_path / "results" / "typ_0p90V_125C"
     corner.mkdir(parents=True)
     (corner / "misses.json").write_text(json.dumps(list(misses)))
+    device = tmp_path / "device"
+    device.mkdir()
+    if device_misses is not None:
+        (device / "tt.json").write_text(json.dumps({"process": "tt", "misses": list(device_misses)}))
     return ["--pending", str(tmp_path / "signoff" / "pending"),
             "--config", str(tmp_path / "signoff" / "iptherm.toml"),
-            "--results", str(tmp_path / "results")]
+            "--results", str(tmp_path / "results"), "--device", str(device)]
 
 
 ARC_MISS = {"kind": "arc", "cell": "sg13g2_o21ai_1", "corner": "typ_0p90V_125C", "pin": "B1"}
@@ -79,13 +83,13 @@ def test_miss_of_corner_not_run(tmp_path, capsys):
     rows = [("plan:miss:sg13g2_o21ai_1/B1/slow_1p08V_m40C", "rise_transition 5.9% off")]
     assert pending.main(project(tmp_path, rows, [ARC_MISS])) == 1
     out = capsys.readouterr().out
-    assert "names corner slow_1p08V_m40C, which was not run" in out
+    assert "names slow_1p08V_m40C, which was not run" in out
     assert "miss not listed: plan:miss:sg13g2_o21ai_1/B1/typ_0p90V_125C" in out
 
 
 def test_unknown_plan_kind(tmp_path, capsys):
     assert pending.main(project(tmp_path, [("plan:wish:faster", "not built yet")])) == 1
-    assert "is no part, corner, fault or miss key" in capsys.readouterr().out
+    assert "is no part, corner, fault, miss or device key" in capsys.readouterr().out
 
 
 def test_unknown_signoff_check(tmp_path, capsys):
@@ -128,3 +132,60 @@ def test_corner_key(tmp_path, capsys):
     capsys.readouterr()
     assert pending.main(arguments) == 1
     assert "plan:corner:typ_1p50V_25C stands, but the corner has a lib" in capsys.readouterr().out
+
+
+# DEVICE LAWS
+DEVICE_MISS = {"kind": "device", "device": "sg13_lv_pmos", "length_um": 0.13, "process": "tt",
+               "law": "threshold", "error": "5.20 mV"}
+DEVICE_KEY = "plan:device:sg13_lv_pmos/L0.13/tt"
+
+
+def test_device_miss_listed(tmp_path, capsys):
+    rows = [(DEVICE_KEY, "threshold law 5.20 mV off the extraction at the check temperatures")]
+    assert pending.main(project(tmp_path, rows, device_misses=[DEVICE_MISS])) == 0
+    assert "clean" in capsys.readouterr().out
+
+
+def test_device_miss_not_listed(tmp_path, capsys):
+    assert pending.main(project(tmp_path, [], device_misses=[DEVICE_MISS])) == 1
+    assert f"miss not listed: {DEVICE_KEY}" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("reason, misses, rule", [
+    ("threshold law misses", [DEVICE_MISS], "gives no measured error"),
+    ("threshold law 5.20 mV off", [], "nothing of it missed"),
+], ids=["no-error", "stale"])
+def test_device_row_rules(tmp_path, capsys, reason, misses, rule):
+    assert pending.main(project(tmp_path, [(DEVICE_KEY, reason)], device_misses=misses)) == 1
+    assert rule in capsys.readouterr().out
+
+
+def test_device_row_of_process_not_run(tmp_path, capsys):
+    rows = [("plan:device:sg13_lv_pmos/L0.13/ss", "threshold law 5.20 mV off")]
+    assert pending.main(project(tmp_path, rows, device_misses=[])) == 1
+    assert "names ss, which was not run" in capsys.readouterr().out
+
+
+def test_garbled_device_file(tmp_path, capsys):
+    arguments = project(tmp_path, [], device_misses=[])
+    (tmp_path / "device" / "tt.json").write_text('{"process": "tt", "mis')
+    assert pending.main(arguments) == 1
+    assert "pending: " in capsys.readouterr().err
+
+
+# HAND-VALUE ROWS
+def test_hand_row_with_figure(tmp_path, capsys):
+    rows = [("iptherm:spec:pmos_mobility_hand", "43.4% against 30%; the model's gate capacitance is below toxo's")]
+    assert pending.main(project(tmp_path, rows)) == 0
+    assert "clean" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("key, reason, rule", [
+    ("iptherm:spec:pmos_mobility_hand", "the model's gate capacitance is below toxo's", "gives no measured figure"),
+    ("iptherm:spec:*_hand", "43.4% against 30%", "accuracy row"),
+    ("iptherm:spec:pmos_vt_check", "5.2 mV against 5 mV", "accuracy row"),
+    ("iptherm:spec:pmos_ztc_current", "1.1% against 1%", "accuracy row"),
+], ids=["no-figure", "wildcard", "vt-check", "ztc"])
+def test_hand_row_rules(tmp_path, capsys, key, reason, rule):
+    assert pending.main(project(tmp_path, [(key, reason)])) == 1
+    assert rule in capsys.readouterr().out

@@ -1,8 +1,9 @@
 #!/bin/sh
 # stands in for the venv's python in tests of the make targets
 echo "$*" >> "$FAKE_CALLS"
-case "$2" in
-    iptherm.cli) exit "${FAKE_CHARACTERIZE_STATUS:-0}" ;;
-    iptherm.pending) exit "${FAKE_PENDING_STATUS:-0}" ;;
+case "$2 $3" in
+    "iptherm.cli characterize") exit "${FAKE_CHARACTERIZE_STATUS:-0}" ;;
+    "iptherm.cli device") exit "${FAKE_DEVICE_STATUS:-0}" ;;
+    "iptherm.pending "*) exit "${FAKE_PENDING_STATUS:-0}" ;;
 esac
 exit 99

@@ -2,19 +2,21 @@
 
 iptherm characterises IHP SG13G2 standard cells at supply and temperature corners that the kit does not ship. It runs ngspice in batch on the kit's own cell netlists and device models, measures the raw files with NumPy, and writes NLDM Liberty that OpenSTA and Yosys read. The units, thresholds, slew derate and index grids come from the kit's shipped typ_1p20V_25C header; every table value comes from our own runs.
 
-Build step 1 is in place: the engine, and sg13g2_nand2_2 and sg13g2_o21ai_1 at typ_1p20V_25C and typ_0p90V_125C. Everything else that the specification names stands in `signoff/pending`.
+A device study fits the threshold voltage and effective mobility of the kit's sg13_lv_nmos and sg13_lv_pmos against temperature, and finds the ZTC gate voltage of each channel length (reports/device.md).
+
+Build steps 1 and 2 are in place: the engine, sg13g2_nand2_2 and sg13g2_o21ai_1 at typ_1p20V_25C and typ_0p90V_125C, and the device study. Everything else that the specification names stands in `signoff/pending`.
 
 ## Fresh machine
 
-Set up and run the main job (characterise every cell and corner built so far into `build/lib` and print where each library went):
+Set up and run the main job (characterise every cell and corner built so far into `build/lib`, and run the device study at tt into `build/device`):
 
-    make libs
+    make all
 
 Run the tests:
 
     make test
 
-Both create `.venv` in the checkout on first use and install the packages that `pyproject.toml` lists (NumPy, and pytest for the tests). PDK_ROOT defaults to /opt/pdk.
+Both create `.venv` in the checkout on first use and install the packages that `pyproject.toml` lists (NumPy, SciPy, Matplotlib, and pytest for the tests). PDK_ROOT defaults to /opt/pdk.
 
 ## Tools
 
@@ -51,7 +53,19 @@ A supply that is not a positive number, a temperature that is not a number, and 
 | 2 | bad options (argparse) |
 | 3 | the library is written, but a cell or arc asked for is left out |
 
-`make libs` accepts status 3 only when `python -m iptherm.pending` then finds every miss listed in `signoff/pending`.
+`make libs`, `make device` and `make all` accept status 3 only when `python -m iptherm.pending`, run once at the end, finds every miss listed in `signoff/pending`.
+
+### Device study
+
+    python -m iptherm.cli device --process tt ss ff
+
+| option | meaning |
+|---|---|
+| `--process` | process corners of cornerMOSlv.lib to study; default tt |
+| `--bench` | print only the figures, as `name = value`, for the signoff bench |
+| `--workers`, `--build` | as for `characterize` |
+
+Each process gives `build/device/<process>.json` with the extracted thresholds, mobilities, fitted laws and ZTC points, and the figures that the signoff rows hold. A length whose fitted law misses a check temperature is left out of that law and printed as a `plan:device:...` row for `signoff/pending`, with exit status 3. `make device-report` runs tt, ss and ff and writes `reports/device.md` and its plots through `python -m iptherm.devreport`.
 
 The result cache in `build/cache` is keyed by deck hash and holds derived data only. Entries are written through a temporary file and renamed into place. An entry that cannot be read is named on stderr and run again.
 
@@ -67,6 +81,7 @@ The result cache in `build/cache` is keyed by deck hash and holds derived data o
 | iptherm/nldm.py, characterize.py | interpolation, grid refinement, the corner run |
 | iptherm/liberty.py, libread.py | Liberty writer and reader |
 | iptherm/powerbench.py | capacitance, leakage and energy against direct runs, a signoff bench |
+| iptherm/device.py, devreport.py | device study (threshold, mobility, ZTC) and its report |
 | iptherm/pending.py | the rules of the pending list |
 | bench/ | benchmark of the characterisation, and the deck offset against signoff |
 | reports/ | committed reports, each naming its run |
@@ -77,8 +92,11 @@ The result cache in `build/cache` is keyed by deck hash and holds derived data o
 | target | does |
 |---|---|
 | `setup` | `.venv` with the dependencies |
-| `libs` | the main job |
+| `all` | the main job: `libs`, then `device` |
+| `libs` | every cell and corner built so far |
+| `device` | the device study at tt |
+| `device-report` | the device study at tt, ss and ff, and `reports/device.md` |
 | `test` | unit tests and the second-simulation checks |
-| `signoff` | `libs`, then `signoff run` |
+| `signoff` | `all`, then `signoff run` |
 | `pending` | prints `signoff/pending` and checks its rules |
 | `bench` | `bench/run.py`, which rewrites `reports/bench.md` |

@@ -1,6 +1,6 @@
 PYTHON := .venv/bin/python
 CORNERS := typ_1p20V_25C typ_0p90V_125C
-CELLS := sg13g2_nand2_2 sg13g2_o21ai_1
+CELLS := sg13g2_inv_1 sg13g2_nand2_2 sg13g2_o21ai_1 sg13g2_a22oi_1 sg13g2_xnor2_1 sg13g2_mux2_1 sg13g2_buf_8
 PROCESSES := tt
 export PDK_ROOT ?= /opt/pdk
 

@@ -216,10 +216,118 @@ GATES = {
     "buf": lambda values: values[0],
     "not": lambda values: 1 - values[0],
 }
+UDP_FILE = "sg13g2_udp.v"
+INPUT_SYMBOLS = {"0": {0}, "1": {1}, "x": {None}, "?": {0, 1, None}, "b": {0, 1}}
+OUTPUT_SYMBOLS = {"0": 0, "1": 1, "x": None}
 
 
-def verilog_gates(path, cell):
-    """Gate instances (kind, output, inputs) of the cell's module, in order."""
+@dataclass(frozen=True)
+class Primitive:
+    name: str
+    inputs: tuple      # header order, which the table columns follow
+    rows: tuple        # ((input symbols), output level or None for x)
+    sequential: bool = False
+
+    def value(self, levels):
+        """Output for binary levels given in header order."""
+        if self.sequential:
+            raise CellError(f"{self.name} is a sequential primitive (its rows carry a state column), "
+                            "which is not read here")
+        vector = tuple(levels)
+        if len(vector) != len(self.inputs):
+            raise CellError(f"{self.name} takes {len(self.inputs)} inputs, not {len(vector)}")
+        outputs = {out for symbols, out in self.rows
+                   if all(level in INPUT_SYMBOLS[s] for s, level in zip(symbols, vector))}
+        if len(outputs) > 1:
+            raise CellError(f"{self.name}: rows disagree at {self._label(vector)}")
+        if outputs in (set(), {None}):
+            raise CellError(f"{self.name} gives x at {self._label(vector)}")
+        return outputs.pop()
+
+    def _label(self, vector):
+        return " ".join(f"{name}={level}" for name, level in zip(self.inputs, vector))
+
+
+def _declared(body, keyword):
+    names = []
+    for match in re.finditer(rf"\b{keyword}\b([^;]*);", body):
+        names.extend(name.strip() for name in match.group(1).split(",") if name.strip())
+    return names
+
+
+def _read_primitive(path, name, ports, body):
+    where = f"{path}: primitive {name}"
+    if len(ports) < 2:
+        raise CellError(f"{where} needs an output and at least one input")
+    output, inputs = ports[0], tuple(ports[1:])
+    if not re.search(r"\bendtable\b", body):
+        raise CellError(f"{where} has no endtable")
+    match = re.search(r"\btable\b(.*?)\bendtable\b", body, re.S)
+    if not match:
+        raise CellError(f"{where} has no table")
+    head = body[:match.start()]
+    lines = [line.strip() for line in match.group(1).split(";") if line.strip()]
+    if any(line.count(":") == 2 for line in lines) or _declared(head, "reg"):
+        return Primitive(name, inputs, (), sequential=True)
+
+    # declarations against the header
+    if _declared(head, "output") != [output]:
+        raise CellError(f"{where}: output declaration does not name {output} alone")
+    if sorted(_declared(head, "input")) != sorted(inputs):
+        raise CellError(f"{where}: input declaration does not match the header ports {', '.join(inputs)}")
+
+    rows = []
+    for line in lines:
+        if line.count(":") != 1:
+            raise CellError(f"{where}: row {line!r} is not 'inputs : output'")
+        left, right = (part.split() for part in line.split(":"))
+        symbols = [symbol.lower() for word in left for symbol in word]
+        unknown = [s for s in symbols if s not in INPUT_SYMBOLS]
+        if unknown:
+            raise CellError(f"{where}: row {line!r} holds the unknown input symbol {unknown[0]!r}")
+        if len(right) != 1:
+            raise CellError(f"{where}: row {line!r} does not give one output symbol")
+        if right[0].lower() not in OUTPUT_SYMBOLS:
+            raise CellError(f"{where}: row {line!r} holds the unknown output symbol {right[0]!r}")
+        if len(symbols) != len(inputs):
+            raise CellError(f"{where}: row {line!r} has {len(symbols)} input columns, "
+                            f"the header has {len(inputs)} inputs")
+        rows.append((tuple(symbols), OUTPUT_SYMBOLS[right[0].lower()]))
+    if not rows:
+        raise CellError(f"{where} has an empty table")
+    return Primitive(name, inputs, tuple(rows))
+
+
+def read_primitives(path):
+    """User-defined primitives of a Verilog file, by name; sequential ones are kept only to refuse them."""
+    if not Path(path).is_file():
+        raise CellError(f"primitives file {path} not found")
+    text = Path(path).read_text()
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    text = re.sub(r"//[^\n]*", "", text)
+    # the kit guards each primitive with `ifdef/`define; every branch is read
+    text = re.sub(r"^\s*`[^\n]*", "", text, flags=re.M)
+    primitives = {}
+    marks = list(re.finditer(r"\b(endprimitive|primitive)\b", text))
+    for opening, closing in zip(marks[::2], marks[1::2] + [None]):
+        if opening.group(1) != "primitive" or closing is None or closing.group(1) != "endprimitive":
+            raise CellError(f"{path}: primitive and endprimitive do not pair up")
+        block = text[opening.end():closing.start()]
+        header = re.match(r"\s*(\w+)\s*\(([^)]*)\)\s*;", block)
+        if not header:
+            raise CellError(f"{path}: unreadable primitive header {block.strip()[:40]!r}")
+        name = header.group(1)
+        ports = [port.strip() for port in header.group(2).split(",")]
+        primitives[name] = _read_primitive(path, name, ports, block[header.end():])
+    return primitives
+
+
+def verilog_gates(path, cell, primitives=None):
+    """Gate instances (kind, output, inputs) of the cell's module, in order.
+
+    kind is a gate name from GATES or a Primitive from primitives (name -> Primitive).
+    """
+    primitives = primitives or {}
     text = Path(path).read_text()
     match = re.search(rf"^module\s+{cell}\s*\((.*?)^endmodule", text, re.S | re.M)
     if not match:
@@ -232,11 +340,17 @@ def verilog_gates(path, cell):
         words = statement.split(None, 1)
         if not words or words[0] in ("output", "input", "wire"):
             continue
-        kind = words[0]
+        kind = primitives.get(words[0], words[0])
         pins = re.fullmatch(r"\s*(?:\w+\s*)?\(([^)]*)\)\s*", words[1] if len(words) > 1 else "")
-        if kind not in GATES or not pins:
+        if (kind not in GATES and not isinstance(kind, Primitive)) or not pins:
             raise CellError(f"{cell}: the Verilog model holds {statement.strip()!r}, which is not read here")
         names = [name.strip() for name in pins.group(1).split(",")]
+        if isinstance(kind, Primitive):
+            if kind.sequential:
+                raise CellError(f"{cell}: {kind.name} is a sequential primitive, which is not read here")
+            if len(names) != len(kind.inputs) + 1:
+                raise CellError(f"{cell}: {kind.name} takes {len(kind.inputs) + 1} ports, "
+                                f"the instance gives {len(names)}")
         gates.append((kind, names[0], names[1:]))
     if not gates:
         raise CellError(f"{cell}: the Verilog model has no gates")
@@ -251,15 +365,25 @@ def verilog_value(gates, output, values):
         if not ready:
             raise CellError("the Verilog model has a loop or an undriven net")
         for kind, out, inputs in ready:
-            nets[out] = GATES[kind]([nets[name] for name in inputs])
+            levels = [nets[name] for name in inputs]
+            nets[out] = kind.value(levels) if isinstance(kind, Primitive) else GATES[kind](levels)
             pending.remove((kind, out, inputs))
     if output not in nets:
         raise CellError(f"the Verilog model does not drive {output}")
     return nets[output]
 
 
-def compare_verilog(path, cell, inputs, output, table):
-    """Input vectors at which the simulated truth table and the kit's Verilog model differ."""
-    gates = verilog_gates(path, cell)
+def compare_verilog(path, cell, inputs, output, table, primitives=None):
+    """Input vectors at which the simulated truth table and the kit's Verilog model differ.
+
+    primitives is the file of user-defined primitives; without it, the kit's sg13g2_udp.v beside
+    path is read when it is there.
+    """
+    if primitives is None:
+        beside = Path(path).with_name(UDP_FILE)
+        known = read_primitives(beside) if beside.exists() else {}
+    else:
+        known = read_primitives(primitives)
+    gates = verilog_gates(path, cell, known)
     return [key for key, level in table.items()
             if verilog_value(gates, output, dict(zip(inputs, key))) != level]

@@ -24,9 +24,15 @@ TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
 
 # STIMULUS
-T0 = 0.05e-9            # quiet time before the input edge
+QUIET_STEPS = 10        # steps of quiet input before the edge
+STEPS_PER_EDGE = 20     # time steps per output time constant, or per tenth of the ramp
+STEPS_PER_RAMP = 6      # at least, so that a fast edge into a heavy load is resolved
+MIN_STEP = 1e-13
+MAX_STEP = 4e-11
+TAIL_TAUS = 4           # window after the ramp, in output time constants
+TAIL_TIME = 100e-12
 SELF_LOAD = 0.005e-12   # output's own capacitance, for the first window only
-POINTS_PER_DECK = 24
+POINTS_PER_DECK = 96
 MAX_DOUBLINGS = 5
 
 
@@ -112,8 +118,9 @@ def probe_ratios(arc, percent, floor_ps, energy_percent):
 
 
 class CornerRun:
-    def __init__(self, engine, kit, corner, cells_wanted, results_root):
+    def __init__(self, engine, kit, corner, cells_wanted, results_root, points_per_deck=POINTS_PER_DECK):
         self.engine = engine
+        self.points_per_deck = points_per_deck
         self.kit = kit
         self.corner = corner
         self.cells = cells_wanted
@@ -171,16 +178,18 @@ class CornerRun:
             after = tuple(final[name] for name in info["inputs"])
             current = info["drive"][after]
             tau = (y * 1e-12 + SELF_LOAD) * vdd / current
-            step = min(max(max(tau, ramp / 10) / 40, 1e-13), 2e-11)
-            stop = T0 + ramp + times * (4 * tau + 1e-10)
+            step = min(max(tau, ramp / 10) / STEPS_PER_EDGE, ramp / STEPS_PER_RAMP)
+            step = min(max(step, MIN_STEP), MAX_STEP)
+            start = QUIET_STEPS * step
+            stop = start + ramp + times * (TAIL_TAUS * tau + TAIL_TIME)
             blocks.append("\n".join([
                 f"alter cload = {y * 1e-12:.6e}",
-                f"alter @vin[pwl] = [ 0 {v0:g} {T0:.6e} {v0:g} {T0 + ramp:.6e} {v1:g} ]",
+                f"alter @vin[pwl] = [ 0 {v0:g} {start:.6e} {v0:g} {start + ramp:.6e} {v1:g} ]",
                 f"tran {step:.4e} {stop:.6e}",
                 f"write p{number}.raw v({arc.pin.lower()}) v({arc.output.lower()}) i(vdd) i(vin)",
                 "destroy all"]))
             specs.append({"input": arc.pin.lower(), "output": arc.output.lower(), "vdd": vdd,
-                          "edge": edge, "sense": state.sense, "t0": T0, "load": y * 1e-12,
+                          "edge": edge, "sense": state.sense, "t0": start, "load": y * 1e-12,
                           "leakage_before": info["supply_leakage"][before],
                           "leakage_after": info["supply_leakage"][after]})
         deck = render("transition", **self._common(arc.cell), pin=arc.pin, state=state.label,
@@ -217,7 +226,8 @@ class CornerRun:
             info["supply_leakage"] = {key: point["supply_leakage"] for key, point in zip(keys, static)}
             info["drive"] = {key: point["current"] for key, point in zip(keys, drive)}
             try:
-                wrong = cells.compare_verilog(self.kit.verilog, name, info["inputs"], output, info["table"])
+                wrong = cells.compare_verilog(self.kit.verilog, name, info["inputs"], output, info["table"],
+                                              primitives=self.kit.udp)
             except cells.CellError as error:
                 info["failed"] = f"Verilog comparison could not run: {error}"
                 continue
@@ -250,8 +260,8 @@ class CornerRun:
             for item in wanted:
                 groups.setdefault((id(item[0]), item[1].label), []).append(item)
             for items in groups.values():
-                for start in range(0, len(items), POINTS_PER_DECK):
-                    chunk = items[start:start + POINTS_PER_DECK]
+                for start in range(0, len(items), self.points_per_deck):
+                    chunk = items[start:start + self.points_per_deck]
                     arc, state = chunk[0][0], chunk[0][1]
                     batch = [(x, y, edge, times[id(item)]) for item in chunk for x, y, edge in [item[2:]]]
                     jobs.append(self._transition_job(infos[arc.cell], arc, state, batch))

@@ -7,7 +7,7 @@ from pathlib import Path
 from . import cells as cellmod
 from . import device as devicemod
 from . import kit as kitmod
-from .characterize import CornerRun
+from .characterize import POINTS_PER_DECK, CornerRun
 from .engine import Engine, EngineError, write_atomic
 from .liberty import library_name, write_library
 
@@ -75,6 +75,8 @@ def characterize(args):
     corner = corner_from(args)
     if args.workers is not None and args.workers < 1:
         raise UsageError(f"--workers {args.workers}: give one or more")
+    if args.points_per_deck < 1:
+        raise UsageError(f"--points-per-deck {args.points_per_deck}: give one or more")
     kit = kitmod.Kit(args.kit)
     release = kitmod.release_cells()
     wanted = list(dict.fromkeys(args.cells or release))
@@ -88,7 +90,7 @@ def characterize(args):
     miss_file = folder / "misses.json"
     earlier = read_json(miss_file) if miss_file.exists() else []
     with Engine(kit, build=build, workers=args.workers, keep_raw=args.keep_raw) as engine:
-        misses = CornerRun(engine, kit, corner, wanted, results).run()
+        misses = CornerRun(engine, kit, corner, wanted, results, points_per_deck=args.points_per_deck).run()
         stats = dict(engine.stats)
 
     # keep earlier results of cells not asked for this time
@@ -181,6 +183,8 @@ def main(argv=None):
     run.add_argument("--build", default=str(kitmod.PROJECT / "build"))
     run.add_argument("--workers", type=int)
     run.add_argument("--keep-raw", action="store_true")
+    run.add_argument("--points-per-deck", type=int, default=POINTS_PER_DECK,
+                     help="transients that share one ngspice process and model load")
     run.set_defaults(action=characterize)
 
     study = commands.add_parser("device", help="threshold, mobility and ZTC of the LV MOSFETs")

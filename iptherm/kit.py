@@ -87,6 +87,7 @@ class Kit:
         self.spiceinit = self.path / "libs.tech" / "ngspice" / ".spiceinit"
         self.netlist = self.stdcell / "spice" / "sg13g2_stdcell.spice"
         self.verilog = self.stdcell / "verilog" / "sg13g2_stdcell.v"
+        self.udp = self.stdcell / "verilog" / "sg13g2_udp.v"
         self.lef = self.stdcell / "lef" / "sg13g2_stdcell.lef"
         for path in (self.models, self.spiceinit, self.netlist, self.lef):
             if not path.exists():

@@ -12,25 +12,45 @@ def integrate(t, y):
     return float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(t)))
 
 
-def crossing(t, v, level, rising, after=0.0):
-    """First time after `after` that v crosses level in the given direction, linearly interpolated."""
-    t = np.asarray(t)
-    v = np.asarray(v)
+def crossing(t, v, level, rising, after=0.0, smooth=False):
+    """First time after `after` that v crosses level in the given direction.
+
+    Between the two bracketing samples the crossing is linear. A smooth waveform (an output) takes
+    the cubic through the two samples either side instead, where those four are monotonic. The
+    input is a PWL source with breakpoints at its corners, so linear is exact there and a cubic
+    across a corner would not be.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
     if t.size < 2 or t.size != v.size:
         raise MeasureError("waveform has fewer than two samples or unequal lengths")
     if rising:
         hits = np.nonzero((v[:-1] < level) & (v[1:] >= level) & (t[1:] > after))[0]
     else:
         hits = np.nonzero((v[:-1] > level) & (v[1:] <= level) & (t[1:] > after))[0]
-    if hits.size == 0:
-        sense = "rising" if rising else "falling"
-        raise MeasureError(f"no {sense} crossing of {level:.6g} after {after:.6g} s")
     times = t[hits] + (level - v[hits]) * (t[hits + 1] - t[hits]) / (v[hits + 1] - v[hits])
-    times = times[times >= after]
-    if times.size == 0:
+    keep = times >= after
+    if not np.any(keep):
         sense = "rising" if rising else "falling"
         raise MeasureError(f"no {sense} crossing of {level:.6g} after {after:.6g} s")
-    return float(times[0])
+    k = int(hits[keep][0])
+    linear = float(times[keep][0])
+    if not smooth or k < 1 or k + 2 >= t.size:
+        return linear
+    window = v[k - 1:k + 3] if rising else -v[k - 1:k + 3]
+    if np.any(np.diff(window) < 0) or np.any(np.diff(t[k - 1:k + 3]) <= 0):
+        return linear
+
+    # cubic in the step's own time, so the fit stays well conditioned
+    span = t[k + 1] - t[k]
+    u = (t[k - 1:k + 3] - t[k]) / span
+    coefficients = np.polyfit(u, v[k - 1:k + 3] - level, 3)
+    roots = np.roots(coefficients)
+    inside = [r.real for r in roots if abs(r.imag) < 1e-9 and -1e-9 <= r.real <= 1 + 1e-9]
+    if not inside:
+        return linear
+    best = min(inside, key=lambda r: abs(t[k] + r * span - linear))
+    return float(t[k] + best * span)
 
 
 def settled(v, vdd, rising_out):
@@ -62,16 +82,16 @@ def transition(wave, spec, thresholds):
     rise_in_pct = thresholds["input_threshold_pct_rise" if rising_in else "input_threshold_pct_fall"]
     t_in = crossing(t, vin, vdd * rise_in_pct / 100, rising_in, spec["t0"])
     out_pct = thresholds["output_threshold_pct_rise" if rising_out else "output_threshold_pct_fall"]
-    t_out = crossing(t, vout, vdd * out_pct / 100, rising_out, spec["t0"])
+    t_out = crossing(t, vout, vdd * out_pct / 100, rising_out, spec["t0"], smooth=True)
     suffix = "rise" if rising_out else "fall"
     lower = vdd * thresholds[f"slew_lower_threshold_pct_{suffix}"] / 100
     upper = vdd * thresholds[f"slew_upper_threshold_pct_{suffix}"] / 100
     if rising_out:
-        t_first = crossing(t, vout, lower, True, spec["t0"])
-        t_second = crossing(t, vout, upper, True, t_first)
+        t_first = crossing(t, vout, lower, True, spec["t0"], smooth=True)
+        t_second = crossing(t, vout, upper, True, t_first, smooth=True)
     else:
-        t_first = crossing(t, vout, upper, False, spec["t0"])
-        t_second = crossing(t, vout, lower, False, t_first)
+        t_first = crossing(t, vout, upper, False, spec["t0"], smooth=True)
+        t_second = crossing(t, vout, lower, False, t_first, smooth=True)
     slew = (t_second - t_first) / thresholds["slew_derate_from_library"]
 
     # ENERGY

@@ -60,3 +60,138 @@ def test_verilog_undriven_output(tmp_path):
     path.write_text("module cell_a (Y, A);\n output Y;\n input A;\n not (Z, A);\nendmodule\n")
     with pytest.raises(cells.CellError, match="does not drive Y"):
         cells.compare_verilog(path, "cell_a", ["A"], "Y", {(0,): 1, (1,): 0})
+
+
+# USER-DEFINED PRIMITIVES
+MUX2 = ["A0", "A1", "S"]
+MUX4 = ["A0", "A1", "A2", "A3", "S0", "S1"]
+
+
+def mux2_table():
+    return {bits: bits[1] if bits[2] else bits[0] for bits in itertools.product((0, 1), repeat=3)}
+
+
+def verilog_table(kit, cell, inputs, output):
+    gates = cells.verilog_gates(kit.verilog, cell, cells.read_primitives(kit.udp))
+    return {bits: cells.verilog_value(gates, output, dict(zip(inputs, bits)))
+            for bits in itertools.product((0, 1), repeat=len(inputs))}
+
+
+def test_mux2_from_the_udp(kit):
+    inputs, outputs = cells.classify_ports(cells.read_subckt(kit.netlist, "sg13g2_mux2_1"))
+    assert (inputs, outputs) == (MUX2, ["X"])
+    table = verilog_table(kit, "sg13g2_mux2_1", MUX2, "X")
+    assert table == mux2_table()
+    assert cells.function_string(MUX2, table) == "(A1&S)|(A0&!S)"
+    assert cells.compare_verilog(kit.verilog, "sg13g2_mux2_1", MUX2, "X", table) == []
+    assert cells.compare_verilog(kit.verilog, "sg13g2_mux2_1", MUX2, "X", table, primitives=kit.udp) == []
+
+
+def test_side_states_of_xnor2_from_verilog(kit):
+    states = cells.side_states(["A", "B"], verilog_table(kit, "sg13g2_xnor2_1", ["A", "B"], "Y"))
+    for pin, other in (("A", "B"), ("B", "A")):
+        assert [(s.values, s.sense) for s in states[pin]] == [(((other, 0),), -1), (((other, 1),), 1)]
+        assert cells.timing_sense(states[pin]) == "non_unate"
+
+
+def test_side_states_of_mux2_from_verilog(kit):
+    states = cells.side_states(MUX2, verilog_table(kit, "sg13g2_mux2_1", MUX2, "X"))
+    # A0 and A1 follow at either level of the other data input
+    assert [(s.when, s.sense) for s in states["A0"]] == [("!A1&!S", 1), ("A1&!S", 1)]
+    assert [(s.when, s.sense) for s in states["A1"]] == [("!A0&S", 1), ("A0&S", 1)]
+    assert [(s.when, s.sense) for s in states["S"]] == [("!A0&A1", 1), ("A0&!A1", -1)]
+    assert cells.timing_sense(states["A0"]) == "positive_unate"
+    assert cells.timing_sense(states["S"]) == "non_unate"
+
+
+@pytest.mark.parametrize("vector", [(0, 1, 0), (1, 0, 1), (1, 1, 1)])
+def test_mux2_planted_difference(kit, vector):
+    table = mux2_table()
+    table[vector] = 1 - table[vector]
+    assert cells.compare_verilog(kit.verilog, "sg13g2_mux2_1", MUX2, "X", table) == [vector]
+
+
+def test_mux4_columns_follow_the_header(kit):
+    mux4 = cells.read_primitives(kit.udp)["ihp_mux4"]
+    assert mux4.inputs == ("a", "b", "c", "d", "s0", "s1")
+    # read in declaration order (d c b a s1 s0) these would give 0
+    assert mux4.value((1, 0, 0, 0, 0, 0)) == 1
+    assert mux4.value((0, 0, 0, 1, 1, 1)) == 1
+    assert mux4.value((0, 1, 0, 0, 1, 0)) == 1
+    assert mux4.value((1, 1, 0, 1, 0, 1)) == 0
+    table = verilog_table(kit, "sg13g2_mux4_1", MUX4, "X")
+    assert all(level == bits[bits[4] + 2 * bits[5]] for bits, level in table.items())
+
+
+OR_CELL = "module cell_or (Y, A, B);\n output Y;\n input A, B;\n pick u0 (Y, A, B);\nendmodule\n"
+OR_TABLE = {(0, 0): 0, (0, 1): 1, (1, 0): 1, (1, 1): 1}
+
+
+PICK = "primitive pick (z, a, b);\n output z;\n input b, a;\n"
+
+
+def udp(rows, head=PICK, tail="endtable\nendprimitive\n"):
+    return "`ifdef _pick\n`else\n`define _pick\n" + head + " table\n// a b : z\n" + rows + tail + "`endif\n"
+
+
+def write_or(folder, text):
+    (folder / "cells.v").write_text(OR_CELL)
+    (folder / "sg13g2_udp.v").write_text(text)
+    return folder / "cells.v"
+
+
+@pytest.mark.parametrize("rows", ["1 ? : 1;\n? 1 : 1;\n0 0 : 0;\n", "0 0 : 0;\n? 1 : 1;\n1 ? : 1;\n"])
+def test_udp_overlap_that_agrees(tmp_path, rows):
+    path = write_or(tmp_path, udp(rows))
+    assert cells.compare_verilog(path, "cell_or", ["A", "B"], "Y", OR_TABLE) == []
+    assert cells.compare_verilog(path, "cell_or", ["A", "B"], "Y", {**OR_TABLE, (1, 0): 0}) == [(1, 0)]
+
+
+@pytest.mark.parametrize("rows", ["1 ? : 1;\n? 1 : 0;\n0 0 : 0;\n", "0 0 : 0;\n? 1 : 0;\n1 ? : 1;\n"])
+def test_udp_overlap_that_disagrees(tmp_path, rows):
+    path = write_or(tmp_path, udp(rows))
+    with pytest.raises(cells.CellError, match="pick: rows disagree at a=1 b=1"):
+        cells.compare_verilog(path, "cell_or", ["A", "B"], "Y", OR_TABLE)
+
+
+@pytest.mark.parametrize("rows, message", [
+    ("1 ? : 1;\n? 1 : 1;\n", "pick gives x at a=0 b=0"),
+    ("1 ? : 1;\n? 1 : 1;\n0 0 : x;\n", "pick gives x at a=0 b=0"),
+])
+def test_udp_x_output(tmp_path, rows, message):
+    path = write_or(tmp_path, udp(rows))
+    with pytest.raises(cells.CellError, match=message):
+        cells.compare_verilog(path, "cell_or", ["A", "B"], "Y", OR_TABLE)
+
+
+@pytest.mark.parametrize("text, message", [
+    (udp("1 ? : 1;\n0 0 : 0;\n", tail="endprimitive\n"), "pick has no endtable"),
+    (udp("1 ? : 1;\n0 0 1 : 0;\n"), "has 3 input columns, the header has 2"),
+    (udp("1 ? : 1;\nr 0 : 0;\n"), "unknown input symbol 'r'"),
+    (udp("1 ? : 1;\n0 0 : b;\n"), "unknown output symbol 'b'"),
+    (udp("1 ? : 1;\n", head=PICK.replace("b, a", "b, c")), "input declaration does not match"),
+    (udp("1 ? : 1;\n", tail="endtable\n"), "primitive and endprimitive do not pair up"),
+])
+def test_udp_garbled(tmp_path, text, message):
+    path = write_or(tmp_path, text)
+    with pytest.raises(cells.CellError, match=message):
+        cells.compare_verilog(path, "cell_or", ["A", "B"], "Y", OR_TABLE)
+
+
+def test_udp_sequential_refused(tmp_path):
+    head = "primitive pick (q, a, b);\n output q;\n reg q;\n input a, b;\n"
+    path = write_or(tmp_path, udp("1 ? : ? : 1;\n0 ? : ? : -;\n", head=head))
+    with pytest.raises(cells.CellError, match="pick is a sequential primitive"):
+        cells.compare_verilog(path, "cell_or", ["A", "B"], "Y", OR_TABLE)
+
+
+def test_udp_given_apart(tmp_path):
+    path = tmp_path / "cells.v"
+    path.write_text(OR_CELL)
+    primitives = tmp_path / "own.v"
+    primitives.write_text(udp("1 ? : 1;\n? 1 : 1;\n0 0 : 0;\n"))
+    with pytest.raises(cells.CellError, match="not read here"):
+        cells.compare_verilog(path, "cell_or", ["A", "B"], "Y", OR_TABLE)
+    assert cells.compare_verilog(path, "cell_or", ["A", "B"], "Y", OR_TABLE, primitives=primitives) == []
+    with pytest.raises(cells.CellError, match="primitives file .* not found"):
+        cells.compare_verilog(path, "cell_or", ["A", "B"], "Y", OR_TABLE, primitives=tmp_path / "none.v")

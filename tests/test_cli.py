@@ -78,7 +78,7 @@ class FakeRun:
     """Stands in for CornerRun: writes an inverter result and returns the misses it is given."""
     misses = []
 
-    def __init__(self, engine, kit, corner, cells, results):
+    def __init__(self, engine, kit, corner, cells, results, points_per_deck=None):
         self.corner = corner
         self.folder = results / corner.name
 

@@ -53,6 +53,42 @@ def test_crossing_a_hair_short_of_the_level(pct):
         crossing(t, [VDD, high, level + HAIR, high], level, False)
 
 
+# CUBIC CROSSINGS
+def logistic(t, centre, width):
+    return VDD / (1 + np.exp(-(t - centre) / width))
+
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("pct", [20, 50, 80])
+def test_cubic_crossing_on_a_coarse_edge(rising, pct):
+    # 8 samples over the 20-80% swing; the exact crossing of the logistic is known
+    width, centre = 10e-12, 200e-12
+    t = np.arange(0, 400e-12, 3.5e-12)
+    level = pct / 100 * VDD
+    v = logistic(t, centre, width) if rising else VDD - logistic(t, centre, width)
+    share = pct / 100 if rising else 1 - pct / 100
+    exact = centre + width * np.log(share / (1 - share))
+
+    found = crossing(t, v, level, rising, smooth=True)
+    k = int(np.searchsorted(t, exact)) - 1
+    linear = t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+    assert abs(found - exact) < 0.01e-12
+    assert abs(found - exact) < abs(linear - exact) / 3
+
+
+def test_linear_where_the_samples_turn():
+    # the sample after the bracket falls back, so no cubic is taken
+    t = [0.0, 1.0, 2.0, 3.0, 4.0]
+    v = [0.0, 0.2, 0.4, 0.9, 0.5]
+    assert crossing(t, v, 0.6, True, smooth=True) == pytest.approx(2.0 + 0.2 / 0.5, rel=1e-12, abs=0)
+
+
+def test_linear_in_the_first_interval():
+    t = [0.0, 1.0, 2.0, 3.0]
+    v = [0.0, 0.8, 0.9, 1.0]
+    assert crossing(t, v, 0.6, True, smooth=True) == pytest.approx(0.75, rel=1e-12, abs=0)
+
+
 def test_crossing_reaching_the_level_exactly():
     assert crossing([0.0, 1.0, 2.0], [0.0, 0.6, 0.6], 0.6, True) == 1.0
 

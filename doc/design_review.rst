@@ -20,23 +20,23 @@ Rows 1 to 13 are the findings of the design review held on the plan before any d
    * - 2
      - Refinement cost. Growth capped only by rounds allows 49 values per axis, and twelve corners then cost 59 to 105 CPU-minutes.
      - high
-     - At most three rounds and twelve values per axis (``nldm.MAX_VALUES``). The CI sample of three corners with the committed release is not built yet (``plan:part:release_lib``).
-     - ``tests/test_nldm.py``; probe counts in ``reports/bench.md``.
+     - At most three rounds and twelve values per axis (``nldm.MAX_VALUES``). The CI sample of three corners with the committed release is not built yet (``plan:part:release_lib``). Refinement still took 720 to 1,060 transients per side state, so the cost per transient was halved instead (row F).
+     - ``tests/test_nldm.py``, ``tests/test_refine.py``; probe counts, arcs at the cap and the CI estimate in ``reports/bench.md``.
    * - 3
      - signoff and fault time. The ``.temp`` fault changes every deck of its corner, so a fault copy would re-characterise the whole corner.
      - medium
-     - The fault rebuilds only sg13g2_nand2_2 at typ_0p90V_125C, and its ``fails`` is narrowed to the arcs of that cell and corner. The signoff time on a22oi_1 and mux2_1 waits for those cells (their rows in ``signoff/pending``).
+     - The fault rebuilds only sg13g2_nand2_2 at typ_0p90V_125C, and its ``fails`` is narrowed to the arcs of that cell and corner. The ``swap_mux_edges`` fault rebuilds only sg13g2_mux2_1 at typ_1p20V_25C, from the cache. With all seven cells at two corners the whole ``signoff run`` took 75 s of check time (arcs 21.8 s, spec 22.2 s, faults 16.7 s) at commit 0699e7b.
      - The ``drop_temp_line`` fault in the ``signoff run`` of ``.ci/run`` at commit ebe8fdc: caught by the A to Y fall delay, 14.0% off at 1263 ps and 46.8 fF. ``signoff run`` time in ``reports/bench.md``.
    * - 4
      - Margin at cell centres. With curvature in both axes the error at a centre is the sum of the two edge errors, and our deck differs from signoff's by a small offset.
      - medium
-     - Centres are probed with the edge midpoints. The margin is half the bound less the offset between our deck and signoff's at its grid points (0.7% and 0.15 ps, see the method notes).
+     - Centres are probed with the edge midpoints. The margin is half the bound less the offset between our deck and signoff's at its grid points (0.7% and 0.16 ps, see the method notes).
      - ``tests/test_nldm.py`` (off grid in both axes, last interval); ``bench/offset.py`` on signoff's report.
    * - 5
      - Default group transitions. Where the slowest state swaps, taking its transition too makes the default table jump (mux2_1 S to X, 25.6 to 97.0 ps near 7 fF).
      - high
-     - Each of the four default tables holds its own maximum over the side states. signoff was seen to judge a default group against the range over the states its ``when`` allows, for example o21ai_1 B1 to Y fall at typ_1p20V_25C in the ``signoff run`` of ``.ci/run`` at commit ebe8fdc: "the table gives 299.6 ps ...; ngspice 258.5 to 299.4 ps", a pass. So the per-table maximum agrees with it, and no 'tool:' row is needed. mux2_1 is not built yet.
-     - ``tests/test_default_group.py`` (crossing tables, both orders); ``signoff run`` on o21ai_1.
+     - Each of the four default tables holds its own maximum over the side states. signoff was seen to judge a default group against the range over the states its ``when`` allows, for example o21ai_1 B1 to Y fall at typ_1p20V_25C in the ``signoff run`` of ``.ci/run`` at commit ebe8fdc: "the table gives 299.6 ps ...; ngspice 258.5 to 299.4 ps", a pass. So the per-table maximum agrees with it, and no 'tool:' row is needed. mux2_1 S to X was judged the same way in the ``signoff run`` at commit 0699e7b: at typ_1p20V_25C the default rise transition "gives 44.75 ps at slew 1263 ps ..., load 1 fF; ngspice 21.31 to 44.63 ps", and the default fall delay "226.5 ps ...; ngspice 197.3 to 226.5 ps", both passes.
+     - ``tests/test_default_group.py`` (crossing tables, both orders, nand2_2 and mux2_1 S to X); ``signoff run`` on o21ai_1 and mux2_1.
    * - 6
      - CI red from step 1 to 4, because unbuilt accuracy rows would stand in pending.
      - high
@@ -71,7 +71,7 @@ Rows 1 to 13 are the findings of the design review held on the plan before any d
      - Mux fault escape. Rise and fall delay of mux2_1 are 0.02% apart at one point, so swapping only the delay tables can pass.
      - medium
      - The patch swaps the transition tables too, on every arc of mux2_1.
-     - Not built yet (``plan:fault:swap_mux_edges``).
+     - The ``swap_mux_edges`` fault in the ``signoff run`` at commit 0699e7b: caught by arcs A0 to X fall when !A1&!S at typ_1p20V_25C, 143.4 ps in the table against 162.2 ps from ngspice (-11.6%).
    * - 13
      - Window near threshold. At 0.6 V, ss and -40 C a window scaled from nominal delays runs out after three doublings.
      - medium
@@ -102,3 +102,8 @@ Rows 1 to 13 are the findings of the design review held on the plan before any d
      - medium
      - Each is compared at one point with a second simulation: capacitance with an integral of AC input capacitance over the swing, leakage with the power of every source at an operating point, and internal energy with a full input cycle in one transient.
      - ``tests/test_second_simulation.py``.
+   * - F
+     - Cost per table point. Refinement takes 720 to 1,060 transients per side state at about 0.3 CPU-s per table point, so the CI sample of seven cells at three corners needs about 45 CPU-minutes. The acceptance rule leaves the transient count fixed, and ngspice holds the OSDI devices at the maximum step throughout, so every transient costs in proportion to its step.
+     - high
+     - Half as many steps per output time constant (20), but at least six on the input ramp, and a quiet start of ten steps. Output crossings are taken on a local cubic, input crossings stay linear. 96 transients share a deck. A first cut without the six-step limit on the ramp put a fast edge into 78 fF 0.56% short on sg13g2_nand2_2; the limit fixed it. The acceptance rule, margins and offsets are unchanged, and the offset was measured again (0.683%, 0.159 ps).
+     - ``python bench/step.py`` against a deck with a ten times finer step (method notes); ``tests/test_measure.py`` (cubic crossings); the old and new code side by side in ``reports/bench.md``.

@@ -25,12 +25,12 @@ Decks
      - the power benches
      - the same points, with signoff's model header and netlist
 
-A deck serves many points from one model load. Its ``.control`` block alters the load capacitor and the input source, runs, writes ``p<k>.raw`` and destroys the plot, once per point. Temperature is never changed inside a deck.
+A deck serves up to 96 points from one model load. Its ``.control`` block alters the load capacitor and the input source, runs, writes ``p<k>.raw`` and destroys the plot, once per point. Temperature is never changed inside a deck.
 
 Stimulus and measurement
 ------------------------
 
-The input is a straight full-swing ramp that starts after 50 ps and lasts slew / 0.6, so that its 20 to 80% time equals the table index (slew derate 1, as the kit header declares). Side inputs are held by DC sources at the rails.
+The input is a straight full-swing ramp that starts after ten time steps and lasts slew / 0.6, so that its 20 to 80% time equals the table index (slew derate 1, as the kit header declares). Side inputs are held by DC sources at the rails.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +38,7 @@ The input is a straight full-swing ramp that starts after 50 ps and lasts slew /
    * - figure
      - definition
    * - delay
-     - input 50% to output 50%, crossings interpolated linearly between samples, after the input edge starts
+     - input 50% to output 50%, after the input edge starts; the input crossing is linear between samples, the output crossing cubic (below)
    * - slew
      - output 20 to 80% (rise) or 80 to 20% (fall), over the slew derate
    * - pin capacitance
@@ -50,7 +50,37 @@ The input is a straight full-swing ramp that starts after 50 ps and lasts slew /
 
 Gate leakage enters the cell through its inputs, so Liberty leakage is taken from every source. The internal energy subtracts only the supply's own leakage, because it is the supply's energy. Fall energy can be negative: the input's coupling returns charge to VDD.
 
-The first window is 4 tau + 100 ps after the ramp, with tau the load charge over the on-current from ``drive.sp`` at that corner, and the step is tau/40 or a tenth of the ramp over 40, held between 0.1 and 20 ps. A point whose output has not settled within 1% of its rail is run again with twice the window, at most five times, and then fails. A failed run raises with its deck, which is kept in ``build/failed``, and the last lines of its log.
+The first window is 4 tau + 100 ps after the ramp, with tau the load charge over the on-current from ``drive.sp`` at that corner. The step is the larger of tau and a tenth of the ramp, over 20, but never more than a sixth of the ramp, and is held between 0.1 and 40 ps. Without the sixth-of-the-ramp limit a fast edge into a heavy load gets three steps on its ramp, and the delay came out 0.56% short of a deck with a tenfold finer step (sg13g2_nand2_2, 18.6 ps slew, 78 fF).
+
+ngspice holds the OSDI devices at the maximum step throughout (a tighter ``trtol`` changed no sample), so cost follows the step directly. An output crossing is therefore taken on the cubic through the two samples either side of it, where those four samples are monotonic, and linearly otherwise. The input crossing stays linear, because the PWL corners are breakpoints and a cubic across a corner would be wrong.
+
+``python bench/step.py`` runs twelve transients of one arc each of sg13g2_nand2_2, sg13g2_buf_8 and sg13g2_a22oi_1 at typ_1p20V_25C (the kit's first, fourth and last slew, the lightest and heaviest load, both edges), once as characterised and once with a step ten times finer. Its worst errors against the finer deck:
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - nand2_2
+     - buf_8
+     - a22oi_1
+   * - delay or slew, % of the bound, at commit 3e2e7aa (step over 40, linear crossings)
+     - 1.92
+     - 6.10
+     - 2.02
+   * - the same at commit STEPCOMMIT (this section)
+     - 2.78
+     - 4.63
+     - 1.86
+   * - energy, % of the cycle, at commit 3e2e7aa
+     - 0.225
+     - 0.261
+     - 0.334
+   * - the same at commit STEPCOMMIT
+     - 0.102
+     - 0.187
+     - 0.046
+
+A point whose output has not settled within 1% of its rail is run again with twice the window, at most five times, and then fails. A failed run raises with its deck, which is kept in ``build/failed``, and the last lines of its log.
 
 Grids and refinement
 --------------------
@@ -74,16 +104,16 @@ The margin is half the specification's bound less the offset between our transit
      - 4.3%
    * - delay and slew below 40 ps
      - 2 ps
-     - 0.15 ps
-     - 0.85 ps
-     - 1.85 ps
+     - 0.16 ps
+     - 0.84 ps
+     - 1.84 ps
    * - internal energy
      - 5% of the cycle
      - 1.0%
      - 1.5%
      - 4.0%
 
-The offsets come from ``python bench/offset.py`` on the report of ``signoff run signoff/iptherm.toml``, for sg13g2_nand2_2 and sg13g2_o21ai_1 at typ_1p20V_25C and typ_0p90V_125C. It was run twice on 2026-12-22, on the libraries of the uncommitted tree before the first commit and on those that ``bench/run.py`` built at commit 04b56d9. At the 64 grid points of each run, the table (our deck) and signoff's ngspice differed by at most 0.619% and 0.593% where the percentage bound governs, and by 0.089 ps and 0.107 ps where the 2 ps floor does. The offsets above cover both runs. signoff uses gear integration and ``reltol=1e-3`` where our decks use ngspice's defaults.
+The offsets come from ``python bench/offset.py`` on the report of ``signoff run signoff/iptherm.toml``, for sg13g2_nand2_2 and sg13g2_o21ai_1 at typ_1p20V_25C and typ_0p90V_125C. It was run twice on 2026-12-22, on the libraries of the uncommitted tree before the first commit and on those that ``bench/run.py`` built at commit 04b56d9. At the 64 grid points of each run, the table (our deck) and signoff's ngspice differed by at most 0.619% and 0.593% where the percentage bound governs, and by 0.089 ps and 0.107 ps where the 2 ps floor does. With the coarser step and the seven cells, the third run, on the libraries that ``make libs`` built at commit 0699e7b, gave 0.683% and 0.159 ps at 328 grid points (the slew of sg13g2_inv_1 A to Y rise at typ_1p20V_25C, and of sg13g2_mux2_1 A1 to X fall, when A0&S). The offsets above cover all three runs. signoff uses gear integration and ``reltol=1e-3`` where our decks use ngspice's defaults.
 
 The energy offset is the power benches' error at their grid point, where the table holds our own run and only the decks differ (the bench's time step is finer). In the ``signoff run`` of ``bench/run.py`` at commit 04b56d9 it was 0.515% and 0.875% for sg13g2_nand2_2 and 0.238% and 0.386% for sg13g2_o21ai_1, at typ_1p20V_25C and typ_0p90V_125C.
 

@@ -4,7 +4,7 @@ iptherm characterises IHP SG13G2 standard cells at supply and temperature corner
 
 A device study fits the threshold voltage and effective mobility of the kit's sg13_lv_nmos and sg13_lv_pmos against temperature, and finds the ZTC gate voltage of each channel length (reports/device.md).
 
-Build steps 1 and 2 are in place: the engine, sg13g2_nand2_2 and sg13g2_o21ai_1 at typ_1p20V_25C and typ_0p90V_125C, and the device study. Everything else that the specification names stands in `signoff/pending`.
+Build steps 1 and 2 and the first part of step 3 are in place: the engine, the seven cells of the release (sg13g2_inv_1, nand2_2, o21ai_1, a22oi_1, xnor2_1, mux2_1 and buf_8) at typ_1p20V_25C and typ_0p90V_125C, and the device study. Everything else that the specification names stands in `signoff/pending`.
 
 ## Fresh machine
 
@@ -41,6 +41,7 @@ Both create `.venv` in the checkout on first use and install the packages that `
 | `--cells` | cells to run; default the specification's seven |
 | `--workers` | worker processes; default one per core |
 | `--keep-raw` | keep the raw files in the run folders |
+| `--points-per-deck` | transients that share one ngspice process and model load; default 96 |
 
 After `pip install .` the same command is `iptherm characterize`. A library goes to `build/lib/iptherm_sg13g2_<corner>.lib`. Results per cell are kept in `build/results/<corner>` and merged, so a corner can be built one cell at a time. A table that still misses after refinement is left out and printed as a row for `signoff/pending`, with its measured error.
 

@@ -1,3 +1,4 @@
+import argparse
 import re
 import subprocess
 import sys
@@ -10,17 +11,25 @@ from iptherm import kit as kitmod  # noqa: E402
 from iptherm.characterize import Arc, CornerRun  # noqa: E402
 from iptherm.engine import Engine, Job  # noqa: E402
 
-CELLS = ("sg13g2_nand2_2", "sg13g2_buf_8", "sg13g2_a22oi_1")
-CORNER = "typ_1p20V_25C"
+CELLS = ("sg13g2_inv_1", "sg13g2_nand2_2", "sg13g2_o21ai_1", "sg13g2_a22oi_1", "sg13g2_xnor2_1",
+         "sg13g2_mux2_1", "sg13g2_buf_8")
+CORNERS = ("typ_1p20V_25C", "fast_1p65V_m40C")
 FINER = 10
 BOUND_PCT = 5.0
 BOUND_PS = 2.0
 
 
-def finer(deck):
-    """The same deck with every transient's step divided by FINER."""
-    return re.sub(r"^tran (\S+) (\S+)", lambda m: f"tran {float(m.group(1)) / FINER:.4e} {m.group(2)}",
-                  deck, flags=re.M)
+def finer(deck, results):
+    """The deck with each transient's step ten times finer than ours, and finer than its own output edge needs."""
+    steps = iter(results)
+
+    def replace(match):
+        ours = float(match.group(1))
+        result = next(steps)
+        edge = result["edge_time"] / 8 if result else ours
+        return f"tran {min(ours, edge) / FINER:.4e} {match.group(2)}"
+
+    return re.sub(r"^tran (\S+) (\S+)", replace, deck, flags=re.M)
 
 
 def commit():
@@ -30,49 +39,88 @@ def commit():
     return (head.stdout.strip() or "no commit") + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
-def main():
+def compare(ours, reference):
+    """Worst delay or slew error over the bound, and worst energy error over the cycle's energy."""
+    worst_bound, worst_energy, where = 0.0, 0.0, None
+    for key, mine in ours.items():
+        theirs = reference[key]
+        other = reference[key[:3] + ("fall" if key[3] == "rise" else "rise",)]
+        for name in ("delay", "slew"):
+            allowed = max(abs(theirs[name]) * BOUND_PCT / 100, BOUND_PS * 1e-12)
+            ratio = abs(mine[name] - theirs[name]) / allowed
+            if ratio > worst_bound:
+                worst_bound, where = ratio, (name, key[1], key[2], key[3])
+        cycle = abs(theirs["energy"]) + abs(other["energy"])
+        worst_energy = max(worst_energy, abs(mine["energy"] - theirs["energy"]) / cycle)
+    return worst_bound, worst_energy, where
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="bench/step.py")
+    parser.add_argument("--cells", nargs="+", default=list(CELLS))
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS))
+    parser.add_argument("--workers", type=int, default=2)
+    args = parser.parse_args(argv)
+
     kit = kitmod.Kit()
-    corner = kitmod.find_corner(CORNER)
-    slews = [kit.header["index_1"][0], kit.header["index_1"][3], kit.header["index_1"][-1]]
+    index = kit.header["index_1"]
     rows = []
-    with Engine(kit, build=ROOT / "build" / "bench" / "step", workers=2) as engine:
-        run = CornerRun(engine, kit, corner, list(CELLS), ROOT / "build" / "bench" / "step" / "results")
-        infos = run.analyse(list(CELLS))
-        for cell in CELLS:
-            info = infos[cell]
-            if "failed" in info:
-                raise SystemExit(f"step: {cell}: {info['failed']}")
-            pin = info["inputs"][0]
-            state = info["arcs"][pin][0]
-            loads = kit.load_index(cell)
-            arc = Arc(cell, pin, info["outputs"][0], [state], slews, [loads[0], loads[-1]])
-            batch = [(x, y, edge, 1) for x in slews for y in arc.ys for edge in ("rise", "fall")]
-            job = run._transition_job(info, arc, state, batch)
-            fine = Job(job.kind, job.label + "/finer", finer(job.deck), job.points, job.thresholds)
-            ours, reference = engine.run([job, fine])
+    for corner_name in args.corners:
+        corner = kitmod.find_corner(corner_name)
+        build = ROOT / "build" / "bench" / "step"
+        with Engine(kit, build=build, workers=args.workers) as engine:
+            run = CornerRun(engine, kit, corner, args.cells, build / "results")
+            infos = run.analyse(args.cells)
+            for cell in args.cells:
+                info = infos[cell]
+                if "failed" in info:
+                    raise SystemExit(f"step: {cell} at {corner_name}: {info['failed']}")
+                loads = kit.load_index(cell)
 
-            # DELAY, SLEW AND ENERGY AGAINST THE FINER DECK
-            worst_bound, worst_energy, unsettled = 0.0, 0.0, 0
-            for k in range(0, len(batch), 2):
-                pair = [ours[k], ours[k + 1], reference[k], reference[k + 1]]
-                if any(result is None for result in pair):
-                    unsettled += 1
-                    continue
-                cycle = abs(reference[k]["energy"]) + abs(reference[k + 1]["energy"])
-                for mine, theirs in zip(pair[:2], pair[2:]):
-                    for name in ("delay", "slew"):
-                        allowed = max(abs(theirs[name]) * BOUND_PCT / 100, BOUND_PS * 1e-12)
-                        worst_bound = max(worst_bound, abs(mine[name] - theirs[name]) / allowed)
-                    worst_energy = max(worst_energy, abs(mine["energy"] - theirs["energy"]) / cycle)
-            rows.append((cell, pin, state.label, len(batch), 100 * worst_bound, 100 * worst_energy, unsettled))
+                # slow edges into light loads, and fast edges into both ends of the load range
+                arcs = []
+                for pin in info["inputs"]:
+                    for xs, ys in (([index[-2], index[-1]], loads[:2]), ([index[0], index[3]], [loads[0], loads[-1]])):
+                        arcs.append(Arc(cell, pin, info["outputs"][0], info["arcs"][pin], list(xs), list(ys)))
+                run.measure(infos, arcs)
 
-    print(f"Run: `python bench/step.py` on commit {commit()}, {CORNER}, the transition deck against the same "
-          f"deck with a step {FINER} times finer.\n")
-    print("| cell | pin | side state | transients | worst delay or slew, % of the bound | "
-          "worst energy, % of the cycle | points not settled |")
-    print("|---|---|---|---|---|---|---|")
-    for cell, pin, label, count, bound, energy, unsettled in rows:
-        print(f"| {cell} | {pin} | {label} | {count} | {bound:.2f} | {energy:.3f} | {unsettled} |")
+                for arc in arcs:
+                    for state in arc.states:
+                        keys = sorted(k for k in arc.measured if k[0] == state.label)
+                        batch = [(k[1], k[2], k[3], 1, None) for k in keys]
+                        job = run._transition_job(info, arc, state, batch)
+                        ours = [arc.measured[k] for k in keys]
+                        reference = Job(job.kind, job.label + "/finer", finer(job.deck, ours), job.points,
+                                        job.thresholds)
+                        measured = engine.run([reference])[0]
+                        if any(result is None for result in measured):
+                            raise SystemExit(f"step: the finer deck of {reference.label} did not settle")
+                        bound, energy, where = compare(dict(zip(keys, ours)), dict(zip(keys, measured)))
+                        rows.append((corner_name, cell, arc.pin, state.label, len(keys), 100 * bound,
+                                     100 * energy, where))
+
+    print(f"Run: `python bench/step.py` on commit {commit()}: every arc and side state, each at the kit's two "
+          "slowest slews with the two lightest loads and at its first and fourth slews with the lightest and "
+          "heaviest loads, with their probes, as characterised (reruns included), against the same points "
+          f"with a step {FINER} times finer.\n")
+    print("| corner | cell | pin | side state | transients | worst delay or slew, % of the bound | "
+          "where | worst energy, % of the cycle |")
+    print("|---|---|---|---|---|---|---|---|")
+    best = {}
+    for corner, cell, pin, label, count, bound, energy, where in rows:
+        key = (corner, cell, pin, label)
+        old = best.get(key)
+        if old is None or bound > old[1]:
+            best[key] = (count + (old[0] if old else 0), bound, max(energy, old[2] if old else 0), where)
+        else:
+            best[key] = (count + old[0], old[1], max(energy, old[2]), old[3])
+    for (corner, cell, pin, label), (count, bound, energy, where) in best.items():
+        name, x, y, edge = where
+        print(f"| {corner} | {cell} | {pin} | {label} | {count} | {bound:.1f} | {name}, input {edge}, "
+              f"{x * 1000:g} ps, {y * 1000:g} fF | {energy:.3f} |")
+    worst = max(rows, key=lambda row: row[5])
+    print(f"\nWorst delay or slew: {worst[5]:.1f}% of the bound ({worst[1]} {worst[2]} {worst[3]} at {worst[0]}). "
+          f"Worst energy: {max(row[6] for row in rows):.3f}% of the cycle.")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Rows 1 to 13 are the findings of the design review held on the plan before any design work, each fixed in the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names its key in ``signoff/pending``. Rows A to E were found later, while building step 1 and in a second reading of the plan.
+Rows 1 to 13 are the findings of the design review held on the plan before any design work, each fixed in the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names its key in ``signoff/pending``. Rows A to E were found later, while building step 1 and in a second reading of the plan. Row F changed the transition deck in step 3, and rows G to J are the findings of the review of that change, by short ngspice probes against a deck with a ten times finer step.
 
 .. list-table::
    :header-rows: 1
@@ -105,5 +105,25 @@ Rows 1 to 13 are the findings of the design review held on the plan before any d
    * - F
      - Cost per table point. Refinement takes 720 to 1,060 transients per side state at about 0.3 CPU-s per table point, so the CI sample of seven cells at three corners needs about 45 CPU-minutes. The acceptance rule leaves the transient count fixed, and ngspice holds the OSDI devices at the maximum step throughout, so every transient costs in proportion to its step.
      - high
-     - Half as many steps per output time constant (20), but at least six on the input ramp, and a quiet start of ten steps. Output crossings are taken on a local cubic, input crossings stay linear. 96 transients share a deck. A first cut without the six-step limit on the ramp put a fast edge into 78 fF 0.56% short on sg13g2_nand2_2; the limit fixed it. The acceptance rule, margins and offsets are unchanged, and the offset was measured again (0.683%, 0.159 ps).
+     - Half as many steps per output time constant (20), but at least six on the input ramp, a quiet start of ten steps, and a rerun with a finer step where the output edge holds fewer than 8 samples (row G). Output crossings are taken on a local cubic, input crossings stay linear. 96 transients share a deck. A first cut without the six-step limit on the ramp put a fast edge into 78 fF 0.56% short on sg13g2_nand2_2; the limit fixed it. The acceptance rule, margins and offsets are unchanged, and the offset was measured again (0.683%, 0.159 ps).
      - ``python bench/step.py`` against a deck with a ten times finer step (method notes); ``tests/test_measure.py`` (cubic crossings); the old and new code side by side in ``reports/bench.md``.
+   * - G
+     - An internal stage sets the output edge. sg13g2_mux2_1 S falling with A0=1 and A1=0, at 2.5074 ns and 1 fF, typ_1p20V_25C: the step of a twentieth of a tenth of the ramp (20.9 ps) left the 24 ps output edge under one step, and the slew came out 28.03 ps against 23.81 ps (211% of the 2 ps bound). Over the bound at 10 of the 12 corners.
+     - high
+     - A point whose output holds fewer than 8 samples between its slew thresholds runs again with a step of an eighth of that edge, at most twice.
+     - ``tests/test_step_cut.py``; ``python bench/step.py`` on every arc and side state at typ_1p20V_25C and fast_1p65V_m40C (method notes).
+   * - H
+     - The same cause where the 5% bound governs, fast_1p65V_m40C at 2.5074 ns and 1 fF: xnor2_1 A (B=1) 3.95% and mux2_1 A0 3.43% off, which refinement judges against itself and cannot see.
+     - high
+     - The rerun of row G. The deck offset against signoff was measured again with mux2_1 and xnor2_1 in the libraries.
+     - As row G; ``bench/offset.py`` (method notes).
+   * - I
+     - Energy where the step sat at a 40 ps cap: sg13g2_buf_8, fast_1p65V_m40C, 0.174 ns, 2.4 pF, input rising, 1.12% of the cycle off, more than the 1% energy offset.
+     - medium
+     - The cap is 20 ps again, as before the change (0.31% there).
+     - ``python bench/step.py``, energy column.
+   * - J
+     - ``bench/step.py`` sampled only the first arc of three cells at one corner, so the method notes understated the error.
+     - medium
+     - It now runs every arc and side state of the seven cells at typ_1p20V_25C and fast_1p65V_m40C, at the two slowest slews with the two lightest loads and at the first and fourth slews with the lightest and heaviest loads, with probes and reruns as characterised.
+     - The table in the method notes.

@@ -50,35 +50,49 @@ The input is a straight full-swing ramp that starts after ten time steps and las
 
 Gate leakage enters the cell through its inputs, so Liberty leakage is taken from every source. The internal energy subtracts only the supply's own leakage, because it is the supply's energy. Fall energy can be negative: the input's coupling returns charge to VDD.
 
-The first window is 4 tau + 100 ps after the ramp, with tau the load charge over the on-current from ``drive.sp`` at that corner. The step is the larger of tau and a tenth of the ramp, over 20, but never more than a sixth of the ramp, and is held between 0.1 and 40 ps. Without the sixth-of-the-ramp limit a fast edge into a heavy load gets three steps on its ramp, and the delay came out 0.56% short of a deck with a tenfold finer step (sg13g2_nand2_2, 18.6 ps slew, 78 fF).
+The first window is 4 tau + 100 ps after the ramp, with tau the load charge over the on-current from ``drive.sp`` at that corner. The step is the larger of tau and a tenth of the ramp, over 20, but never more than a sixth of the ramp, and is held between 0.1 and 20 ps. tau and the ramp say nothing of an internal stage, which can switch the output of sg13g2_mux2_1, xnor2_1 or buf_8 within one step of a slow ramp. A point whose output holds fewer than 8 samples between its slew thresholds therefore runs again with a step of an eighth of that edge, at most twice. Without the sixth-of-the-ramp limit a fast edge into a heavy load gets three steps on its ramp, and the delay came out 0.56% short of a deck with a tenfold finer step (sg13g2_nand2_2, 18.6 ps slew, 78 fF).
 
 ngspice holds the OSDI devices at the maximum step throughout (a tighter ``trtol`` changed no sample), so cost follows the step directly. An output crossing is therefore taken on the cubic through the two samples either side of it, where those four samples are monotonic, and linearly otherwise. The input crossing stays linear, because the PWL corners are breakpoints and a cubic across a corner would be wrong.
 
-``python bench/step.py`` runs twelve transients of one arc each of sg13g2_nand2_2, sg13g2_buf_8 and sg13g2_a22oi_1 at typ_1p20V_25C (the kit's first, fourth and last slew, the lightest and heaviest load, both edges), once as characterised and once with a step ten times finer. Its worst errors against the finer deck:
+``python bench/step.py`` measures every arc and side state of the seven cells at typ_1p20V_25C and fast_1p65V_m40C, at the kit's two slowest slews with the two lightest loads and at its first and fourth slews with the lightest and heaviest loads, with their probes and reruns as characterised (36 transients per side state). Each is compared with the same point run with a step ten times finer than ours and than an eighth of its output edge. The worst errors per cell, at commit STEPCOMMIT:
 
 .. list-table::
    :header-rows: 1
 
-   * - deck
-     - nand2_2
-     - buf_8
-     - a22oi_1
-   * - delay or slew, % of the bound, at commit 3e2e7aa (step over 40, linear crossings)
-     - 1.92
-     - 6.10
-     - 2.02
-   * - the same at commit STEPCOMMIT (this section)
-     - 2.78
-     - 4.63
-     - 1.86
-   * - energy, % of the cycle, at commit 3e2e7aa
-     - 0.225
-     - 0.261
-     - 0.334
-   * - the same at commit STEPCOMMIT
-     - 0.102
-     - 0.187
-     - 0.046
+   * - cell
+     - typ_1p20V_25C, delay or slew, % of the bound
+     - fast_1p65V_m40C, delay or slew, % of the bound
+     - worst energy, % of the cycle
+   * - sg13g2_inv_1
+     - 2.5
+     - 4.7
+     - 0.378
+   * - sg13g2_nand2_2
+     - 2.6
+     - 6.0
+     - 0.288
+   * - sg13g2_o21ai_1
+     - 3.1
+     - 9.5
+     - 0.248
+   * - sg13g2_a22oi_1
+     - 2.4
+     - 12.7
+     - 0.159
+   * - sg13g2_xnor2_1
+     - 8.2
+     - 7.2
+     - 0.318
+   * - sg13g2_mux2_1
+     - 8.3
+     - 14.1
+     - 0.622
+   * - sg13g2_buf_8
+     - 7.2
+     - 6.2
+     - 0.481
+
+The worst, 14.1% of the bound, is a delay of sg13g2_mux2_1 S to X at fast_1p65V_m40C (A0=1, A1=0, input falling, 174 ps, 150.5 fF), 0.7% of the delay. The output edge there is well sampled, and the error comes from the internal stage that switches within the ramp. This share of the bound is part of the deck offset against signoff, which is measured again whenever a corner is built.
 
 A point whose output has not settled within 1% of its rail is run again with twice the window, at most five times, and then fails. A failed run raises with its deck, which is kept in ``build/failed``, and the last lines of its log.
 

@@ -28,7 +28,9 @@ QUIET_STEPS = 10        # steps of quiet input before the edge
 STEPS_PER_EDGE = 20     # time steps per output time constant, or per tenth of the ramp
 STEPS_PER_RAMP = 6      # at least, so that a fast edge into a heavy load is resolved
 MIN_STEP = 1e-13
-MAX_STEP = 4e-11
+MAX_STEP = 2e-11
+MIN_EDGE_SAMPLES = 8    # samples inside the output's slew thresholds, else the point runs again finer
+MAX_STEP_CUTS = 2
 TAIL_TAUS = 4           # window after the ramp, in output time constants
 TAIL_TIME = 100e-12
 SELF_LOAD = 0.005e-12   # output's own capacitance, for the first window only
@@ -167,7 +169,7 @@ class CornerRun:
         sides = "\n".join(f"vside_{name.lower()} {name.lower()} 0 {vdd * value:g}"
                           for name, value in state.values)
         blocks, specs = [], []
-        for number, (x, y, edge, times) in enumerate(batch):
+        for number, (x, y, edge, times, forced) in enumerate(batch):
             ramp = x * 1e-9 * self.ramp_per_slew
             v0, v1 = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
             final = dict(state.values)
@@ -178,7 +180,7 @@ class CornerRun:
             after = tuple(final[name] for name in info["inputs"])
             current = info["drive"][after]
             tau = (y * 1e-12 + SELF_LOAD) * vdd / current
-            step = min(max(tau, ramp / 10) / STEPS_PER_EDGE, ramp / STEPS_PER_RAMP)
+            step = forced or min(max(tau, ramp / 10) / STEPS_PER_EDGE, ramp / STEPS_PER_RAMP)
             step = min(max(step, MIN_STEP), MAX_STEP)
             start = QUIET_STEPS * step
             stop = start + ramp + times * (TAIL_TAUS * tau + TAIL_TIME)
@@ -252,9 +254,13 @@ class CornerRun:
             for state, points in by_state.items():
                 wanted.extend((arc, state, x, y, edge) for x, y, edge in points)
         times = {id(item): 1 for item in wanted}
-        for _ in range(MAX_DOUBLINGS + 1):
+        forced, cuts = {}, {}
+        unsettled = []
+        # an internal stage can switch the output far faster than tau and the ramp suggest, so a
+        # point whose output edge holds too few samples runs again with a step set from that edge
+        for _ in range(MAX_DOUBLINGS + MAX_STEP_CUTS + 1):
             if not wanted:
-                return
+                break
             jobs, members = [], []
             groups = {}
             for item in wanted:
@@ -263,7 +269,8 @@ class CornerRun:
                 for start in range(0, len(items), self.points_per_deck):
                     chunk = items[start:start + self.points_per_deck]
                     arc, state = chunk[0][0], chunk[0][1]
-                    batch = [(x, y, edge, times[id(item)]) for item in chunk for x, y, edge in [item[2:]]]
+                    batch = [(x, y, edge, times[id(item)], forced.get(id(item)))
+                             for item in chunk for x, y, edge in [item[2:]]]
                     jobs.append(self._transition_job(infos[arc.cell], arc, state, batch))
                     members.append(chunk)
             results = self.engine.run(jobs, return_errors=True)
@@ -278,13 +285,23 @@ class CornerRun:
                     if arc.failed:
                         continue
                     if result is None:
+                        if times[id(item)] >= 2 ** MAX_DOUBLINGS:
+                            unsettled.append(item)
+                            continue
                         times[id(item)] *= 2
+                        again.append(item)
+                    elif result["edge_samples"] < MIN_EDGE_SAMPLES and cuts.get(id(item), 0) < MAX_STEP_CUTS:
+                        cuts[id(item)] = cuts.get(id(item), 0) + 1
+                        forced[id(item)] = result["edge_time"] / MIN_EDGE_SAMPLES
                         again.append(item)
                     else:
                         arc.measured[(state.label, x, y, edge)] = result
             wanted = again
-        raise EngineError(f"{len(wanted)} points did not settle after {MAX_DOUBLINGS} doublings, "
-                          f"first {wanted[0][0].cell} {wanted[0][0].pin} {wanted[0][1].label}")
+        unsettled += wanted
+        if unsettled:
+            first = unsettled[0]
+            raise EngineError(f"{len(unsettled)} points did not settle after {MAX_DOUBLINGS} doublings, "
+                              f"first {first[0].cell} {first[0].pin} {first[1].label}")
 
     def refine(self, infos, arcs):
         while True:

@@ -93,6 +93,7 @@ def transition(wave, spec, thresholds):
         t_first = crossing(t, vout, upper, False, spec["t0"], smooth=True)
         t_second = crossing(t, vout, lower, False, t_first, smooth=True)
     slew = (t_second - t_first) / thresholds["slew_derate_from_library"]
+    edge_samples = int(np.count_nonzero((t > t_first) & (t < t_second)))
 
     # ENERGY
     power = -vdd * idd
@@ -114,6 +115,8 @@ def transition(wave, spec, thresholds):
         "energy": energy,
         "capacitance": capacitance,
         "rising_out": rising_out,
+        "edge_time": t_second - t_first,
+        "edge_samples": edge_samples,
     }
 
 

@@ -175,6 +175,18 @@ def test_transition_by_hand(thresholds, edge, t_in, t_out, slew):
     assert result["capacitance"] == pytest.approx(charge / swing, rel=1e-9, abs=0)
 
 
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_transition_counts_the_output_edge(edge):
+    # output 20% to 80% from 240 to 360 ps on a 1 ps grid, ends excluded
+    wave, spec = event(edge)
+    result = transition(wave, spec, KIT_THRESHOLDS)
+    assert result["edge_time"] == pytest.approx(0.12e-9, rel=1e-9, abs=0)
+    assert result["edge_samples"] == 119
+
+    coarse = {name: values[::20] for name, values in wave.items()}
+    assert transition(coarse, spec, KIT_THRESHOLDS)["edge_samples"] == 5
+
+
 def test_transition_output_not_settled():
     wave, spec = event("rise", output=ramp(0.2e-9, 0.4e-9, VDD, 0.02 * VDD))
     assert transition(wave, spec, KIT_THRESHOLDS) is None

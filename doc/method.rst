@@ -54,7 +54,7 @@ The first window is 4 tau + 100 ps after the ramp, with tau the load charge over
 
 ngspice holds the OSDI devices at the maximum step throughout (a tighter ``trtol`` changed no sample), so cost follows the step directly. An output crossing is therefore taken on the cubic through the two samples either side of it, where those four samples are monotonic, and linearly otherwise. The input crossing stays linear, because the PWL corners are breakpoints and a cubic across a corner would be wrong.
 
-``python bench/step.py`` measures every arc and side state of the seven cells at typ_1p20V_25C and fast_1p65V_m40C, at the kit's two slowest slews with the two lightest loads and at its first and fourth slews with the lightest and heaviest loads, with their probes and reruns as characterised (36 transients per side state). Each is compared with the same point run with a step ten times finer than ours and than an eighth of its output edge. The worst errors per cell, at commit STEPCOMMIT:
+``python bench/step.py`` measures every arc and side state of the seven cells at typ_1p20V_25C and fast_1p65V_m40C, at the kit's two slowest slews with the two lightest loads and at its first and fourth slews with the lightest and heaviest loads, with their probes and reruns as characterised (36 transients per side state). Each is compared with the same point run with a step ten times finer than ours and than an eighth of its output edge. The worst errors per cell, at commit 36ff159:
 
 .. list-table::
    :header-rows: 1

@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 # dependencies as pyproject.toml lists them; the package itself runs from the checkout
 DEPENDENCIES = $(shell python3 -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(chr(39) + d + chr(39) for d in p["dependencies"] + p["optional-dependencies"]["test"]))')
 
-.PHONY: all setup libs device device-report test signoff pending bench clean
+.PHONY: all setup libs release device device-report test signoff pending bench clean
 
 setup: .venv/ready
 
@@ -34,6 +34,18 @@ libs: setup
 
 device: setup
 	@left_out=0; $(RUN_DEVICE); $(CHECK_LEFT_OUT)
+
+# every cell at every corner of the specification into lib/, committed with its run line
+RELEASE_CORNERS = $(shell python3 -c 'import tomllib; print(" ".join(c["name"] for c in tomllib.load(open("signoff/iptherm.limits.toml", "rb"))["corner"]))')
+
+release: setup
+	@left_out=0; \
+	for corner in $(RELEASE_CORNERS); do \
+		$(PYTHON) -m iptherm.cli characterize --corner $$corner --cells $(CELLS) --build build/release \
+			--lib lib --command "make release"; status=$$?; \
+		if [ $$status -eq 3 ]; then left_out=1; elif [ $$status -ne 0 ]; then exit 1; fi; \
+	done; \
+	if [ $$left_out -eq 1 ]; then $(PYTHON) -m iptherm.pending --results build/release/results || exit 1; fi
 
 # reports/device.md and its plots, at every process
 device-report: PROCESSES = tt ss ff

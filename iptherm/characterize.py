@@ -1,4 +1,5 @@
 import json
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -119,8 +120,14 @@ def probe_ratios(arc, percent, floor_ps, energy_percent):
     return probes, ratios, worst
 
 
+def report_progress(text):
+    print(text, file=sys.stderr, flush=True)
+
+
 class CornerRun:
-    def __init__(self, engine, kit, corner, cells_wanted, results_root, points_per_deck=POINTS_PER_DECK):
+    def __init__(self, engine, kit, corner, cells_wanted, results_root, points_per_deck=POINTS_PER_DECK,
+                 progress=report_progress):
+        self.progress = progress
         self.engine = engine
         self.points_per_deck = points_per_deck
         self.kit = kit
@@ -304,25 +311,28 @@ class CornerRun:
                               f"first {first[0].cell} {first[0].pin} {first[1].label}")
 
     def refine(self, infos, arcs):
+        reported = set()
         while True:
             self.measure(infos, arcs)
             open_arcs = 0
             for arc in arcs:
-                if arc.done or arc.failed:
-                    arc.done = True
+                if id(arc) in reported:
                     continue
-                probes, ratios, worst = probe_ratios(arc, MARGIN_PCT, MARGIN_PS, MARGIN_ENERGY_PCT)
-                arc.worst = worst
-                if max(ratios) <= 1 or arc.rounds >= nldm.MAX_ROUNDS:
-                    arc.done = True
-                    continue
-                xs, ys = nldm.split_intervals(arc.xs, arc.ys, probes, ratios)
-                arc.rounds += 1
-                if (xs, ys) == (arc.xs, arc.ys):
-                    arc.done = True
-                    continue
-                arc.xs, arc.ys = xs, ys
-                open_arcs += 1
+                if not arc.failed and not arc.done:
+                    probes, ratios, worst = probe_ratios(arc, MARGIN_PCT, MARGIN_PS, MARGIN_ENERGY_PCT)
+                    arc.worst = worst
+                    if max(ratios) > 1 and arc.rounds < nldm.MAX_ROUNDS:
+                        xs, ys = nldm.split_intervals(arc.xs, arc.ys, probes, ratios)
+                        arc.rounds += 1
+                        if (xs, ys) != (arc.xs, arc.ys):
+                            arc.xs, arc.ys = xs, ys
+                            open_arcs += 1
+                            continue
+                arc.done = True
+                reported.add(id(arc))
+                how = "failed" if arc.failed else f"{len(arc.xs)}x{len(arc.ys)} after {arc.rounds} rounds"
+                self.progress(f"iptherm: {self.corner.name}: {arc.cell} {arc.pin} {how}; "
+                              f"{len(reported)} of {len(arcs)} arcs done, {len(arcs) - len(reported)} left")
             if not open_arcs:
                 return
 

@@ -1,6 +1,8 @@
 import argparse
+import datetime
 import json
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -63,6 +65,18 @@ def check_cells(kit, names):
                              "iptherm characterises cells with one output")
 
 
+def run_line(command):
+    """The command, commit and date of this run, for the library's run line."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=kitmod.PROJECT,
+                          capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=kitmod.PROJECT,
+                           capture_output=True, text=True)
+    commit = head.stdout.strip() if head.returncode == 0 and head.stdout.strip() else "no commit"
+    if commit != "no commit" and dirty.stdout.strip():
+        commit += " with uncommitted changes"
+    return f"{command} at commit {commit} on {datetime.date.today().isoformat()}"
+
+
 def read_json(path):
     try:
         return json.loads(Path(path).read_text())
@@ -109,8 +123,9 @@ def characterize(args):
     names = " ".join(cell["cell"] for cell in results_in)
     note = (f"generated from ngspice runs by iptherm characterize at corner {corner.name} "
             f"(process {corner.process}, {corner.vdd:g} V, {corner.temp:g} C); cells {names}")
-    library = build / "lib" / f"{library_name(corner.name)}.lib"
-    write_library(library, kit.header, corner, results_in, note)
+    library = Path(args.lib or build / "lib") / f"{library_name(corner.name)}.lib"
+    command = args.command or " ".join(["iptherm"] + args.argv)
+    write_library(library, kit.header, corner, results_in, note, run_line(command))
     write_atomic(folder / "stats.json", json.dumps(stats, indent=1))
 
     print(f"{corner.name}: {len(results_in)} cells in {library}")
@@ -185,6 +200,8 @@ def main(argv=None):
     run.add_argument("--keep-raw", action="store_true")
     run.add_argument("--points-per-deck", type=int, default=POINTS_PER_DECK,
                      help="transients that share one ngspice process and model load")
+    run.add_argument("--lib", help="folder for the library; default BUILD/lib")
+    run.add_argument("--command", help="command named on the library's run line; default this one")
     run.set_defaults(action=characterize)
 
     study = commands.add_parser("device", help="threshold, mobility and ZTC of the LV MOSFETs")
@@ -196,6 +213,7 @@ def main(argv=None):
     study.set_defaults(action=device)
 
     args = parser.parse_args(argv)
+    args.argv = list(sys.argv[1:] if argv is None else argv)
     try:
         return args.action(args)
     except (UsageError, kitmod.KitError, cellmod.CellError, EngineError, devicemod.ExtractionError) as error:

@@ -10,7 +10,7 @@ PROJECT = Path(__file__).resolve().parent.parent
 LIMITS = PROJECT / "signoff" / "iptherm.limits.toml"
 REFERENCE_CORNER = "typ_1p20V_25C"
 MODEL_RANGE_C = (-40.0, 125.0)
-PROCESS_PREFIX = {"tt": "typ", "ss": "slow", "ff": "fast"}
+PROCESS_PREFIX = {"tt": "typ", "ss": "slow", "ff": "fast", "sf": "sf", "fs": "fs"}    # the kit has no word for skew
 
 
 class KitError(RuntimeError):

@@ -25,10 +25,11 @@ def numbers(values):
 
 
 class Writer:
-    def __init__(self, header, corner, run_note):
+    def __init__(self, header, corner, run_note, run=None):
         self.header = header
         self.corner = corner
         self.run_note = run_note
+        self.run = run
         self.lines = []
         self.templates = {}
 
@@ -140,6 +141,8 @@ class Writer:
         self.lines = []
         corner = self.corner
         name = library_name(corner.name)
+        if self.run:
+            self.put(0, f"/* run: {self.run} */")
         if corner.extrapolated:
             self.put(0, f"/* {name}: {corner.temp:g} C lies outside the models' -40 to 125 C; "
                         "every figure here is model extrapolation. */")
@@ -176,8 +179,8 @@ class Writer:
         return "\n".join(self.lines) + "\n"
 
 
-def write_library(path, header, corner, results, run_note):
-    writer = Writer(header, corner, run_note)
+def write_library(path, header, corner, results, run_note, run=None):
+    writer = Writer(header, corner, run_note, run)
     text = writer.text(results)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)

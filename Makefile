@@ -38,14 +38,17 @@ device: setup
 # every cell at every corner of the specification into lib/, committed with its run line
 RELEASE_CORNERS = $(shell python3 -c 'import tomllib; print(" ".join(c["name"] for c in tomllib.load(open("signoff/iptherm.limits.toml", "rb"))["corner"]))')
 
+# corners run side by side, each with RELEASE_WORKERS workers; status 3 is checked against the list after
+RELEASE_JOBS ?= 4
+RELEASE_WORKERS ?= 2
+
 release: setup
-	@left_out=0; \
-	for corner in $(RELEASE_CORNERS); do \
-		$(PYTHON) -m iptherm.cli characterize --corner $$corner --cells $(CELLS) --build build/release \
-			--lib lib --command "make release"; status=$$?; \
-		if [ $$status -eq 3 ]; then left_out=1; elif [ $$status -ne 0 ]; then exit 1; fi; \
-	done; \
-	if [ $$left_out -eq 1 ]; then $(PYTHON) -m iptherm.pending --results build/release/results || exit 1; fi
+	@mkdir -p build/release
+	@printf '%s\n' $(RELEASE_CORNERS) | xargs -P $(RELEASE_JOBS) -I CORNER sh -c ' \
+		$(PYTHON) -m iptherm.cli characterize --corner CORNER --cells $(CELLS) --build build/release \
+			--lib lib --workers $(RELEASE_WORKERS) --command "make release" > build/release/CORNER.out; \
+		status=$$?; cat build/release/CORNER.out; [ $$status -eq 0 ] || [ $$status -eq 3 ]' || exit 1
+	$(PYTHON) -m iptherm.pending --results build/release/results
 
 # reports/device.md and its plots, at every process
 device-report: PROCESSES = tt ss ff

@@ -138,3 +138,26 @@ def test_extrapolation_flag(tmp_path, capsys, fake_run, temp, flagged):
     folder = tmp_path / "build" / "results" / name
     assert bool(json.loads((folder / "corner.json").read_text())["model_extrapolation"]) == flagged
     assert bool(json.loads((folder / "sg13g2_inv_1.json").read_text())["model_extrapolation"]) == flagged
+
+
+# RUN LINE
+def test_library_folder_and_run_line(tmp_path, fake_run):
+    status = characterize(tmp_path, "--corner", "typ_1p20V_25C", "--cells", "sg13g2_inv_1",
+                          "--lib", str(tmp_path / "release"), "--command", "make release")
+    assert status == cli.EXIT_BUILT
+    first = (tmp_path / "release" / "iptherm_sg13g2_typ_1p20V_25C.lib").read_text().splitlines()[0]
+    assert first.startswith("/* run: make release at commit ")
+    assert not (tmp_path / "build" / "lib").exists()
+
+
+def test_run_line_names_the_command_by_default(tmp_path, fake_run):
+    characterize(tmp_path, "--corner", "typ_1p20V_25C", "--cells", "sg13g2_inv_1")
+    first = (tmp_path / "build" / "lib" / "iptherm_sg13g2_typ_1p20V_25C.lib").read_text().splitlines()[0]
+    assert first.startswith("/* run: iptherm characterize --build ")
+    assert " on 20" in first
+
+
+@pytest.mark.parametrize("process, name", [("sf", "sf_1p20V_25C"), ("fs", "fs_1p20V_25C")])
+def test_skewed_corner_names(process, name):
+    args = argparse.Namespace(corner=None, process=process, vdd="1.2", temp="25")
+    assert cli.corner_from(args).name == name

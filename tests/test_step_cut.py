@@ -31,14 +31,17 @@ class Engine:
         answers = []
         for job in jobs:
             points = []
-            for step in re.findall(r"^tran (\S+) ", job.deck, re.M):
+            starts = re.findall(r"^alter @vin\[pwl\] = \[ 0 (\S+) ", job.deck, re.M)
+            for start, step in zip(starts, re.findall(r"^tran (\S+) ", job.deck, re.M)):
                 step = float(step)
                 self.steps.append(step)
                 if self.calls <= self.settle_after:
                     points.append(None)
                     continue
+                # an inverting arc: the output rises when the input starts high
                 points.append({"delay": 1e-10, "slew": EDGE_TIME, "energy": 1e-15, "capacitance": 1e-15,
-                               "rising_out": True, "edge_time": EDGE_TIME, "edge_samples": int(EDGE_TIME / step)})
+                               "rising_out": float(start) > 0, "edge_time": EDGE_TIME,
+                               "edge_samples": int(EDGE_TIME / step)})
             answers.append(points)
         return answers
 
@@ -83,3 +86,20 @@ def test_unsettled_point_still_fails_after_its_doublings():
     with pytest.raises(EngineError, match=f"did not settle after {MAX_DOUBLINGS} doublings"):
         run_one(engine)
     assert len(engine.steps) == MAX_DOUBLINGS + 1
+
+
+# PROGRESS
+def test_a_line_per_finished_arc():
+    lines = []
+    run = CornerRun(Engine(), Kit(), find_corner("typ_1p20V_25C"), ["sg13g2_buf_8"], "/nonexistent",
+                    progress=lines.append)
+    info = {"inputs": ["A"], "nodes": "x a vdd vss", "drive": {(0,): 1e-3, (1,): 1e-3},
+            "supply_leakage": {(0,): 1e-12, (1,): 1e-12}}
+    arcs = []
+    for slew in (0.0186, 0.0576):
+        arc = Arc("sg13g2_buf_8", "A", "X", [STATE], [slew, 2 * slew], [0.001, 0.002])
+        arcs.append(arc)
+    run.refine({"sg13g2_buf_8": info}, arcs)
+    assert len(lines) == 2
+    assert lines[0].endswith("1 of 2 arcs done, 1 left") and lines[1].endswith("2 of 2 arcs done, 0 left")
+    assert "sg13g2_buf_8 A 2x2 after 0 rounds" in lines[0]

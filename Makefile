@@ -1,5 +1,5 @@
 PYTHON := .venv/bin/python
-CORNERS := typ_1p20V_25C typ_0p90V_125C
+CORNERS := typ_1p20V_25C typ_0p90V_125C slow_1p08V_m40C
 CELLS := sg13g2_inv_1 sg13g2_nand2_2 sg13g2_o21ai_1 sg13g2_a22oi_1 sg13g2_xnor2_1 sg13g2_mux2_1 sg13g2_buf_8
 PROCESSES := tt
 export PDK_ROOT ?= /opt/pdk
@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 # dependencies as pyproject.toml lists them; the package itself runs from the checkout
 DEPENDENCIES = $(shell python3 -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(chr(39) + d + chr(39) for d in p["dependencies"] + p["optional-dependencies"]["test"]))')
 
-.PHONY: all setup libs release device device-report test signoff pending bench clean
+.PHONY: all setup libs release device device-report reference-report test signoff pending bench clean
 
 setup: .venv/ready
 
@@ -39,6 +39,8 @@ device: setup
 RELEASE_CORNERS = $(shell python3 -c 'import tomllib; print(" ".join(c["name"] for c in tomllib.load(open("signoff/iptherm.limits.toml", "rb"))["corner"]))')
 
 # corners run side by side, each with RELEASE_WORKERS workers; status 3 is checked against the list after
+# the commit is taken once, because the first corner's library already changes the tree
+RELEASE_COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null)$(shell git diff --quiet HEAD -- 2>/dev/null || echo ' with uncommitted changes')
 RELEASE_JOBS ?= 4
 RELEASE_WORKERS ?= 2
 
@@ -46,15 +48,20 @@ release: setup
 	@mkdir -p build/release
 	@printf '%s\n' $(RELEASE_CORNERS) | xargs -P $(RELEASE_JOBS) -I CORNER sh -c ' \
 		$(PYTHON) -m iptherm.cli characterize --corner CORNER --cells $(CELLS) --build build/release \
-			--lib lib --workers $(RELEASE_WORKERS) --command "make release" > build/release/CORNER.out; \
+			--lib lib --workers $(RELEASE_WORKERS) --command "make release" --commit "$(RELEASE_COMMIT)" \
+			> build/release/CORNER.out; \
 		status=$$?; cat build/release/CORNER.out; [ $$status -eq 0 ] || [ $$status -eq 3 ]' || exit 1
-	$(PYTHON) -m iptherm.pending --results build/release/results
+	$(PYTHON) -m iptherm.pending --results build/release/results --collect
 
 # reports/device.md and its plots, at every process
 device-report: PROCESSES = tt ss ff
 device-report: device
 	$(PYTHON) -m iptherm.devreport --build build --out reports \
 		--run "make device-report at commit $$(git rev-parse --short HEAD) on $$(date -u +%F)"
+
+# reports/reference.md and its histograms, from the reference check of the last signoff run
+reference-report: setup
+	$(PYTHON) -m iptherm.refreport --signoff build/signoff/iptherm --out reports
 
 test: setup
 	$(PYTHON) -m pytest tests -q -p no:cacheprovider

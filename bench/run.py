@@ -267,6 +267,7 @@ def bench(args, argv):
     if not baseline:
         raise BenchError(f"--baseline {args.baseline} names no commit")
     started = datetime.date.today().isoformat()
+    commit = commit_name()
 
     clear(build, ("cache", "results", "lib", "device"))
     clear(own, ("baseline", "old", "new", "per-point", "per-deck", "sample"))
@@ -309,8 +310,10 @@ def bench(args, argv):
         signoff = (time.monotonic() - started_signoff, status, build / "signoff" / "iptherm" / "report.json")
 
     lines = ["# Characterisation benchmark", "",
-             f"Run: `{' '.join([Path(sys.executable).name, 'bench/run.py', *argv])}` on commit {commit_name()}, "
+             f"Run: `{' '.join([Path(sys.executable).name, 'bench/run.py', *argv])}` on commit {commit}, "
              f"{len(os.sched_getaffinity(0))} cores with {workers} workers, {started}, from empty caches.", ""]
+    if commit_name() != commit:
+        lines += [f"The tree changed during the run (at its end: {commit_name()}).", ""]
     lines += side_by_side(args, side, compared, baseline, own)
     lines += release_section(args, release, build)
     lines += per_point_section(point_cell, point_corner, per_point, per_deck)

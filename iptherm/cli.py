@@ -65,8 +65,10 @@ def check_cells(kit, names):
                              "iptherm characterises cells with one output")
 
 
-def run_line(command):
+def run_line(command, commit=None):
     """The command, commit and date of this run, for the library's run line."""
+    if commit:
+        return f"{command} at commit {commit} on {datetime.date.today().isoformat()}"
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=kitmod.PROJECT,
                           capture_output=True, text=True)
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=kitmod.PROJECT,
@@ -125,7 +127,7 @@ def characterize(args):
             f"(process {corner.process}, {corner.vdd:g} V, {corner.temp:g} C); cells {names}")
     library = Path(args.lib or build / "lib") / f"{library_name(corner.name)}.lib"
     command = args.command or " ".join(["iptherm"] + args.argv)
-    write_library(library, kit.header, corner, results_in, note, run_line(command))
+    write_library(library, kit.header, corner, results_in, note, run_line(command, args.commit))
     write_atomic(folder / "stats.json", json.dumps(stats, indent=1))
 
     print(f"{corner.name}: {len(results_in)} cells in {library}")
@@ -202,6 +204,7 @@ def main(argv=None):
                      help="transients that share one ngspice process and model load")
     run.add_argument("--lib", help="folder for the library; default BUILD/lib")
     run.add_argument("--command", help="command named on the library's run line; default this one")
+    run.add_argument("--commit", help="commit named on the run line, where a caller took it before the run")
     run.set_defaults(action=characterize)
 
     study = commands.add_parser("device", help="threshold, mobility and ZTC of the LV MOSFETs")

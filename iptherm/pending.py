@@ -60,6 +60,26 @@ def read_misses(results):
     return misses
 
 
+def collect(results, into):
+    """The misses of every corner under results, written as the committed release's record."""
+    corners = sorted(path.name for path in Path(results).glob("*") if (path / "misses.json").exists())
+    if not corners:
+        raise PendingError(f"{results}: no corner with misses.json")
+    record = {"corners": corners, "misses": read_misses(results)}
+    Path(into).write_text(json.dumps(record, indent=1) + "\n")
+    return record
+
+
+def read_release(path, corners_run):
+    """Misses and corners of the committed release, for the corners that this build did not run."""
+    path = Path(path)
+    if not path.exists():
+        return [], set()
+    record = json.loads(path.read_text())
+    corners = set(record["corners"]) - set(corners_run)
+    return [miss for miss in record["misses"] if miss["corner"] in corners], corners
+
+
 def read_device(folder):
     """Device misses and the processes studied, from build/device/<process>.json."""
     misses, processes = [], set()
@@ -141,12 +161,20 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/iptherm.toml")
     parser.add_argument("--results", default="build/results")
     parser.add_argument("--device", default="build/device")
+    parser.add_argument("--release", default="lib/misses.json", help="the committed release's misses")
+    parser.add_argument("--collect", action="store_true",
+                        help="write the misses under --results to --release, then check")
     args = parser.parse_args(argv)
     try:
+        if args.collect:
+            collect(args.results, args.release)
         rows = read_rows(args.pending)
         config = read_config(args.config)
         misses = read_misses(args.results)
         corners = {path.name for path in Path(args.results).glob("*") if path.is_dir()}
+        released, release_corners = read_release(args.release, corners)
+        misses += released
+        corners |= release_corners
         device_misses, processes = read_device(args.device)
         misses += device_misses
         problems = check(rows, config, misses, corners, processes)

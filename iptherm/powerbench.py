@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import cells, libread, nldm
+from . import cells, libread, nldm, pending
 from .engine import EngineError, Job, render, run_job
 from .kit import Kit, KitError
 from .liberty import library_name
@@ -236,21 +236,35 @@ def judge(bench):
     return figures, notes
 
 
+def judged_library(config, corner):
+    """The Liberty of the corner that the signoff configuration names, so the bench judges what signoff judges."""
+    for entry in pending.read_config(config)["corner"]:
+        if entry.get("name") == corner and entry.get("lib"):
+            wanted = f"{library_name(corner)}.lib"
+            paths = [Path(path) for path in entry["lib"] if Path(path).name == wanted]
+            if len(paths) != 1:
+                raise BenchError(f"{config}: corner {corner} names no single {wanted}")
+            return paths[0]
+    raise BenchError(f"{config}: corner {corner} has no lib")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m iptherm.powerbench")
     parser.add_argument("cell")
-    parser.add_argument("--lib", help="Liberty to judge (default: build/lib of the corner)")
+    parser.add_argument("--lib", help="Liberty to judge (default: the corner's lib in --config)")
+    parser.add_argument("--config", default="signoff/iptherm.toml")
     args = parser.parse_args(argv)
     try:
         env = signoff_environment()
         kit = Kit()
         corner = env["SIGNOFF_CORNER"]
-        path = Path(args.lib or f"build/lib/{library_name(corner)}.lib")
+        path = Path(args.lib) if args.lib else judged_library(args.config, corner)
         library = libread.read(path)
         bench = Bench(kit, args.cell, library, float(env["SIGNOFF_VDD"]), env["SIGNOFF_HEADER"],
                       env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"])
         figures, notes = judge(bench)
-    except (BenchError, KitError, EngineError, MeasureError, libread.LibertyError, cells.CellError) as error:
+    except (BenchError, KitError, EngineError, MeasureError, libread.LibertyError, cells.CellError,
+            pending.PendingError) as error:
         print(f"powerbench: {error}", file=sys.stderr)
         return 1
     for note in notes:

@@ -161,3 +161,10 @@ def test_run_line_names_the_command_by_default(tmp_path, fake_run):
 def test_skewed_corner_names(process, name):
     args = argparse.Namespace(corner=None, process=process, vdd="1.2", temp="25")
     assert cli.corner_from(args).name == name
+
+
+def test_run_line_takes_a_given_commit(tmp_path, fake_run):
+    characterize(tmp_path, "--corner", "typ_1p20V_25C", "--cells", "sg13g2_inv_1", "--command", "make release",
+                 "--commit", "abc1234")
+    first = (tmp_path / "build" / "lib" / "iptherm_sg13g2_typ_1p20V_25C.lib").read_text().splitlines()[0]
+    assert first.startswith("/* run: make release at commit abc1234 on 20")

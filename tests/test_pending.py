@@ -33,7 +33,8 @@ def project(tmp_path, rows, misses=(), device_misses=None):
         (device / "tt.json").write_text(json.dumps({"process": "tt", "misses": list(device_misses)}))
     return ["--pending", str(tmp_path / "signoff" / "pending"),
             "--config", str(tmp_path / "signoff" / "iptherm.toml"),
-            "--results", str(tmp_path / "results"), "--device", str(device)]
+            "--results", str(tmp_path / "results"), "--device", str(device),
+            "--release", str(tmp_path / "release.json")]
 
 
 ARC_MISS = {"kind": "arc", "cell": "sg13g2_o21ai_1", "corner": "typ_0p90V_125C", "pin": "B1"}
@@ -189,3 +190,48 @@ def test_hand_row_with_figure(tmp_path, capsys):
 def test_hand_row_rules(tmp_path, capsys, key, reason, rule):
     assert pending.main(project(tmp_path, [(key, reason)])) == 1
     assert rule in capsys.readouterr().out
+
+
+# COMMITTED RELEASE
+RELEASE_MISS = {"kind": "arc", "cell": "sg13g2_nand2_2", "corner": "typ_1p50V_25C", "pin": "A"}
+RELEASE_KEY = "plan:miss:sg13g2_nand2_2/A/typ_1p50V_25C"
+
+
+def release(tmp_path, misses, corners=("typ_1p50V_25C", "typ_0p90V_125C")):
+    (tmp_path / "release.json").write_text(json.dumps({"corners": list(corners), "misses": misses}))
+
+
+def test_release_miss_listed(tmp_path, capsys):
+    arguments = project(tmp_path, [(RELEASE_KEY, "B1 cell_rise 4.5% off ngspice")])
+    release(tmp_path, [RELEASE_MISS])
+    assert pending.main(arguments) == 0
+
+
+def test_release_miss_not_listed(tmp_path, capsys):
+    arguments = project(tmp_path, [])
+    release(tmp_path, [RELEASE_MISS])
+    assert pending.main(arguments) == 1
+    assert f"miss not listed: {RELEASE_KEY}" in capsys.readouterr().out
+
+
+def test_fresh_corner_outranks_the_release(tmp_path, capsys):
+    # typ_0p90V_125C ran in this build with no miss, so the release's miss there is stale
+    stale = dict(ARC_MISS)
+    arguments = project(tmp_path, [("plan:miss:sg13g2_o21ai_1/B1/typ_0p90V_125C", "5.9% off")])
+    release(tmp_path, [stale])
+    assert pending.main(arguments) == 1
+    assert "nothing of it missed" in capsys.readouterr().out
+
+
+def test_collect(tmp_path):
+    arguments = project(tmp_path, [("plan:miss:sg13g2_o21ai_1/B1/typ_0p90V_125C", "5.9% off")], [ARC_MISS])
+    assert pending.main(arguments + ["--collect"]) == 0
+    record = json.loads((tmp_path / "release.json").read_text())
+    assert record == {"corners": ["typ_0p90V_125C"], "misses": [ARC_MISS]}
+
+
+def test_garbled_release(tmp_path, capsys):
+    arguments = project(tmp_path, [])
+    (tmp_path / "release.json").write_text('{"corners": ["typ')
+    assert pending.main(arguments) == 1
+    assert "pending: " in capsys.readouterr().err

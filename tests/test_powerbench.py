@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from iptherm import powerbench
 from iptherm.kit import Kit
 
 PROJECT = Path(__file__).resolve().parent.parent
@@ -189,3 +190,27 @@ def test_bad_input_fails(signoff, case, message):
     assert FIGURE.findall(run.stdout) == []
     assert run.stderr.startswith("powerbench: ")
     assert message in run.stderr
+
+
+# LIBRARY THAT SIGNOFF JUDGES
+@pytest.mark.parametrize("libs, found", [
+    (['"lib/iptherm_sg13g2_typ_1p50V_25C.lib"'], "lib/iptherm_sg13g2_typ_1p50V_25C.lib"),
+    (['"build/lib/iptherm_sg13g2_typ_1p50V_25C.lib"', '"build/lib/other.lib"'],
+     "build/lib/iptherm_sg13g2_typ_1p50V_25C.lib"),
+], ids=["committed", "built"])
+def test_judged_library(tmp_path, libs, found):
+    config = tmp_path / "signoff" / "x.toml"
+    config.parent.mkdir()
+    config.write_text(f'[[corner]]\nname = "typ_1p50V_25C"\nlib = [{", ".join(libs)}]\n')
+    assert str(powerbench.judged_library(config, "typ_1p50V_25C")) == found
+
+
+@pytest.mark.parametrize("text", ['[[corner]]\nname = "typ_1p50V_25C"\n',
+                                  '[[corner]]\nname = "typ_1p50V_25C"\nlib = ["a/x.lib"]\n'],
+                         ids=["no-lib", "no-match"])
+def test_judged_library_missing(tmp_path, text):
+    config = tmp_path / "signoff" / "x.toml"
+    config.parent.mkdir()
+    config.write_text(text)
+    with pytest.raises(powerbench.BenchError):
+        powerbench.judged_library(config, "typ_1p50V_25C")

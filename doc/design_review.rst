@@ -30,7 +30,7 @@ Rows 1 to 13 are the findings of the design review held on the plan before any d
    * - 4
      - Margin at cell centres. With curvature in both axes the error at a centre is the sum of the two edge errors, and our deck differs from signoff's by a small offset.
      - medium
-     - Centres are probed with the edge midpoints. The margin is half the bound less the offset between our deck and signoff's at its grid points (0.7% and 0.16 ps, see the method notes).
+     - Centres are probed with the edge midpoints. The margin is half the bound less the offset between our deck and signoff's at its grid points (0.95% and 0.24 ps, see the method notes).
      - ``tests/test_nldm.py`` (off grid in both axes, last interval); ``bench/offset.py`` on signoff's report.
    * - 5
      - Default group transitions. Where the slowest state swaps, taking its transition too makes the default table jump (mux2_1 S to X, 25.6 to 97.0 ps near 7 fF).

@@ -113,21 +113,21 @@ The margin is half the specification's bound less the offset between our transit
      - acceptance
    * - delay and slew above 40 ps
      - 5%
-     - 0.7%
-     - 1.8%
-     - 4.3%
+     - 0.95%
+     - 1.55%
+     - 4.05%
    * - delay and slew below 40 ps
      - 2 ps
-     - 0.16 ps
-     - 0.84 ps
-     - 1.84 ps
+     - 0.24 ps
+     - 0.76 ps
+     - 1.76 ps
    * - internal energy
      - 5% of the cycle
      - 1.0%
      - 1.5%
      - 4.0%
 
-The offsets come from ``python bench/offset.py`` on the report of ``signoff run signoff/iptherm.toml``, for sg13g2_nand2_2 and sg13g2_o21ai_1 at typ_1p20V_25C and typ_0p90V_125C. It was run twice on 2026-12-22, on the libraries of the uncommitted tree before the first commit and on those that ``bench/run.py`` built at commit 04b56d9. At the 64 grid points of each run, the table (our deck) and signoff's ngspice differed by at most 0.619% and 0.593% where the percentage bound governs, and by 0.089 ps and 0.107 ps where the 2 ps floor does. With the coarser step and the seven cells, the third run, on the libraries that ``make libs`` built at commit 0699e7b, gave 0.683% and 0.159 ps at 328 grid points (the slew of sg13g2_inv_1 A to Y rise at typ_1p20V_25C, and of sg13g2_mux2_1 A1 to X fall, when A0&S). The offsets above cover all three runs. signoff uses gear integration and ``reltol=1e-3`` where our decks use ngspice's defaults.
+The offsets come from ``python bench/offset.py`` on the report of ``signoff run signoff/iptherm.toml``, for sg13g2_nand2_2 and sg13g2_o21ai_1 at typ_1p20V_25C and typ_0p90V_125C. It was run twice on 2026-12-22, on the libraries of the uncommitted tree before the first commit and on those that ``bench/run.py`` built at commit 04b56d9. At the 64 grid points of each run, the table (our deck) and signoff's ngspice differed by at most 0.619% and 0.593% where the percentage bound governs, and by 0.089 ps and 0.107 ps where the 2 ps floor does. With the coarser step and the seven cells, the third run, on the libraries that ``make libs`` built at commit 0699e7b, gave 0.683% and 0.159 ps at 328 grid points (the slew of sg13g2_inv_1 A to Y rise at typ_1p20V_25C, and of sg13g2_mux2_1 A1 to X fall, when A0&S). The fourth run judged all twelve corners, on the release that ``make release`` built at commit 7d440a1 and the sample that ``make libs`` built beside it, and gave 0.923% and 0.233 ps at 1,940 grid points (the slew of sg13g2_a22oi_1 A1 to Y fall at typ_0p90V_m40C, and of sg13g2_mux2_1 A1 to X fall at fast_1p32V_125C). At the worst points of both regimes our slews sit below signoff's. Its gear integration against our trapezoidal rule is a likely cause, which was not tested. The offsets above cover all four runs. signoff uses gear integration and ``reltol=1e-3`` where our decks use ngspice's defaults.
 
 The energy offset is the power benches' error at their grid point, where the table holds our own run and only the decks differ (the bench's time step is finer). In the ``signoff run`` of ``bench/run.py`` at commit 04b56d9 it was 0.515% and 0.875% for sg13g2_nand2_2 and 0.238% and 0.386% for sg13g2_o21ai_1, at typ_1p20V_25C and typ_0p90V_125C.
 

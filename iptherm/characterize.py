@@ -11,8 +11,8 @@ from .engine import EngineError, Job, render, write_atomic
 # BOUNDS
 BOUND_PCT = 5.0        # the specification's arc bound against ngspice
 BOUND_PS = 2.0
-OFFSET_PCT = 0.7       # our deck against signoff's, see doc/method.rst
-OFFSET_PS = 0.16
+OFFSET_PCT = 0.95      # our deck against signoff's, see doc/method.rst
+OFFSET_PS = 0.24
 ENERGY_OFFSET_PCT = 1.0  # our deck against the power bench's at a grid point
 MARGIN_PCT = BOUND_PCT / 2 - OFFSET_PCT
 MARGIN_PS = BOUND_PS / 2 - OFFSET_PS

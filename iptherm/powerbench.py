@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -106,7 +107,8 @@ class Bench:
                 after = tuple(final[n] for n in self.inputs)
                 settle = estimate(x, y, edge) * 1e-9
                 step = min(max(min(settle, ramp) / 100, 2e-14), 1e-11)
-                stop = T0 + ramp + times[k] * (6 * settle + 2e-10)
+                # a stop on a whole step; ngspice can fail on a last step of 1e-24 s otherwise
+                stop = math.ceil((T0 + ramp + times[k] * (6 * settle + 2e-10)) / step) * step
                 blocks.append("\n".join([
                     f"alter cload = {y * 1e-12:.6e}",
                     f"alter @vin[pwl] = [ 0 {v0:g} {T0:.6e} {v0:g} {T0 + ramp:.6e} {v1:g} ]",
@@ -187,19 +189,29 @@ def judge(bench):
     x_cap, y_cap = kit.header["index_1"][1], kit.load_index(bench.cell)[0]
     worst_cap = (0.0, "")
     worst_energy = {"grid": (0.0, ""), "between": (0.0, "")}
+    present = [pin for pin in bench.inputs if pin in timing]
+    if not present:
+        raise BenchError(f"{bench.cell}: no arc in the library")
     for pin in bench.inputs:
         pin_group = bench.group.one("pin", pin)
         captured = {"rise": [], "fall": []}
+
+        # an arc left out of the library keeps its pin capacitance, which is still judged
+        left_out = pin not in timing and not any(related == pin for related, _ in power)
+        if left_out:
+            notes.append(f"{pin}: its arc is left out of the library, so only its capacitance is judged")
         for state in bench.states[pin]:
-            tables = energy_tables(pin, state)
-            xs, ys, _ = tables["rise_power"]
-            places = [("grid", xs[2], ys[2]),
-                      ("between", 0.5 * (xs[3] + xs[4]), 0.5 * (ys[3] + ys[4])),
-                      ("between", 0.5 * (xs[-2] + xs[-1]), 0.5 * (ys[-2] + ys[-1])),
-                      ("between", 0.5 * (xs[0] + xs[1]), 0.5 * (ys[0] + ys[1]))]
             points = [(x_cap, y_cap, "rise"), (x_cap, y_cap, "fall")]
+            places = []
+            if not left_out:
+                tables = energy_tables(pin, state)
+                xs, ys, _ = tables["rise_power"]
+                places = [("grid", xs[2], ys[2]),
+                          ("between", 0.5 * (xs[3] + xs[4]), 0.5 * (ys[3] + ys[4])),
+                          ("between", 0.5 * (xs[-2] + xs[-1]), 0.5 * (ys[-2] + ys[-1])),
+                          ("between", 0.5 * (xs[0] + xs[1]), 0.5 * (ys[0] + ys[1]))]
             points += [(x, y, edge) for _, x, y in places for edge in ("rise", "fall")]
-            results = bench.transitions(pin, state, points, static, estimator(pin))
+            results = bench.transitions(pin, state, points, static, estimator(present[0] if left_out else pin))
             captured["rise"].append(results[0]["capacitance"] * 1e12)
             captured["fall"].append(results[1]["capacitance"] * 1e12)
             for number, (where, x, y) in enumerate(places):

@@ -214,3 +214,31 @@ def test_judged_library_missing(tmp_path, text):
     config.write_text(text)
     with pytest.raises(powerbench.BenchError):
         powerbench.judged_library(config, "typ_1p50V_25C")
+
+
+# ARC LEFT OUT
+def without_arc(text, pin):
+    """The library with every timing and internal_power group of one related pin removed."""
+    lines, out, skip, depth = text.splitlines(keepends=True), [], False, 0
+    for number, line in enumerate(lines):
+        stripped = line.strip()
+        if not skip and stripped in ("timing () {", "internal_power () {") and \
+                lines[number + 1].strip() == f'related_pin : "{pin}";':
+            skip, depth = True, 0
+        if skip:
+            depth += line.count("{") - line.count("}")
+            if depth == 0:
+                skip = False
+            continue
+        out.append(line)
+    return "".join(out)
+
+
+def test_left_out_arc_judges_only_capacitance(signoff):
+    text = without_arc(SAMPLE.read_text(), "A")
+    assert 'related_pin : "A"' not in text and 'related_pin : "B"' in text
+    run = bench(signoff, text=text)
+    found = figures(run)
+    assert "# A: its arc is left out of the library, so only its capacitance is judged" in run.stdout
+    assert all(value <= LIMIT for value in found.values())
+    assert not re.search(r"energy A when", run.stdout)

@@ -4,11 +4,20 @@ iptherm characterises IHP SG13G2 standard cells at supply and temperature corner
 
 A device study fits the threshold voltage and effective mobility of the kit's sg13_lv_nmos and sg13_lv_pmos against temperature, and finds the ZTC gate voltage of each channel length (reports/device.md).
 
-Build steps 1 and 2 and the first part of step 3 are in place: the engine, the seven cells of the release (sg13g2_inv_1, nand2_2, o21ai_1, a22oi_1, xnor2_1, mux2_1 and buf_8) at typ_1p20V_25C and typ_0p90V_125C, and the device study. Everything else that the specification names stands in `signoff/pending`.
+Build steps 1 to 3 and the device study are in place. The seven cells of the release (sg13g2_inv_1, nand2_2, o21ai_1, a22oi_1, xnor2_1, mux2_1 and buf_8) are characterised at all twelve corners of the specification, and `lib/` holds the committed release. Everything else that the specification names stands in `signoff/pending`.
+
+## Release and CI sample
+
+| corners | library | made by |
+|---|---|---|
+| typ_1p20V_25C, typ_0p90V_125C, slow_1p08V_m40C | `build/lib` | `make all`, afresh on every CI run |
+| all twelve | `lib/` (committed) | `make release`, whose run line heads each file |
+
+`signoff run` judges all twelve corners on every landing: the three fresh libraries and the nine committed ones. Its `[[rebuilt]]` entries hold the committed libraries of the three sampled corners to the fresh ones within 1%. `lib/misses.json` records the arcs that the release left out, each of which stands in `signoff/pending` with its measured error. `make release` runs four corners side by side with two workers each (`RELEASE_JOBS`, `RELEASE_WORKERS`), resumes from `build/release/cache` after an interruption, and writes the same libraries apart from their run line.
 
 ## Fresh machine
 
-Set up and run the main job (characterise every cell and corner built so far into `build/lib`, and run the device study at tt into `build/device`):
+Set up and run the main job (characterise the seven cells at the three sampled corners into `build/lib`, and run the device study at tt into `build/device`):
 
     make all
 
@@ -37,13 +46,15 @@ Both create `.venv` in the checkout on first use and install the packages that `
 | option | meaning |
 |---|---|
 | `--corner` | a corner of `signoff/iptherm.limits.toml`, by name |
-| `--process --vdd --temp` | any other corner (tt, ss or ff), in V and C; named as the kit names its corners |
+| `--process --vdd --temp` | any other corner (tt, ss, ff, sf or fs), in V and C; named as the kit names its corners (typ, slow, fast), and by the process letters for the skewed ones |
 | `--cells` | cells to run; default the specification's seven |
 | `--workers` | worker processes; default one per core |
 | `--keep-raw` | keep the raw files in the run folders |
 | `--points-per-deck` | transients that share one ngspice process and model load; default 96 |
+| `--lib` | folder for the library; default `build/lib` |
+| `--command`, `--commit` | what the library's run line names; default this command and the checkout's commit |
 
-After `pip install .` the same command is `iptherm characterize`. A library goes to `build/lib/iptherm_sg13g2_<corner>.lib`. Results per cell are kept in `build/results/<corner>` and merged, so a corner can be built one cell at a time. A table that still misses after refinement is left out and printed as a row for `signoff/pending`, with its measured error.
+After `pip install .` the same command is `iptherm characterize`. A line per finished arc, with the counts done and left, goes to stderr. A library goes to `build/lib/iptherm_sg13g2_<corner>.lib`. Results per cell are kept in `build/results/<corner>` and merged, so a corner can be built one cell at a time. A table that still misses after refinement is left out and printed as a row for `signoff/pending`, with its measured error.
 
 A supply that is not a positive number, a temperature that is not a number, and a cell that is not a one-output cell of the kit's netlist are refused with one line on stderr before anything runs. A temperature outside -40 to 125 C is flagged as model extrapolation on stderr when the run starts, in the library's `comment`, and in `build/results/<corner>/corner.json` and each cell's result.
 
@@ -97,6 +108,8 @@ The result cache in `build/cache` is keyed by deck hash and holds derived data o
 | `libs` | every cell and corner built so far |
 | `device` | the device study at tt |
 | `device-report` | the device study at tt, ss and ff, and `reports/device.md` |
+| `release` | every cell at every corner into `lib/` |
+| `reference-report` | `reports/reference.md`, error histograms against the kit's tables from the last `signoff run` |
 | `test` | unit tests and the second-simulation checks |
 | `signoff` | `all`, then `signoff run` |
 | `pending` | prints `signoff/pending` and checks its rules |

@@ -20,7 +20,7 @@ Rows 1 to 13 are the findings of the design review held on the plan before any d
    * - 2
      - Refinement cost. Growth capped only by rounds allows 49 values per axis, and twelve corners then cost 59 to 105 CPU-minutes.
      - high
-     - At most three rounds and twelve values per axis (``nldm.MAX_VALUES``). The CI sample of three corners with the committed release is not built yet (``plan:part:release_lib``). Refinement still took 720 to 1,060 transients per side state, so the cost per transient was halved instead (row F).
+     - At most three rounds and twelve values per axis (``nldm.MAX_VALUES``). CI characterises the seven cells at typ_1p20V_25C, typ_0p90V_125C and slow_1p08V_m40C afresh, and ``signoff run`` judges those with the nine other corners of the committed release in ``lib/``, held to the fresh sample by ``[[rebuilt]]``. Refinement still took 720 to 1,060 transients per side state, so the cost per transient was halved instead (row F).
      - ``tests/test_nldm.py``, ``tests/test_refine.py``; probe counts, arcs at the cap and the CI estimate in ``reports/bench.md``.
    * - 3
      - signoff and fault time. The ``.temp`` fault changes every deck of its corner, so a fault copy would re-characterise the whole corner.

@@ -50,11 +50,13 @@ def allowed(value, percent, floor):
 
 
 def split_intervals(xs, ys, probes, ratios):
-    """Axes with the midpoints of failed intervals added, worst first, at most MAX_VALUES each.
+    """Axes with failed intervals split, worst first, at most MAX_VALUES each.
 
     ratios[k] is probe k's worst error over its allowed error; above 1 it missed. A missed edge
     probe splits its own interval. A missed centre splits the axis whose edges around it erred
-    more, unless an edge probe already splits one of its intervals.
+    more, unless an edge probe already splits one of its intervals. The bilinear error falls with
+    the square of the spacing, so an interval that missed by r is halved until r over the square of
+    its parts is 1 or less (once where r is at most 4), while the axis has room.
     """
     x_edges, y_edges = {}, {}
     for (x, y, i, j), ratio in zip(probes, ratios):
@@ -82,8 +84,19 @@ def split_intervals(xs, ys, probes, ratios):
             worst_y[j] = max(worst_y.get(j, 0.0), ratio)
 
     def grow(axis, worst):
+        # halve the worst expected interval again and again, so every old midpoint stays a line
+        parts = dict.fromkeys(worst, 1)
         room = MAX_VALUES - len(axis)
-        chosen = sorted(worst, key=lambda k: (-worst[k], k))[:max(room, 0)]
-        return sorted(list(axis) + [0.5 * (axis[k] + axis[k + 1]) for k in chosen])
+        while True:
+            expected = [(worst[k] / parts[k] ** 2, -k) for k in worst
+                        if worst[k] / parts[k] ** 2 > 1 and parts[k] <= room]
+            if not expected:
+                break
+            k = -max(expected)[1]
+            room -= parts[k]
+            parts[k] *= 2
+        added = [axis[k] + (axis[k + 1] - axis[k]) * m / count
+                 for k, count in parts.items() for m in range(1, count)]
+        return sorted(list(axis) + added)
 
     return grow(xs, worst_x), grow(ys, worst_y)

@@ -90,3 +90,31 @@ def test_full_axis_takes_the_worst_split(worst_at):
     assert len(xs) == nldm.MAX_VALUES
     assert [x for x in xs if x % 1] == [worst_at + 0.5]
     assert ys == [0.0, 1.0]
+
+
+# HALVINGS BY EXPECTED ERROR
+def one_row_misses(ratios_by_interval, values):
+    """An x axis of `values` points with edge misses of the given ratio per interval, at y = 0 only."""
+    xs = [float(k) for k in range(values)]
+    ys = [0.0, 1.0]
+    probes = probe_points(xs, ys)
+    ratios = [ratios_by_interval.get(i, 0.5) if (j is None and y == 0.0) else 0.5 for x, y, i, j in probes]
+    return split_intervals(xs, ys, probes, ratios)[0]
+
+
+def added(xs, values):
+    return [x for x in xs if x not in [float(k) for k in range(values)]]
+
+
+@pytest.mark.parametrize("ratio, points", [(3.9, [0.5]), (4.1, [0.25, 0.5, 0.75]), (16.1, [k / 8 for k in range(1, 8)])])
+def test_halvings_follow_the_square_of_the_spacing(ratio, points):
+    assert added(one_row_misses({0: ratio}, 3), 3) == pytest.approx(points)
+
+
+@pytest.mark.parametrize("order", ["sharp-first", "sharp-last"])
+def test_short_room_goes_to_the_sharper_interval(order):
+    # 8 values leave room for 4: the sharp interval takes 3, the mild one the last
+    sharp, mild = (0, 5) if order == "sharp-first" else (5, 0)
+    xs = one_row_misses({sharp: 10.0, mild: 2.0}, 8)
+    assert len(xs) == nldm.MAX_VALUES
+    assert sorted(added(xs, 8)) == sorted([sharp + 0.25, sharp + 0.5, sharp + 0.75, mild + 0.5])

@@ -15,9 +15,9 @@ def plane(x, y):
     return 0.02 + 0.3 * x + 2.0 * y + 4.0 * x * y
 
 
-def bent(x, y):
-    """The same plane with a kink of 20 ps per ns of slew past BEND_AT."""
-    return plane(x, y) + 0.2 * max(x - BEND_AT, 0.0)
+def bent(kink):
+    """The same plane with a kink of `kink` ns per ns of slew past BEND_AT."""
+    return lambda x, y: plane(x, y) + kink * max(x - BEND_AT, 0.0)
 
 
 def synthetic(delay):
@@ -38,10 +38,18 @@ def refine_once(delay):
     return nldm.split_intervals(arc.xs, arc.ys, probes, ratios), max(ratios)
 
 
-def test_bend_adds_its_interval_midpoint():
-    (xs, ys), worst = refine_once(bent)
-    assert worst > 1
+def test_mild_bend_adds_its_interval_midpoint():
+    (xs, ys), worst = refine_once(bent(0.05))
+    assert 1 < worst <= 4
     assert xs == sorted(XS + [0.5 * (XS[1] + XS[2])])
+    assert ys == YS
+
+
+def test_sharp_bend_adds_the_midpoint_and_the_quarters():
+    (xs, ys), worst = refine_once(bent(0.2))
+    assert 4 < worst <= 16
+    low, high = XS[1], XS[2]
+    assert xs == pytest.approx(sorted(XS + [low + (high - low) * m / 4 for m in (1, 2, 3)]))
     assert ys == YS
 
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Rows 1 to 13 are the findings of the design review held on the plan before any design work, each fixed in the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names its key in ``signoff/pending``. Rows A to E were found later, while building step 1 and in a second reading of the plan. Row F changed the transition deck in step 3, and rows G to J are the findings of the review of that change, by short ngspice probes against a deck with a ten times finer step.
+Rows 1 to 13 are the findings of the design review held on the plan before any design work, each fixed in the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names its key in ``signoff/pending``. Rows A to E were found later, while building step 1 and in a second reading of the plan. Row F changed the transition deck in step 3, and rows G to J are the findings of the review of that change, by short ngspice probes against a deck with a ten times finer step. Row K changed the refinement rule when the twelve corners were built.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,8 @@ Rows 1 to 13 are the findings of the design review held on the plan before any d
      - medium
      - It now runs every arc and side state of the seven cells at typ_1p20V_25C and fast_1p65V_m40C, at the two slowest slews with the two lightest loads and at the first and fourth slews with the lightest and heaviest loads, with probes and reruns as characterised.
      - The table in the method notes.
+   * - K
+     - Midpoints spend the cap. In the release at commit 1a28d74, with the offsets of all twelve corners, the midpoint rule filled the slew axis of sg13g2_inv_1 in round 1 on mildly failing intervals, so the slowest interval never got its second level, and the only arc of inv_1 was left out at typ_0p90V_m40C, typ_0p90V_125C and slow_1p08V_m40C (cell_rise 4.6 to 5.5% off at 1.574 ns, 3.8 fF). Twelve arcs were left out in all.
+     - high
+     - An interval is halved again while its worst probe ratio over the square of its number of parts exceeds 1, the worst expected interval first, as long as the axis has room. A ratio up to 4 still gives the midpoint alone. In the release at commit 8f9fb6f inv_1 passes at every corner and seven arcs are left out (``signoff/pending``).
+     - ``tests/test_nldm.py`` (halvings by ratio, short room in both orders); ``tests/test_refine.py`` (a mild bend adds the midpoint, a sharp one the midpoint and quarters).

@@ -99,7 +99,7 @@ A point whose output has not settled within 1% of its rail is run again with twi
 Grids and refinement
 --------------------
 
-index_1 starts from the kit header's delay template and index_2 from the kit's own load index of that cell at typ_1p20V_25C. Each round probes the midpoint of every edge and the centre of every grid cell, and compares every table of every side state and of the default group with its bilinear value. An edge probe that misses splits its interval. A centre that misses splits the axis whose adjacent edge errors are larger. At most three rounds and twelve values per axis are run, and every grid remains a superset of the kit's.
+index_1 starts from the kit header's delay template and index_2 from the kit's own load index of that cell at typ_1p20V_25C. Each round probes the midpoint of every edge and the centre of every grid cell, and compares every table of every side state and of the default group with its bilinear value. An edge probe that misses splits its interval. A centre that misses splits the axis whose adjacent edge errors are larger. An interval that missed by a ratio r is halved until r over the square of its number of parts is 1 or less, the worst expected interval first, while the axis has room. At most three rounds and twelve values per axis are run, and every grid remains a superset of the kit's.
 
 The margin is half the specification's bound less the offset between our transition deck and signoff's own deck. An edge's energy is judged against the energy of the whole cycle (rise plus fall magnitudes) at that point, with the same percentage. After the last round an arc whose worst probe misses the bound less the offset is left out of the library and printed as a row for ``signoff/pending``.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Rows 1 to 13 are the findings of the design review held on the plan before any design work, each fixed in the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names its key in ``signoff/pending``. Rows A to E were found later, while building step 1 and in a second reading of the plan. Row F changed the transition deck in step 3, and rows G to J are the findings of the review of that change, by short ngspice probes against a deck with a ten times finer step. Row K changed the refinement rule when the twelve corners were built.
+Rows 1 to 13 are the findings of the design review held on the plan before any design work, each fixed in the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names its key in ``signoff/pending``. Rows A to E were found later, while building step 1 and in a second reading of the plan. Row F changed the transition deck in step 3, and rows G to J are the findings of the review of that change, by short ngspice probes against a deck with a ten times finer step. Row K changed the refinement rule when the twelve corners were built, and rows L and M are the findings of its review, on synthetic arcs through ``probe_ratios`` and a replay of the 192 released arcs.
 
 .. list-table::
    :header-rows: 1
@@ -105,7 +105,7 @@ Rows 1 to 13 are the findings of the design review held on the plan before any d
    * - F
      - Cost per table point. Refinement takes 720 to 1,060 transients per side state at about 0.3 CPU-s per table point, so the CI sample of seven cells at three corners needs about 45 CPU-minutes. The acceptance rule leaves the transient count fixed, and ngspice holds the OSDI devices at the maximum step throughout, so every transient costs in proportion to its step.
      - high
-     - Half as many steps per output time constant (20), but at least six on the input ramp, a quiet start of ten steps, and a rerun with a finer step where the output edge holds fewer than 8 samples (row G). Output crossings are taken on a local cubic, input crossings stay linear. 96 transients share a deck. A first cut without the six-step limit on the ramp put a fast edge into 78 fF 0.56% short on sg13g2_nand2_2; the limit fixed it. The acceptance rule, margins and offsets are unchanged, and the offset was measured again (0.683%, 0.159 ps).
+     - Half as many steps per output time constant (20), but at least six on the input ramp, a quiet start of ten steps, and a rerun with a finer step where the output edge holds fewer than 8 samples (row G). Output crossings are taken on a local cubic, input crossings stay linear. 96 transients share a deck. A first cut without the six-step limit on the ramp put a fast edge into 78 fF 0.56% short on sg13g2_nand2_2; the limit fixed it. The acceptance rule and margins are unchanged, and the offsets were measured again. Side by side with the old code, a table point costs 0.71 of its old CPU time (``reports/bench.md`` at commit 1fe1a3b), short of the half that was asked for, and ``plan:part:half_cost`` lists it.
      - ``python bench/step.py`` against a deck with a ten times finer step (method notes); ``tests/test_measure.py`` (cubic crossings); the old and new code side by side in ``reports/bench.md``.
    * - G
      - An internal stage sets the output edge. sg13g2_mux2_1 S falling with A0=1 and A1=0, at 2.5074 ns and 1 fF, typ_1p20V_25C: the step of a twentieth of a tenth of the ramp (20.9 ps) left the 24 ps output edge under one step, and the slew came out 28.03 ps against 23.81 ps (211% of the 2 ps bound). Over the bound at 10 of the 12 corners.
@@ -132,3 +132,13 @@ Rows 1 to 13 are the findings of the design review held on the plan before any d
      - high
      - An interval is halved again while its worst probe ratio over the square of its number of parts exceeds 1, the worst expected interval first, as long as the axis has room. A ratio up to 4 still gives the midpoint alone. In the release at commit 8f9fb6f inv_1 passes at every corner and seven arcs are left out (``signoff/pending``).
      - ``tests/test_nldm.py`` (halvings by ratio, short room in both orders); ``tests/test_refine.py`` (a mild bend adds the midpoint, a sharp one the midpoint and quarters).
+   * - L
+     - The halving rule bets on errors falling with the square of the spacing and ranks intervals by the margin ratio, which each table kind turns into a different acceptance. On a synthetic arc with four fast intervals bowed to a margin ratio of 3 and a kink inside [1.263, 2.5074] ns, it spends the room on the kink, and the arc is left out at an acceptance ratio of 1.295 where midpoints alone give 0.324. A replay of the 192 released arcs on their own tables found no such arc.
+     - medium
+     - Not fixed. The proposed fix halves towards the acceptance ratio first and falls back to one midpoint per failing interval where that cannot fit the cap.
+     - ``tests/test_refine.py``, a listed miss (expected to fail) until the fix lands.
+   * - M
+     - A halving line was computed as low + (high - low) / 2, which differs in the last bit from the probe 0.5 (low + high) that it replaces (0.057600000000000005 against 0.0576), so that column was measured again, about 7% more transients. Values are unaffected.
+     - low
+     - Lines are built from repeated 0.5 (a + b), as the probes are.
+     - ``tests/test_nldm.py`` (an added midpoint equals the probe exactly).

@@ -95,8 +95,13 @@ def split_intervals(xs, ys, probes, ratios):
             k = -max(expected)[1]
             room -= parts[k]
             parts[k] *= 2
-        added = [axis[k] + (axis[k + 1] - axis[k]) * m / count
-                 for k, count in parts.items() for m in range(1, count)]
+        added = []
+        for k, count in parts.items():
+            # lines by repeated midpoints, so each equals the probe it replaces to the last bit
+            lines = [axis[k], axis[k + 1]]
+            while len(lines) <= count:
+                lines = sorted(lines + midpoints(lines))
+            added += lines[1:-1]
         return sorted(list(axis) + added)
 
     return grow(xs, worst_x), grow(ys, worst_y)

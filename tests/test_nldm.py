@@ -1,7 +1,7 @@
 import pytest
 
 from iptherm import nldm
-from iptherm.nldm import bilinear, probe_points, split_intervals
+from iptherm.nldm import bilinear, midpoints, probe_points, split_intervals
 
 XS = [0.0, 1.0, 4.0]
 YS = [0.5, 2.0, 3.0]
@@ -118,3 +118,22 @@ def test_short_room_goes_to_the_sharper_interval(order):
     xs = one_row_misses({sharp: 10.0, mild: 2.0}, 8)
     assert len(xs) == nldm.MAX_VALUES
     assert sorted(added(xs, 8)) == sorted([sharp + 0.25, sharp + 0.5, sharp + 0.75, mild + 0.5])
+
+
+def test_added_midpoint_equals_its_probe():
+    xs = [0.0186, 0.0966, 0.174]
+    ys = [0.001, 0.0234]
+    probes = probe_points(xs, ys)
+    ratios = [2.0 if (i == 0 and j is None) else 0.5 for x, y, i, j in probes]
+    grown, _ = split_intervals(xs, ys, probes, ratios)
+    assert midpoints(xs)[0] in grown
+    assert grown == sorted(xs + [midpoints(xs)[0]])
+
+
+def test_quarter_lines_are_midpoints_of_midpoints():
+    xs = [0.0186, 0.0966]
+    probes = probe_points(xs, [0.0, 1.0])
+    ratios = [5.0 if j is None else 0.5 for x, y, i, j in probes]
+    grown, _ = split_intervals(xs, [0.0, 1.0], probes, ratios)
+    half = midpoints(xs)[0]
+    assert grown == [xs[0], midpoints([xs[0], half])[0], half, midpoints([half, xs[1]])[0], xs[1]]

@@ -2,7 +2,8 @@ import pytest
 
 from iptherm import nldm
 from iptherm.cells import SideState
-from iptherm.characterize import MARGIN_ENERGY_PCT, MARGIN_PCT, MARGIN_PS, Arc, probe_ratios
+from iptherm.characterize import (ACCEPT_ENERGY_PCT, ACCEPT_PCT, ACCEPT_PS, MARGIN_ENERGY_PCT, MARGIN_PCT,
+                                  MARGIN_PS, Arc, probe_ratios)
 
 STATE = SideState("A", (), -1)
 XS = [0.0186, 0.0966, 0.3294, 1.263]
@@ -57,3 +58,60 @@ def test_passing_arc_adds_nothing():
     (xs, ys), worst = refine_once(plane)
     assert worst == pytest.approx(0.0, abs=1e-9)
     assert (xs, ys) == (XS, YS)
+
+
+# REVIEW FINDING: THE SQUARE-LAW BET
+KIT_X = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
+KIT_Y = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+
+
+def base(x, y):
+    return 0.015 + 0.03 * x + 0.01 * y
+
+
+def allowed_margin(value):
+    return max(value * MARGIN_PCT / 100, MARGIN_PS / 1000)
+
+
+def kinked_arc(fraction=0.5, kink_ratio=13.0, mild_ratio=3.0):
+    """Four fast intervals bowed to a margin ratio of 3, and a kink inside the slowest interval."""
+    bows = {}
+    for k in range(4):
+        low, high = KIT_X[k], KIT_X[k + 1]
+        bows[k] = mild_ratio * allowed_margin(base(0.5 * (low + high), KIT_Y[0])) / ((high - low) / 2) ** 2
+    low, high = KIT_X[5], KIT_X[6]
+    bend = low + fraction * (high - low)
+    slope = kink_ratio * allowed_margin(base(0.5 * (low + high), KIT_Y[0])) / (min(bend - low, high - bend) / 2)
+
+    def delay(x, y):
+        value = base(x, y) + slope * max(x - bend, 0.0)
+        for k, bow in bows.items():
+            if KIT_X[k] < x < KIT_X[k + 1]:
+                value += bow * (x - KIT_X[k]) * (KIT_X[k + 1] - x)
+        return value
+    return delay
+
+
+def refine_synthetic(delay):
+    arc = Arc("sg13g2_inv_1", "A", "Y", [STATE], list(KIT_X), list(KIT_Y))
+    while True:
+        for state, x, y, edge in arc.needed():
+            slew = 0.02 + 0.1 * x + 1.0 * y + 0.5 * x * y
+            arc.measured[(state.label, x, y, edge)] = {"delay": delay(x, y) * 1e-9, "slew": slew * 1e-9,
+                                                       "energy": 2e-15, "rising_out": edge == "fall"}
+        probes, ratios, _ = probe_ratios(arc, MARGIN_PCT, MARGIN_PS, MARGIN_ENERGY_PCT)
+        if max(ratios) <= 1 or arc.rounds >= nldm.MAX_ROUNDS:
+            break
+        xs, ys = nldm.split_intervals(arc.xs, arc.ys, probes, ratios)
+        arc.rounds += 1
+        if (xs, ys) == (arc.xs, arc.ys):
+            break
+        arc.xs, arc.ys = xs, ys
+    _, ratios, _ = probe_ratios(arc, ACCEPT_PCT, ACCEPT_PS, ACCEPT_ENERGY_PCT)
+    return max(ratios)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the halving rule spends the cap on a kinked interval and "
+                   "leaves two bowed ones at a margin ratio of 3, acceptance 1.295; midpoints alone gave 0.324")
+def test_kink_does_not_starve_the_other_intervals():
+    assert refine_synthetic(kinked_arc()) <= 1

@@ -13,7 +13,7 @@ Build steps 1 to 3 and the device study are in place. The seven cells of the rel
 | typ_1p20V_25C, typ_0p90V_125C, slow_1p08V_m40C | `build/lib` | `make all`, afresh on every CI run |
 | all twelve | `lib/` (committed) | `make release`, whose run line heads each file |
 
-`signoff run` judges all twelve corners on every landing: the three fresh libraries and the nine committed ones. Its `[[rebuilt]]` entries hold the committed libraries of the three sampled corners to the fresh ones within 1%. `lib/misses.json` records the arcs that the release left out, each of which stands in `signoff/pending` with its measured error. `make release` runs four corners side by side with two workers each (`RELEASE_JOBS`, `RELEASE_WORKERS`), resumes from `build/release/cache` after an interruption, and writes the same libraries apart from their run line.
+`signoff run` judges all twelve corners on every landing: the three fresh libraries and the nine committed ones. Its `[[rebuilt]]` entries hold the committed libraries of the three sampled corners to the fresh ones within 1%. `lib/misses.json` records the arcs that the release left out, each of which stands in `signoff/pending` with its measured error. A `.ci/run` on a fresh clone of commit f79dfe8, with an empty HOME and `taskset -c 0,1`, took 2,229 s of wall time: setup, tests and typ_1p20V_25C together 9.9 minutes, typ_0p90V_125C 10.3, slow_1p08V_m40C 9.6, and the device study with `signoff run` 7.4. `make release` runs four corners side by side with two workers each (`RELEASE_JOBS`, `RELEASE_WORKERS`), resumes from `build/release/cache` after an interruption, and writes the same libraries apart from their run line.
 
 ## Fresh machine
 

@@ -1,6 +1,8 @@
 # Characterisation benchmark
 
-Run: `python bench/run.py --workers 2` on commit ea22ee9 with uncommitted changes, 2 cores with 2 workers, 2026-12-22, from empty caches.
+Run: `python bench/run.py --workers 2 --corners typ_1p20V_25C typ_0p90V_125C slow_1p08V_m40C` on commit 1fe1a3b, 4 cores with 2 workers, 2026-12-22, from empty caches.
+
+The tree changed during the run (at its end: 1fe1a3b with uncommitted changes).
 
 ## Old and new code
 
@@ -8,31 +10,39 @@ The old code is commit 3e2e7aa (24 transients per deck) and the new code is the 
 
 | code | corner | wall s | CPU s | ngspice share | decks | transients | table points | CPU s per table point |
 |---|---|---|---|---|---|---|---|---|
-| old | typ_1p20V_25C | 107.5 | 211.0 | 98% | 275 | 6250 | 854 | 0.247 |
-| old | typ_0p90V_125C | 103.7 | 203.9 | 98% | 276 | 6190 | 846 | 0.241 |
-| new | typ_1p20V_25C | 69.8 | 133.1 | 95% | 78 | 6251 | 854 | 0.156 |
-| new | typ_0p90V_125C | 89.7 | 174.3 | 96% | 80 | 6266 | 856 | 0.204 |
+| old | typ_1p20V_25C | 112.2 | 220.5 | 97% | 275 | 6250 | 854 | 0.258 |
+| old | typ_0p90V_125C | 115.4 | 227.9 | 97% | 276 | 6190 | 846 | 0.269 |
+| old | slow_1p08V_m40C | 104.4 | 204.5 | 97% | 262 | 5854 | 802 | 0.255 |
+| new | typ_1p20V_25C | 88.7 | 171.8 | 94% | 95 | 7733 | 996 | 0.173 |
+| new | typ_0p90V_125C | 103.9 | 202.7 | 95% | 93 | 7592 | 984 | 0.206 |
+| new | slow_1p08V_m40C | 95.1 | 185.1 | 95% | 98 | 7510 | 973 | 0.190 |
 
 | corner | old CPU s per table point | new CPU s per table point | new over old |
 |---|---|---|---|
-| typ_1p20V_25C | 0.247 | 0.156 | 0.63 |
-| typ_0p90V_125C | 0.241 | 0.204 | 0.85 |
-| all | 0.490 | 0.359 | 0.73 |
+| typ_1p20V_25C | 0.258 | 0.173 | 0.67 |
+| typ_0p90V_125C | 0.269 | 0.206 | 0.76 |
+| slow_1p08V_m40C | 0.255 | 0.190 | 0.75 |
+| all | 0.814 | 0.575 | 0.71 |
 
-1 of 10 arcs end on a different grid (other axis values, or another size).
+14 of 15 arcs end on a different grid (other axis values, or another size).
 
 | corner | cell | pin | old grid | new grid | same axes |
 |---|---|---|---|---|---|
 | typ_1p20V_25C | sg13g2_nand2_2 | A | 12x12 | 12x12 | yes |
-| typ_1p20V_25C | sg13g2_nand2_2 | B | 12x10 | 12x10 | yes |
-| typ_1p20V_25C | sg13g2_o21ai_1 | A1 | 12x10 | 12x10 | yes |
-| typ_1p20V_25C | sg13g2_o21ai_1 | A2 | 11x10 | 11x10 | yes |
-| typ_1p20V_25C | sg13g2_o21ai_1 | B1 | 12x10 | 12x10 | yes |
-| typ_0p90V_125C | sg13g2_nand2_2 | A | 12x12 | 12x12 | yes |
-| typ_0p90V_125C | sg13g2_nand2_2 | B | 12x11 | 12x11 | yes |
-| typ_0p90V_125C | sg13g2_o21ai_1 | A1 | 10x10 | 11x10 | no |
-| typ_0p90V_125C | sg13g2_o21ai_1 | A2 | 11x10 | 11x10 | yes |
-| typ_0p90V_125C | sg13g2_o21ai_1 | B1 | 12x10 | 12x10 | yes |
+| typ_1p20V_25C | sg13g2_nand2_2 | B | 12x10 | 12x12 | no |
+| typ_1p20V_25C | sg13g2_o21ai_1 | A1 | 12x10 | 12x11 | no |
+| typ_1p20V_25C | sg13g2_o21ai_1 | A2 | 11x10 | 12x12 | no |
+| typ_1p20V_25C | sg13g2_o21ai_1 | B1 | 12x10 | 12x12 | no |
+| typ_0p90V_125C | sg13g2_nand2_2 | A | 12x12 | 12x12 | no |
+| typ_0p90V_125C | sg13g2_nand2_2 | B | 12x11 | 12x12 | no |
+| typ_0p90V_125C | sg13g2_o21ai_1 | A1 | 10x10 | 12x11 | no |
+| typ_0p90V_125C | sg13g2_o21ai_1 | A2 | 11x10 | 12x11 | no |
+| typ_0p90V_125C | sg13g2_o21ai_1 | B1 | 12x10 | 12x12 | no |
+| slow_1p08V_m40C | sg13g2_nand2_2 | A | 12x11 | 12x12 | no |
+| slow_1p08V_m40C | sg13g2_nand2_2 | B | 12x10 | 12x12 | no |
+| slow_1p08V_m40C | sg13g2_o21ai_1 | A1 | 8x10 | 11x11 | no |
+| slow_1p08V_m40C | sg13g2_o21ai_1 | A2 | 11x10 | 12x11 | no |
+| slow_1p08V_m40C | sg13g2_o21ai_1 | B1 | 12x10 | 12x12 | no |
 
 ## Release cells, new code
 
@@ -40,8 +50,9 @@ The new code characterised 7 cells (sg13g2_inv_1, sg13g2_nand2_2, sg13g2_o21ai_1
 
 | corner | wall s | CPU s | ngspice share | decks | transients | table points | CPU s per table point |
 |---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | 440.3 | 834.2 | 96% | 377 | 25694 | 3424 | 0.244 |
-| typ_0p90V_125C | 536.4 | 1028.9 | 97% | 368 | 25169 | 3430 | 0.300 |
+| typ_1p20V_25C | 534.2 | 1026.2 | 95% | 440 | 31938 | 4006 | 0.256 |
+| typ_0p90V_125C | 585.0 | 1143.6 | 96% | 412 | 30742 | 3984 | 0.287 |
+| slow_1p08V_m40C | 590.6 | 1149.7 | 96% | 423 | 30835 | 3959 | 0.290 |
 
 A table point is one slew and load of one side state, both edges. CPU seconds are those of the command and every process under it. The ngspice share is the CPU time of the ngspice runs over that total.
 
@@ -49,40 +60,56 @@ A probe is a transient off the final grid. The worst probe is the largest interp
 
 | corner | cell | pin | side states | grid | rounds | transients per state | probes per state | worst probe |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | sg13g2_inv_1 | A | 1 | 12x11 | 3 | 966 | 702 | 74% |
-| typ_1p20V_25C | sg13g2_nand2_2 | A | 1 | 12x12 | 3 | 1058 | 770 | 83% |
-| typ_1p20V_25C | sg13g2_nand2_2 | B | 1 | 12x10 | 3 | 874 | 634 | 66% |
-| typ_1p20V_25C | sg13g2_o21ai_1 | A1 | 1 | 12x10 | 3 | 874 | 634 | 33% |
-| typ_1p20V_25C | sg13g2_o21ai_1 | A2 | 1 | 11x10 | 3 | 798 | 578 | 49% |
-| typ_1p20V_25C | sg13g2_o21ai_1 | B1 | 3 | 12x10 | 3 | 874 | 634 | 87% |
-| typ_1p20V_25C | sg13g2_a22oi_1 | A1 | 3 | 12x10 | 3 | 874 | 634 | 39% |
-| typ_1p20V_25C | sg13g2_a22oi_1 | A2 | 3 | 12x9 | 3 | 782 | 566 | 42% |
-| typ_1p20V_25C | sg13g2_a22oi_1 | B1 | 3 | 12x10 | 3 | 874 | 634 | 45% |
-| typ_1p20V_25C | sg13g2_a22oi_1 | B2 | 3 | 12x10 | 3 | 874 | 634 | 52% |
-| typ_1p20V_25C | sg13g2_xnor2_1 | A | 2 | 10x11 | 3 | 798 | 578 | 45% |
-| typ_1p20V_25C | sg13g2_xnor2_1 | B | 2 | 12x11 | 3 | 966 | 702 | 65% |
-| typ_1p20V_25C | sg13g2_mux2_1 | A0 | 2 | 8x10 | 3 | 570 | 410 | 60% |
-| typ_1p20V_25C | sg13g2_mux2_1 | A1 | 2 | 8x10 | 3 | 570 | 410 | 60% |
-| typ_1p20V_25C | sg13g2_mux2_1 | S | 2 | 7x10 | 3 | 494 | 354 | 53% |
-| typ_1p20V_25C | sg13g2_buf_8 | A | 1 | 9x10 | 3 | 646 | 466 | 53% |
-| typ_0p90V_125C | sg13g2_inv_1 | A | 1 | 12x11 | 3 | 966 | 702 | 87% |
-| typ_0p90V_125C | sg13g2_nand2_2 | A | 1 | 12x12 | 3 | 1058 | 770 | 90% |
-| typ_0p90V_125C | sg13g2_nand2_2 | B | 1 | 12x11 | 3 | 966 | 702 | 67% |
-| typ_0p90V_125C | sg13g2_o21ai_1 | A1 | 1 | 11x10 | 3 | 798 | 578 | 37% |
-| typ_0p90V_125C | sg13g2_o21ai_1 | A2 | 1 | 11x10 | 3 | 798 | 578 | 42% |
-| typ_0p90V_125C | sg13g2_o21ai_1 | B1 | 3 | 12x10 | 3 | 874 | 634 | 66% |
-| typ_0p90V_125C | sg13g2_a22oi_1 | A1 | 3 | 12x10 | 3 | 874 | 634 | 36% |
-| typ_0p90V_125C | sg13g2_a22oi_1 | A2 | 3 | 12x10 | 3 | 874 | 634 | 33% |
-| typ_0p90V_125C | sg13g2_a22oi_1 | B1 | 3 | 12x10 | 3 | 874 | 634 | 46% |
-| typ_0p90V_125C | sg13g2_a22oi_1 | B2 | 3 | 12x10 | 3 | 874 | 634 | 57% |
-| typ_0p90V_125C | sg13g2_xnor2_1 | A | 2 | 9x11 | 3 | 714 | 516 | 52% |
-| typ_0p90V_125C | sg13g2_xnor2_1 | B | 2 | 12x11 | 3 | 966 | 702 | 73% |
-| typ_0p90V_125C | sg13g2_mux2_1 | A0 | 2 | 8x10 | 3 | 570 | 410 | 72% |
-| typ_0p90V_125C | sg13g2_mux2_1 | A1 | 2 | 8x10 | 3 | 570 | 410 | 72% |
-| typ_0p90V_125C | sg13g2_mux2_1 | S | 2 | 7x10 | 3 | 494 | 354 | 46% |
-| typ_0p90V_125C | sg13g2_buf_8 | A | 1 | 8x10 | 3 | 570 | 410 | 58% |
+| typ_1p20V_25C | sg13g2_inv_1 | A | 1 | 12x12 | 3 | 1108 | 820 | 82% |
+| typ_1p20V_25C | sg13g2_nand2_2 | A | 1 | 12x12 | 3 | 1130 | 842 | 89% |
+| typ_1p20V_25C | sg13g2_nand2_2 | B | 1 | 12x12 | 3 | 1130 | 842 | 70% |
+| typ_1p20V_25C | sg13g2_o21ai_1 | A1 | 1 | 12x11 | 3 | 1016 | 752 | 31% |
+| typ_1p20V_25C | sg13g2_o21ai_1 | A2 | 1 | 12x12 | 3 | 1108 | 820 | 37% |
+| typ_1p20V_25C | sg13g2_o21ai_1 | B1 | 3 | 12x12 | 3 | 1108 | 820 | 84% |
+| typ_1p20V_25C | sg13g2_a22oi_1 | A1 | 3 | 12x11 | 3 | 1016 | 752 | 42% |
+| typ_1p20V_25C | sg13g2_a22oi_1 | A2 | 3 | 12x11 | 3 | 1016 | 752 | 40% |
+| typ_1p20V_25C | sg13g2_a22oi_1 | B1 | 3 | 12x11 | 3 | 1016 | 752 | 67% |
+| typ_1p20V_25C | sg13g2_a22oi_1 | B2 | 3 | 12x12 | 3 | 1108 | 820 | 89% |
+| typ_1p20V_25C | sg13g2_xnor2_1 | A | 2 | 12x12 | 3 | 1108 | 820 | 35% |
+| typ_1p20V_25C | sg13g2_xnor2_1 | B | 2 | 12x12 | 3 | 1108 | 820 | 69% |
+| typ_1p20V_25C | sg13g2_mux2_1 | A0 | 2 | 10x10 | 3 | 778 | 578 | 60% |
+| typ_1p20V_25C | sg13g2_mux2_1 | A1 | 2 | 10x10 | 3 | 778 | 578 | 60% |
+| typ_1p20V_25C | sg13g2_mux2_1 | S | 2 | 8x10 | 3 | 622 | 462 | 47% |
+| typ_1p20V_25C | sg13g2_buf_8 | A | 1 | 11x10 | 3 | 824 | 604 | 55% |
+| typ_0p90V_125C | sg13g2_inv_1 | A | 1 | 12x12 | 3 | 1108 | 820 | 91% |
+| typ_0p90V_125C | sg13g2_nand2_2 | A | 1 | 12x12 | 3 | 1130 | 842 | 94% |
+| typ_0p90V_125C | sg13g2_nand2_2 | B | 1 | 12x12 | 3 | 1130 | 842 | 71% |
+| typ_0p90V_125C | sg13g2_o21ai_1 | A1 | 1 | 12x11 | 2 | 992 | 728 | 26% |
+| typ_0p90V_125C | sg13g2_o21ai_1 | A2 | 1 | 12x11 | 2 | 992 | 728 | 38% |
+| typ_0p90V_125C | sg13g2_o21ai_1 | B1 | 3 | 12x12 | 3 | 1108 | 820 | 61% |
+| typ_0p90V_125C | sg13g2_a22oi_1 | A1 | 3 | 12x11 | 2 | 992 | 728 | 34% |
+| typ_0p90V_125C | sg13g2_a22oi_1 | A2 | 3 | 12x11 | 2 | 992 | 728 | 29% |
+| typ_0p90V_125C | sg13g2_a22oi_1 | B1 | 3 | 12x11 | 3 | 1016 | 752 | 49% |
+| typ_0p90V_125C | sg13g2_a22oi_1 | B2 | 3 | 12x12 | 3 | 1108 | 820 | 54% |
+| typ_0p90V_125C | sg13g2_xnor2_1 | A | 2 | 12x12 | 3 | 1084 | 796 | 56% |
+| typ_0p90V_125C | sg13g2_xnor2_1 | B | 2 | 12x12 | 3 | 1084 | 796 | 77% |
+| typ_0p90V_125C | sg13g2_mux2_1 | A0 | 2 | 10x10 | 3 | 778 | 578 | 56% |
+| typ_0p90V_125C | sg13g2_mux2_1 | A1 | 2 | 10x10 | 3 | 778 | 578 | 56% |
+| typ_0p90V_125C | sg13g2_mux2_1 | S | 2 | 8x10 | 3 | 626 | 466 | 49% |
+| typ_0p90V_125C | sg13g2_buf_8 | A | 1 | 10x10 | 3 | 722 | 522 | 52% |
+| slow_1p08V_m40C | sg13g2_inv_1 | A | 1 | 12x12 | 3 | 1108 | 820 | 68% |
+| slow_1p08V_m40C | sg13g2_nand2_2 | A | 1 | 12x12 | 3 | 1130 | 842 | 71% |
+| slow_1p08V_m40C | sg13g2_nand2_2 | B | 1 | 12x12 | 3 | 1126 | 838 | 51% |
+| slow_1p08V_m40C | sg13g2_o21ai_1 | A1 | 1 | 11x11 | 2 | 908 | 666 | 40% |
+| slow_1p08V_m40C | sg13g2_o21ai_1 | A2 | 1 | 12x11 | 2 | 992 | 728 | 32% |
+| slow_1p08V_m40C | sg13g2_o21ai_1 | B1 | 3 | 12x12 | 3 | 1108 | 820 | 60% |
+| slow_1p08V_m40C | sg13g2_a22oi_1 | A1 | 3 | 12x11 | 2 | 992 | 728 | 32% |
+| slow_1p08V_m40C | sg13g2_a22oi_1 | A2 | 3 | 11x11 | 2 | 908 | 666 | 35% |
+| slow_1p08V_m40C | sg13g2_a22oi_1 | B1 | 3 | 12x11 | 3 | 1016 | 752 | 53% |
+| slow_1p08V_m40C | sg13g2_a22oi_1 | B2 | 3 | 12x11 | 3 | 1016 | 752 | 59% |
+| slow_1p08V_m40C | sg13g2_xnor2_1 | A | 2 | 12x12 | 3 | 1084 | 796 | 45% |
+| slow_1p08V_m40C | sg13g2_xnor2_1 | B | 2 | 12x12 | 3 | 1084 | 796 | 55% |
+| slow_1p08V_m40C | sg13g2_mux2_1 | A0 | 2 | 9x12 | 3 | 808 | 592 | 39% |
+| slow_1p08V_m40C | sg13g2_mux2_1 | A1 | 2 | 9x12 | 3 | 808 | 592 | 39% |
+| slow_1p08V_m40C | sg13g2_mux2_1 | S | 2 | 9x9 | 3 | 630 | 468 | 36% |
+| slow_1p08V_m40C | sg13g2_buf_8 | A | 1 | 11x11 | 3 | 882 | 640 | 33% |
 
-Of the 32 arcs, 19 reached the cap of 12 values on an axis and 32 used all 3 rounds.
+Of the 48 arcs, 36 reached the cap of 12 values on an axis and 40 used all 3 rounds.
 
 No cell or arc was left out.
 
@@ -92,29 +119,28 @@ CharLib starts one ngspice process, with its own model load, for each point. The
 
 | transients per deck | wall s | CPU s | decks | transients | CPU s per transient |
 |---|---|---|---|---|---|
-| 1 | 348.0 | 688.7 | 4297 | 4311 | 0.1598 |
-| 96 | 57.3 | 108.6 | 54 | 4311 | 0.0252 |
+| 1 | 462.6 | 920.6 | 5424 | 5438 | 0.1693 |
+| 96 | 75.4 | 148.1 | 67 | 5465 | 0.0271 |
 
-Run alone, a transient takes 6.3 times the CPU time it takes in a deck of 96.
+Run alone, a transient takes 6.2 times the CPU time it takes in a deck of 96.
 
-Both runs measured the same 4294 transients on their final grids and probes.
+The transient counts differ: 5438 run and 5448 kept with one point per deck, 5465 run and 5448 kept with 96.
 
 ## CI time, estimated
 
 The CI sample is 7 cells at typ_1p20V_25C, typ_0p90V_125C, slow_1p08V_m40C on 2 cores. Its cost is estimated per cell: the CPU seconds per side state, averaged over the measured corners, times the cell's side states at each of the three corners. A side state is one state of one arc, and the count is the same at every corner since it follows the function.
 
-| cell | side states | CPU s per state at typ_1p20V_25C | CPU s per state at typ_0p90V_125C | mean | CPU s at three corners |
-|---|---|---|---|---|---|
-| sg13g2_inv_1 | 1 | 10.95 | 11.74 | 11.34 | 34 |
-| sg13g2_nand2_2 | 2 | 16.88 | 24.12 | 20.50 | 123 |
-| sg13g2_o21ai_1 | 5 | 21.69 | 28.13 | 24.91 | 374 |
-| sg13g2_a22oi_1 | 12 | 29.00 | 38.43 | 33.72 | 1214 |
-| sg13g2_xnor2_1 | 4 | 35.20 | 44.24 | 39.72 | 477 |
-| sg13g2_mux2_1 | 6 | 29.83 | 29.37 | 29.60 | 533 |
-| sg13g2_buf_8 | 1 | 13.26 | 13.83 | 13.55 | 41 |
+| cell | side states | CPU s per state at typ_1p20V_25C | CPU s per state at typ_0p90V_125C | CPU s per state at slow_1p08V_m40C | mean | CPU s at three corners |
+|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | 1 | 13.80 | 14.31 | 13.41 | 13.84 | 42 |
+| sg13g2_nand2_2 | 2 | 20.65 | 22.32 | 22.52 | 21.83 | 131 |
+| sg13g2_o21ai_1 | 5 | 26.12 | 30.30 | 33.62 | 30.01 | 450 |
+| sg13g2_a22oi_1 | 12 | 34.59 | 42.12 | 39.65 | 38.79 | 1396 |
+| sg13g2_xnor2_1 | 4 | 44.95 | 50.22 | 48.10 | 47.76 | 573 |
+| sg13g2_mux2_1 | 6 | 37.84 | 35.24 | 38.93 | 37.34 | 672 |
+| sg13g2_buf_8 | 1 | 18.59 | 15.47 | 21.32 | 18.46 | 55 |
 
-Estimate: 46.6 CPU-minutes, or 23.3 minutes of wall time on 2 cores kept busy.
-slow_1p08V_m40C was not run; its cost is taken as the mean of the measured corners.
+Estimate: 55.3 CPU-minutes, or 27.7 minutes of wall time on 2 cores kept busy.
 The sample itself was not run (`--sample` runs it).
 
 ## Device study
@@ -123,24 +149,24 @@ The device study at tt (`iptherm.cli device --process tt`), as `make all` runs i
 
 | run | wall s | CPU s |
 |---|---|---|
-| empty cache | 2.4 | 4.1 |
-| cached | 0.7 | 0.8 |
+| empty cache | 2.3 | 4.3 |
+| cached | 0.7 | 1.2 |
 
 ## Signoff
 
-`signoff run signoff/iptherm.toml` took 113.4 s of wall time and exited with 0.
+`signoff run signoff/iptherm.toml` took 253.2 s of wall time and exited with 0.
 Its checks took (seconds, as report.json gives them):
 
 | check | seconds |
 |---|---|
 | lock | 0.0 |
-| logic | 34.3 |
-| liberty | 0.9 |
-| arcs | 59.0 |
-| reference | 1.1 |
-| spec | 57.8 |
-| rebuilt | 0.0 |
+| logic | 56.9 |
+| liberty | 3.1 |
+| arcs | 173.8 |
+| reference | 10.0 |
+| spec | 169.9 |
+| rebuilt | 0.9 |
 | goals | 0.0 |
-| faults | 53.6 |
+| faults | 77.7 |
 
 The verdict line was: OPEN.

@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 # dependencies as pyproject.toml lists them; the package itself runs from the checkout
 DEPENDENCIES = $(shell python3 -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(chr(39) + d + chr(39) for d in p["dependencies"] + p["optional-dependencies"]["test"]))')
 
-.PHONY: all setup libs release device device-report reference-report test signoff pending bench clean
+.PHONY: all setup libs release device device-report reference-report test signoff pending bench ci-time clean
 
 setup: .venv/ready
 
@@ -75,6 +75,9 @@ pending: setup
 
 bench: setup
 	$(PYTHON) bench/run.py
+
+ci-time: setup
+	$(PYTHON) bench/ci.py
 
 clean:
 	rm -rf build

@@ -16,6 +16,8 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from iptherm import nldm  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ci  # noqa: E402
 from iptherm.cli import EXIT_BUILT, EXIT_LEFT_OUT, miss_row  # noqa: E402
 
 RELEASE_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_2", "sg13g2_o21ai_1", "sg13g2_a22oi_1", "sg13g2_xnor2_1",
@@ -252,6 +254,10 @@ def main(argv=None):
         sys.exit(f"bench: {error}")
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
+    # measured CI time, written by bench/ci.py
+    kept = ci.section_of(out.read_text(), ci.HEADING) if out.exists() else []
+    if kept:
+        text = ci.replace_section(text, ci.HEADING, kept)
     out.write_text(text)
     print(text)
 

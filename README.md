@@ -13,7 +13,7 @@ Build steps 1 to 3 and the device study are in place. The seven cells of the rel
 | typ_1p20V_25C, typ_0p90V_125C, slow_1p08V_m40C | `build/lib` | `make all`, afresh on every CI run |
 | all twelve | `lib/` (committed) | `make release`, whose run line heads each file |
 
-`signoff run` judges all twelve corners on every landing: the three fresh libraries and the nine committed ones. Its `[[rebuilt]]` entries hold the committed libraries of the three sampled corners to the fresh ones within 1%. `lib/misses.json` records the arcs that the release left out, each of which stands in `signoff/pending` with its measured error. A `.ci/run` on a fresh clone of commit f79dfe8, with an empty HOME and `taskset -c 0,1`, took 2,229 s of wall time: setup, tests and typ_1p20V_25C together 9.9 minutes, typ_0p90V_125C 10.3, slow_1p08V_m40C 9.6, and the device study with `signoff run` 7.4. `make release` runs four corners side by side with two workers each (`RELEASE_JOBS`, `RELEASE_WORKERS`), resumes from `build/release/cache` after an interruption, and writes the same libraries apart from their run line.
+`signoff run` judges all twelve corners on every landing: the three fresh libraries and the nine committed ones. Its `[[rebuilt]]` entries hold the committed libraries of the three sampled corners to the fresh ones within 1%. `lib/misses.json` records the arcs that the release left out, each of which stands in `signoff/pending` with its measured error. `python bench/ci.py` runs `.ci/run` on a fresh clone of HEAD with an empty HOME and `taskset -c 0,1`, and writes its wall time by phase into "CI time, measured" in `reports/bench.md`; that section names the commit it ran. `make release` runs four corners side by side with two workers each (`RELEASE_JOBS`, `RELEASE_WORKERS`), resumes from `build/release/cache` after an interruption, and writes the same libraries apart from their run line.
 
 ## Fresh machine
 
@@ -95,7 +95,7 @@ The result cache in `build/cache` is keyed by deck hash and holds derived data o
 | iptherm/powerbench.py | capacitance, leakage and energy against direct runs, a signoff bench |
 | iptherm/device.py, devreport.py | device study (threshold, mobility, ZTC) and its report |
 | iptherm/pending.py | the rules of the pending list |
-| bench/ | benchmark of the characterisation, and the deck offset against signoff |
+| bench/ | benchmark of the characterisation, the timed CI run, and the deck offset against signoff |
 | reports/ | committed reports, each naming its run |
 | doc/ | method notes and the design review table |
 
@@ -113,4 +113,5 @@ The result cache in `build/cache` is keyed by deck hash and holds derived data o
 | `test` | unit tests and the second-simulation checks |
 | `signoff` | `all`, then `signoff run` |
 | `pending` | prints `signoff/pending` and checks its rules |
-| `bench` | `bench/run.py`, which rewrites `reports/bench.md` |
+| `bench` | `bench/run.py`, which rewrites `reports/bench.md` and keeps its measured CI time |
+| `ci-time` | `bench/ci.py`: `.ci/run` on a fresh clone on two cores, timed by phase into `reports/bench.md` |

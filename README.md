@@ -13,7 +13,7 @@ Build steps 1 to 3 and the device study are in place. The seven cells of the rel
 | typ_1p20V_25C, typ_0p90V_125C, slow_1p08V_m40C | `build/lib` | `make all`, afresh on every CI run |
 | all twelve | `lib/` (committed) | `make release`, whose run line heads each file |
 
-`signoff run` judges all twelve corners on every landing: the three fresh libraries and the nine committed ones. Its `[[rebuilt]]` entries hold the committed libraries of the three sampled corners to the fresh ones within 1%. `lib/misses.json` records the arcs that the release left out, each of which stands in `signoff/pending` with its measured error. `python bench/ci.py` runs `.ci/run` on a fresh clone of HEAD with an empty HOME and `taskset -c 0,1`, and writes its wall time by phase into "CI time, measured" in `reports/bench.md`; that section names the commit it ran. `make release` runs four corners side by side with two workers each (`RELEASE_JOBS`, `RELEASE_WORKERS`), resumes from `build/release/cache` after an interruption, and writes the same libraries apart from their run line.
+`signoff run` judges all twelve corners on every landing: the three fresh libraries and the nine committed ones. Its `[[rebuilt]]` entries hold the committed libraries of the three sampled corners to the fresh ones within 1%. `lib/misses.json` records the arcs that the release left out, each of which stands in `signoff/pending` with its measured error. `python bench/ci.py` runs `.ci/run` on a fresh clone of HEAD with an empty HOME and `taskset -c 0,1`, and writes its wall time by phase into "CI time, measured" in `reports/bench.md`; that section names the commit it ran. At commit aaa5d56 the run took 2,035 s (33.9 minutes): setup and tests 1.2, typ_1p20V_25C 8.1, typ_0p90V_125C 9.0, slow_1p08V_m40C 8.9, and the device study with `signoff run` 6.7. `make release` runs four corners side by side with two workers each (`RELEASE_JOBS`, `RELEASE_WORKERS`), resumes from `build/release/cache` after an interruption, and writes the same libraries apart from their run line.
 
 ## Fresh machine
 

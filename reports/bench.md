@@ -170,3 +170,19 @@ Its checks took (seconds, as report.json gives them):
 | faults | 77.7 |
 
 The verdict line was: OPEN.
+
+## CI time, measured
+
+Run: `python bench/ci.py` on commit aaa5d56, 2026-12-23: `bash .ci/run` on a fresh clone of that commit, with HOME set to an empty folder and `taskset -c 0,1`.
+
+| phase | last line | wall s | minutes |
+|---|---|---|---|
+| setup and unit tests | `370 passed, 1 xfailed in 50.83s` | 70 | 1.2 |
+| characterisation at typ_1p20V_25C | `typ_1p20V_25C: 7 cells in /tmp/iptherm-ci-irhdkhrg/clone/build/lib/iptherm_sg13g2_typ_1p20V_25C.lib` | 486 | 8.1 |
+| characterisation at typ_0p90V_125C | `typ_0p90V_125C: 7 cells in /tmp/iptherm-ci-irhdkhrg/clone/build/lib/iptherm_sg13g2_typ_0p90V_125C.lib` | 542 | 9.0 |
+| characterisation at slow_1p08V_m40C | `slow_1p08V_m40C: 7 cells in /tmp/iptherm-ci-irhdkhrg/clone/build/lib/iptherm_sg13g2_slow_1p08V_m40C.lib` | 536 | 8.9 |
+| device study and signoff run | `SIGNOFF OPEN iptherm (not signed off): 6 passed; open: spec; not applicable: lock, goals` | 400 | 6.7 |
+| pending list | `pending: 17 rows, 7 misses, clean` | 1 | 0.0 |
+| all | exit status 0 | 2035 | 33.9 |
+
+The run took 33.9 minutes, within CI's 60 minutes. signoff's last line was: SIGNOFF OPEN iptherm (not signed off): 6 passed; open: spec; not applicable: lock, goals

@@ -74,13 +74,21 @@ def section(rows, total, verdict, commit, cpus, date):
     return lines
 
 
+def span(lines, heading):
+    """First and past-last line of the section under heading, or None."""
+    if heading not in lines:
+        return None
+    start = lines.index(heading)
+    end = next((k for k in range(start + 1, len(lines)) if lines[k].startswith("## ")), len(lines))
+    return start, end
+
+
 def replace_section(text, heading, lines):
     """text with the section under heading replaced by lines, or lines appended where it has none."""
     kept = text.rstrip("\n").split("\n") if text.strip() else []
-    if heading in kept:
-        start = kept.index(heading)
-        end = next((k for k in range(start + 1, len(kept)) if kept[k].startswith("## ")), len(kept))
-        kept = kept[:start] + lines + kept[end:]
+    found = span(kept, heading)
+    if found:
+        kept = kept[:found[0]] + lines + kept[found[1]:]
     else:
         kept = kept + ([""] if kept and kept[-1] else []) + lines
     return "\n".join(kept).rstrip("\n") + "\n"
@@ -89,11 +97,10 @@ def replace_section(text, heading, lines):
 def section_of(text, heading):
     """The lines of the section under heading, or an empty list."""
     lines = text.rstrip("\n").split("\n")
-    if heading not in lines:
+    found = span(lines, heading)
+    if not found:
         return []
-    start = lines.index(heading)
-    end = next((k for k in range(start + 1, len(lines)) if lines[k].startswith("## ")), len(lines))
-    section_lines = lines[start:end]
+    section_lines = lines[found[0]:found[1]]
     return section_lines + ([""] if section_lines[-1] else [])
 
 

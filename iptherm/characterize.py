@@ -120,6 +120,20 @@ def probe_ratios(arc, percent, floor_ps, energy_percent):
     return probes, ratios, worst
 
 
+def grow_grid(arc):
+    """One refinement round on a measured arc; True where its grid grew and needs measuring again."""
+    probes, ratios, worst = probe_ratios(arc, MARGIN_PCT, MARGIN_PS, MARGIN_ENERGY_PCT)
+    arc.worst = worst
+    if max(ratios) <= 1 or arc.rounds >= nldm.MAX_ROUNDS:
+        return False
+    xs, ys = nldm.split_intervals(arc.xs, arc.ys, probes, ratios)
+    arc.rounds += 1
+    if (xs, ys) == (arc.xs, arc.ys):
+        return False
+    arc.xs, arc.ys = xs, ys
+    return True
+
+
 def report_progress(text):
     print(text, file=sys.stderr, flush=True)
 
@@ -318,16 +332,9 @@ class CornerRun:
             for arc in arcs:
                 if id(arc) in reported:
                     continue
-                if not arc.failed and not arc.done:
-                    probes, ratios, worst = probe_ratios(arc, MARGIN_PCT, MARGIN_PS, MARGIN_ENERGY_PCT)
-                    arc.worst = worst
-                    if max(ratios) > 1 and arc.rounds < nldm.MAX_ROUNDS:
-                        xs, ys = nldm.split_intervals(arc.xs, arc.ys, probes, ratios)
-                        arc.rounds += 1
-                        if (xs, ys) != (arc.xs, arc.ys):
-                            arc.xs, arc.ys = xs, ys
-                            open_arcs += 1
-                            continue
+                if not arc.failed and not arc.done and grow_grid(arc):
+                    open_arcs += 1
+                    continue
                 arc.done = True
                 reported.add(id(arc))
                 how = "failed" if arc.failed else f"{len(arc.xs)}x{len(arc.ys)} after {arc.rounds} rounds"

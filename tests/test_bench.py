@@ -1,8 +1,9 @@
-import importlib.util
 import json
 from pathlib import Path
 
 import pytest
+
+from conftest import load_script
 
 PROJECT = Path(__file__).resolve().parent.parent
 SCRIPT = PROJECT / "bench" / "run.py"
@@ -10,10 +11,7 @@ SCRIPT = PROJECT / "bench" / "run.py"
 
 @pytest.fixture(scope="module")
 def bench():
-    spec = importlib.util.spec_from_file_location("bench_run", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script(SCRIPT, "bench_run")
 
 
 def arc(pin, xs, ys, states=1, rounds=1, transients=0, ratio=0.5):

@@ -1,7 +1,8 @@
-import importlib.util
 from pathlib import Path
 
 import pytest
+
+from conftest import load_script
 
 PROJECT = Path(__file__).resolve().parent.parent
 SCRIPT = PROJECT / "bench" / "ci.py"
@@ -10,10 +11,7 @@ CORNERS = ["typ_1p20V_25C", "typ_0p90V_125C", "slow_1p08V_m40C"]
 
 @pytest.fixture(scope="module")
 def ci():
-    spec = importlib.util.spec_from_file_location("bench_ci", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script(SCRIPT, "bench_ci")
 
 
 def timeline(drop=None, swap=False):

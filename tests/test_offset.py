@@ -1,10 +1,11 @@
-import importlib.util
 import json
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+from conftest import load_script
 
 PROJECT = Path(__file__).resolve().parent.parent
 SCRIPT = PROJECT / "bench" / "offset.py"
@@ -13,10 +14,7 @@ PREFIX = "sg13g2_nand2_2/typ_1p20V_25C"
 
 @pytest.fixture(scope="module")
 def offset():
-    spec = importlib.util.spec_from_file_location("offset", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script(SCRIPT, "offset")
 
 
 def grid(name, table, low, high=None):

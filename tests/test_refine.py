@@ -3,7 +3,7 @@ import pytest
 from iptherm import nldm
 from iptherm.cells import SideState
 from iptherm.characterize import (ACCEPT_ENERGY_PCT, ACCEPT_PCT, ACCEPT_PS, MARGIN_ENERGY_PCT, MARGIN_PCT,
-                                  MARGIN_PS, Arc, probe_ratios)
+                                  MARGIN_PS, Arc, grow_grid, probe_ratios)
 
 STATE = SideState("A", (), -1)
 XS = [0.0186, 0.0966, 0.3294, 1.263]
@@ -94,19 +94,15 @@ def kinked_arc(fraction=0.5, kink_ratio=13.0, mild_ratio=3.0):
 
 def refine_synthetic(delay):
     arc = Arc("sg13g2_inv_1", "A", "Y", [STATE], list(KIT_X), list(KIT_Y))
-    while True:
+
+    def measure():
         for state, x, y, edge in arc.needed():
             slew = 0.02 + 0.1 * x + 1.0 * y + 0.5 * x * y
             arc.measured[(state.label, x, y, edge)] = {"delay": delay(x, y) * 1e-9, "slew": slew * 1e-9,
                                                        "energy": 2e-15, "rising_out": edge == "fall"}
-        probes, ratios, _ = probe_ratios(arc, MARGIN_PCT, MARGIN_PS, MARGIN_ENERGY_PCT)
-        if max(ratios) <= 1 or arc.rounds >= nldm.MAX_ROUNDS:
-            break
-        xs, ys = nldm.split_intervals(arc.xs, arc.ys, probes, ratios)
-        arc.rounds += 1
-        if (xs, ys) == (arc.xs, arc.ys):
-            break
-        arc.xs, arc.ys = xs, ys
+    measure()
+    while grow_grid(arc):
+        measure()
     _, ratios, _ = probe_ratios(arc, ACCEPT_PCT, ACCEPT_PS, ACCEPT_ENERGY_PCT)
     return max(ratios)
 
@@ -115,3 +111,24 @@ def refine_synthetic(delay):
                    "leaves two bowed ones at a margin ratio of 3, acceptance 1.295; midpoints alone gave 0.324")
 def test_kink_does_not_starve_the_other_intervals():
     assert refine_synthetic(kinked_arc()) <= 1
+
+
+# ONE ROUND
+def test_round_grows_a_bent_arc():
+    arc = synthetic(bent(0.05))
+    assert grow_grid(arc)
+    assert arc.xs == sorted(XS + [0.5 * (XS[1] + XS[2])]) and arc.rounds == 1
+    assert 1 < arc.worst["ratio"] <= 4
+
+
+def test_round_leaves_a_passing_arc():
+    arc = synthetic(plane)
+    assert not grow_grid(arc)
+    assert (arc.xs, arc.ys, arc.rounds) == (XS, YS, 0)
+
+
+def test_round_stops_at_the_round_limit():
+    arc = synthetic(bent(0.05))
+    arc.rounds = nldm.MAX_ROUNDS
+    assert not grow_grid(arc)
+    assert arc.xs == XS

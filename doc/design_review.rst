@@ -133,12 +133,12 @@ Rows 1 to 13 are the findings of the design review held on the plan before any d
      - An interval is halved again while its worst probe ratio over the square of its number of parts exceeds 1, the worst expected interval first, as long as the axis has room. A ratio up to 4 still gives the midpoint alone. In the release at commit 8f9fb6f inv_1 passes at every corner and seven arcs are left out (``signoff/pending``).
      - ``tests/test_nldm.py`` (halvings by ratio, short room in both orders); ``tests/test_refine.py`` (a mild bend adds the midpoint, a sharp one the midpoint and quarters).
    * - L
-     - The halving rule bets on errors falling with the square of the spacing and ranks intervals by the margin ratio, which each table kind turns into a different acceptance. On a synthetic arc with four fast intervals bowed to a margin ratio of 3 and a kink inside [1.263, 2.5074] ns, it spends the room on the kink, and the arc is left out at an acceptance ratio of 1.295 where midpoints alone give 0.324. A replay of the 192 released arcs on their own tables found no such arc.
+     - The halving rule bets on errors falling with the square of the spacing and ranks intervals by the margin ratio, which each table kind turns into a different acceptance. On a synthetic arc with four fast intervals bowed to a margin ratio of 3 and a kink inside [1.263, 2.5074] ns, it spends the room on the kink, and the arc is left out at an acceptance ratio of 1.295 where midpoints alone give 0.324. A replay of the 192 released arcs of lib/ at commit 8f9fb6f on their own tables, by a one-off script that is not committed, found no such arc.
      - medium
      - Not fixed. The proposed fix halves towards the acceptance ratio first and falls back to one midpoint per failing interval where that cannot fit the cap.
      - ``tests/test_refine.py``, a listed miss (expected to fail) until the fix lands.
    * - M
-     - A halving line was computed as low + (high - low) / 2, which differs in the last bit from the probe 0.5 (low + high) that it replaces (0.057600000000000005 against 0.0576), so that column was measured again, about 7% more transients. Values are unaffected.
+     - A halving line was computed as low + (high - low) / 2, which differs in the last bit from the probe 0.5 (low + high) that it replaces (0.057600000000000005 against 0.0576), so that column was measured again. Values are unaffected.
      - low
      - Lines are built from repeated 0.5 (a + b), as the probes are.
      - ``tests/test_nldm.py`` (an added midpoint equals the probe exactly).

@@ -31,6 +31,7 @@ CI_CORES = 2
 CI_CPUS = "0,1"
 ARC_KEYS = ("pin", "index_1", "index_2", "rounds", "transients", "worst_probe", "states")
 STAT_KEYS = ("jobs", "points", "spice_seconds")
+PAST_CAP_HEADING = "## Past the cap"     # bench/past_cap.py
 
 
 class BenchError(RuntimeError):
@@ -254,10 +255,11 @@ def main(argv=None):
         sys.exit(f"bench: {error}")
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    # measured CI time, written by bench/ci.py
-    kept = ci.section_of(out.read_text(), ci.HEADING) if out.exists() else []
-    if kept:
-        text = ci.replace_section(text, ci.HEADING, kept)
+    # sections written by bench/ci.py and bench/past_cap.py
+    for heading in (ci.HEADING, PAST_CAP_HEADING):
+        kept = ci.section_of(out.read_text(), heading) if out.exists() else []
+        if kept:
+            text = ci.replace_section(text, heading, kept)
     out.write_text(text)
     print(text)
 

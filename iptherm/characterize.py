@@ -49,6 +49,8 @@ class Arc:
     ys: list            # load, pF
     measured: dict = field(default_factory=dict)   # (state label, x, y, edge) -> result
     rounds: int = 0
+    past_cap: int = 0   # rounds run past the cap
+    transients_at_cap: int = 0
     done: bool = False
     worst: dict = field(default_factory=dict)
     failed: str = ""
@@ -121,17 +123,38 @@ def probe_ratios(arc, percent, floor_ps, energy_percent):
 
 
 def grow_grid(arc):
-    """One refinement round on a measured arc; True where its grid grew and needs measuring again."""
+    """One refinement round on a measured arc; True where its grid grew and needs measuring again.
+
+    The first MAX_ROUNDS rounds split every interval that misses the margin, within MAX_VALUES
+    per axis. An arc that would still be left out then goes past the cap, for PAST_CAP_ROUNDS
+    more rounds and PAST_CAP_VALUES per axis, and there only the probes that miss the acceptance
+    split their intervals, so the extra values go where the arc fails and nowhere else.
+    """
     probes, ratios, worst = probe_ratios(arc, MARGIN_PCT, MARGIN_PS, MARGIN_ENERGY_PCT)
     arc.worst = worst
-    if max(ratios) <= 1 or arc.rounds >= nldm.MAX_ROUNDS:
+    if max(ratios) <= 1:
         return False
-    xs, ys = nldm.split_intervals(arc.xs, arc.ys, probes, ratios)
-    arc.rounds += 1
-    if (xs, ys) == (arc.xs, arc.ys):
+    grid = (arc.xs, arc.ys)
+    if arc.rounds < nldm.MAX_ROUNDS:
+        grid = nldm.split_intervals(arc.xs, arc.ys, probes, ratios)
+        arc.rounds += 1
+    if grid == (arc.xs, arc.ys) and arc.past_cap < nldm.PAST_CAP_ROUNDS:
+        _, accepted, _ = probe_ratios(arc, ACCEPT_PCT, ACCEPT_PS, ACCEPT_ENERGY_PCT)
+        if max(accepted) > 1:
+            if not arc.past_cap:
+                arc.transients_at_cap = len(arc.measured)
+            chosen = [ratio > 1 for ratio in accepted]
+            grid = nldm.split_intervals(arc.xs, arc.ys, probes, ratios, nldm.PAST_CAP_VALUES, chosen)
+            arc.past_cap += 1
+    if grid == (arc.xs, arc.ys):
         return False
-    arc.xs, arc.ys = xs, ys
+    arc.xs, arc.ys = grid
     return True
+
+
+def worst_arc(arcs):
+    """The arc whose worst probe lies furthest past the acceptance."""
+    return max(arcs, key=lambda arc: arc["worst_probe"]["ratio"])
 
 
 def report_progress(text):
@@ -338,6 +361,8 @@ class CornerRun:
                 arc.done = True
                 reported.add(id(arc))
                 how = "failed" if arc.failed else f"{len(arc.xs)}x{len(arc.ys)} after {arc.rounds} rounds"
+                if arc.past_cap:
+                    how += f" and {arc.past_cap} past the cap"
                 self.progress(f"iptherm: {self.corner.name}: {arc.cell} {arc.pin} {how}; "
                               f"{len(reported)} of {len(arcs)} arcs done, {len(arcs) - len(reported)} left")
             if not open_arcs:
@@ -373,11 +398,22 @@ class CornerRun:
                                "reason": failed[0].failed})
                 path.unlink(missing_ok=True)
                 continue
-            result = self.cell_result(infos[name], misses)
+            result = self.cell_result(infos[name])
+            missed = [arc for arc in result["arcs"] if arc.get("left_out")]
+            kept_aside = self.results_root / f"{name}.left_out.json"
+            if missed:
+                # the whole cell goes, because OpenSTA drops paths through an input with no arc unwarned
+                arc = worst_arc(missed)
+                misses.append({"kind": "cell", "cell": name, "corner": self.corner.name, "pin": arc["pin"],
+                               "error": arc["worst_probe"], "reason": f"arc from {arc['pin']} misses"})
+                path.unlink(missing_ok=True)
+                write_atomic(kept_aside, json.dumps(result, indent=1))
+                continue
+            kept_aside.unlink(missing_ok=True)
             write_atomic(path, json.dumps(result, indent=1))
         return misses
 
-    def cell_result(self, info, misses):
+    def cell_result(self, info):
         vdd = self.corner.vdd
         xs0 = self.kit.header["index_1"]
         ys0 = self.kit.load_index(info["subckt"].name)
@@ -385,6 +421,7 @@ class CornerRun:
         for arc in info["arcs_run"]:
             _, ratios, worst = probe_ratios(arc, ACCEPT_PCT, ACCEPT_PS, ACCEPT_ENERGY_PCT)
             entry = {"pin": arc.pin, "index_1": arc.xs, "index_2": arc.ys, "rounds": arc.rounds,
+                     "past_cap": arc.past_cap, "transients_at_cap": arc.transients_at_cap,
                      "transients": len(arc.measured),
                      "worst_probe": worst, "states": []}
             for state in arc.states:
@@ -397,8 +434,6 @@ class CornerRun:
             entry["timing_sense"] = cells.timing_sense(arc.states)
             if max(ratios) > 1:
                 entry["left_out"] = True
-                misses.append({"kind": "arc", "cell": arc.cell, "corner": self.corner.name,
-                               "pin": arc.pin, "error": worst})
             # capacitance at the second transition and the lightest load
             x, y = xs0[1], ys0[0]
             rise = [arc.measured[(s.label, x, y, "rise")]["capacitance"] * 1e12 for s in arc.states]

@@ -125,6 +125,9 @@ def characterize(args):
     names = " ".join(cell["cell"] for cell in results_in)
     note = (f"generated from ngspice runs by iptherm characterize at corner {corner.name} "
             f"(process {corner.process}, {corner.vdd:g} V, {corner.temp:g} C); cells {names}")
+    left_out = sorted({miss["cell"] for miss in kept})
+    if left_out:
+        note += f"; left out: {' '.join(left_out)}"
     library = Path(args.lib or build / "lib") / f"{library_name(corner.name)}.lib"
     command = args.command or " ".join(["iptherm"] + args.argv)
     write_library(library, kit.header, corner, results_in, note, run_line(command, args.commit))
@@ -134,7 +137,7 @@ def characterize(args):
     for miss in kept:
         print(f"  left out: {miss_row(miss)}")
     if misses:
-        print(f"iptherm: {corner.name}: {len(misses)} of the cells and arcs asked for are left out; "
+        print(f"iptherm: {corner.name}: {len(misses)} of the cells asked for are left out; "
               "each must stand in signoff/pending", file=sys.stderr)
         return EXIT_LEFT_OUT
     return EXIT_BUILT
@@ -174,16 +177,16 @@ def device_row(miss):
 
 
 def miss_row(miss):
-    """The miss as a row of signoff/pending, with its measured error."""
-    if miss["kind"] == "cell":
-        reason = miss.get("reason", "").splitlines()[0]
-        return f"iptherm:liberty:{miss['cell']}/{miss['corner']}/present  failed: {reason}"
+    """The miss as a row of signoff/pending, with its measured error where a table missed."""
+    key = f"iptherm:liberty:{miss['cell']}/{miss['corner']}/present"
+    if "error" not in miss:
+        return f"{key}  failed: {miss.get('reason', '').splitlines()[0]}"
     error = miss["error"]
     table, simulated = error["table_value"], error["ngspice_value"]
-    unit, scale = ("fJ", 1e3) if error["table"].endswith("_power") else ("ps", 1e3)
-    return (f"plan:miss:{miss['cell']}/{miss['pin']}/{miss['corner']}  {error['group']} {error['table']} "
+    unit = "fJ" if error["table"].endswith("_power") else "ps"
+    return (f"{key}  left out whole: {miss['pin']} {error['group']} {error['table']} "
             f"{100 * abs(table - simulated) / abs(simulated):.1f}% off ngspice "
-            f"({scale * table:.4g} against {scale * simulated:.4g} {unit}) "
+            f"({1e3 * table:.4g} against {1e3 * simulated:.4g} {unit}) "
             f"at {error['transition_ns']:.4g} ns, {error['load_pf']:.4g} pF")
 
 

@@ -56,6 +56,9 @@ class Writer:
     # CELL
     def cell(self, result):
         name = result["cell"]
+        for arc in result["arcs"]:
+            if arc.get("left_out"):
+                raise ValueError(f"{name}: arc from {arc['pin']} is left out; the cell must go whole")
         states = len(result["leakage"])
         self.put(1, f"cell ({name}) {{")
         self.put(2, f"area : {number(result['area'])};")
@@ -97,8 +100,6 @@ class Writer:
         self.put(3, f'function : "{result["function"]}";')
         self.put(3, f"max_capacitance : {number(result['max_capacitance'])};")
         for arc in result["arcs"]:
-            if arc.get("left_out"):
-                continue
             xs, ys = arc["index_1"], arc["index_2"]
             groups = []
             if len(arc["states"]) > 1:

@@ -116,3 +116,14 @@ def table(group):
     if len(rows) != len(xs) or any(len(row) != len(ys) for row in rows):
         raise LibertyError(f"{group.kind}: values are not {len(xs)} by {len(ys)}")
     return xs, ys, rows
+
+
+def inputs_without_arcs(library):
+    """(cell, pin) of every input pin that no timing group of the cell names as its related_pin."""
+    found = []
+    for cell in library.find("cell"):
+        pins = cell.find("pin")
+        related = {timing.attributes.get("related_pin") for pin in pins for timing in pin.find("timing")}
+        found += [(cell.args[0], pin.args[0]) for pin in pins
+                  if pin.attributes.get("direction") == "input" and pin.args[0] not in related]
+    return found

@@ -2,6 +2,8 @@ import numpy as np
 
 MAX_VALUES = 12
 MAX_ROUNDS = 3
+PAST_CAP_VALUES = 20    # for an arc that still misses at the cap
+PAST_CAP_ROUNDS = 3
 
 
 def _interval(axis, value):
@@ -49,10 +51,11 @@ def allowed(value, percent, floor):
     return max(abs(value) * percent / 100.0, floor)
 
 
-def split_intervals(xs, ys, probes, ratios):
-    """Axes with failed intervals split, worst first, at most MAX_VALUES each.
+def split_intervals(xs, ys, probes, ratios, max_values=MAX_VALUES, chosen=None):
+    """Axes with failed intervals split, worst first, at most max_values each.
 
-    ratios[k] is probe k's worst error over its allowed error; above 1 it missed. A missed edge
+    ratios[k] is probe k's worst error over its allowed error; above 1 it missed. Where chosen is
+    given, only the missed probes that it marks split an interval. A missed edge
     probe splits its own interval. A missed centre splits the axis whose edges around it erred
     more, unless an edge probe already splits one of its intervals. The bilinear error falls with
     the square of the spacing, so an interval that missed by r is halved until r over the square of
@@ -65,16 +68,18 @@ def split_intervals(xs, ys, probes, ratios):
         elif j is not None and i is None:
             y_edges[(x, j)] = ratio
 
+    if chosen is None:
+        chosen = [True] * len(probes)
     worst_x, worst_y = {}, {}
-    for (x, y, i, j), ratio in zip(probes, ratios):
-        if ratio <= 1:
+    for (x, y, i, j), ratio, splits in zip(probes, ratios, chosen):
+        if ratio <= 1 or not splits:
             continue
         if j is None:
             worst_x[i] = max(worst_x.get(i, 0.0), ratio)
         elif i is None:
             worst_y[j] = max(worst_y.get(j, 0.0), ratio)
-    for (x, y, i, j), ratio in zip(probes, ratios):
-        if ratio <= 1 or i is None or j is None or i in worst_x or j in worst_y:
+    for (x, y, i, j), ratio, splits in zip(probes, ratios, chosen):
+        if ratio <= 1 or not splits or i is None or j is None or i in worst_x or j in worst_y:
             continue
         along_x = max(x_edges.get((i, ys[j]), 0.0), x_edges.get((i, ys[j + 1]), 0.0))
         along_y = max(y_edges.get((xs[i], j), 0.0), y_edges.get((xs[i + 1], j), 0.0))
@@ -86,7 +91,7 @@ def split_intervals(xs, ys, probes, ratios):
     def grow(axis, worst):
         # halve the worst expected interval again and again, so every old midpoint stays a line
         parts = dict.fromkeys(worst, 1)
-        room = MAX_VALUES - len(axis)
+        room = max_values - len(axis)
         while True:
             expected = [(worst[k] / parts[k] ** 2, -k) for k in worst
                         if worst[k] / parts[k] ** 2 > 1 and parts[k] <= room]

@@ -11,6 +11,7 @@ SIGNOFF_CHECKS = ("lock", "liberty", "logic", "arcs", "reference", "spec", "rebu
 HAND_ROW = "*_hand*"     # spec rows against a hand value, which are no accuracy gate
 ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 MEASURED = re.compile(r"\d(\.\d+)?\s*(%|ps|mV)")
+CELL_LEFT_OUT = re.compile(r"^([^*/?\[]+)/([^*/?\[]+)/present$")
 
 
 class PendingError(RuntimeError):
@@ -93,10 +94,19 @@ def read_device(folder):
 def miss_keys(miss):
     if miss["kind"] == "device":
         return [f"plan:device:{miss['device']}/L{miss['length_um']:g}/{miss['process']}"]
-    cell, corner = miss["cell"], miss["corner"]
-    if miss["kind"] == "cell":
-        return [f"iptherm:liberty:{cell}/{corner}/present", f"plan:miss:{cell}/*/{corner}"]
-    return [f"plan:miss:{cell}/{miss['pin']}/{corner}"]
+    return [f"iptherm:liberty:{miss['cell']}/{miss['corner']}/present"]
+
+
+def miss_row_problems(number, key, reason, where, run, misses, measured):
+    """A row for a miss must name a place that was run, something that missed there, and its error."""
+    problems = []
+    if measured and not MEASURED.search(reason):
+        problems.append(f"line {number}: {key} gives no measured error")
+    if where not in run:
+        problems.append(f"line {number}: {key} names {where}, which was not run")
+    elif not any(key in miss_keys(m) for m in misses):
+        problems.append(f"line {number}: {key} stands, but nothing of it missed")
+    return problems
 
 
 def check(rows, config, misses, corners_run, processes_run=()):
@@ -122,17 +132,11 @@ def check(rows, config, misses, corners_run, processes_run=()):
             elif kind == "corner":
                 if part in built:
                     problems.append(f"line {number}: {key} stands, but the corner has a lib")
-            elif kind in ("miss", "device"):
-                where = part.rsplit("/", 1)[-1]
-                run = corners_run if kind == "miss" else processes_run
-                if not MEASURED.search(reason):
-                    problems.append(f"line {number}: {key} gives no measured error")
-                if where not in run:
-                    problems.append(f"line {number}: {key} names {where}, which was not run")
-                elif not any(key in miss_keys(m) for m in misses):
-                    problems.append(f"line {number}: {key} stands, but nothing of it missed")
+            elif kind == "device":
+                problems += miss_row_problems(number, key, reason, part.rsplit("/", 1)[-1], processes_run,
+                                              misses, measured=True)
             else:
-                problems.append(f"line {number}: {key} is no part, corner, fault, miss or device key")
+                problems.append(f"line {number}: {key} is no part, corner, fault or device key")
         elif fnmatch.fnmatch(name, parts[0]) and len(parts) in (2, 3):
             check_name = parts[1]
             covered = [c for c in ACCURACY_CHECKS if fnmatch.fnmatch(c, check_name)]
@@ -145,6 +149,11 @@ def check(rows, config, misses, corners_run, processes_run=()):
                                 "it can never stand on the list")
             elif check_name not in SIGNOFF_CHECKS:
                 problems.append(f"line {number}: {key} names no check of signoff")
+            elif check_name == "liberty" and len(parts) == 3 and CELL_LEFT_OUT.match(parts[2]):
+                # a cell left out at a corner; wildcard rows stand for parts not built yet
+                corner = CELL_LEFT_OUT.match(parts[2]).group(2)
+                measured = any(key in miss_keys(m) and "error" in m for m in misses)
+                problems += miss_row_problems(number, key, reason, corner, corners_run, misses, measured)
         else:
             problems.append(f"line {number}: {key} is not a key of this project")
 

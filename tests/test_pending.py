@@ -37,14 +37,18 @@ def project(tmp_path, rows, misses=(), device_misses=None):
             "--release", str(tmp_path / "release.json")]
 
 
-ARC_MISS = {"kind": "arc", "cell": "sg13g2_o21ai_1", "corner": "typ_0p90V_125C", "pin": "B1"}
+ARC_ERROR = {"ratio": 1.2, "group": "A10_B11", "table": "rise_transition", "transition_ns": 2.2, "load_pf": 0.2,
+             "table_value": 0.095, "ngspice_value": 0.1}
+ARC_MISS = {"kind": "cell", "cell": "sg13g2_o21ai_1", "corner": "typ_0p90V_125C", "pin": "B1", "error": ARC_ERROR}
+ARC_KEY = "iptherm:liberty:sg13g2_o21ai_1/typ_0p90V_125C/present"
+FAILED_MISS = {"kind": "cell", "cell": "sg13g2_o21ai_1", "corner": "typ_0p90V_125C", "reason": "ngspice failed"}
 
 
 def test_clean_list(tmp_path, capsys):
     rows = [("iptherm:liberty:sg13g2_inv_1/*/present", "not built yet"),
             ("plan:part:device_study", "not built yet"),
             ("plan:fault:swap_mux_edges", "not built yet"),
-            ("plan:miss:sg13g2_o21ai_1/B1/typ_0p90V_125C", "rise_transition 5.9% off at 2.2 ns, 0.2 pF")]
+            (ARC_KEY, "left out whole: B1 rise_transition 5.0% off ngspice at 2.2 ns, 0.2 pF")]
     assert pending.main(project(tmp_path, rows, [ARC_MISS])) == 0
     assert "clean" in capsys.readouterr().out
 
@@ -65,32 +69,43 @@ def test_stale_part_key(tmp_path, capsys, key):
 
 def test_unlisted_miss(tmp_path, capsys):
     assert pending.main(project(tmp_path, [], [ARC_MISS])) == 1
-    assert "miss not listed: plan:miss:sg13g2_o21ai_1/B1/typ_0p90V_125C" in capsys.readouterr().out
+    assert f"miss not listed: {ARC_KEY}" in capsys.readouterr().out
 
 
 def test_miss_without_error(tmp_path, capsys):
-    rows = [("plan:miss:sg13g2_o21ai_1/B1/typ_0p90V_125C", "misses between points")]
+    rows = [(ARC_KEY, "misses between points")]
     assert pending.main(project(tmp_path, rows, [ARC_MISS])) == 1
-    assert "line 1: plan:miss:sg13g2_o21ai_1/B1/typ_0p90V_125C gives no measured error" in capsys.readouterr().out
+    assert f"line 1: {ARC_KEY} gives no measured error" in capsys.readouterr().out
+
+
+def test_failed_cell_needs_no_error(tmp_path, capsys):
+    rows = [(ARC_KEY, "failed: ngspice failed")]
+    assert pending.main(project(tmp_path, rows, [FAILED_MISS])) == 0
 
 
 def test_stale_miss(tmp_path, capsys):
-    rows = [("plan:miss:sg13g2_o21ai_1/B1/typ_0p90V_125C", "rise_transition 5.9% off")]
+    rows = [(ARC_KEY, "rise_transition 5.9% off")]
     assert pending.main(project(tmp_path, rows, [])) == 1
     assert "stands, but nothing of it missed" in capsys.readouterr().out
 
 
 def test_miss_of_corner_not_run(tmp_path, capsys):
-    rows = [("plan:miss:sg13g2_o21ai_1/B1/slow_1p08V_m40C", "rise_transition 5.9% off")]
+    rows = [("iptherm:liberty:sg13g2_o21ai_1/slow_1p08V_m40C/present", "rise_transition 5.9% off")]
     assert pending.main(project(tmp_path, rows, [ARC_MISS])) == 1
     out = capsys.readouterr().out
     assert "names slow_1p08V_m40C, which was not run" in out
-    assert "miss not listed: plan:miss:sg13g2_o21ai_1/B1/typ_0p90V_125C" in out
+    assert f"miss not listed: {ARC_KEY}" in out
+
+
+def test_old_arc_key_is_refused(tmp_path, capsys):
+    rows = [("plan:miss:sg13g2_o21ai_1/B1/typ_0p90V_125C", "rise_transition 5.9% off")]
+    assert pending.main(project(tmp_path, rows, [ARC_MISS])) == 1
+    assert "is no part, corner, fault or device key" in capsys.readouterr().out
 
 
 def test_unknown_plan_kind(tmp_path, capsys):
     assert pending.main(project(tmp_path, [("plan:wish:faster", "not built yet")])) == 1
-    assert "is no part, corner, fault, miss or device key" in capsys.readouterr().out
+    assert "is no part, corner, fault or device key" in capsys.readouterr().out
 
 
 def test_unknown_signoff_check(tmp_path, capsys):
@@ -193,8 +208,8 @@ def test_hand_row_rules(tmp_path, capsys, key, reason, rule):
 
 
 # COMMITTED RELEASE
-RELEASE_MISS = {"kind": "arc", "cell": "sg13g2_nand2_2", "corner": "typ_1p50V_25C", "pin": "A"}
-RELEASE_KEY = "plan:miss:sg13g2_nand2_2/A/typ_1p50V_25C"
+RELEASE_MISS = {"kind": "cell", "cell": "sg13g2_nand2_2", "corner": "typ_1p50V_25C", "pin": "A", "error": ARC_ERROR}
+RELEASE_KEY = "iptherm:liberty:sg13g2_nand2_2/typ_1p50V_25C/present"
 
 
 def release(tmp_path, misses, corners=("typ_1p50V_25C", "typ_0p90V_125C")):
@@ -217,14 +232,14 @@ def test_release_miss_not_listed(tmp_path, capsys):
 def test_fresh_corner_outranks_the_release(tmp_path, capsys):
     # typ_0p90V_125C ran in this build with no miss, so the release's miss there is stale
     stale = dict(ARC_MISS)
-    arguments = project(tmp_path, [("plan:miss:sg13g2_o21ai_1/B1/typ_0p90V_125C", "5.9% off")])
+    arguments = project(tmp_path, [(ARC_KEY, "5.9% off")])
     release(tmp_path, [stale])
     assert pending.main(arguments) == 1
     assert "nothing of it missed" in capsys.readouterr().out
 
 
 def test_collect(tmp_path):
-    arguments = project(tmp_path, [("plan:miss:sg13g2_o21ai_1/B1/typ_0p90V_125C", "5.9% off")], [ARC_MISS])
+    arguments = project(tmp_path, [(ARC_KEY, "5.9% off")], [ARC_MISS])
     assert pending.main(arguments + ["--collect"]) == 0
     record = json.loads((tmp_path / "release.json").read_text())
     assert record == {"corners": ["typ_0p90V_125C"], "misses": [ARC_MISS]}

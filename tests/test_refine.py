@@ -107,9 +107,8 @@ def refine_synthetic(delay):
     return max(ratios)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the halving rule spends the cap on a kinked interval and "
-                   "leaves two bowed ones at a margin ratio of 3, acceptance 1.295; midpoints alone gave 0.324")
 def test_kink_does_not_starve_the_other_intervals():
+    # the normal rounds leave two bowed intervals at acceptance 1.295; past the cap they get their lines
     assert refine_synthetic(kinked_arc()) <= 1
 
 
@@ -132,3 +131,72 @@ def test_round_stops_at_the_round_limit():
     arc.rounds = nldm.MAX_ROUNDS
     assert not grow_grid(arc)
     assert arc.xs == XS
+
+
+# PAST THE CAP
+CAPPED_X = sorted(KIT_X + [0.0576, 0.13530000000000003, 0.2517, 0.4851, 0.9519])
+assert len(CAPPED_X) == nldm.MAX_VALUES
+
+
+def measured_arc(delay, xs, ys, rounds=nldm.MAX_ROUNDS):
+    arc = Arc("sg13g2_inv_1", "A", "Y", [STATE], list(xs), list(ys), rounds=rounds)
+    measure_synthetic(arc, delay)
+    return arc
+
+
+def measure_synthetic(arc, delay):
+    for state, x, y, edge in arc.needed():
+        arc.measured[(state.label, x, y, edge)] = {"delay": delay(x, y) * 1e-9, "slew": base(x, y) * 1e-9,
+                                                   "energy": 2e-15, "rising_out": edge == "fall"}
+
+
+def bowed_last_interval(acceptance):
+    """base() with a bow in the slowest slew interval, its midpoint at the given acceptance ratio."""
+    low, high = CAPPED_X[-2], CAPPED_X[-1]
+    middle = 0.5 * (low + high)
+    error = acceptance * max(base(middle, KIT_Y[0]) * ACCEPT_PCT / 100, ACCEPT_PS / 1000)
+    bow = error / ((high - low) / 2) ** 2
+
+    def delay(x, y):
+        return base(x, y) + (bow * (x - low) * (high - x) if low < x < high else 0.0)
+    return delay
+
+
+def test_arc_missing_at_the_cap_goes_past_it_where_it_misses():
+    arc = measured_arc(bowed_last_interval(1.2), CAPPED_X, KIT_Y)
+    assert grow_grid(arc)
+    assert arc.past_cap == 1 and arc.rounds == nldm.MAX_ROUNDS
+    assert arc.xs == sorted(CAPPED_X + [0.5 * (CAPPED_X[-2] + CAPPED_X[-1])])
+    assert arc.ys == KIT_Y
+    measure_synthetic(arc, bowed_last_interval(1.2))
+    assert not grow_grid(arc)
+
+
+def test_arc_passing_acceptance_at_the_cap_stays():
+    # the margin misses, so the normal rounds would split, but the acceptance holds
+    arc = measured_arc(bowed_last_interval(0.9), CAPPED_X, KIT_Y)
+    _, margins, _ = probe_ratios(arc, MARGIN_PCT, MARGIN_PS, MARGIN_ENERGY_PCT)
+    assert max(margins) > 1
+    assert not grow_grid(arc)
+    assert (arc.xs, arc.past_cap) == (CAPPED_X, 0)
+
+
+def test_rounds_past_the_cap_are_limited_by_count():
+    arc = measured_arc(bowed_last_interval(1.2), CAPPED_X, KIT_Y)
+    arc.past_cap = nldm.PAST_CAP_ROUNDS
+    assert not grow_grid(arc)
+    assert arc.xs == CAPPED_X
+
+
+@pytest.mark.parametrize("extra, added", [(nldm.PAST_CAP_VALUES - nldm.MAX_VALUES - 1, 1),
+                                          (nldm.PAST_CAP_VALUES - nldm.MAX_VALUES, 0)],
+                         ids=["one-short", "at-the-limit"])
+def test_values_past_the_cap_are_limited(extra, added):
+    # fast intervals filled by extra lines, so that only the slowest interval can still take one
+    xs = list(CAPPED_X)
+    while len(xs) < nldm.MAX_VALUES + extra:
+        xs = sorted(xs + [0.5 * (xs[0] + xs[1])])
+    arc = measured_arc(bowed_last_interval(1.2), xs, KIT_Y)
+    grew = grow_grid(arc)
+    assert grew == bool(added)
+    assert len(arc.xs) == len(xs) + added <= nldm.PAST_CAP_VALUES

@@ -1,8 +1,9 @@
+import math
 import os
 import re
 import tomllib
 from dataclasses import dataclass
-from functools import cached_property
+from functools import cached_property, lru_cache
 from pathlib import Path
 
 KIT_NAME = "ihp-sg13g2"
@@ -26,15 +27,27 @@ class Corner:
 
     @property
     def extrapolated(self):
-        return not (MODEL_RANGE_C[0] <= self.temp <= MODEL_RANGE_C[1])
+        return bool(self.extrapolation_reasons)
+
+    @property
+    def extrapolation_reasons(self):
+        reasons = []
+        low, high = MODEL_RANGE_C
+        if not low <= self.temp <= high:
+            reasons.append(f"{self.temp:g} C lies outside the models' {low:g} to {high:g} C")
+
+        # the kit under PDK_ROOT, because Kit accepts no other
+        highest = Kit().highest_supply
+        if self.vdd > highest:
+            reasons.append(f"{self.vdd:g} V lies above {highest:g} V, the highest supply of the kit's own corners")
+        return reasons
 
     @property
     def extrapolation_flag(self):
-        """The model extrapolation flag of a temperature outside the models' range, else empty."""
+        """The model extrapolation flag of a temperature or supply outside the kit's range, else empty."""
         if not self.extrapolated:
             return ""
-        low, high = MODEL_RANGE_C
-        return (f"model extrapolation: {self.temp:g} C lies outside the models' {low:g} to {high:g} C, "
+        return (f"model extrapolation: {' and '.join(self.extrapolation_reasons)}, "
                 "so every figure at this corner is extrapolated")
 
 
@@ -106,6 +119,10 @@ class Kit:
     def ships(self, corner_name):
         return self.liberty(corner_name).exists()
 
+    @property
+    def highest_supply(self):
+        return highest_shipped_supply(self.stdcell / "lib")
+
     # MODEL FILES
     @cached_property
     def model_files(self):
@@ -160,6 +177,37 @@ class Kit:
         if cell not in self.areas:
             raise KitError(f"{cell} has no SIZE in {self.lef}")
         return self.areas[cell]
+
+
+# SHIPPED CORNERS
+@lru_cache
+def highest_shipped_supply(folder):
+    """Highest nom_voltage over the kit's shipped Liberty files in folder, V."""
+    supplies = []
+    for path in sorted(Path(folder).glob("sg13g2_stdcell_*.lib")):
+        supplies.append(read_nom_voltage(path))
+    if not supplies:
+        raise KitError(f"no shipped Liberty sg13g2_stdcell_*.lib in {folder}")
+    return max(supplies)
+
+
+def read_nom_voltage(path):
+    with open(path, errors="replace") as handle:
+        for line in handle:
+            if line.lstrip().startswith("cell ("):
+                break
+            match = re.match(r"^\s*nom_voltage\s*:\s*([^;]*);", line)
+            if not match:
+                continue
+            text = match.group(1).strip()
+            try:
+                value = float(text)
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value) or value <= 0:
+                raise KitError(f"{path}: nom_voltage {text!r} is no supply")
+            return value
+    raise KitError(f"{path}: header has no nom_voltage")
 
 
 HEADER_KEYS = {

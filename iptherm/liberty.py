@@ -144,8 +144,7 @@ class Writer:
         if self.run:
             self.put(0, f"/* run: {self.run} */")
         if corner.extrapolated:
-            self.put(0, f"/* {name}: {corner.temp:g} C lies outside the models' -40 to 125 C; "
-                        "every figure here is model extrapolation. */")
+            self.put(0, f"/* {name}: {corner.extrapolation_flag}. */")
         self.put(0, f"library ({name}) {{")
         flag = f"; {corner.extrapolation_flag}" if corner.extrapolated else ""
         self.put(1, f'comment : "iptherm {__version__}; {self.run_note}{flag}";')

@@ -73,6 +73,7 @@ def test_two_output_cell(tmp_path, capsys):
     assert not (tmp_path / "build").exists()
 
 
+
 # EXIT STATUS AND FLAG
 class FakeRun:
     """Stands in for CornerRun: writes an inverter result and returns the misses it is given."""
@@ -138,6 +139,32 @@ def test_extrapolation_flag(tmp_path, capsys, fake_run, temp, flagged):
     folder = tmp_path / "build" / "results" / name
     assert bool(json.loads((folder / "corner.json").read_text())["model_extrapolation"]) == flagged
     assert bool(json.loads((folder / "sg13g2_inv_1.json").read_text())["model_extrapolation"]) == flagged
+
+
+@pytest.mark.parametrize("vdd, flagged", [("1.65", False), ("1.651", True), ("5", True)])
+def test_supply_flag(tmp_path, capsys, fake_run, vdd, flagged):
+    status = characterize(tmp_path, "--process", "tt", "--vdd", vdd, "--temp", "25", "--cells", "sg13g2_inv_1")
+    assert status == cli.EXIT_BUILT
+    words = f"{float(vdd):g} V lies above 1.65 V, the highest supply of the kit's own corners"
+    assert (words in capsys.readouterr().err) == flagged
+
+    name = corner_name("tt", float(vdd), 25.0)
+    text = (tmp_path / "build" / "lib" / f"iptherm_sg13g2_{name}.lib").read_text()
+    _, body = parse(text)
+    assert (words in body[0]["comment"]) == flagged
+    assert (words in text.split("library (")[0]) == flagged
+    folder = tmp_path / "build" / "results" / name
+    assert (words in json.loads((folder / "corner.json").read_text())["model_extrapolation"]) == flagged
+    assert (words in json.loads((folder / "sg13g2_inv_1.json").read_text())["model_extrapolation"]) == flagged
+
+
+def test_supply_and_temperature_flagged_together(tmp_path, capsys, fake_run):
+    status = characterize(tmp_path, "--process", "tt", "--vdd", "5", "--temp", "150", "--cells", "sg13g2_inv_1")
+    assert status == cli.EXIT_BUILT
+    flag = json.loads((tmp_path / "build" / "results" / "typ_5p00V_150C" / "corner.json").read_text())
+    assert "150 C lies outside" in flag["model_extrapolation"]
+    assert "5 V lies above 1.65 V" in flag["model_extrapolation"]
+    assert flag["model_extrapolation"] in capsys.readouterr().err
 
 
 # RUN LINE

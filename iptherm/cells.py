@@ -216,6 +216,7 @@ GATES = {
     "buf": lambda values: values[0],
     "not": lambda values: 1 - values[0],
 }
+THREE_STATE_GATES = ("bufif0", "bufif1", "notif0", "notif1")
 UDP_FILE = "sg13g2_udp.v"
 INPUT_SYMBOLS = {"0": {0}, "1": {1}, "x": {None}, "?": {0, 1, None}, "b": {0, 1}}
 OUTPUT_SYMBOLS = {"0": 0, "1": 1, "x": None}
@@ -322,19 +323,27 @@ def read_primitives(path):
     return primitives
 
 
+def module_body(path, cell):
+    """Statements of the cell's module after its port list, without comments and specify block."""
+    if not Path(path).is_file():
+        raise CellError(f"Verilog model {path} not found")
+    text = Path(path).read_text()
+    match = re.search(rf"^module\s+{cell}\s*\((.*?)^endmodule", text, re.S | re.M)
+    if not match:
+        raise CellError(f"{path}: no module {cell}")
+    body = match.group(1).split(";", 1)[1] if ";" in match.group(1) else ""
+    body = re.sub(r"/\*.*?\*/", " ", body, flags=re.S)
+    body = re.sub(r"specify.*?endspecify", "", body, flags=re.S)
+    return re.sub(r"//[^\n]*", "", body)
+
+
 def verilog_gates(path, cell, primitives=None):
     """Gate instances (kind, output, inputs) of the cell's module, in order.
 
     kind is a gate name from GATES or a Primitive from primitives (name -> Primitive).
     """
     primitives = primitives or {}
-    text = Path(path).read_text()
-    match = re.search(rf"^module\s+{cell}\s*\((.*?)^endmodule", text, re.S | re.M)
-    if not match:
-        raise CellError(f"{path}: no module {cell}")
-    body = match.group(1).split(";", 1)[1] if ";" in match.group(1) else ""
-    body = re.sub(r"specify.*?endspecify", "", body, flags=re.S)
-    body = re.sub(r"//[^\n]*", "", body)
+    body = module_body(path, cell)
     gates = []
     for statement in body.split(";"):
         words = statement.split(None, 1)
@@ -355,6 +364,31 @@ def verilog_gates(path, cell, primitives=None):
     if not gates:
         raise CellError(f"{cell}: the Verilog model has no gates")
     return gates
+
+
+def model_kind(path, cell, primitives):
+    """Kind of cell that the kit's Verilog model describes, and the statement that shows it.
+
+    The kind is combinational, three-state, sequential or bidirectional. A model called
+    combinational is one that verilog_gates reads, so the truth-table comparison can run on it.
+    """
+    body = module_body(path, cell)
+    ports = _declared(body, "inout")
+    if ports:
+        return "bidirectional", f"inout {', '.join(ports)}"
+
+    for statement in body.split(";"):
+        words = statement.split(None, 1)
+        if not words:
+            continue
+        if words[0] in THREE_STATE_GATES:
+            return "three-state", words[0]
+        primitive = primitives.get(words[0])
+        if primitive is not None and primitive.sequential:
+            return "sequential", f"primitive {primitive.name}"
+
+    verilog_gates(path, cell, primitives)
+    return "combinational", ""
 
 
 def verilog_value(gates, output, values):

@@ -53,16 +53,19 @@ def corner_from(args):
 
 
 def check_cells(kit, names):
-    """Every cell must be a one-output cell of the kit's netlist before anything runs."""
+    """Every cell must be a one-output combinational cell of the kit before anything runs."""
+    primitives = cellmod.read_primitives(kit.udp)
     for name in names:
-        try:
-            subckt = cellmod.read_subckt(kit.netlist, name)
-        except cellmod.CellError:
-            raise UsageError(f"no cell {name} in {kit.netlist}") from None
+        subckt = cellmod.read_subckt(kit.netlist, name)
         _, outputs = cellmod.classify_ports(subckt)
         if len(outputs) != 1:
             raise UsageError(f"{name} has {len(outputs)} outputs ({' '.join(outputs)}); "
-                             "iptherm characterises cells with one output")
+                             "iptherm characterises one-output combinational cells")
+
+        kind, shown_by = cellmod.model_kind(kit.verilog, name, primitives)
+        if kind != "combinational":
+            raise UsageError(f"{name} is a {kind} cell ({shown_by} in the kit's Verilog model); "
+                             "iptherm characterises one-output combinational cells")
 
 
 def run_line(command, commit=None):

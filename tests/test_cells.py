@@ -195,3 +195,74 @@ def test_udp_given_apart(tmp_path):
     assert cells.compare_verilog(path, "cell_or", ["A", "B"], "Y", OR_TABLE, primitives=primitives) == []
     with pytest.raises(cells.CellError, match="primitives file .* not found"):
         cells.compare_verilog(path, "cell_or", ["A", "B"], "Y", OR_TABLE, primitives=tmp_path / "none.v")
+
+
+# MODEL KIND
+LATCH = ("primitive hold (q, v, g, d);\n output q;\n reg q;\n input v, g, d;\n table\n"
+         " ? 1 0 : ? : 0;\n ? 1 1 : ? : 1;\n ? 0 ? : ? : -;\n endtable\nendprimitive\n")
+
+
+def model(folder, statements, ports="Y, A, B", declarations=" output Y;\n input A, B;\n"):
+    path = folder / "cells.v"
+    path.write_text(f"module cell_a ({ports});\n{declarations}{statements}\nendmodule\n")
+    (folder / "udp.v").write_text(udp("1 ? : 1;\n? 1 : 1;\n0 0 : 0;\n") + LATCH)
+    return path, cells.read_primitives(folder / "udp.v")
+
+
+@pytest.mark.parametrize("gate", ["bufif0", "bufif1", "notif0", "notif1"])
+def test_three_state_gate(tmp_path, gate):
+    path, primitives = model(tmp_path, f" {gate} (Y, A, B);")
+    assert cells.model_kind(path, "cell_a", primitives) == ("three-state", gate)
+
+
+def test_three_state_behind_a_gate(tmp_path):
+    path, primitives = model(tmp_path, " not (n, A);\n // bufif0 in a comment\n notif1 u1 (Y, n, B);")
+    assert cells.model_kind(path, "cell_a", primitives) == ("three-state", "notif1")
+
+
+def test_sequential_primitive(tmp_path):
+    path, primitives = model(tmp_path, " reg notifier;\n hold (Y, notifier, A, B);")
+    assert cells.model_kind(path, "cell_a", primitives) == ("sequential", "primitive hold")
+
+
+def test_combinational_primitive(tmp_path):
+    path, primitives = model(tmp_path, " pick u0 (Y, A, B);")
+    assert cells.model_kind(path, "cell_a", primitives) == ("combinational", "")
+
+
+def test_bidirectional_port(tmp_path):
+    path, primitives = model(tmp_path, " /* held */ buf (Y, A);", ports="Y, A, B, P",
+                             declarations=" output Y;\n input A, B;\n inout P;\n")
+    assert cells.model_kind(path, "cell_a", primitives) == ("bidirectional", "inout P")
+
+
+@pytest.mark.parametrize("statements, message", [
+    (" always @(A) Y = A;", "not read here"),
+    (" custom (Y, A, B);", "not read here"),
+    ("", "has no gates"),
+])
+def test_unreadable_model_is_no_combinational_cell(tmp_path, statements, message):
+    path, primitives = model(tmp_path, statements)
+    with pytest.raises(cells.CellError, match=message):
+        cells.model_kind(path, "cell_a", primitives)
+
+
+def test_model_missing(tmp_path):
+    path, primitives = model(tmp_path, " and (Y, A, B);")
+    with pytest.raises(cells.CellError, match="no module cell_b"):
+        cells.model_kind(path, "cell_b", primitives)
+    with pytest.raises(cells.CellError, match="not found"):
+        cells.model_kind(tmp_path / "none.v", "cell_a", primitives)
+
+
+@pytest.mark.parametrize("cell, kind", [
+    ("sg13g2_ebufn_2", "three-state"),
+    ("sg13g2_einvn_2", "three-state"),
+    ("sg13g2_dfrbpq_1", "sequential"),
+    ("sg13g2_dlhq_1", "sequential"),
+    ("sg13g2_sighold", "bidirectional"),
+    ("sg13g2_mux2_1", "combinational"),
+    ("sg13g2_nand2_2", "combinational"),
+])
+def test_kit_model_kinds(kit, cell, kind):
+    assert cells.model_kind(kit.verilog, cell, cells.read_primitives(kit.udp))[0] == kind

@@ -4,6 +4,7 @@ import json
 import pytest
 
 from iptherm import cli
+from iptherm import kit as kitmod
 from iptherm.kit import corner_name
 from test_header import inverter, parse
 
@@ -58,7 +59,7 @@ def test_workers_zero(tmp_path, capsys):
     assert "--workers 0" in one_line(capsys)
 
 
-# UNKNOWN CELL
+# REFUSED CELLS
 def test_unknown_cell(tmp_path, capsys, kit):
     status = characterize(tmp_path, "--corner", "typ_1p20V_25C", "--cells", "sg13g2_nand2_2", "sg13g2_nosuch_1")
     assert status == cli.EXIT_ERROR
@@ -69,9 +70,28 @@ def test_unknown_cell(tmp_path, capsys, kit):
 
 def test_two_output_cell(tmp_path, capsys):
     assert characterize(tmp_path, "--corner", "typ_1p20V_25C", "--cells", "sg13g2_dfrbp_1") == cli.EXIT_ERROR
-    assert "2 outputs" in one_line(capsys)
+    line = one_line(capsys)
+    assert "2 outputs" in line and "one-output combinational cells" in line
     assert not (tmp_path / "build").exists()
 
+
+@pytest.mark.parametrize("cell, words", [
+    ("sg13g2_ebufn_2", "is a three-state cell (bufif0 in the kit's Verilog model)"),
+    ("sg13g2_einvn_8", "is a three-state cell (notif0 in the kit's Verilog model)"),
+    ("sg13g2_dfrbpq_1", "is a sequential cell (primitive ihp_dff_r in the kit's Verilog model)"),
+    ("sg13g2_dllrq_1", "is a sequential cell (primitive ihp_latch_r in the kit's Verilog model)"),
+    ("sg13g2_sighold", "is a bidirectional cell (inout SH in the kit's Verilog model)"),
+])
+def test_one_output_cell_that_is_not_combinational(tmp_path, capsys, cell, words):
+    status = characterize(tmp_path, "--corner", "typ_1p20V_25C", "--workers", "1", "--cells", "sg13g2_nand2_2", cell)
+    assert status == cli.EXIT_ERROR
+    line = one_line(capsys)
+    assert f"{cell} {words}" in line and "iptherm characterises one-output combinational cells" in line
+    assert not (tmp_path / "build").exists()
+
+
+def test_release_cells_pass_the_check(kit):
+    cli.check_cells(kit, kitmod.release_cells())
 
 
 # EXIT STATUS AND FLAG

@@ -56,7 +56,9 @@ Both create `.venv` in the checkout on first use and install the packages that `
 
 After `pip install .` the same command is `iptherm characterize`. A line per finished arc, with the counts done and left, goes to stderr. A library goes to `build/lib/iptherm_sg13g2_<corner>.lib`. Results per cell are kept in `build/results/<corner>` and merged, so a corner can be built one cell at a time. A table that still misses after refinement is left out and printed as a row for `signoff/pending`, with its measured error.
 
-A supply that is not a positive number, a temperature that is not a number, and a cell that is not a one-output cell of the kit's netlist are refused with one line on stderr before anything runs.
+The following are refused with one line on stderr before anything runs:
+- a supply that is not a positive number, or a temperature that is not a number
+- a cell that is not in the kit's netlist, or that is not a one-output combinational cell (three-state, sequential and bidirectional cells are told apart by the kit's Verilog model)
 
 A temperature outside -40 to 125 C, or a supply above 1.65 V, is flagged as model extrapolation on stderr when the run starts, in the library's `comment`, and in `build/results/<corner>/corner.json` and each cell's result. The supply limit is the highest `nom_voltage` of the kit's shipped Liberty files, and it is read from them on every run.
 

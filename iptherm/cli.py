@@ -4,6 +4,7 @@ import json
 import math
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 from . import cells as cellmod
@@ -68,6 +69,25 @@ def check_cells(kit, names):
                              "iptherm characterises one-output combinational cells")
 
 
+def check_writable(option, folder, name=None):
+    """Make the folder and write into it, so that a bad path is refused before the run and not after it."""
+    folder = Path(folder)
+    if folder.exists() and not folder.is_dir():
+        raise UsageError(f"{option} {folder} is a file, not a folder")
+    target = folder / name if name else None
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        if target is not None and target.exists():
+            # appending nothing leaves the file and its time as they are
+            with open(target, "a"):
+                pass
+        else:
+            with tempfile.NamedTemporaryFile(dir=folder, prefix=".iptherm."):
+                pass
+    except OSError as error:
+        raise UsageError(f"{option} {folder} cannot be written ({error.filename}: {error.strerror})") from None
+
+
 def run_line(command, commit=None):
     """The command, commit and date of this run, for the library's run line."""
     if commit:
@@ -100,10 +120,14 @@ def characterize(args):
     release = kitmod.release_cells()
     wanted = list(dict.fromkeys(args.cells or release))
     check_cells(kit, wanted)
+
+    build = Path(args.build)
+    library = Path(args.lib or build / "lib") / f"{library_name(corner.name)}.lib"
+    check_writable("--build", build)
+    check_writable("--lib", library.parent, library.name)
     if corner.extrapolated:
         print(f"iptherm: {corner.name}: {corner.extrapolation_flag}", file=sys.stderr)
 
-    build = Path(args.build)
     results = build / "results"
     folder = results / corner.name
     miss_file = folder / "misses.json"
@@ -128,7 +152,6 @@ def characterize(args):
     names = " ".join(cell["cell"] for cell in results_in)
     note = (f"generated from ngspice runs by iptherm characterize at corner {corner.name} "
             f"(process {corner.process}, {corner.vdd:g} V, {corner.temp:g} C); cells {names}")
-    library = Path(args.lib or build / "lib") / f"{library_name(corner.name)}.lib"
     command = args.command or " ".join(["iptherm"] + args.argv)
     write_library(library, kit.header, corner, results_in, note, run_line(command, args.commit))
     write_atomic(folder / "stats.json", json.dumps(stats, indent=1))

@@ -1,5 +1,6 @@
 import argparse
 import json
+from pathlib import Path
 
 import pytest
 
@@ -185,6 +186,52 @@ def test_supply_and_temperature_flagged_together(tmp_path, capsys, fake_run):
     assert "150 C lies outside" in flag["model_extrapolation"]
     assert "5 V lies above 1.65 V" in flag["model_extrapolation"]
     assert flag["model_extrapolation"] in capsys.readouterr().err
+
+
+# FOLDERS THAT CANNOT BE WRITTEN
+class NoRun:
+    def __init__(self, *args, **kwargs):
+        raise AssertionError("a refused path must stop the command before any run")
+
+
+@pytest.fixture
+def no_run(monkeypatch):
+    monkeypatch.setattr(cli, "CornerRun", NoRun)
+
+
+def unwritable(tmp_path, which):
+    plain = tmp_path / "plain"
+    plain.write_text("")
+    if which == "file":
+        return plain, "is a file, not a folder"
+    if which == "under a file":
+        return plain / "lib", "Not a directory"
+    if which == "library is a folder":
+        folder = tmp_path / "libs"
+        (folder / "iptherm_sg13g2_typ_1p20V_25C.lib").mkdir(parents=True)
+        return folder, "Is a directory"
+    return Path(which), "No such file or directory"
+
+
+FOLDERS = ["file", "under a file", "/proc/iptherm", "/proc/sys"]
+
+
+@pytest.mark.parametrize("option, which", [("--lib", which) for which in FOLDERS + ["library is a folder"]]
+                         + [("--build", which) for which in FOLDERS])
+def test_folder_refused_before_the_run(tmp_path, capsys, no_run, option, which):
+    path, words = unwritable(tmp_path, which)
+    status = cli.main(["characterize", "--corner", "typ_1p20V_25C", "--cells", "sg13g2_inv_1",
+                       "--build", str(tmp_path / "build"), option, str(path)])
+    assert status == cli.EXIT_ERROR
+    line = one_line(capsys)
+    assert line.startswith(f"iptherm: {option} {path} ") and words in line
+
+
+def test_library_written_again(tmp_path, fake_run):
+    for _ in range(2):
+        assert characterize(tmp_path, "--corner", "typ_1p20V_25C", "--cells", "sg13g2_inv_1",
+                            "--lib", str(tmp_path / "new" / "lib")) == cli.EXIT_BUILT
+    assert (tmp_path / "new" / "lib" / "iptherm_sg13g2_typ_1p20V_25C.lib").exists()
 
 
 # RUN LINE

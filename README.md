@@ -59,6 +59,7 @@ After `pip install .` the same command is `iptherm characterize`. A line per fin
 The following are refused with one line on stderr before anything runs:
 - a supply that is not a positive number, or a temperature that is not a number
 - a cell that is not in the kit's netlist, or that is not a one-output combinational cell (three-state, sequential and bidirectional cells are told apart by the kit's Verilog model)
+- a `--lib` or `--build` folder that cannot be written
 
 A temperature outside -40 to 125 C, or a supply above 1.65 V, is flagged as model extrapolation on stderr when the run starts, in the library's `comment`, and in `build/results/<corner>/corner.json` and each cell's result. The supply limit is the highest `nom_voltage` of the kit's shipped Liberty files, and it is read from them on every run.
 

@@ -143,18 +143,24 @@ def characterize(args):
     write_atomic(folder / "corner.json", json.dumps({
         "name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
         "model_extrapolation": corner.extrapolation_flag}, indent=1))
+    write_atomic(folder / "stats.json", json.dumps(stats, indent=1))
 
     results_in = []
     for name in release + [c for c in wanted if c not in release]:
         path = folder / f"{name}.json"
         if path.exists():
             results_in.append(read_json(path))
+    if not results_in:
+        for miss in kept:
+            print(f"  left out: {miss_row(miss)}")
+        print(f"iptherm: {corner.name}: no cell is left, so no library is written", file=sys.stderr)
+        return EXIT_ERROR
+
     names = " ".join(cell["cell"] for cell in results_in)
     note = (f"generated from ngspice runs by iptherm characterize at corner {corner.name} "
             f"(process {corner.process}, {corner.vdd:g} V, {corner.temp:g} C); cells {names}")
     command = args.command or " ".join(["iptherm"] + args.argv)
     write_library(library, kit.header, corner, results_in, note, run_line(command, args.commit))
-    write_atomic(folder / "stats.json", json.dumps(stats, indent=1))
 
     print(f"{corner.name}: {len(results_in)} cells in {library}")
     for miss in kept:

@@ -99,6 +99,7 @@ def test_release_cells_pass_the_check(kit):
 class FakeRun:
     """Stands in for CornerRun: writes an inverter result and returns the misses it is given."""
     misses = []
+    writes = True
 
     def __init__(self, engine, kit, corner, cells, results, points_per_deck=None):
         self.corner = corner
@@ -106,8 +107,9 @@ class FakeRun:
 
     def run(self):
         self.folder.mkdir(parents=True, exist_ok=True)
-        result = dict(inverter(), corner=self.corner.name, model_extrapolation=self.corner.extrapolation_flag)
-        (self.folder / "sg13g2_inv_1.json").write_text(json.dumps(result))
+        if self.writes:
+            result = dict(inverter(), corner=self.corner.name, model_extrapolation=self.corner.extrapolation_flag)
+            (self.folder / "sg13g2_inv_1.json").write_text(json.dumps(result))
         return [dict(miss, corner=self.corner.name) for miss in self.misses]
 
 
@@ -115,6 +117,7 @@ class FakeRun:
 def fake_run(monkeypatch):
     monkeypatch.setattr(cli, "CornerRun", FakeRun)
     monkeypatch.setattr(FakeRun, "misses", [])
+    monkeypatch.setattr(FakeRun, "writes", True)
     return FakeRun
 
 
@@ -186,6 +189,31 @@ def test_supply_and_temperature_flagged_together(tmp_path, capsys, fake_run):
     assert "150 C lies outside" in flag["model_extrapolation"]
     assert "5 V lies above 1.65 V" in flag["model_extrapolation"]
     assert flag["model_extrapolation"] in capsys.readouterr().err
+
+
+# NO CELL LEFT
+def test_no_cell_left_writes_no_library(tmp_path, capsys, fake_run):
+    fake_run.writes = False
+    fake_run.misses = [{"kind": "cell", "cell": "sg13g2_inv_1", "reason": "no crossing"}]
+    status = characterize(tmp_path, "--corner", "typ_1p20V_25C", "--cells", "sg13g2_inv_1")
+    assert status == cli.EXIT_ERROR
+    out, err = capsys.readouterr()
+    assert "iptherm:liberty:sg13g2_inv_1/typ_1p20V_25C/present" in out
+    assert "no cell is left, so no library is written" in err
+    assert not (tmp_path / "build" / "lib" / "iptherm_sg13g2_typ_1p20V_25C.lib").exists()
+    misses = json.loads((tmp_path / "build" / "results" / "typ_1p20V_25C" / "misses.json").read_text())
+    assert [miss["cell"] for miss in misses] == ["sg13g2_inv_1"]
+
+
+def test_earlier_cell_keeps_the_library(tmp_path, fake_run):
+    folder = tmp_path / "build" / "results" / "typ_1p20V_25C"
+    folder.mkdir(parents=True)
+    (folder / "sg13g2_inv_1.json").write_text(json.dumps(dict(inverter(), corner="typ_1p20V_25C")))
+    fake_run.writes = False
+    fake_run.misses = [{"kind": "cell", "cell": "sg13g2_nand2_2", "reason": "no crossing"}]
+    status = characterize(tmp_path, "--corner", "typ_1p20V_25C", "--cells", "sg13g2_nand2_2")
+    assert status == cli.EXIT_LEFT_OUT
+    assert (tmp_path / "build" / "lib" / "iptherm_sg13g2_typ_1p20V_25C.lib").exists()
 
 
 # FOLDERS THAT CANNOT BE WRITTEN

@@ -61,12 +61,12 @@ The following are refused with one line on stderr before anything runs:
 - a cell that is not in the kit's netlist, or that is not a one-output combinational cell (three-state, sequential and bidirectional cells are told apart by the kit's Verilog model)
 - a `--lib` or `--build` folder that cannot be written
 
-A temperature outside -40 to 125 C, or a supply above 1.65 V, is flagged as model extrapolation on stderr when the run starts, in the library's `comment`, and in `build/results/<corner>/corner.json` and each cell's result. The supply limit is the highest `nom_voltage` of the kit's shipped Liberty files, and it is read from them on every run.
+A temperature outside -40 to 125 C, or a supply above 1.65 V, is flagged as model extrapolation on stderr when the run starts, in the library's `comment`, and in `build/results/<corner>/corner.json` and each cell's result. The supply limit is the highest `nom_voltage` of the kit's shipped Liberty files, and it is read from them on every run. A run that leaves no cell writes no library and exits with status 1.
 
 | exit status | meaning |
 |---|---|
 | 0 | every cell and arc asked for is in the library |
-| 1 | refused input, or a run that could not finish; nothing is judged |
+| 1 | refused input, a run that could not finish, or a run that left no cell; nothing is judged |
 | 2 | bad options (argparse) |
 | 3 | the library is written, but a cell or arc asked for is left out |
 

@@ -36,7 +36,7 @@ class Corner:
         if not low <= self.temp <= high:
             reasons.append(f"{self.temp:g} C lies outside the models' {low:g} to {high:g} C")
 
-        # the kit under PDK_ROOT, because Kit accepts no other
+        # Kit() is the kit under PDK_ROOT, the only kit that iptherm accepts, so the limit needs no kit argument
         highest = Kit().highest_supply
         if self.vdd > highest:
             reasons.append(f"{self.vdd:g} V lies above {highest:g} V, the highest supply of the kit's own corners")

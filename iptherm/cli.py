@@ -4,6 +4,7 @@ import json
 import math
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 from . import cells as cellmod
@@ -53,16 +54,38 @@ def corner_from(args):
 
 
 def check_cells(kit, names):
-    """Every cell must be a one-output cell of the kit's netlist before anything runs."""
+    """Every cell must be a one-output combinational cell of the kit before anything runs."""
+    primitives = cellmod.read_primitives(kit.udp)
     for name in names:
-        try:
-            subckt = cellmod.read_subckt(kit.netlist, name)
-        except cellmod.CellError:
-            raise UsageError(f"no cell {name} in {kit.netlist}") from None
+        subckt = cellmod.read_subckt(kit.netlist, name)
         _, outputs = cellmod.classify_ports(subckt)
         if len(outputs) != 1:
             raise UsageError(f"{name} has {len(outputs)} outputs ({' '.join(outputs)}); "
-                             "iptherm characterises cells with one output")
+                             "iptherm characterises one-output combinational cells")
+
+        kind, shown_by = cellmod.model_kind(kit.verilog, name, primitives)
+        if kind != "combinational":
+            raise UsageError(f"{name} is a {kind} cell ({shown_by} in the kit's Verilog model); "
+                             "iptherm characterises one-output combinational cells")
+
+
+def check_writable(option, folder, name=None):
+    """Make the folder and write into it, so that a bad path is refused before the run and not after it."""
+    folder = Path(folder)
+    if folder.exists() and not folder.is_dir():
+        raise UsageError(f"{option} {folder} is a file, not a folder")
+    target = folder / name if name else None
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        if target is not None and target.exists():
+            # appending nothing leaves the file and its time as they are
+            with open(target, "a"):
+                pass
+        else:
+            with tempfile.NamedTemporaryFile(dir=folder, prefix=".iptherm."):
+                pass
+    except OSError as error:
+        raise UsageError(f"{option} {folder} cannot be written ({error.filename}: {error.strerror})") from None
 
 
 def run_line(command, commit=None):
@@ -97,10 +120,14 @@ def characterize(args):
     release = kitmod.release_cells()
     wanted = list(dict.fromkeys(args.cells or release))
     check_cells(kit, wanted)
+
+    build = Path(args.build)
+    library = Path(args.lib or build / "lib") / f"{library_name(corner.name)}.lib"
+    check_writable("--build", build)
+    check_writable("--lib", library.parent, library.name)
     if corner.extrapolated:
         print(f"iptherm: {corner.name}: {corner.extrapolation_flag}", file=sys.stderr)
 
-    build = Path(args.build)
     results = build / "results"
     folder = results / corner.name
     miss_file = folder / "misses.json"
@@ -116,22 +143,27 @@ def characterize(args):
     write_atomic(folder / "corner.json", json.dumps({
         "name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
         "model_extrapolation": corner.extrapolation_flag}, indent=1))
+    write_atomic(folder / "stats.json", json.dumps(stats, indent=1))
 
     results_in = []
     for name in release + [c for c in wanted if c not in release]:
         path = folder / f"{name}.json"
         if path.exists():
             results_in.append(read_json(path))
+    if not results_in:
+        for miss in kept:
+            print(f"  left out: {miss_row(miss)}")
+        print(f"iptherm: {corner.name}: no cell is left, so no library is written", file=sys.stderr)
+        return EXIT_ERROR
+
     names = " ".join(cell["cell"] for cell in results_in)
     note = (f"generated from ngspice runs by iptherm characterize at corner {corner.name} "
             f"(process {corner.process}, {corner.vdd:g} V, {corner.temp:g} C); cells {names}")
     left_out = sorted({miss["cell"] for miss in kept})
     if left_out:
         note += f"; left out: {' '.join(left_out)}"
-    library = Path(args.lib or build / "lib") / f"{library_name(corner.name)}.lib"
     command = args.command or " ".join(["iptherm"] + args.argv)
     write_library(library, kit.header, corner, results_in, note, run_line(command, args.commit))
-    write_atomic(folder / "stats.json", json.dumps(stats, indent=1))
 
     print(f"{corner.name}: {len(results_in)} cells in {library}")
     for miss in kept:

@@ -1,9 +1,11 @@
 import argparse
 import json
+from pathlib import Path
 
 import pytest
 
 from iptherm import cli
+from iptherm import kit as kitmod
 from iptherm.kit import corner_name
 from test_header import inverter, parse
 
@@ -58,7 +60,7 @@ def test_workers_zero(tmp_path, capsys):
     assert "--workers 0" in one_line(capsys)
 
 
-# UNKNOWN CELL
+# REFUSED CELLS
 def test_unknown_cell(tmp_path, capsys, kit):
     status = characterize(tmp_path, "--corner", "typ_1p20V_25C", "--cells", "sg13g2_nand2_2", "sg13g2_nosuch_1")
     assert status == cli.EXIT_ERROR
@@ -69,14 +71,35 @@ def test_unknown_cell(tmp_path, capsys, kit):
 
 def test_two_output_cell(tmp_path, capsys):
     assert characterize(tmp_path, "--corner", "typ_1p20V_25C", "--cells", "sg13g2_dfrbp_1") == cli.EXIT_ERROR
-    assert "2 outputs" in one_line(capsys)
+    line = one_line(capsys)
+    assert "2 outputs" in line and "one-output combinational cells" in line
     assert not (tmp_path / "build").exists()
+
+
+@pytest.mark.parametrize("cell, words", [
+    ("sg13g2_ebufn_2", "is a three-state cell (bufif0 in the kit's Verilog model)"),
+    ("sg13g2_einvn_8", "is a three-state cell (notif0 in the kit's Verilog model)"),
+    ("sg13g2_dfrbpq_1", "is a sequential cell (primitive ihp_dff_r in the kit's Verilog model)"),
+    ("sg13g2_dllrq_1", "is a sequential cell (primitive ihp_latch_r in the kit's Verilog model)"),
+    ("sg13g2_sighold", "is a bidirectional cell (inout SH in the kit's Verilog model)"),
+])
+def test_one_output_cell_that_is_not_combinational(tmp_path, capsys, cell, words):
+    status = characterize(tmp_path, "--corner", "typ_1p20V_25C", "--workers", "1", "--cells", "sg13g2_nand2_2", cell)
+    assert status == cli.EXIT_ERROR
+    line = one_line(capsys)
+    assert f"{cell} {words}" in line and "iptherm characterises one-output combinational cells" in line
+    assert not (tmp_path / "build").exists()
+
+
+def test_release_cells_pass_the_check(kit):
+    cli.check_cells(kit, kitmod.release_cells())
 
 
 # EXIT STATUS AND FLAG
 class FakeRun:
     """Stands in for CornerRun: writes an inverter result and returns the misses it is given."""
     misses = []
+    writes = True
 
     def __init__(self, engine, kit, corner, cells, results, points_per_deck=None):
         self.corner = corner
@@ -84,8 +107,9 @@ class FakeRun:
 
     def run(self):
         self.folder.mkdir(parents=True, exist_ok=True)
-        result = dict(inverter(), corner=self.corner.name, model_extrapolation=self.corner.extrapolation_flag)
-        (self.folder / "sg13g2_inv_1.json").write_text(json.dumps(result))
+        if self.writes:
+            result = dict(inverter(), corner=self.corner.name, model_extrapolation=self.corner.extrapolation_flag)
+            (self.folder / "sg13g2_inv_1.json").write_text(json.dumps(result))
         return [dict(miss, corner=self.corner.name) for miss in self.misses]
 
 
@@ -93,6 +117,7 @@ class FakeRun:
 def fake_run(monkeypatch):
     monkeypatch.setattr(cli, "CornerRun", FakeRun)
     monkeypatch.setattr(FakeRun, "misses", [])
+    monkeypatch.setattr(FakeRun, "writes", True)
     return FakeRun
 
 
@@ -138,6 +163,103 @@ def test_extrapolation_flag(tmp_path, capsys, fake_run, temp, flagged):
     folder = tmp_path / "build" / "results" / name
     assert bool(json.loads((folder / "corner.json").read_text())["model_extrapolation"]) == flagged
     assert bool(json.loads((folder / "sg13g2_inv_1.json").read_text())["model_extrapolation"]) == flagged
+
+
+@pytest.mark.parametrize("vdd, flagged", [("1.65", False), ("1.651", True), ("5", True)])
+def test_supply_flag(tmp_path, capsys, fake_run, vdd, flagged):
+    status = characterize(tmp_path, "--process", "tt", "--vdd", vdd, "--temp", "25", "--cells", "sg13g2_inv_1")
+    assert status == cli.EXIT_BUILT
+    words = f"{float(vdd):g} V lies above 1.65 V, the highest supply of the kit's own corners"
+    assert (words in capsys.readouterr().err) == flagged
+
+    name = corner_name("tt", float(vdd), 25.0)
+    text = (tmp_path / "build" / "lib" / f"iptherm_sg13g2_{name}.lib").read_text()
+    _, body = parse(text)
+    assert (words in body[0]["comment"]) == flagged
+    assert (words in text.split("library (")[0]) == flagged
+    folder = tmp_path / "build" / "results" / name
+    assert (words in json.loads((folder / "corner.json").read_text())["model_extrapolation"]) == flagged
+    assert (words in json.loads((folder / "sg13g2_inv_1.json").read_text())["model_extrapolation"]) == flagged
+
+
+def test_supply_and_temperature_flagged_together(tmp_path, capsys, fake_run):
+    status = characterize(tmp_path, "--process", "tt", "--vdd", "5", "--temp", "150", "--cells", "sg13g2_inv_1")
+    assert status == cli.EXIT_BUILT
+    flag = json.loads((tmp_path / "build" / "results" / "typ_5p00V_150C" / "corner.json").read_text())
+    assert "150 C lies outside" in flag["model_extrapolation"]
+    assert "5 V lies above 1.65 V" in flag["model_extrapolation"]
+    assert flag["model_extrapolation"] in capsys.readouterr().err
+
+
+# NO CELL LEFT
+def test_no_cell_left_writes_no_library(tmp_path, capsys, fake_run):
+    fake_run.writes = False
+    fake_run.misses = [{"kind": "cell", "cell": "sg13g2_inv_1", "reason": "no crossing"}]
+    status = characterize(tmp_path, "--corner", "typ_1p20V_25C", "--cells", "sg13g2_inv_1")
+    assert status == cli.EXIT_ERROR
+    out, err = capsys.readouterr()
+    assert "iptherm:liberty:sg13g2_inv_1/typ_1p20V_25C/present" in out
+    assert "no cell is left, so no library is written" in err
+    assert not (tmp_path / "build" / "lib" / "iptherm_sg13g2_typ_1p20V_25C.lib").exists()
+    misses = json.loads((tmp_path / "build" / "results" / "typ_1p20V_25C" / "misses.json").read_text())
+    assert [miss["cell"] for miss in misses] == ["sg13g2_inv_1"]
+
+
+def test_earlier_cell_keeps_the_library(tmp_path, fake_run):
+    folder = tmp_path / "build" / "results" / "typ_1p20V_25C"
+    folder.mkdir(parents=True)
+    (folder / "sg13g2_inv_1.json").write_text(json.dumps(dict(inverter(), corner="typ_1p20V_25C")))
+    fake_run.writes = False
+    fake_run.misses = [{"kind": "cell", "cell": "sg13g2_nand2_2", "reason": "no crossing"}]
+    status = characterize(tmp_path, "--corner", "typ_1p20V_25C", "--cells", "sg13g2_nand2_2")
+    assert status == cli.EXIT_LEFT_OUT
+    assert (tmp_path / "build" / "lib" / "iptherm_sg13g2_typ_1p20V_25C.lib").exists()
+
+
+# FOLDERS THAT CANNOT BE WRITTEN
+class NoRun:
+    def __init__(self, *args, **kwargs):
+        raise AssertionError("a refused path must stop the command before any run")
+
+
+@pytest.fixture
+def no_run(monkeypatch):
+    monkeypatch.setattr(cli, "CornerRun", NoRun)
+
+
+def unwritable(tmp_path, which):
+    plain = tmp_path / "plain"
+    plain.write_text("")
+    if which == "file":
+        return plain, "is a file, not a folder"
+    if which == "under a file":
+        return plain / "lib", "Not a directory"
+    if which == "library is a folder":
+        folder = tmp_path / "libs"
+        (folder / "iptherm_sg13g2_typ_1p20V_25C.lib").mkdir(parents=True)
+        return folder, "Is a directory"
+    return Path(which), "No such file or directory"
+
+
+FOLDERS = ["file", "under a file", "/proc/iptherm", "/proc/sys"]
+
+
+@pytest.mark.parametrize("option, which", [("--lib", which) for which in FOLDERS + ["library is a folder"]]
+                         + [("--build", which) for which in FOLDERS])
+def test_folder_refused_before_the_run(tmp_path, capsys, no_run, option, which):
+    path, words = unwritable(tmp_path, which)
+    status = cli.main(["characterize", "--corner", "typ_1p20V_25C", "--cells", "sg13g2_inv_1",
+                       "--build", str(tmp_path / "build"), option, str(path)])
+    assert status == cli.EXIT_ERROR
+    line = one_line(capsys)
+    assert line.startswith(f"iptherm: {option} {path} ") and words in line
+
+
+def test_library_written_again(tmp_path, fake_run):
+    for _ in range(2):
+        assert characterize(tmp_path, "--corner", "typ_1p20V_25C", "--cells", "sg13g2_inv_1",
+                            "--lib", str(tmp_path / "new" / "lib")) == cli.EXIT_BUILT
+    assert (tmp_path / "new" / "lib" / "iptherm_sg13g2_typ_1p20V_25C.lib").exists()
 
 
 # RUN LINE

@@ -101,7 +101,11 @@ Grids and refinement
 
 index_1 starts from the kit header's delay template and index_2 from the kit's own load index of that cell at typ_1p20V_25C. Each round probes the midpoint of every edge and the centre of every grid cell, and compares every table of every side state and of the default group with its bilinear value. An edge probe that misses splits its interval. A centre that misses splits the axis whose adjacent edge errors are larger. An interval that missed by a ratio r is halved until r over the square of its number of parts is 1 or less, the worst expected interval first, while the axis has room. At most three rounds and twelve values per axis are run, and every grid remains a superset of the kit's.
 
-The margin is half the specification's bound less the offset between our transition deck and signoff's own deck. An edge's energy is judged against the energy of the whole cycle (rise plus fall magnitudes) at that point, with the same percentage. After the last round an arc whose worst probe misses the bound less the offset is left out of the library and printed as a row for ``signoff/pending``.
+An arc that would still be left out after those rounds goes past the cap. It gets up to three more rounds of its own, with room for twenty values per axis. In these rounds only the probes that miss the acceptance (below) split their intervals, and each such interval is halved by the same expected-error rule, so the extra values land where the arc fails and the rest of the grid is left alone. The limits stay counts, and the margin and the acceptance are unchanged. The cost of the arcs that went past the cap in a release is in ``reports/bench.md`` (section "Past the cap").
+
+An arc that misses even then takes its whole cell out of that corner's library. A cell that keeps an input without an arc still maps in Yosys, and OpenSTA then drops every path through that input without a warning. The cell stands in ``signoff/pending`` as ``iptherm:liberty:CELL/CORNER/present`` with the worst error of its missed arcs, the library's ``comment`` names it, and its tables are kept for inspection in ``build/results/CORNER/CELL.left_out.json``. Its power bench then has no library cell to judge at that corner and fails, so the spec rows of that cell must name the corners where it ships (``corners``, with the reason) until it passes.
+
+The margin is half the specification's bound less the offset between our transition deck and signoff's own deck. An edge's energy is judged against the energy of the whole cycle (rise plus fall magnitudes) at that point, with the same percentage. After the last round an arc whose worst probe misses the bound less the offset (the acceptance) leaves its cell out of the library, as above.
 
 .. list-table::
    :header-rows: 1

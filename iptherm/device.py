@@ -32,12 +32,21 @@ MIN_ZTC_CURRENT = 1e-9       # A; below this the difference is leakage, not ZTC
 HAND_MOBILITY_LENGTH_UM = 10.0
 HAND_KT_LENGTH_UM = 0.13
 
+# PSP 103.6 CONSTANTS
+PSP_CHARGE = 1.6021918e-19
+PSP_BOLTZMANN = 1.3806505e-23
+PSP_EPSR_SILICON = 11.8
+PSP_QM_ELECTRONS = 5.951993    # QMN
+PSP_QM_HOLES = 7.448711        # QMP
+PSP_LENGTH_UNIT_M = 1e-6       # LEN
+
 # BOUNDS
 VT_CHECK_MV = 5.0
 MOBILITY_CHECK_PCT = 5.0
 ZTC_CURRENT_PCT = 1.0
 KT_HAND_PCT = 10.0
 MOBILITY_HAND_PCT = 30.0
+MOBILITY_OP_PCT = 1.0
 
 
 class ExtractionError(RuntimeError):
@@ -99,6 +108,20 @@ def effective_mobility(gate, current, vds, vt, cox, width_um, length_um):
         raise ExtractionError(f"Cox {cox:.3g} F/m^2 is not positive")
     drain = float(CubicSpline(vg, magnitude)(point))
     return drain / (abs(vds) * cox * (width_um / length_um) * (OVERDRIVE - abs(vds) / 2))
+
+
+def point_mobility(current, gate, vt, vds, cox, width_um, length_um):
+    """Mobility from one operating point, |Id| L / (|Vds| Cox W (|Vgs| - |Vt| - |Vds|/2)); m^2/Vs."""
+    overdrive = abs(gate) - abs(vt) - abs(vds) / 2
+    if vds == 0:
+        raise ExtractionError("no drain voltage at the operating point")
+    if overdrive <= 0:
+        raise ExtractionError(f"|Vgs| = {abs(gate):.4g} V and |Vds| = {abs(vds):.4g} V leave no overdrive "
+                              f"above |Vt| = {abs(vt):.4g} V")
+    if cox <= 0:
+        raise ExtractionError(f"Cox {cox:.3g} F/m^2 is not positive")
+    width, length = width_um * 1e-6, length_um * 1e-6
+    return abs(current) * length / (abs(vds) * cox * width * overdrive)
 
 
 # FITS
@@ -188,12 +211,14 @@ def percent(value, reference):
     return float(100.0 * abs(value - reference) / abs(reference))
 
 
-# OXIDE
-def oxide(model_files, device, process):
-    """toxo (m) and epsroxo of a device's PSP model card, with the corner's factor on toxo."""
+# MODEL CARD
+def model_card(model_files, device, process):
+    """Gate parameters of a device's PSP card: toxo (m, with the corner's factor), epsroxo, qmc,
+    npo (m^-3), npl and type."""
     card = f"sg13g2_lv_{device}_psp"
     factor_name = f"sg13g2_lv_{device}_toxo"
-    toxo = epsroxo = factor = None
+    names = ("toxo", "epsroxo", "qmc", "npo", "npl", "type")
+    values, factor = dict.fromkeys(names), None
     for path in model_files:
         text = path.read_text(errors="replace")
         if path.name == "cornerMOSlv.lib":
@@ -203,14 +228,47 @@ def oxide(model_files, device, process):
                 factor = float(match.group(1)) if match else None
         model = re.search(rf"^\.model\s+{card}\s+\S+(.*?)(?=^\.model|\Z)", text, re.M | re.S | re.I)
         if model:
-            body = model.group(1)
-            match = re.search(r"\btoxo\s*=\s*'?([-+0-9.eE]+)", body)
-            toxo = float(match.group(1)) if match else None
-            match = re.search(r"\bepsroxo\s*=\s*'?([-+0-9.eE]+)", body)
-            epsroxo = float(match.group(1)) if match else None
-    if None in (toxo, epsroxo, factor):
-        raise ExtractionError(f"no toxo, epsroxo or {factor_name} for {card} at mos_{process}")
-    return toxo * factor, epsroxo
+            for name in names:
+                match = re.search(rf"\b{name}\s*=\s*'?([-+0-9.eE]+)", model.group(1))
+                values[name] = float(match.group(1)) if match else None
+    missing = [name for name, value in values.items() if value is None]
+    if factor is None:
+        missing.append(f"{factor_name} at mos_{process}")
+    if missing:
+        raise ExtractionError(f"{card}: no {', '.join(missing)} in the model files")
+    values["toxo"] *= factor
+    return values
+
+
+def card_capacitance(card, overdrive, temp_c, length_um):
+    """Gate capacitance per area in strong inversion, from the PSP card alone (F/m^2).
+
+    The oxide is in series with the inversion-layer centroid and the gate depletion, both taken as
+    PSP 103.6 defines them, at an inversion charge of the centroid-corrected Cox times the overdrive.
+    """
+    if overdrive <= 0:
+        raise ExtractionError(f"no inversion at an overdrive of {overdrive:.3g} V")
+    thermal = PSP_BOLTZMANN * (temp_c + KELVIN) / PSP_CHARGE
+    oxide_cap = EPS0 * card["epsroxo"] / card["toxo"]
+
+    # inversion-layer centroid
+    carriers = PSP_QM_HOLES if card["type"] < 0 else PSP_QM_ELECTRONS
+    qq = 0.4 * carriers * card["qmc"] * oxide_cap ** (2 / 3)
+    share = qq * (overdrive ** 2 + 100 * thermal ** 2) ** (-1 / 6)
+    centroid = oxide_cap / share if share > 0 else float("inf")
+
+    # gate depletion, with PSP's own floor on the doping; npo = 0 turns it off
+    charge = overdrive / (1 / oxide_cap + 1 / centroid)
+    doping = card["npo"] * max(1e-6, 1 + card["npl"] * PSP_LENGTH_UNIT_M / (length_um * 1e-6))
+    if card["npo"] > 0:
+        doping = max(doping, 8e7 / card["toxo"] ** 2, 5e24)
+        depletion = PSP_CHARGE * EPS0 * PSP_EPSR_SILICON * doping / charge
+    else:
+        depletion = float("inf")
+
+    total = 1 / (1 / oxide_cap + 1 / centroid + 1 / depletion)
+    return {"oxide": oxide_cap, "qq": qq, "centroid": centroid, "doping": doping, "charge": charge,
+            "depletion": depletion, "total": total}
 
 
 # DECKS
@@ -249,22 +307,22 @@ def cap_job(process, temp_c):
     return Job("capacitance", f"device/mos_{process}/{temp_c:g}C/cap", deck, [{"gates": gates}])
 
 
-def op_job(process, temp_c, gates):
-    """One operating point per device at its own gate voltage and |Vds| = 1.2 V.
+def op_job(process, temp_c, gates, vds=VDS_SATURATION, bias="z", purpose="ztc_op"):
+    """One operating point per device at its own gate voltage and |Vds| (1.2 V unless given).
 
     gates maps (kind, length index) to |Vgs|.
     """
     lines, drains = [], {}
     for (kind, index), vgs in sorted(gates.items()):
         model, sign = DEVICES[kind]
-        name = device_name(kind, index, "z")
+        name = device_name(kind, index, bias)
         lines.append(f"{name} d{name[1:]} g{name[1:]} 0 0 {model} w={WIDTH_UM:g}u l={LENGTHS_UM[index]:g}u")
         lines.append(f"vg{name[1:]} g{name[1:]} 0 {sign * vgs:.9f}")
-        lines.append(f"vd{name[1:]} d{name[1:]} 0 {sign * VDS_SATURATION:g}")
+        lines.append(f"vd{name[1:]} d{name[1:]} 0 {sign * vds:g}")
         drains[name] = f"vd{name[1:]}"
     saved = " ".join(f"i({source})" for source in drains.values())
     deck = render("device_op", process=process, temp=f"{temp_c:g}", devices="\n".join(lines), saved=saved)
-    return Job("currents", f"device/mos_{process}/{temp_c:g}C/ztc_op", deck, [{"drains": drains}])
+    return Job("currents", f"device/mos_{process}/{temp_c:g}C/{purpose}", deck, [{"drains": drains}])
 
 
 # STUDY
@@ -273,12 +331,15 @@ class Study:
     process: str
     cox: dict = field(default_factory=dict)            # kind -> F/m^2
     cox_oxide: dict = field(default_factory=dict)      # kind -> F/m^2 from toxo
+    cox_card: dict = field(default_factory=dict)       # kind -> F/m^2 from the card, with its terms
+    card_terms: dict = field(default_factory=dict)
     vt: dict = field(default_factory=dict)             # (kind, L, T) -> V, max gm
     vt_cc: dict = field(default_factory=dict)          # (kind, L, T) -> V, constant current
     mobility: dict = field(default_factory=dict)       # (kind, L, T) -> m^2/Vs
     curves: dict = field(default_factory=dict)         # (kind, L, T, bias) -> (gate, current)
     fits: dict = field(default_factory=dict)
     ztc: dict = field(default_factory=dict)            # (kind, L) -> dict
+    mobility_op: dict = field(default_factory=dict)    # kind -> the operating point of the mobility check
     misses: list = field(default_factory=list)
 
 
@@ -290,10 +351,10 @@ def run_study(engine, process, model_files):
 
     # GATE CAPACITANCE
     area = (CAP_SIZE_UM * 1e-6) ** 2
+    cards = {kind: model_card(model_files, kind, process) for kind in DEVICES}
     for kind in DEVICES:
         study.cox[kind] = results[-1][0]["capacitance"][kind] / area
-        toxo, epsroxo = oxide(model_files, kind, process)
-        study.cox_oxide[kind] = epsroxo * EPS0 / toxo
+        study.cox_oxide[kind] = cards[kind]["epsroxo"] * EPS0 / cards[kind]["toxo"]
 
     # EXTRACTION
     for temp, result in zip(temps, results[:-1]):
@@ -316,8 +377,16 @@ def run_study(engine, process, model_files):
                 except ExtractionError as error:
                     raise ExtractionError(f"{where}: {error}") from None
 
+    # GATE CAPACITANCE FROM THE CARD
+    for kind in DEVICES:
+        overdrive = CAP_GATE - abs(study.vt[(kind, CAP_SIZE_UM, T0_C)])
+        terms = card_capacitance(cards[kind], overdrive, T0_C, CAP_SIZE_UM)
+        study.card_terms[kind] = {"overdrive_v": overdrive, **terms}
+        study.cox_card[kind] = terms["total"]
+
     fit_laws(study)
     find_ztc(engine, study)
+    mobility_point(engine, study)
     return study
 
 
@@ -387,9 +456,23 @@ def find_ztc(engine, study):
                                                  "difference_pct": percent(at_hot, at_cool)}
 
 
+def mobility_point(engine, study):
+    """A fresh operating point of each type at L = 10 um and 25 C, at the bias of the mobility."""
+    length = HAND_MOBILITY_LENGTH_UM
+    index = LENGTHS_UM.index(length)
+    gates = {(kind, index): abs(study.vt[(kind, length, T0_C)]) + OVERDRIVE for kind in DEVICES}
+    job = op_job(study.process, T0_C, gates, vds=VDS_LINEAR, bias="m", purpose="mobility_op")
+    point = engine.run([job])[0][0]
+    for kind in DEVICES:
+        study.mobility_op[kind] = {"length_um": length, "gate_v": gates[(kind, index)],
+                                   "vt_v": study.vt[(kind, length, T0_C)], "vds_v": VDS_LINEAR,
+                                   "current_a": point["currents"][device_name(kind, index, "m")][0]}
+
+
 # HAND VALUES
 def hand_checks(study):
-    """KT of the PMOS at 0.13 um against its two-point value, and long-channel mobility against toxo."""
+    """KT of the PMOS at 0.13 um against its two-point value; long-channel mobility against the model
+    card's gate capacitance and against a fresh operating point."""
     checks = {}
     kind, length = "pmos", HAND_KT_LENGTH_UM
     cold, hot = FIT_TEMPS_C[0], FIT_TEMPS_C[-1]
@@ -397,14 +480,30 @@ def hand_checks(study):
     hand = two_point_kt(kind, study.vt[(kind, length, cold)], study.vt[(kind, length, hot)], cold, hot)
     checks["pmos_kt"] = {"length_um": length, "fit_v": fit, "hand_v": hand, "error_pct": percent(fit, hand),
                          "same_sign": bool(np.sign(fit) == np.sign(hand))}
+
+    # Cox from the card
     for kind in DEVICES:
         length = HAND_MOBILITY_LENGTH_UM
         gate, current = study.curves[(kind, length, T0_C, "l")]
         vt = study.vt[(kind, length, T0_C)]
-        hand = effective_mobility(gate, current, VDS_LINEAR, vt, study.cox_oxide[kind], WIDTH_UM, length)
         extracted = study.mobility[(kind, length, T0_C)]
+        card = effective_mobility(gate, current, VDS_LINEAR, vt, study.cox_card[kind], WIDTH_UM, length)
+        toxo = effective_mobility(gate, current, VDS_LINEAR, vt, study.cox_oxide[kind], WIDTH_UM, length)
         checks[f"{kind}_mobility"] = {"length_um": length, "extracted_cm2": extracted * 1e4,
-                                      "hand_cm2": hand * 1e4, "error_pct": percent(extracted, hand)}
+                                      "hand_cm2": card * 1e4, "error_pct": percent(extracted, card),
+                                      "toxo_cm2": toxo * 1e4, "toxo_error_pct": percent(extracted, toxo)}
+
+    # mobility from the operating point
+    for kind in DEVICES:
+        point = study.mobility_op[kind]
+        length = point["length_um"]
+        cox = study.cox[kind]
+        by_hand = point_mobility(point["current_a"], point["gate_v"], point["vt_v"], point["vds_v"], cox,
+                                 WIDTH_UM, length)
+        extracted = study.mobility[(kind, length, T0_C)]
+        checks[f"{kind}_mobility_op"] = {**point, "width_um": WIDTH_UM, "cox_f_per_m2": cox,
+                                         "extracted_cm2": extracted * 1e4, "hand_cm2": by_hand * 1e4,
+                                         "error_pct": percent(extracted, by_hand)}
     return checks
 
 
@@ -438,6 +537,7 @@ def figures(study, checks):
         out[f"{kind}_mobility_check_pct"] = max(passing) if passing else float("nan")
         out[f"{kind}_ztc_current_pct"] = max(study.ztc[(kind, length)]["difference_pct"] for length in LENGTHS_UM)
         out[f"{kind}_mobility_hand_pct"] = checks[f"{kind}_mobility"]["error_pct"]
+        out[f"{kind}_mobility_op_pct"] = checks[f"{kind}_mobility_op"]["error_pct"]
     out["pmos_kt_hand_pct"] = checks["pmos_kt"]["error_pct"]
     out["pmos_kt_same_sign"] = 1 if checks["pmos_kt"]["same_sign"] else 0
     return out
@@ -470,7 +570,8 @@ def result(study):
         curves = {f"{length:g}": {f"{t}": study.curves[(kind, length, t, "s")][1].tolist() for t in (cool, hot)}
                   for length in LENGTHS_UM}
         devices[kind] = {"model": model, "polarity": polarity, "cox_f_per_m2": study.cox[kind],
-                         "cox_oxide_f_per_m2": study.cox_oxide[kind], "kt1_v": fits["kt1"],
+                         "cox_oxide_f_per_m2": study.cox_oxide[kind], "cox_card_f_per_m2": study.cox_card[kind],
+                         "cox_card_terms": study.card_terms[kind], "kt1_v": fits["kt1"],
                          "kt1l_v_um": fits["kt1l"], "threshold_law_lengths": fits["lengths"],
                          "lengths": lengths, "saturation_curves_a": curves}
     gate = study.curves[("nmos", LENGTHS_UM[0], ZTC_TEMPS_C[0], "s")][0]

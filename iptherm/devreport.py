@@ -33,7 +33,11 @@ STYLE = {"tt": ("-", "o"), "ss": ("--", "s"), "ff": (":", "^")}
 COLOUR = {"nmos": "tab:blue", "pmos": "tab:red"}
 FIGURE_NAMES = ("nmos_vt_check_mv", "pmos_vt_check_mv", "nmos_mobility_check_pct", "pmos_mobility_check_pct",
                 "nmos_ztc_current_pct", "pmos_ztc_current_pct", "nmos_mobility_hand_pct",
-                "pmos_mobility_hand_pct", "pmos_kt_hand_pct", "pmos_kt_same_sign")
+                "pmos_mobility_hand_pct", "nmos_mobility_op_pct", "pmos_mobility_op_pct", "pmos_kt_hand_pct",
+                "pmos_kt_same_sign")
+CARD_TERMS = ("overdrive_v", "oxide", "qq", "centroid", "doping", "charge", "depletion", "total")
+OP_NUMBERS = ("length_um", "width_um", "gate_v", "vt_v", "vds_v", "current_a", "cox_f_per_m2", "extracted_cm2",
+              "hand_cm2", "error_pct")
 EXIT_ERROR = 1
 
 
@@ -89,7 +93,11 @@ def parse(data, process):
         mobility = hand[f"{kind}_mobility"]
         study["hand"][kind] = {"length": number(mobility["length_um"]),
                                "extracted": number(mobility["extracted_cm2"]),
-                               "hand": number(mobility["hand_cm2"]), "error_pct": number(mobility["error_pct"])}
+                               "hand": number(mobility["hand_cm2"]), "error_pct": number(mobility["error_pct"]),
+                               "toxo": number(mobility["toxo_cm2"]),
+                               "toxo_error_pct": number(mobility["toxo_error_pct"])}
+        point = hand[f"{kind}_mobility_op"]
+        study["hand"][f"{kind}_op"] = {name: number(point[name]) for name in OP_NUMBERS}
     study["misses"] = [{"device": str(miss["device"]), "length": number(miss["length_um"]),
                         "process": str(miss["process"]), "law": str(miss["law"]), "error": str(miss["error"])}
                        for miss in data["misses"]]
@@ -99,6 +107,8 @@ def parse(data, process):
         entry = data["devices"][kind]
         device = {"model": str(entry["model"]), "polarity": number(entry["polarity"]),
                   "cox": number(entry["cox_f_per_m2"]), "cox_oxide": number(entry["cox_oxide_f_per_m2"]),
+                  "cox_card": number(entry["cox_card_f_per_m2"]),
+                  "card": {name: number(entry["cox_card_terms"][name]) for name in CARD_TERMS},
                   "kt1": number(entry["kt1_v"]), "kt1l": number(entry["kt1l_v_um"]),
                   "law_lengths": [number(length) for length in entry["threshold_law_lengths"]],
                   "lengths": {}, "curves": {}}
@@ -492,8 +502,8 @@ def hand_section(studies):
     cold, hot = study["fit_temps"][0], study["fit_temps"][-1]
     kt_length = study["hand"]["pmos_kt"]["length"]
     mobility_length = study["hand"]["nmos"]["length"]
-    kt_rows = []
-    mobility_rows = []
+    point = study["hand"]["nmos_op"]
+    kt_rows, point_rows, term_rows, mobility_rows = [], [], [], []
     for process in PROCESSES:
         hand = studies[process]["hand"]
         kt = hand["pmos_kt"]
@@ -501,9 +511,20 @@ def hand_section(studies):
                         "yes" if kt["same_sign"] else "no"])
         for kind in KINDS:
             device = studies[process]["devices"][kind]
+            op = hand[f"{kind}_op"]
+            point_rows.append([process, LABEL[kind], fmt(op["gate_v"]), fmt(abs(op["vt_v"])), fmt(op["vds_v"]),
+                               fmt(abs(op["current_a"])), fmt(op["cox_f_per_m2"] * 1e3), fmt(op["hand_cm2"]),
+                               fmt(op["extracted_cm2"]), fmt(op["error_pct"])])
+            card = device["card"]
+            term_rows.append([process, LABEL[kind], fmt(card["overdrive_v"]), fmt(card["oxide"] * 1e3),
+                              fmt(card["qq"]), fmt(card["centroid"] * 1e3), fmt(card["doping"]),
+                              fmt(card["charge"] * 1e3), fmt(card["depletion"] * 1e3), fmt(card["total"] * 1e3),
+                              fmt(device["cox"] * 1e3)])
             mobility_rows.append([process, LABEL[kind], fmt(device["cox"] * 1e3), fmt(device["cox_oxide"] * 1e3),
-                                  fmt(hand[kind]["extracted"]), fmt(hand[kind]["hand"]),
-                                  fmt(hand[kind]["error_pct"])])
+                                  fmt(device["cox_card"] * 1e3), fmt(hand[kind]["extracted"]),
+                                  fmt(hand[kind]["toxo"]), fmt(hand[kind]["hand"]),
+                                  fmt(hand[kind]["toxo_error_pct"]), fmt(hand[kind]["error_pct"])])
+    size = f"{devicemod.CAP_SIZE_UM:g} x {devicemod.CAP_SIZE_UM:g} um"
     return "\n".join([
         "## Hand checks",
         "",
@@ -513,13 +534,39 @@ def hand_section(studies):
         "",
         table(["process", "fitted KT (V)", "two-point KT (V)", "difference (%)", "same sign"], kt_rows),
         "",
-        f"The mobility at L = {mobility_length:g} um and {devicemod.T0_C:g} C is extracted again with Cox "
-        "taken from toxo and epsroxo of the model card, at the corner's toxo factor. Both values use the same "
-        "current and threshold, so the difference is exactly Cox toxo over Cox AC, less one. It is the "
-        "figure of nmos_mobility_hand and pmos_mobility_hand.",
+        "### Mobility from one operating point",
         "",
-        table(["process", "type", "Cox AC (fF/um2)", "Cox toxo (fF/um2)", "mobility, Cox AC (cm2/Vs)",
-               "mobility, Cox toxo (cm2/Vs)", "difference (%)"], mobility_rows),
+        f"A fresh operating point of each type (W = {point['width_um']:g} um, L = {point['length_um']:g} um, "
+        f"{devicemod.T0_C:g} C) is run in a deck of its own at |Vgs| = |Vt| + {devicemod.OVERDRIVE:g} V and "
+        f"|Vds| = {point['vds_v'] * 1e3:g} mV, with |Vt| the extracted threshold of that device. Its drain current "
+        "gives the mobility as |Id| L / (|Vds| Cox W (|Vgs| - |Vt| - |Vds|/2)) with the AC Cox, and this is set "
+        "against the study's value from the swept curve. The difference is the figure of nmos_mobility_op and "
+        "pmos_mobility_op.",
+        "",
+        table(["process", "type", "abs Vgs (V)", "abs Vt (V)", "abs Vds (V)", "abs Id (A)", "Cox AC (fF/um2)",
+               "mobility by hand (cm2/Vs)", "mobility of the study (cm2/Vs)", "difference (%)"], point_rows),
+        "",
+        "### Gate capacitance from the model card",
+        "",
+        f"The AC gate capacitance of the {size} device at |Vgs| = {devicemod.CAP_GATE:g} V holds more than the "
+        "oxide. The hand value puts the oxide (toxo and epsroxo, at the corner's toxo factor) in series with the "
+        "inversion-layer centroid and the gate depletion, as PSP 103.6 defines them from qmc, npo and npl. "
+        "The overdrive is the AC bias less the threshold of the L = "
+        f"{devicemod.CAP_SIZE_UM:g} um device, and the inversion charge is the centroid-corrected Cox times "
+        "that overdrive. The method notes give each term.",
+        "",
+        table(["process", "type", "overdrive (V)", "Cox toxo (fF/um2)", "qq (V^1/3)", "centroid (fF/um2)",
+               "gate doping (m^-3)", "inversion charge (mC/m2)", "gate depletion (fF/um2)", "Cox card (fF/um2)",
+               "Cox AC (fF/um2)"], term_rows),
+        "",
+        f"The mobility at L = {mobility_length:g} um and {devicemod.T0_C:g} C is extracted again with each hand "
+        "Cox. All use the same current and threshold, so each difference is exactly the hand Cox over the AC "
+        "Cox, less one. The difference with the card's Cox is the figure of nmos_mobility_hand and "
+        "pmos_mobility_hand. The difference with toxo alone is kept for comparison and gates nothing.",
+        "",
+        table(["process", "type", "Cox AC (fF/um2)", "Cox toxo (fF/um2)", "Cox card (fF/um2)",
+               "mobility, Cox AC (cm2/Vs)", "mobility, Cox toxo (cm2/Vs)", "mobility, Cox card (cm2/Vs)",
+               "difference, toxo (%)", "difference, card (%)"], mobility_rows),
     ])
 
 
@@ -531,8 +578,10 @@ def rows_section():
         ("nmos_ztc_current, pmos_ztc_current", "worst ZTC current difference", f"{devicemod.ZTC_CURRENT_PCT:g}%"),
         ("pmos_kt_hand", "PMOS KT against the two-point value", f"{devicemod.KT_HAND_PCT:g}%"),
         ("pmos_kt_hand_sign", "PMOS KT and the two-point value", "same sign"),
-        ("nmos_mobility_hand, pmos_mobility_hand", "mobility with Cox AC against Cox toxo",
+        ("nmos_mobility_hand, pmos_mobility_hand", "mobility with Cox AC against Cox from the card",
          f"{devicemod.MOBILITY_HAND_PCT:g}%"),
+        ("nmos_mobility_op, pmos_mobility_op", "mobility of the study against one operating point",
+         f"{devicemod.MOBILITY_OP_PCT:g}%"),
     ]
     return "\n".join([
         "## Signoff rows",

@@ -1,16 +1,26 @@
+import importlib
+import importlib.util
 import os
 import shutil
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
+from iptherm import device as devicemod
 from iptherm.device import (CHECK_TEMPS_C, CONSTANT_CURRENT, DEVICES, EQUATION_SIGN, FIT_TEMPS_C, LENGTHS_UM,
-                            MIN_ZTC_CURRENT, T0_C, VDS_LINEAR, WIDTH_UM, ExtractionError, Study,
-                            constant_current_threshold, effective_mobility, figures, find_ztc, fit_laws,
-                            fit_mobility, fit_threshold, fit_threshold_joint, hand_checks, max_gm_threshold,
-                            misses, oxide, two_point_kt, ztc_gate)
+                            MIN_ZTC_CURRENT, MOBILITY_OP_PCT, OVERDRIVE, T0_C, VDS_LINEAR, WIDTH_UM,
+                            ExtractionError, Study, card_capacitance, constant_current_threshold,
+                            effective_mobility, figures, find_ztc, fit_laws, fit_mobility, fit_threshold,
+                            fit_threshold_joint, hand_checks, max_gm_threshold, misses, mobility_point,
+                            model_card, point_mobility, two_point_kt, ztc_gate)
 from iptherm.engine import EngineError, Job, run_job
 from iptherm.measure import MeasureError, drain_currents, gate_capacitance
+
+PROJECT = Path(__file__).resolve().parent.parent
+FAULTS = Path(__file__).resolve().parent / "faults"
 
 GATE = np.arange(301) * 0.005
 COX = 3.9 * 8.8541878128e-12 / 2.2404e-9
@@ -236,6 +246,7 @@ def fill_ztc(study, worst=None):
 
 def quiet_checks():
     checks = {f"{kind}_mobility": {"error_pct": 0.0} for kind in DEVICES}
+    checks.update({f"{kind}_mobility_op": {"error_pct": 0.0} for kind in DEVICES})
     checks["pmos_kt"] = {"error_pct": 0.0, "same_sign": True}
     return checks
 
@@ -352,6 +363,14 @@ def test_ztc_current_figure(hot, share):
         assert out[f"{kind}_ztc_current_pct"] == pytest.approx(share, rel=1e-9)
 
 
+def square_law_point(kind, vt, mu, cox):
+    """The operating point of the mobility check on the square law: |Vgs| = |Vt| + 0.3 V at L = 10 um."""
+    polarity = DEVICES[kind][1]
+    current = mu * cox * (WIDTH_UM / 10.0) * VDS_LINEAR * (OVERDRIVE - VDS_LINEAR / 2)
+    return {"length_um": 10.0, "gate_v": abs(vt) + OVERDRIVE, "vt_v": vt, "vds_v": VDS_LINEAR,
+            "current_a": polarity * current}
+
+
 def hand_study():
     study = exact_study()
     fit_laws(study)
@@ -359,9 +378,11 @@ def hand_study():
     for kind in DEVICES:
         vt = study.vt[(kind, 10.0, 25)]
         mu = study.mobility[(kind, 10.0, 25)]
-        study.cox_oxide[kind] = COX
+        study.cox_card[kind] = COX
+        study.cox_oxide[kind] = 0.8 * COX
         study.cox[kind] = 1.2 * COX
         study.curves[(kind, 10.0, 25, "l")] = sweep(kind, vt, mu, COX, 10.0)
+        study.mobility_op[kind] = square_law_point(kind, vt, mu, study.cox[kind])
     return study
 
 
@@ -412,25 +433,242 @@ def test_mobility_hand_figure(kind, error_pct):
     assert figures(study, checks)[f"{kind}_mobility_hand_pct"] == pytest.approx(error_pct, rel=1e-2)
 
 
+# MOBILITY FROM ONE OPERATING POINT
+@pytest.mark.parametrize("polarity", [1, -1], ids=["nmos-signs", "pmos-signs"])
+def test_point_mobility_by_hand(polarity):
+    # |Id| 2.9666 uA at |Vgs| 0.5172 V, |Vt| 0.2172 V, |Vds| 0.05 V, Cox 12.68 fF/um2, W 5 um, L 10 um:
+    # 2.9666e-6 * 10e-6 / (0.05 * 12.68e-3 * 5e-6 * (0.5172 - 0.2172 - 0.025)) = 3.4031e-2 m2/Vs
+    mobility = point_mobility(polarity * 2.9666e-6, polarity * 0.5172, polarity * 0.2172, polarity * 0.05,
+                              12.68e-3, 5.0, 10.0)
+    assert mobility == pytest.approx(3.4031e-2, rel=1e-4)
+
+
+@pytest.mark.parametrize("gate, vds, cox, message", [
+    (0.2422, 0.05, 12.68e-3, "no overdrive"),
+    (0.2412, 0.05, 12.68e-3, "no overdrive"),
+    (0.5172, 0.0, 12.68e-3, "no drain voltage"),
+    (0.5172, 0.05, 0.0, "not positive"),
+], ids=["at-the-edge", "below", "no-drain-voltage", "no-cox"])
+def test_point_mobility_refused(gate, vds, cox, message):
+    with pytest.raises(ExtractionError, match=message):
+        point_mobility(1e-6, gate, 0.2172, vds, cox, 5.0, 10.0)
+
+
+class PointEngine:
+    """Stands in for the engine: keeps the job and gives every drain the same current."""
+
+    def __init__(self, current):
+        self.current = current
+        self.jobs = []
+
+    def run(self, jobs):
+        self.jobs += jobs
+        return [[{"currents": {name: [DEVICES["nmos" if name[1] == "n" else "pmos"][1] * self.current]
+                               for name in job.points[0]["drains"]}}] for job in jobs]
+
+
+def test_mobility_point_deck():
+    study = hand_study()
+    engine = PointEngine(1e-6)
+    mobility_point(engine, study)
+    deck = engine.jobs[0].deck
+    assert ".temp 25" in deck and ".options num_threads=1" in deck
+    for kind, (model, polarity) in DEVICES.items():
+        vt = study.vt[(kind, 10.0, 25)]
+        name = f"{kind[0]}8m"
+        assert f"x{name} d{name} g{name} 0 0 {model} w=5u l=10u" in deck
+        assert f"vg{name} g{name} 0 {polarity * (abs(vt) + 0.3):.9f}" in deck
+        assert f"vd{name} d{name} 0 {polarity * 0.05:g}" in deck
+        point = study.mobility_op[kind]
+        assert point["current_a"] == polarity * 1e-6
+        assert point["gate_v"] == pytest.approx(abs(vt) + 0.3, abs=1e-12)
+
+
+@pytest.mark.parametrize("kind", DEVICES)
+@pytest.mark.parametrize("error_pct", [1.01, 0.99], ids=["past", "inside"])
+def test_mobility_op_figure(kind, error_pct):
+    study = hand_study()
+    point = study.mobility_op[kind]
+
+    # the hand value from the operating point sits error_pct of itself below the study's value
+    point["current_a"] /= 1 + error_pct / 100
+
+    checks = hand_checks(study)
+    figure = figures(study, checks)[f"{kind}_mobility_op_pct"]
+    assert figure == pytest.approx(error_pct, rel=1e-6)
+    assert (figure > MOBILITY_OP_PCT) == (error_pct > MOBILITY_OP_PCT)
+    other = "pmos" if kind == "nmos" else "nmos"
+    assert figures(study, checks)[f"{other}_mobility_op_pct"] < 1e-9
+
+
+@pytest.mark.parametrize("kind", DEVICES)
+def test_mobility_op_wrong_sign(kind):
+    study = hand_study()
+    study.mobility[(kind, 10.0, T0_C)] *= -1
+    assert figures(study, hand_checks(study))[f"{kind}_mobility_op_pct"] == pytest.approx(200.0, rel=1e-9)
+
+
+def test_mobility_op_every_number():
+    study = hand_study()
+    point = hand_checks(study)["pmos_mobility_op"]
+    by_hand = abs(point["current_a"]) * 10e-6 / (point["vds_v"] * point["cox_f_per_m2"] * 5e-6
+                                                 * (point["gate_v"] - abs(point["vt_v"]) - point["vds_v"] / 2))
+    assert point["hand_cm2"] == pytest.approx(by_hand * 1e4, rel=1e-12)
+    assert point["width_um"] == 5.0 and point["length_um"] == 10.0
+
+
+# PLANTED MOBILITY BUGS
+def planted(tmp_path, monkeypatch, patch):
+    """The device module of a copy of iptherm with a fault patch applied."""
+    copy = tmp_path / "copy"
+    shutil.copytree(PROJECT / "iptherm", copy / "iptherm", ignore=shutil.ignore_patterns("__pycache__"))
+    run = subprocess.run(["patch", "-p1", "--batch", "--no-backup-if-mismatch", "-i", str(FAULTS / patch)],
+                         cwd=copy, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    name = f"planted_{tmp_path.name}"
+    spec = importlib.util.spec_from_file_location(name, copy / "iptherm" / "__init__.py",
+                                                  submodule_search_locations=[str(copy / "iptherm")])
+    monkeypatch.setitem(sys.modules, name, importlib.util.module_from_spec(spec))
+    spec.loader.exec_module(sys.modules[name])
+    module = importlib.import_module(f"{name}.device")
+
+    # the copy's modules leave sys.modules with the test
+    for key in [key for key in sys.modules if key.startswith(f"{name}.")]:
+        monkeypatch.setitem(sys.modules, key, sys.modules.pop(key))
+    return module
+
+
+def swept_study(module):
+    """A study of the square law at L = 10 um and 25 C, extracted by the module's own functions."""
+    study = module.Study("tt")
+    for kind, (_, polarity) in DEVICES.items():
+        vt, mu = SQUARE_LAW[kind]
+        gate, current = sweep(kind, vt, mu, COX, 10.0)
+        found, _ = module.max_gm_threshold(gate, current, polarity * VDS_LINEAR, polarity)
+        study.vt[(kind, 10.0, 25)] = found
+        study.curves[(kind, 10.0, 25, "l")] = (gate, current)
+        study.mobility[(kind, 10.0, 25)] = module.effective_mobility(gate, current, polarity * VDS_LINEAR, found,
+                                                                     COX, WIDTH_UM, 10.0)
+        study.cox[kind] = study.cox_card[kind] = study.cox_oxide[kind] = COX
+        level = drain(np.array([abs(found) + OVERDRIVE]), abs(vt), mu, COX, 10.0)[0]
+        study.mobility_op[kind] = {"length_um": 10.0, "gate_v": abs(found) + OVERDRIVE, "vt_v": found,
+                                   "vds_v": VDS_LINEAR, "current_a": polarity * level}
+    study.vt[("pmos", 0.13, -40)], study.vt[("pmos", 0.13, 125)] = -0.50, -0.47
+    study.fits["pmos"] = {"kt1": -0.054, "kt1l": 0.0}
+    return study
+
+
+def test_square_law_passes_the_point_check():
+    checks = devicemod.hand_checks(swept_study(devicemod))
+    for kind in DEVICES:
+        assert checks[f"{kind}_mobility_op"]["error_pct"] < MOBILITY_OP_PCT / 10
+
+
+@pytest.mark.parametrize("patch, expected", [
+    ("mobility_double_vds.patch", {"nmos": 50.0, "pmos": 50.0}),
+    ("mobility_swap_width_length.patch", {"nmos": 75.0, "pmos": 75.0}),
+    ("mobility_sign.patch", {"nmos": 0.0, "pmos": 200.0}),
+], ids=["vds-doubled", "w-l-swapped", "wrong-sign"])
+def test_planted_mobility_bug_is_caught(tmp_path, monkeypatch, patch, expected):
+    assert (FAULTS / patch).read_text().lower().startswith("deliberate test bug")
+    module = planted(tmp_path, monkeypatch, patch)
+    study = swept_study(module)
+    checks = module.hand_checks(study)
+    for kind in DEVICES:
+        figure = checks[f"{kind}_mobility_op"]["error_pct"]
+        assert figure == pytest.approx(expected[kind], abs=0.1), kind
+        assert (figure > MOBILITY_OP_PCT) == (expected[kind] > 0), kind
+
+
+# GATE CAPACITANCE FROM THE CARD
+PMOS_CARD = {"toxo": 1.9704e-9, "epsroxo": 3.9, "qmc": 1.0, "npo": 1.2699e26, "npl": -0.095923, "type": -1}
+
+
+def test_card_capacitance_by_hand():
+    terms = card_capacitance(PMOS_CARD, 0.8457, 25, 10.0)
+
+    # oxide: 3.9 * 8.8541878128e-12 / 1.9704e-9
+    assert terms["oxide"] == pytest.approx(17.5250e-3, rel=1e-5)
+
+    # centroid: qq = 0.4 * 7.448711 * 1.0 * (17.5250e-3)^(2/3); phit = 25.6924 mV at 25 C;
+    # share = qq * (0.8457^2 + 100 * 0.0256924^2)^(-1/6) = 0.20102 * 0.78122^(-1/6) = 0.20947
+    assert terms["qq"] == pytest.approx(0.201024, rel=1e-5)
+    assert terms["centroid"] == pytest.approx(17.5250e-3 / 0.209468, rel=1e-5)
+
+    # gate depletion: NP = 1.2699e26 * (1 - 0.095923 * 1 um / 10 um) = 1.25772e26 m^-3;
+    # charge = 0.8457 * 17.5250e-3 / 1.209468 = 12.2541 mC/m2;
+    # Cd = 1.6021918e-19 * 11.8 * 8.8541878128e-12 * 1.25772e26 / 12.2541e-3 = 171.81 fF/um2
+    assert terms["doping"] == pytest.approx(1.25772e26, rel=1e-5)
+    assert terms["charge"] == pytest.approx(12.2541e-3, rel=1e-5)
+    assert terms["depletion"] == pytest.approx(171.81e-3, rel=1e-4)
+
+    # 1 / (1 / 17.5250 + 1 / 83.664 + 1 / 171.81) = 13.363 fF/um2
+    assert terms["total"] == pytest.approx(13.363e-3, rel=1e-4)
+
+
+def test_card_capacitance_without_corrections():
+    card = dict(PMOS_CARD, qmc=0.0, npo=0.0)
+    terms = card_capacitance(card, 0.8457, 25, 10.0)
+    assert terms["total"] == terms["oxide"]
+
+
+@pytest.mark.parametrize("first, second", [(-1, 1), (1, -1)], ids=["holes-first", "electrons-first"])
+def test_card_centroid_by_carrier(first, second):
+    one = card_capacitance(dict(PMOS_CARD, type=first), 0.8457, 25, 10.0)
+    other = card_capacitance(dict(PMOS_CARD, type=second), 0.8457, 25, 10.0)
+    holes, electrons = (one, other) if first < 0 else (other, one)
+    assert holes["qq"] / electrons["qq"] == pytest.approx(7.448711 / 5.951993, rel=1e-12)
+    assert holes["total"] < electrons["total"]
+
+
+def test_card_doping_floor():
+    terms = card_capacitance(dict(PMOS_CARD, npo=1e24), 0.8457, 25, 10.0)
+    assert terms["doping"] == pytest.approx(8e7 / 1.9704e-9 ** 2, rel=1e-12)
+
+
+@pytest.mark.parametrize("overdrive", [0.0, -0.1])
+def test_card_capacitance_without_inversion(overdrive):
+    with pytest.raises(ExtractionError, match="no inversion"):
+        card_capacitance(PMOS_CARD, overdrive, 25, 10.0)
+
+
+@pytest.mark.parametrize("device, npo, npl, polarity", [("nmos", 4.6457e26, 0.0, 1),
+                                                        ("pmos", 1.2699e26, -0.095923, -1)])
+def test_model_card_of_the_kit(kit, device, npo, npl, polarity):
+    card = model_card(kit.model_files, device, "tt")
+    assert (card["qmc"], card["npo"], card["npl"], card["type"]) == (1.0, npo, npl, polarity)
+
+
+def test_model_card_missing_parameter(tmp_path):
+    corner = tmp_path / "cornerMOSlv.lib"
+    corner.write_text(".LIB mos_tt\n  .param sg13g2_lv_pmos_toxo = 1.0\n.ENDL mos_tt\n")
+    card = tmp_path / "card.lib"
+    card.write_text(".model sg13g2_lv_pmos_psp psp103va type = -1\n+ toxo = 2e-09 epsroxo = 3.9 qmc = 1.0 npl = 0.0\n")
+    with pytest.raises(ExtractionError, match="no npo"):
+        model_card([corner, card], "pmos", "tt")
+    with pytest.raises(ExtractionError, match="mos_ss"):
+        model_card([corner, card], "pmos", "ss")
+
+
 # OXIDE
 @pytest.mark.parametrize("device, toxo", [("nmos", 2.2404e-9), ("pmos", 1.9704e-9)])
 @pytest.mark.parametrize("process, factor", [("tt", 1.0), ("ss", 1.04), ("ff", 0.96)])
 def test_oxide_of_the_kit(kit, device, toxo, process, factor):
-    found, epsroxo = oxide(kit.model_files, device, process)
-    assert found == pytest.approx(toxo * factor, rel=1e-12)
-    assert epsroxo == 3.9
+    card = model_card(kit.model_files, device, process)
+    assert card["toxo"] == pytest.approx(toxo * factor, rel=1e-12)
+    assert card["epsroxo"] == 3.9
 
 
 @pytest.mark.parametrize("device, factor", [("nmos", 1.02), ("pmos", 0.98)])
 def test_oxide_factor_per_device(kit, device, factor):
-    skewed, _ = oxide(kit.model_files, device, "sf")
-    typical, _ = oxide(kit.model_files, device, "tt")
+    skewed = model_card(kit.model_files, device, "sf")["toxo"]
+    typical = model_card(kit.model_files, device, "tt")["toxo"]
     assert skewed / typical == pytest.approx(factor, rel=1e-12)
 
 
 def test_oxide_unknown_process(kit):
     with pytest.raises(ExtractionError, match="mos_zz"):
-        oxide(kit.model_files, "nmos", "zz")
+        model_card(kit.model_files, "nmos", "zz")
 
 
 # BAD INPUT

@@ -6,7 +6,9 @@ import pytest
 from iptherm import cli, devreport
 
 SECTIONS = ("# Temperature study", "## Threshold and mobility laws", "### mos_tt", "### mos_ss", "### mos_ff",
-            "## ZTC point", "## Hand checks", "## Trends of the paper", "## Lengths left out", "## Signoff rows")
+            "## ZTC point", "## Hand checks", "### Mobility from one operating point",
+            "### Gate capacitance from the model card", "## Trends of the paper", "## Lengths left out",
+            "## Signoff rows")
 BELOW = "| Drain current 0.1 V below the ZTC point"
 
 
@@ -55,6 +57,20 @@ def test_sections(build, tmp_path, capsys):
         assert 0 < (out / "device" / f"{name}.png").stat().st_size < 100_000
 
 
+def test_hand_check_rows(build, tmp_path, capsys):
+    out = tmp_path / "reports"
+    generate(build, out, capsys)
+    text = (out / "device.md").read_text()
+    data = json.loads((build / "device" / "tt.json").read_text())
+    point = data["hand"]["pmos_mobility_op"]
+    cells = row(text, "| tt | PMOS | " + devreport.fmt(point["gate_v"]))
+    assert cells[5] == devreport.fmt(abs(point["current_a"]))
+    assert cells[9] == devreport.fmt(point["error_pct"])
+    mobility = data["hand"]["pmos_mobility"]
+    cells = row(text, "| tt | PMOS | " + devreport.fmt(data["devices"]["pmos"]["cox_f_per_m2"] * 1e3))
+    assert cells[8:] == [devreport.fmt(mobility["toxo_error_pct"]), devreport.fmt(mobility["error_pct"])]
+
+
 def test_trend_flips(build, tmp_path, capsys):
     out = tmp_path / "reports"
     generate(build, out, capsys)
@@ -73,7 +89,7 @@ def test_trend_flips(build, tmp_path, capsys):
 
 
 # REFUSED INPUT
-@pytest.mark.parametrize("damage", ["missing", "garbled", "incomplete"])
+@pytest.mark.parametrize("damage", ["missing", "garbled", "incomplete", "no-operating-point", "no-card-term"])
 def test_bad_result(build, tmp_path, capsys, damage):
     path = build / "device" / "ss.json"
     if damage == "missing":
@@ -82,7 +98,12 @@ def test_bad_result(build, tmp_path, capsys, damage):
         path.write_text('{"process": "ss", ')
     else:
         data = json.loads(path.read_text())
-        del data["devices"]["pmos"]["lengths"]["0.5"]["ztc"]
+        if damage == "incomplete":
+            del data["devices"]["pmos"]["lengths"]["0.5"]["ztc"]
+        elif damage == "no-operating-point":
+            del data["hand"]["pmos_mobility_op"]["current_a"]
+        else:
+            data["devices"]["nmos"]["cox_card_terms"]["depletion"] = "none"
         path.write_text(json.dumps(data))
     out = tmp_path / "reports"
     status, streams = generate(build, out, capsys)

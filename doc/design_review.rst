@@ -88,10 +88,10 @@ Rows 1 to 13 are the findings of the design review held on the plan before any d
      - A bench per cell (``iptherm.powerbench``) compares capacitance, leakage and internal energy with separate direct runs on and off the grid, and [[spec]] rows hold each to 5%. Refinement probes rise_power and fall_power too. An edge's energy error is taken over the energy of the whole cycle, because fall energy can sit near zero.
      - The ``*_capacitance``, ``*_leakage``, ``*_energy_grid`` and ``*_energy_between`` rows of ``signoff run``.
    * - C
-     - A factor of 2 in Cox doubles every extracted mobility. The fit and the check temperatures then agree with each other, and the row passes.
+     - A factor of 2 in Cox doubles every extracted mobility, and the fit and the check temperatures still agree with each other. A factor of 2 in the mobility formula itself (W and L swapped, or Vds doubled) passes that Cox row too, because both of its mobilities share the current, the threshold and the formula.
      - medium
-     - The device study adds a row that compares one long-channel NMOS and one PMOS mobility at 25 C with a hand value from the oxide thickness in the kit's model file, within 30%. The NMOS row passes at 21.6%. The PMOS row misses at 43.4% and stands in ``signoff/pending``. The PMOS card's toxo (1.97 nm) is no electrical thickness, because the AC gate capacitance in strong inversion is 12.2 fF/um2 against 17.5 fF/um2 from toxo (NMOS 12.7 against 15.4). A doubled Cox would move the PMOS figure to 28%, so only the NMOS row can catch a factor of 2 in Cox.
-     - The ``nmos_mobility_hand`` and ``pmos_mobility_hand`` rows of ``signoff run``; ``tests/test_device_models.py`` holds the AC Cox of both types between half and all of the toxo value.
+     - Two rows per type, on the L = 10 um device at 25 C. ``nmos_mobility_hand`` and ``pmos_mobility_hand`` hold the mobility to one with Cox from the PSP card within 30%: toxo in series with the inversion-layer centroid and the gate depletion, as PSP defines them (method notes). They stand at 3.7% and 9.3%, so the PMOS row has left ``signoff/pending``, and a doubled or halved Cox moves either past 45%. Against toxo alone they would stand at 21.6% and 43.4%, which ``reports/device.md`` keeps. ``nmos_mobility_op`` and ``pmos_mobility_op`` hold the mobility within 1% to one worked out from a fresh operating point at \|Vgs\| = \|Vt\| + 0.3 V and \|Vds\| = 50 mV in a deck of its own, so a factor of 2 (50% or 100%), W and L swapped (75%) or a wrong sign (200%) fails. They stand below 0.002%.
+     - The four ``[[spec]]`` rows, with their figures from ``make device-report`` at commit 89ec5c1 and ``signoff sim signoff/iptherm.toml device``. ``tests/test_device.py`` applies Vds doubled, W and L swapped and the drain current taken with its sign to a copy of the package, and works one operating point and the card's terms out with every number. ``tests/test_device_models.py`` repeats the operating point on the kit and holds the card's Cox between the AC value and toxo's.
    * - D
      - An arc whose crossover check finds several sign changes claims no crossover, drops out of the 20 mV row, and the row passes without it.
      - medium

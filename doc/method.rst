@@ -140,3 +140,88 @@ Power benches
 -------------
 
 ``python -m iptherm.powerbench CELL`` runs as a signoff ``[[bench]]`` at each built corner. It reads the written Liberty, builds its own decks on signoff's model header and netlist, and prints the worst error of each figure in percent. Leakage is compared state by state, capacitance (rise, fall and both ends of each range) at the point where it was taken, and internal energy per edge at one grid point and at three points between grid points (the centre of an inner cell, of the first cell and of the last cell). The ``[[spec]]`` rows hold every figure to 5%.
+
+Mobility hand checks
+--------------------
+
+The device study takes the effective mobility from the swept linear-region curve at \|Vgs\| = \|Vt\| + 0.3 V, with Cox from the AC gate capacitance of a 10 um by 10 um device at \|Vgs\| = 1.2 V. Two checks hold that figure at one point, the W = 5 um, L = 10 um device of each type at 25 C. The figures below come from ``make device-report`` at commit 89ec5c1 (reports/device.md), at mos_tt.
+
+The first check repeats the current and the formula. A deck of its own runs one operating point of each type at \|Vgs\| = \|Vt\| + 0.3 V and \|Vds\| = 50 mV, with \|Vt\| the threshold that the study extracted for that device. Its drain current gives the mobility as \|Id\| L / (\|Vds\| Cox W (\|Vgs\| - \|Vt\| - \|Vds\|/2)) with the AC Cox, in a function apart from the study's, and the study's value must meet it within 1% (``nmos_mobility_op``, ``pmos_mobility_op``). Both sit below 0.002%. A factor of 2 in the formula moves the figure to 50% or 100%, W and L swapped to 75% at this size, and a mobility with the wrong sign to 200%. ``tests/test_device.py`` applies three such bugs (Vds doubled, W and L swapped, the drain current taken with its sign) to a copy of the package, and each one takes the figure past the bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mos_tt, 25 C
+     - NMOS
+     - PMOS
+   * - \|Vt\| (V)
+     - 0.2172
+     - 0.3543
+   * - \|Vgs\| (V)
+     - 0.5172
+     - 0.6543
+   * - \|Id\| at \|Vds\| = 50 mV (A)
+     - 2.967e-6
+     - 6.798e-7
+   * - Cox AC (fF/um2)
+     - 12.68
+     - 12.22
+   * - mobility from the operating point (cm2/Vs)
+     - 340.4
+     - 80.89
+   * - mobility of the study (cm2/Vs)
+     - 340.4
+     - 80.89
+   * - difference (%)
+     - 3.0e-7
+     - 0.0014
+
+The second check is on Cox. The AC capacitance in strong inversion holds more than the oxide, and toxo alone sits 21.6% (NMOS) and 43.4% (PMOS) above it. The hand value therefore puts the oxide in series with the two terms that PSP 103.6 places between the gate and the channel charge, each from the card's own parameters. ``nmos_mobility_hand`` and ``pmos_mobility_hand`` hold the mobility with this Cox to the study's within 30%. Both values use the same current and threshold, so each figure is the hand Cox over the AC Cox, less one.
+
+- The oxide is C_ox = eps0 epsroxo / toxo, with the corner's factor on toxo.
+- The inversion-layer centroid follows the "QM corrections" of the Verilog-A definition of PSP (CMC In-Code Statement revision 103.6.0, local process parameters and the intrinsic charge model). PSP divides the Cox of its intrinsic charges by 1 + qq (q^2 + 100 phit^2)^(-1/6), with qq = 0.4 QMN qmc C_ox^(2/3), QMN = 5.951993, and QMP = 7.448711 in place of QMN for holes. That is a series capacitance C_c = C_ox / (qq (q^2 + 100 phit^2)^(-1/6)). PSP evaluates q at its effective-field charge, the depletion charge plus a half (electrons) or a third (holes) of the inversion charge, over Cox. We take the overdrive V_ov = 1.2 V - \|Vt\| for it, with \|Vt\| that of the L = 10 um device at 25 C.
+- The gate depletion follows the "Poly-silicon depletion" part of the temperature scaling in the same definition. The gate doping is N_P = npo (1 + npl 1 um / L), at least 8e7 / toxo^2 and 5e24 m^-3, and npo = 0 turns the term off. A depleted gate that carries the inversion charge Q = V_ov / (1/C_ox + 1/C_c) adds C_d = q eps_Si N_P / Q in series, with PSP's eps_Si = 11.8 eps0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - term (mos_tt, 25 C)
+     - NMOS
+     - PMOS
+   * - toxo (nm), epsroxo
+     - 2.2404, 3.9
+     - 1.9704, 3.9
+   * - C_ox (fF/um2)
+     - 15.41
+     - 17.53
+   * - V_ov (V)
+     - 0.9828
+     - 0.8457
+   * - qmc, qq (V^1/3)
+     - 1, 0.1475
+     - 1, 0.2010
+   * - C_c (fF/um2)
+     - 105.1
+     - 83.66
+   * - Q (mC/m2)
+     - 13.21
+     - 12.25
+   * - npo (m^-3), npl, N_P (m^-3)
+     - 4.6457e26, 0, 4.646e26
+     - 1.2699e26, -0.095923, 1.258e26
+   * - C_d (fF/um2)
+     - 588.7
+     - 171.8
+   * - hand Cox (fF/um2)
+     - 13.14
+     - 13.36
+   * - AC Cox (fF/um2)
+     - 12.68
+     - 12.22
+   * - figure of the hand row (%)
+     - 3.67
+     - 9.32
+
+With this value the PMOS row meets its bound and has left the pending list. A doubled AC Cox would move the figures to 48% and 45%, and a halved one to 107% and 119%, so both rows now catch a factor of 2 in Cox.
+
+The hand value leaves out three parts of the AC capacitance. The inversion layer's own capacitance, Q / (2 phit), is 257 (NMOS) and 238 fF/um2 (PMOS), and in series it would bring the hand values to 12.50 and 12.65 fF/um2 (-1.4% and 3.5% from the AC value). The overlap (LOV with toxovo) and the outer fringe (CFRW) are part of the AC value too, at about 0.7% and 0.2 to 0.3% of it. These sizes were worked out from the numbers above and the card, and no run measured them on their own.

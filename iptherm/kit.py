@@ -182,6 +182,14 @@ HEADER_KEYS = {
 }
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 
+# default_* attributes of the kit header that a library carries; wire-load defaults name kit
+# groups that we do not write, and default_operating_conditions is the corner's own
+DEFAULT_KEYS = (
+    "default_cell_leakage_power", "default_fanout_load", "default_inout_pin_cap", "default_input_pin_cap",
+    "default_leakage_power_density", "default_max_capacitance", "default_max_fanout", "default_output_pin_cap",
+)
+DEFAULT_SKIPPED = re.compile(r"default_(wire_load\w*|operating_conditions|max_transition)")
+
 
 def read_header(path):
     text = Path(path).read_text()
@@ -201,7 +209,41 @@ def read_header(path):
         raise KitError(f"{path}: no lu_table_template {DELAY_TEMPLATE}")
     index = re.search(r"index_1\s*\(\"([^\"]+)\"\)", match.group(1))
     header["index_1"] = [float(v) for v in index.group(1).split(",")]
+    header["defaults"] = read_defaults(path, head)
+    header["footprints"] = read_footprints(path, text)
     return header
+
+
+def read_defaults(path, head):
+    defaults = {}
+    for key in DEFAULT_KEYS:
+        match = re.search(rf"^\s*{key}\s*:\s*([^;\s]+)\s*;", head, re.M)
+        if not match:
+            raise KitError(f"{path}: header has no {key}")
+        try:
+            defaults[key] = float(match.group(1))
+        except ValueError:
+            raise KitError(f"{path}: {key} is {match.group(1)!r}, not a number") from None
+
+    # an attribute that is neither placed nor skipped must not vanish unseen
+    for key in re.findall(r"^\s*(default_\w+)\s*:", head, re.M):
+        if key not in defaults and not DEFAULT_SKIPPED.fullmatch(key):
+            raise KitError(f"{path}: header carries {key}, which iptherm neither writes nor skips")
+    return defaults
+
+
+def read_footprints(path, text):
+    footprints = {}
+    cells = list(re.finditer(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)\s*{", text, re.M))
+    for number, cell in enumerate(cells):
+        end = cells[number + 1].start() if number + 1 < len(cells) else len(text)
+        match = re.search(r"^\s*cell_footprint\s*:\s*\"?([^\";]+?)\"?\s*;", text[cell.end():end], re.M)
+        if not match:
+            raise KitError(f"{path}: cell {cell.group(1)} has no cell_footprint")
+        footprints[cell.group(1)] = match.group(1).strip()
+    if not footprints:
+        raise KitError(f"{path}: no cell groups")
+    return footprints
 
 
 def read_load_index(path, cell):

@@ -1,5 +1,6 @@
 from . import __version__
 from .characterize import POWER_TABLES, TIMING_TABLES
+from .kit import KitError
 
 HEADER_ORDER = (
     "time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit",
@@ -53,12 +54,19 @@ class Writer:
         self.put(depth + 1, ");")
         self.put(depth, "}")
 
+    def footprint(self, cell):
+        footprints = self.header["footprints"]
+        if cell not in footprints:
+            raise KitError(f"{cell} has no cell_footprint in the kit's {len(footprints)} cells")
+        return footprints[cell]
+
     # CELL
     def cell(self, result):
         name = result["cell"]
         states = len(result["leakage"])
         self.put(1, f"cell ({name}) {{")
         self.put(2, f"area : {number(result['area'])};")
+        self.put(2, f'cell_footprint : "{self.footprint(name)}";')
         mean = sum(entry["value"] for entry in result["leakage"]) / states
         self.put(2, f"cell_leakage_power : {number(mean)};")
         for entry in result["leakage"]:
@@ -154,6 +162,8 @@ class Writer:
         for key in HEADER_ORDER:
             value = self.header[key]
             self.put(1, f'{key} : "{value}";' if key in QUOTED else f"{key} : {number(value)};")
+        for key, value in self.header["defaults"].items():
+            self.put(1, f"{key} : {number(value)};")
         self.put(1, "nom_process : 1;")
         self.put(1, f"nom_voltage : {number(corner.vdd)};")
         self.put(1, f"nom_temperature : {number(corner.temp)};")

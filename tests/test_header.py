@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from iptherm.kit import find_corner
+from iptherm.kit import DEFAULT_KEYS, KitError, find_corner, read_header
 from iptherm.liberty import write_library
 
 CORNER = "typ_0p90V_125C"
@@ -177,3 +177,74 @@ def test_one_cell_body(tmp_path, header):
     templates = subgroups(body, "lu_table_template")
     assert list(templates) == [("delay_2x2",)]
     assert templates[("delay_2x2",)][0]["variable_1"] == "input_net_transition"
+
+
+# DEFAULT ATTRIBUTES
+def test_kit_header_defaults(header):
+    assert list(header["defaults"]) == list(DEFAULT_KEYS)
+    assert header["defaults"]["default_max_fanout"] == 8.0
+    assert header["defaults"]["default_input_pin_cap"] == 0.006
+    assert not any(key.startswith("default_wire_load") for key in header["defaults"])
+
+
+@pytest.mark.parametrize("which", ["header", "distinct"])
+def test_defaults_written(tmp_path, header, which):
+    if which == "distinct":
+        # every value different, so a swapped key shows
+        header = dict(header, defaults={key: 0.125 * (number + 1) for number, key in enumerate(DEFAULT_KEYS)})
+    _, body = written(tmp_path, header, [inverter()])
+    simple = body[0]
+    for key, value in header["defaults"].items():
+        assert float(simple[key]) == value, key
+    assert sorted(key for key in simple if key.startswith("default_")) == \
+        sorted(list(DEFAULT_KEYS) + ["default_max_transition", "default_operating_conditions"])
+    assert simple["default_operating_conditions"] == CORNER
+
+
+def kit_text(kit):
+    return kit.liberty("typ_1p20V_25C").read_text()
+
+
+def edited_header(tmp_path, text, old, new):
+    assert text.count(old) == 1, old
+    path = tmp_path / "kit.lib"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("  default_fanout_load : 1;\n", "", "header has no default_fanout_load"),
+    ("  default_max_fanout : 8;\n", "  default_max_fanout : eight;\n", "default_max_fanout is 'eight', not a number"),
+    ("  default_max_fanout : 8;\n", "  default_max_fanout : 8;\n  default_max_density : 1;\n",
+     "carries default_max_density, which iptherm neither writes nor skips"),
+], ids=["missing", "not-a-number", "unknown"])
+def test_garbled_defaults(kit, tmp_path, old, new, message):
+    with pytest.raises(KitError, match=message):
+        read_header(edited_header(tmp_path, kit_text(kit), old, new))
+
+
+def test_wire_load_defaults_skipped(kit, tmp_path):
+    text = kit_text(kit)
+    assert 'default_wire_load : "1k";' in text and "default_wire_load_mode" in text
+    header = read_header(edited_header(tmp_path, text, '  default_wire_load : "1k";\n', ""))
+    assert header["defaults"] == read_header(kit.liberty("typ_1p20V_25C"))["defaults"]
+
+
+# FOOTPRINTS
+def test_footprint_written(tmp_path, header):
+    assert header["footprints"]["sg13g2_mux2_1"] == "mux2"
+    _, body = written(tmp_path, header, [inverter()])
+    assert subgroups(body, "cell")[("sg13g2_inv_1",)][0]["cell_footprint"] == "inv"
+
+
+def test_footprint_missing_from_the_kit(kit, tmp_path):
+    with pytest.raises(KitError, match="cell sg13g2_mux2_1 has no cell_footprint"):
+        read_header(edited_header(tmp_path, kit_text(kit), 'cell_footprint : "mux2";\n    cell_leakage_power : 246',
+                                  "cell_leakage_power : 246"))
+
+
+def test_footprint_of_a_cell_the_kit_lacks(tmp_path, header):
+    header = dict(header, footprints={"sg13g2_nand2_2": "nand2"})
+    with pytest.raises(KitError, match="sg13g2_inv_1 has no cell_footprint"):
+        written(tmp_path, header, [inverter()])
+

@@ -85,6 +85,11 @@ class Arc:
         source = (lambda x, y: self.values(state, x, y)) if state else self.default_values
         return [[source(x, y)[name] for y in self.ys] for x in self.xs]
 
+    def mean_table(self, name):
+        """Mean over the side states at every point, for the default internal_power group."""
+        return [[float(np.mean([self.values(state, x, y)[name] for state in self.states])) for y in self.ys]
+                for x in self.xs]
+
 
 def probe_ratios(arc, percent, floor_ps, energy_percent):
     """Worst error over allowed error at each probe, over every table of every group.
@@ -394,6 +399,7 @@ class CornerRun:
                     group[name] = arc.table(name, state)
                 entry["states"].append(group)
             entry["default"] = {name: arc.table(name) for name in TIMING_TABLES}
+            entry["default_power"] = {name: arc.mean_table(name) for name in POWER_TABLES}
             entry["timing_sense"] = cells.timing_sense(arc.states)
             if max(ratios) > 1:
                 entry["left_out"] = True

@@ -128,14 +128,18 @@ class Writer:
                 for table in TIMING_TABLES:
                     self.table(4, table, "delay", xs, ys, source[table])
                 self.put(3, "}")
-            for state in arc["states"]:
+            if len(arc["states"]) > 1:
+                groups = [(state["when"], state) for state in arc["states"]] + [(None, arc["default_power"])]
+            else:
+                groups = [(None, arc["states"][0])]
+            for when, source in groups:
                 self.put(3, "internal_power () {")
                 self.put(4, f'related_pin : "{arc["pin"]}";')
-                if len(arc["states"]) > 1:
-                    self.put(4, f'when : "{state["when"]}";')
+                if when is not None:
+                    self.put(4, f'when : "{when}";')
                 self.put(4, 'related_pg_pin : "VDD";')
                 for table in POWER_TABLES:
-                    self.table(4, table, "energy", xs, ys, state[table])
+                    self.table(4, table, "energy", xs, ys, source[table])
                 self.put(3, "}")
         self.put(2, "}")
         self.put(1, "}")

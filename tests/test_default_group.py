@@ -119,3 +119,47 @@ def test_mux_select_default_takes_each_maximum(states):
                                                 for row in MUX_TABLES[state][name]], name
     assert timing_sense(built.states) == "non_unate"
 
+
+
+# DEFAULT INTERNAL POWER
+def energy_arc(states, energies):
+    """An arc whose rise and fall energies per state and point are given in pJ."""
+    built = Arc("sg13g2_nand2_2", "A", "Y", states, list(XS), list(YS))
+    for state in states:
+        rising, falling = ("rise", "fall") if state.sense > 0 else ("fall", "rise")
+        for i, x in enumerate(XS):
+            for j, y in enumerate(YS):
+                rise, fall = energies[state][i][j]
+                built.measured[(state.label, x, y, rising)] = {
+                    "delay": 1e-10, "slew": 1e-10, "energy": rise * 1e-12, "capacitance": 1e-15, "rising_out": True}
+                built.measured[(state.label, x, y, falling)] = {
+                    "delay": 1e-10, "slew": 1e-10, "energy": fall * 1e-12, "capacitance": 1e-15, "rising_out": False}
+    return built
+
+
+# pJ, (rise, fall); the larger state swaps between points, and one fall energy is negative
+ENERGIES = {
+    LOW: [[(0.010, 0.002), (0.030, -0.001)], [(0.012, 0.004), (0.026, 0.003)]],
+    HIGH: [[(0.014, 0.001), (0.022, 0.005)], [(0.011, 0.006), (0.034, 0.001)]],
+}
+MEAN = {
+    "rise_power": [[0.012, 0.026], [0.0115, 0.030]],
+    "fall_power": [[0.0015, 0.002], [0.005, 0.002]],
+}
+
+
+@pytest.mark.parametrize("states", [[LOW, HIGH], [HIGH, LOW]], ids=["low-first", "high-first"])
+def test_default_power_is_the_mean_of_the_states(states):
+    built = energy_arc(states, ENERGIES)
+    for name, expected in MEAN.items():
+        assert built.mean_table(name) == [pytest.approx(row, rel=1e-12, abs=0) for row in expected], name
+
+        # differs from either state's own table
+        for state in states:
+            assert built.mean_table(name) != built.table(name, state)
+
+
+def test_default_power_of_one_state_is_that_state():
+    built = energy_arc([LOW], ENERGIES)
+    for name in ("rise_power", "fall_power"):
+        assert built.mean_table(name) == built.table(name, LOW)

@@ -248,3 +248,45 @@ def test_footprint_of_a_cell_the_kit_lacks(tmp_path, header):
     with pytest.raises(KitError, match="sg13g2_inv_1 has no cell_footprint"):
         written(tmp_path, header, [inverter()])
 
+
+# INTERNAL POWER GROUPS
+def power_groups(pin_body, related=None):
+    return [inner for name, _, inner in pin_body[2]
+            if name == "internal_power" and (related is None or inner[0].get("related_pin") == related)]
+
+
+def values_of(group, name):
+    tables = {kind: inner for kind, _, inner in group[2]}
+    return [[float(v) for v in row.split(",")] for row in tables[name][1]["values"][0]]
+
+
+def two_state_cell():
+    """An xnor2_1 whose A arc has two side states, each with its own energy."""
+    cell = inverter()
+    cell.update(cell="sg13g2_xnor2_1", inputs=["A", "B"], function="!(A^B)")
+    arc = cell["arcs"][0]
+    low = dict(arc["states"][0], when="!B", sdf_cond="B == 1'b0", sense=-1, label="B0")
+    high = dict(arc["states"][0], when="B", sdf_cond="B == 1'b1", sense=1, label="B1",
+                rise_power=table(0.007), fall_power=table(0.003))
+    arc.update(states=[low, high], timing_sense="non_unate",
+               default_power={"rise_power": table(0.006), "fall_power": table(0.002)})
+    return cell
+
+
+def test_default_power_group_beside_the_when_groups(tmp_path, header):
+    _, body = written(tmp_path, header, [two_state_cell()])
+    output = subgroups(subgroups(body, "cell")[("sg13g2_xnor2_1",)], "pin")[("Y",)]
+    groups = power_groups(output, "A")
+    assert [group[0].get("when") for group in groups] == ["!B", "B", None]
+    for group, base in zip(groups, (0.005, 0.007, 0.006)):
+        assert values_of(group, "rise_power") == [pytest.approx(row) for row in table(base)]
+    assert values_of(groups[2], "fall_power") == [pytest.approx(row) for row in table(0.002)]
+
+
+def test_one_state_arc_has_one_power_group(tmp_path, header):
+    _, body = written(tmp_path, header, [inverter()])
+    output = subgroups(subgroups(body, "cell")[("sg13g2_inv_1",)], "pin")[("Y",)]
+    groups = power_groups(output, "A")
+    assert len(groups) == 1 and "when" not in groups[0][0]
+    assert values_of(groups[0], "rise_power") == [pytest.approx(row) for row in table(0.005)]
+

@@ -21,7 +21,7 @@ class Subckt:
 class SideState:
     pin: str
     values: tuple      # ((other pin, 0 or 1), ...) in port order
-    sense: int         # +1 output follows the pin, -1 output inverts it
+    sense: int         # +1 output follows the pin, -1 output inverts it, 0 output holds
 
     @property
     def label(self):
@@ -110,6 +110,44 @@ def side_states(inputs, table):
                 states.append(SideState(pin, tuple(zip(others, bits)), 1 if out_high else -1))
         arcs[pin] = states
     return arcs
+
+
+def stage_nets(subckt):
+    """Internal nets that both a PMOS and an NMOS channel reach: the outputs of the inner stages.
+
+    Nets inside a series stack touch one channel type only, and are left out.
+    """
+    kinds = {}
+    for name, drain, gate, source, bulk, model in subckt.devices:
+        kind = re.search(r"[np]mos", model.lower())
+        if not kind:
+            raise CellError(f"{subckt.name}: device {name} has model {model}, neither NMOS nor PMOS")
+        for net in (drain, source):
+            kinds.setdefault(net, set()).add(kind.group(0))
+    return sorted(net for net, found in kinds.items()
+                  if net not in subckt.ports and found == {"nmos", "pmos"})
+
+
+def hidden_states(inputs, table, stages):
+    """States of the other inputs under which a pin toggles an inner stage and the output holds.
+
+    table maps an input vector (port order) to the output value, stages maps it to the levels of
+    the inner stage nets.
+    """
+    hidden = {}
+    for position, pin in enumerate(inputs):
+        others = [name for name in inputs if name != pin]
+        states = []
+        for bits in itertools.product((0, 1), repeat=len(others)):
+            low = list(bits)
+            low.insert(position, 0)
+            high = list(bits)
+            high.insert(position, 1)
+            low, high = tuple(low), tuple(high)
+            if table[low] == table[high] and stages[low] != stages[high]:
+                states.append(SideState(pin, tuple(zip(others, bits)), 0))
+        hidden[pin] = states
+    return hidden
 
 
 def timing_sense(states):

@@ -91,6 +91,35 @@ class Arc:
                 for x in self.xs]
 
 
+@dataclass
+class PinPower:
+    cell: str
+    pin: str
+    output: str
+    states: list        # side states under which the output holds
+    xs: list            # input transition, ns
+    load: float         # pF, the output's lightest load
+    measured: dict = field(default_factory=dict)
+    rounds: int = 0
+    done: bool = False
+    worst: dict = field(default_factory=dict)
+    failed: str = ""
+
+    def needed(self):
+        points = list(self.xs) + nldm.midpoints(self.xs)
+        missing = [(state, x, self.load, edge) for state in self.states for x in points for edge in ("rise", "fall")
+                   if (state.label, x, self.load, edge) not in self.measured]
+        return sorted(set(missing), key=lambda p: (p[0].label, p[3], p[1]))
+
+    def energy(self, state, x, edge):
+        return self.measured[(state.label, x, self.load, edge)]["energy"] * 1e12
+
+    def table(self, name, state=None):
+        edge = "rise" if name == "rise_power" else "fall"
+        states = [state] if state else self.states
+        return [float(np.mean([self.energy(each, x, edge) for each in states])) for x in self.xs]
+
+
 def probe_ratios(arc, percent, floor_ps, energy_percent):
     """Worst error over allowed error at each probe, over every table of every group.
 
@@ -139,6 +168,39 @@ def grow_grid(arc):
     return True
 
 
+def hidden_ratios(item, energy_percent):
+    """Worst error over allowed error at each midpoint of the transition axis, over every state and edge."""
+    ratios, worst = [], {"ratio": 0.0}
+    for x in nldm.midpoints(item.xs):
+        ratio = 0.0
+        for state in item.states:
+            cycle = abs(item.energy(state, x, "rise")) + abs(item.energy(state, x, "fall"))
+            for name, edge in (("rise_power", "rise"), ("fall_power", "fall")):
+                guess = float(np.interp(x, item.xs, item.table(name, state)))
+                simulated = item.energy(state, x, edge)
+                error = abs(guess - simulated) / (energy_percent / 100 * cycle)
+                ratio = max(ratio, error)
+                if error > worst["ratio"]:
+                    worst = {"ratio": error, "group": state.label, "table": name, "transition_ns": x,
+                             "load_pf": item.load, "table_value": guess, "ngspice_value": simulated}
+        ratios.append(ratio)
+    return ratios, worst
+
+
+def grow_hidden(item):
+    """Midpoints that missed join the axis, worst first; True where the axis grew."""
+    ratios, item.worst = hidden_ratios(item, MARGIN_ENERGY_PCT)
+    if max(ratios) <= 1 or item.rounds >= nldm.MAX_ROUNDS:
+        return False
+    missed = sorted(((ratio, x) for x, ratio in zip(nldm.midpoints(item.xs), ratios) if ratio > 1), reverse=True)
+    added = [x for _, x in missed[:nldm.MAX_VALUES - len(item.xs)]]
+    if not added:
+        return False
+    item.xs = sorted(item.xs + added)
+    item.rounds += 1
+    return True
+
+
 def report_progress(text):
     print(text, file=sys.stderr, flush=True)
 
@@ -167,19 +229,19 @@ class CornerRun:
     def _nodes(self, subckt):
         return " ".join({"VDD": "vdd", "VSS": "vss"}.get(port, port.lower()) for port in subckt.ports)
 
-    def _static_jobs(self, subckt, inputs, outputs):
+    def _static_jobs(self, subckt, inputs, outputs, stages=()):
         vdd = self.corner.vdd
         sources = "\n".join(f"v{name.lower()} {name.lower()} 0 0" for name in inputs)
         blocks, points, drive_points = [], [], []
         for number, vector in enumerate(cells.vectors(inputs)):
             lines = [f"alter v{name.lower()} dc = {vdd * value:g}" for name, value in vector.items()]
-            saved = " ".join([f"v({name.lower()})" for name in outputs]
+            saved = " ".join([f"v({name.lower()})" for name in outputs] + [f"v({net})" for net in stages]
                              + [f"i(v{name.lower()})" for name in inputs])
             blocks.append("\n".join(lines + ["op", f"write p{number}.raw {saved} i(vdd)", "destroy all"]))
             drive = lines + ["op", f"write p{number}.raw i(vclamp)", "destroy all"]
             drive_points.append("\n".join(drive))
             levels = {name.lower(): vdd * value for name, value in vector.items()}
-            points.append({"vdd": vdd, "outputs": outputs, "inputs": levels})
+            points.append({"vdd": vdd, "outputs": outputs, "inputs": levels, "stages": list(stages)})
         common = self._common(subckt.name)
         static = Job("static", f"{subckt.name}/{self.corner.name}/static",
                      render("static", **common, sources=sources, nodes=self._nodes(subckt),
@@ -190,30 +252,36 @@ class CornerRun:
                            points="\n".join(drive_points)), [{"vdd": vdd}] * len(points))
         return static, drive
 
+    def _edge(self, info, pin, state, x, y, edge, times, forced):
+        """alter and tran lines of one input edge, its start, and the input vectors before and after it."""
+        vdd = self.corner.vdd
+        ramp = x * 1e-9 * self.ramp_per_slew
+        v0, v1 = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+        final = dict(state.values)
+        final[pin] = 1 if edge == "rise" else 0
+        initial = dict(final)
+        initial[pin] = 1 - final[pin]
+        before = tuple(initial[name] for name in info["inputs"])
+        after = tuple(final[name] for name in info["inputs"])
+        current = info["drive"][after]
+        tau = (y * 1e-12 + SELF_LOAD) * vdd / current
+        step = forced or min(max(tau, ramp / 10) / STEPS_PER_EDGE, ramp / STEPS_PER_RAMP)
+        step = min(max(step, MIN_STEP), MAX_STEP)
+        start = QUIET_STEPS * step
+        stop = start + ramp + times * (TAIL_TAUS * tau + TAIL_TIME)
+        lines = [f"alter cload = {y * 1e-12:.6e}",
+                 f"alter @vin[pwl] = [ 0 {v0:g} {start:.6e} {v0:g} {start + ramp:.6e} {v1:g} ]",
+                 f"tran {step:.4e} {stop:.6e}"]
+        return lines, start, before, after
+
     def _transition_job(self, info, arc, state, batch):
         vdd = self.corner.vdd
         sides = "\n".join(f"vside_{name.lower()} {name.lower()} 0 {vdd * value:g}"
                           for name, value in state.values)
         blocks, specs = [], []
         for number, (x, y, edge, times, forced) in enumerate(batch):
-            ramp = x * 1e-9 * self.ramp_per_slew
-            v0, v1 = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
-            final = dict(state.values)
-            final[arc.pin] = 1 if edge == "rise" else 0
-            initial = dict(final)
-            initial[arc.pin] = 1 - final[arc.pin]
-            before = tuple(initial[name] for name in info["inputs"])
-            after = tuple(final[name] for name in info["inputs"])
-            current = info["drive"][after]
-            tau = (y * 1e-12 + SELF_LOAD) * vdd / current
-            step = forced or min(max(tau, ramp / 10) / STEPS_PER_EDGE, ramp / STEPS_PER_RAMP)
-            step = min(max(step, MIN_STEP), MAX_STEP)
-            start = QUIET_STEPS * step
-            stop = start + ramp + times * (TAIL_TAUS * tau + TAIL_TIME)
-            blocks.append("\n".join([
-                f"alter cload = {y * 1e-12:.6e}",
-                f"alter @vin[pwl] = [ 0 {v0:g} {start:.6e} {v0:g} {start + ramp:.6e} {v1:g} ]",
-                f"tran {step:.4e} {stop:.6e}",
+            lines, start, before, after = self._edge(info, arc.pin, state, x, y, edge, times, forced)
+            blocks.append("\n".join(lines + [
                 f"write p{number}.raw v({arc.pin.lower()}) v({arc.output.lower()}) i(vdd) i(vin)",
                 "destroy all"]))
             specs.append({"input": arc.pin.lower(), "output": arc.output.lower(), "vdd": vdd,
@@ -226,6 +294,29 @@ class CornerRun:
         label = f"{arc.cell}/{self.corner.name}/{arc.pin}/{state.label}"
         return Job("transition", label, deck, specs, self.thresholds)
 
+    def _hidden_job(self, info, item, state, batch):
+        vdd = self.corner.vdd
+        sides = "\n".join(f"vside_{name.lower()} {name.lower()} 0 {vdd * value:g}"
+                          for name, value in state.values)
+        stages = info["stage_nets"]
+        saved = " ".join([f"v({item.pin.lower()})", f"v({item.output.lower()})"]
+                         + [f"v({net})" for net in stages] + ["i(vdd)", "i(vin)"])
+        blocks, specs = [], []
+        for number, (x, y, edge, times, forced) in enumerate(batch):
+            lines, start, before, after = self._edge(info, item.pin, state, x, y, edge, times, forced)
+            blocks.append("\n".join(lines + [f"write p{number}.raw {saved}", "destroy all"]))
+            specs.append({"input": item.pin.lower(), "output": item.output.lower(), "vdd": vdd, "edge": edge,
+                          "t0": start, "output_level": info["table"][before],
+                          "stages": {net: [info["stages"][before][net], info["stages"][after][net]]
+                                     for net in stages},
+                          "leakage_before": info["supply_leakage"][before],
+                          "leakage_after": info["supply_leakage"][after]})
+        deck = render("transition", **self._common(item.cell), pin=item.pin, state=f"{state.label} (output holds)",
+                      sides=sides, input=item.pin.lower(), output=item.output.lower(),
+                      nodes=info["nodes"], points="\n".join(blocks))
+        label = f"{item.cell}/{self.corner.name}/{item.pin}/{state.label}/hidden"
+        return Job("hidden", label, deck, specs, self.thresholds)
+
     # CELL ANALYSIS
     def analyse(self, names):
         infos = {}
@@ -235,9 +326,10 @@ class CornerRun:
             inputs, outputs = cells.classify_ports(subckt)
             if len(outputs) != 1:
                 raise cells.CellError(f"{name}: {len(outputs)} outputs; one is handled")
+            stages = [f"xdut.{net.lower()}" for net in cells.stage_nets(subckt)]
             infos[name] = {"subckt": subckt, "inputs": inputs, "outputs": outputs,
-                           "nodes": self._nodes(subckt)}
-            jobs.extend(self._static_jobs(subckt, inputs, outputs))
+                           "nodes": self._nodes(subckt), "stage_nets": stages}
+            jobs.extend(self._static_jobs(subckt, inputs, outputs, stages))
         results = self.engine.run(jobs, return_errors=True)
         for number, name in enumerate(names):
             info = infos[name]
@@ -253,6 +345,7 @@ class CornerRun:
             info["leakage"] = {key: point["leakage"] for key, point in zip(keys, static)}
             info["supply_leakage"] = {key: point["supply_leakage"] for key, point in zip(keys, static)}
             info["drive"] = {key: point["current"] for key, point in zip(keys, drive)}
+            info["stages"] = {key: point["stages"] for key, point in zip(keys, static)}
             try:
                 wrong = cells.compare_verilog(self.kit.verilog, name, info["inputs"], output, info["table"],
                                               primitives=self.kit.udp)
@@ -264,6 +357,7 @@ class CornerRun:
                 continue
             info["function"] = cells.function_string(info["inputs"], info["table"])
             info["arcs"] = cells.side_states(info["inputs"], info["table"])
+            info["hidden"] = cells.hidden_states(info["inputs"], info["table"], info["stages"])
         return infos
 
     # MEASUREMENT ROUNDS
@@ -297,7 +391,8 @@ class CornerRun:
                     arc, state = chunk[0][0], chunk[0][1]
                     batch = [(x, y, edge, times[id(item)], forced.get(id(item)))
                              for item in chunk for x, y, edge in [item[2:]]]
-                    jobs.append(self._transition_job(infos[arc.cell], arc, state, batch))
+                    build = self._hidden_job if isinstance(arc, PinPower) else self._transition_job
+                    jobs.append(build(infos[arc.cell], arc, state, batch))
                     members.append(chunk)
             results = self.engine.run(jobs, return_errors=True)
             again = []
@@ -348,6 +443,36 @@ class CornerRun:
             if not open_arcs:
                 return
 
+    def measure_hidden(self, infos, names):
+        """Input-pin energy of every state under which a pin toggles an inner stage and the output holds."""
+        items = []
+        for name in names:
+            info = infos[name]
+            load = self.kit.load_index(name)[0]
+            info["pin_power"] = [PinPower(name, pin, info["outputs"][0], info["hidden"][pin],
+                                          list(self.kit.header["index_1"]), load)
+                                 for pin in info["inputs"] if info["hidden"][pin]]
+            items += info["pin_power"]
+        while items:
+            self.measure(infos, items)
+            grown = {id(item) for item in items if not item.failed and not item.done and grow_hidden(item)}
+            for item in items:
+                item.done = id(item) not in grown
+            if not grown:
+                break
+
+        for item in items:
+            if item.failed:
+                continue
+            ratios, item.worst = hidden_ratios(item, ACCEPT_ENERGY_PCT)
+            if max(ratios) > 1:
+                worst = item.worst
+                item.failed = (f"input-pin energy of {item.pin} under {worst['group']}, {worst['table']}, is "
+                               f"{worst['ratio'] * ACCEPT_ENERGY_PCT:.2f}% of the cycle off ngspice "
+                               f"at {worst['transition_ns']:.4g} ns")
+            how = "failed" if item.failed else f"{len(item.xs)} values after {item.rounds} rounds"
+            self.progress(f"iptherm: {self.corner.name}: {item.cell} {item.pin} input-pin energy {how}")
+
     # WHOLE CORNER
     def run(self):
         misses = []
@@ -368,10 +493,11 @@ class CornerRun:
                 arcs.append(arc)
                 info["arcs_run"].append(arc)
         self.refine(infos, arcs)
+        self.measure_hidden(infos, names)
 
         self.results_root.mkdir(parents=True, exist_ok=True)
         for name in names:
-            failed = [arc for arc in infos[name]["arcs_run"] if arc.failed]
+            failed = [arc for arc in infos[name]["arcs_run"] + infos[name]["pin_power"] if arc.failed]
             path = self.results_root / f"{name}.json"
             if failed:
                 misses.append({"kind": "cell", "cell": name, "corner": self.corner.name,
@@ -412,6 +538,13 @@ class CornerRun:
             entry["rise_capacitance"] = [float(np.mean(rise)), min(rise), max(rise)]
             entry["fall_capacitance"] = [float(np.mean(fall)), min(fall), max(fall)]
             arcs_out.append(entry)
+        pin_power = []
+        for item in info["pin_power"]:
+            pin_power.append({
+                "pin": item.pin, "index_1": item.xs, "rounds": item.rounds, "worst_probe": item.worst,
+                "states": [{"when": state.when, "label": state.label,
+                            **{name: item.table(name, state) for name in POWER_TABLES}} for state in item.states],
+                "default": {name: item.table(name) for name in POWER_TABLES}})
         leakage = []
         for key, value in info["leakage"].items():
             when = "&".join(n if v else f"!{n}" for n, v in zip(info["inputs"], key))
@@ -420,4 +553,4 @@ class CornerRun:
                 "temp": self.corner.temp, "model_extrapolation": self.corner.extrapolation_flag,
                 "inputs": info["inputs"], "output": info["outputs"][0],
                 "function": info["function"], "area": self.kit.area(info["subckt"].name),
-                "max_capacitance": ys0[-1], "leakage": leakage, "arcs": arcs_out}
+                "max_capacitance": ys0[-1], "leakage": leakage, "arcs": arcs_out, "pin_power": pin_power}

@@ -38,7 +38,7 @@ class Writer:
         self.lines.append("  " * depth + text)
 
     def template_name(self, kind, xs, ys):
-        name = f"{kind}_{len(xs)}x{len(ys)}"
+        name = f"{kind}_{len(xs)}x{len(ys) if ys else 1}"
         self.templates.setdefault(name, (kind, xs, ys))
         return name
 
@@ -54,11 +54,30 @@ class Writer:
         self.put(depth + 1, ");")
         self.put(depth, "}")
 
+    def row_table(self, depth, name, kind, xs, values):
+        template = self.template_name(kind, xs, None)
+        self.put(depth, f"{name} ({template}) {{")
+        self.put(depth + 1, f'index_1 ("{numbers(xs)}");')
+        self.put(depth + 1, f'values ("{numbers(values)}");')
+        self.put(depth, "}")
+
     def footprint(self, cell):
         footprints = self.header["footprints"]
         if cell not in footprints:
             raise KitError(f"{cell} has no cell_footprint in the kit's {len(footprints)} cells")
         return footprints[cell]
+
+    # INPUT-PIN ENERGY
+    def pin_power(self, depth, entry):
+        groups = [(state["when"], state) for state in entry["states"]] + [(None, entry["default"])]
+        for when, source in groups:
+            self.put(depth, "internal_power () {")
+            if when is not None:
+                self.put(depth + 1, f'when : "{when}";')
+            self.put(depth + 1, 'related_pg_pin : "VDD";')
+            for table in POWER_TABLES:
+                self.row_table(depth + 1, table, "passive", entry["index_1"], source[table])
+            self.put(depth, "}")
 
     # CELL
     def cell(self, result):
@@ -96,6 +115,9 @@ class Writer:
             self.put(3, f"fall_capacitance : {number(fall[0])};")
             self.put(3, f"fall_capacitance_range ({number(fall[1])}, {number(fall[2])});")
             self.put(3, f"max_transition : {number(self.header['default_max_transition'])};")
+            for entry in result["pin_power"]:
+                if entry["pin"] == arc["pin"]:
+                    self.pin_power(3, entry)
             self.put(2, "}")
 
         self.put(2, f"pin ({result['output']}) {{")
@@ -180,13 +202,15 @@ class Writer:
         self.put(1, "}")
         self.put(1, f"default_operating_conditions : {corner.name};")
         for template, (kind, xs, ys) in sorted(self.templates.items()):
-            keyword = "power_lut_template" if kind == "energy" else "lu_table_template"
-            variable_1 = "input_transition_time" if kind == "energy" else "input_net_transition"
+            keyword = "lu_table_template" if kind == "delay" else "power_lut_template"
+            variable_1 = "input_net_transition" if kind == "delay" else "input_transition_time"
             self.put(1, f"{keyword} ({template}) {{")
             self.put(2, f"variable_1 : {variable_1};")
-            self.put(2, "variable_2 : total_output_net_capacitance;")
+            if ys:
+                self.put(2, "variable_2 : total_output_net_capacitance;")
             self.put(2, f'index_1 ("{numbers(xs)}");')
-            self.put(2, f'index_2 ("{numbers(ys)}");')
+            if ys:
+                self.put(2, f'index_2 ("{numbers(ys)}");')
             self.put(1, "}")
         self.lines.extend(cells)
         self.put(0, "}")

@@ -120,27 +120,83 @@ def transition(wave, spec, thresholds):
     }
 
 
+def rail_level(wave, net, vdd, what):
+    name = f"v({net.lower()})"
+    if name not in wave:
+        raise MeasureError(f"no {name} in the raw file")
+    value = float(wave[name][0])
+    if value >= (1 - RAIL_FRACTION) * vdd:
+        return 1
+    if value <= RAIL_FRACTION * vdd:
+        return 0
+    raise MeasureError(f"{what} {net} sits at {value:.4g} V, not near a rail")
+
+
 def static_state(wave, spec, thresholds=None):
-    """Output levels and leakage at one DC input vector.
+    """Output and inner stage levels and leakage at one DC input vector.
 
     Liberty leakage is the power from every source, so the gate leakage that the inputs feed
     counts too. Internal energy takes only the supply's share.
     """
     vdd = spec["vdd"]
-    levels = {}
-    for name in spec["outputs"]:
-        value = float(wave[f"v({name.lower()})"][0])
-        if value >= (1 - RAIL_FRACTION) * vdd:
-            levels[name] = 1
-        elif value <= RAIL_FRACTION * vdd:
-            levels[name] = 0
-        else:
-            raise MeasureError(f"output {name} sits at {value:.4g} V, not near a rail")
+    levels = {name: rail_level(wave, name, vdd, "output") for name in spec["outputs"]}
+    stages = {net: rail_level(wave, net, vdd, "inner net") for net in spec.get("stages", [])}
     supply = -vdd * float(wave["i(vdd)"][0])
     total = supply
     for name, level in spec["inputs"].items():
         total -= level * float(wave[f"i(v{name})"][0])
-    return {"levels": levels, "leakage": total, "supply_leakage": supply}
+    return {"levels": levels, "stages": stages, "leakage": total, "supply_leakage": supply}
+
+
+def hidden_energy(wave, spec, thresholds):
+    """Supply energy, less leakage, of an input edge under which an inner stage switches and the output holds.
+
+    Returns None when an inner stage has not settled inside the window, so the caller can widen it.
+    """
+    t = wave["time"]
+    vin = wave[f"v({spec['input']})"]
+    vout = wave[f"v({spec['output']})"]
+    vdd = spec["vdd"]
+    rising_in = spec["edge"] == "rise"
+
+    # STILL OUTPUT
+    rail = vdd * spec["output_level"]
+    moved = float(np.max(np.abs(vout - rail)))
+    if moved > RAIL_FRACTION * vdd:
+        raise MeasureError(f"output moves {moved:.4g} V off its rail, so the side state is not still")
+
+    # INNER STAGES
+    switching = []
+    for net, (before, after) in spec["stages"].items():
+        name = f"v({net})"
+        if name not in wave:
+            raise MeasureError(f"no {name} in the raw file")
+        v = wave[name]
+        if abs(float(v[0]) - vdd * before) > RAIL_FRACTION * vdd:
+            raise MeasureError(f"{net} starts at {v[0]:.4g} V, not at {vdd * before:.4g} V")
+        if abs(float(v[-1]) - vdd * after) > SETTLE_FRACTION * vdd:
+            return None
+        if before != after:
+            switching.append((net, v, after > before))
+    if not switching:
+        raise MeasureError("no inner stage switches under this state")
+
+    edges = []
+    for net, v, rising in switching:
+        suffix = "rise" if rising else "fall"
+        lower = vdd * thresholds[f"slew_lower_threshold_pct_{suffix}"] / 100
+        upper = vdd * thresholds[f"slew_upper_threshold_pct_{suffix}"] / 100
+        first = crossing(t, v, lower if rising else upper, rising, spec["t0"], smooth=True)
+        second = crossing(t, v, upper if rising else lower, rising, first, smooth=True)
+        edges.append((int(np.count_nonzero((t > first) & (t < second))), second - first))
+    samples, edge_time = min(edges)
+
+    # ENERGY
+    in_pct = thresholds["input_threshold_pct_rise" if rising_in else "input_threshold_pct_fall"]
+    t_in = crossing(t, vin, vdd * in_pct / 100, rising_in, spec["t0"])
+    supplied = integrate(t, -vdd * wave["i(vdd)"])
+    leakage = spec["leakage_before"] * (t_in - t[0]) + spec["leakage_after"] * (t[-1] - t_in)
+    return {"energy": supplied - leakage, "edge_time": edge_time, "edge_samples": samples}
 
 
 def drive_current(wave, spec, thresholds=None):
@@ -190,5 +246,5 @@ def gate_capacitance(wave, spec, thresholds=None):
     return {"capacitance": capacitance}
 
 
-MEASURES = {"transition": transition, "static": static_state, "drive": drive_current,
+MEASURES = {"transition": transition, "hidden": hidden_energy, "static": static_state, "drive": drive_current,
             "currents": drain_currents, "capacitance": gate_capacitance}

@@ -195,3 +195,61 @@ def test_udp_given_apart(tmp_path):
     assert cells.compare_verilog(path, "cell_or", ["A", "B"], "Y", OR_TABLE, primitives=primitives) == []
     with pytest.raises(cells.CellError, match="primitives file .* not found"):
         cells.compare_verilog(path, "cell_or", ["A", "B"], "Y", OR_TABLE, primitives=tmp_path / "none.v")
+
+
+# INNER STAGES
+def test_stage_nets_of_the_kit_cells(kit):
+    def nets(cell):
+        return cells.stage_nets(cells.read_subckt(kit.netlist, cell))
+    assert nets("sg13g2_mux2_1") == ["Sb", "net6"]
+    assert nets("sg13g2_xnor2_1") == ["net1"]
+    assert nets("sg13g2_a22oi_1") == []
+    assert nets("sg13g2_nand2_2") == []
+
+
+def test_stage_nets_leave_out_stacks_and_ports():
+    devices = (("XP0", "mid", "A", "VDD", "VDD", "sg13_lv_pmos"), ("XN0", "mid", "A", "VSS", "VSS", "sg13_lv_nmos"),
+               ("XP1", "Y", "mid", "VDD", "VDD", "sg13_lv_pmos"), ("XN1", "Y", "mid", "stack", "VSS", "sg13_lv_nmos"),
+               ("XN2", "stack", "B", "VSS", "VSS", "sg13_lv_nmos"))
+    subckt = cells.Subckt("cell_a", ("Y", "A", "B", "VDD", "VSS"), devices)
+    assert cells.stage_nets(subckt) == ["mid"]
+
+
+def test_stage_nets_unknown_device():
+    devices = (("XR0", "mid", "A", "VSS", "VSS", "rppd"),)
+    with pytest.raises(cells.CellError, match="neither NMOS nor PMOS"):
+        cells.stage_nets(cells.Subckt("cell_a", ("Y", "A", "VDD", "VSS"), devices))
+
+
+MUX = ["A0", "A1", "S"]
+
+
+def mux_levels():
+    table = {bits: bits[1] if bits[2] else bits[0] for bits in itertools.product((0, 1), repeat=3)}
+    stages = {bits: {"xdut.sb": 1 - bits[2], "xdut.net6": 1 - table[bits]} for bits in table}
+    return table, stages
+
+
+def test_hidden_states_of_mux2():
+    table, stages = mux_levels()
+    hidden = cells.hidden_states(MUX, table, stages)
+    assert hidden["A0"] == [] and hidden["A1"] == []
+    assert [state.when for state in hidden["S"]] == ["!A0&!A1", "A0&A1"]
+    assert {state.sense for state in hidden["S"]} == {0}
+
+
+def test_hidden_states_need_a_moving_stage():
+    # the same mux with an inner stage that never moves: S toggles nothing inside
+    table, stages = mux_levels()
+    still = {bits: {"xdut.net6": levels["xdut.net6"]} for bits, levels in stages.items()}
+    assert cells.hidden_states(MUX, table, still)["S"] == []
+
+    # and A0 under S high moves nothing either, though the output holds
+    assert all(table[(0, a1, 1)] == table[(1, a1, 1)] for a1 in (0, 1))
+    assert cells.hidden_states(MUX, table, stages)["A0"] == []
+
+
+def test_hidden_states_of_xnor2():
+    table = {bits: int(bits[0] == bits[1]) for bits in itertools.product((0, 1), repeat=2)}
+    stages = {bits: {"xdut.net1": int(not (bits[0] and bits[1]))} for bits in table}
+    assert cells.hidden_states(["A", "B"], table, stages) == {"A": [], "B": []}

@@ -87,7 +87,8 @@ def inverter():
            "fall_capacitance": [0.0029, 0.0029, 0.0029]}
     return {"cell": "sg13g2_inv_1", "corner": CORNER, "vdd": 0.9, "inputs": ["A"], "output": "Y",
             "function": "!A", "area": 5.4432, "max_capacitance": 0.05,
-            "leakage": [{"when": "!A", "value": 10.0}, {"when": "A", "value": 30.0}], "arcs": [arc]}
+            "leakage": [{"when": "!A", "value": 10.0}, {"when": "A", "value": 30.0}], "arcs": [arc],
+            "pin_power": []}
 
 
 @pytest.fixture
@@ -290,3 +291,42 @@ def test_one_state_arc_has_one_power_group(tmp_path, header):
     assert len(groups) == 1 and "when" not in groups[0][0]
     assert values_of(groups[0], "rise_power") == [pytest.approx(row) for row in table(0.005)]
 
+
+def mux_cell():
+    """A mux2_1 whose S pin toggles an inner stage with the output holding under two states."""
+    cell = inverter()
+    cell.update(cell="sg13g2_mux2_1", inputs=["A0", "A1", "S"], output="X", function="(!S&A0)|(S&A1)")
+    cell["arcs"] = [dict(cell["arcs"][0], pin=pin) for pin in ("A0", "A1", "S")]
+    xs = [0.0186, 0.1, 0.3294]
+    cell["pin_power"] = [{
+        "pin": "S", "index_1": xs, "rounds": 0, "worst_probe": {"ratio": 0.1},
+        "states": [{"when": "!A0&!A1", "label": "A00_A10", "rise_power": [-0.001, 0.0, 0.002],
+                    "fall_power": [0.007, 0.0072, 0.0075]},
+                   {"when": "A0&A1", "label": "A01_A11", "rise_power": [-0.0005, 0.0004, 0.0024],
+                    "fall_power": [0.0074, 0.0073, 0.0077]}],
+        "default": {"rise_power": [-0.00075, 0.0002, 0.0022], "fall_power": [0.0072, 0.00725, 0.0076]}}]
+    return cell
+
+
+def test_input_pin_power_groups(tmp_path, header):
+    _, body = written(tmp_path, header, [mux_cell()])
+    pins = subgroups(subgroups(body, "cell")[("sg13g2_mux2_1",)], "pin")
+    assert power_groups(pins[("A0",)]) == [] and power_groups(pins[("A1",)]) == []
+
+    groups = power_groups(pins[("S",)])
+    assert [group[0].get("when") for group in groups] == ["!A0&!A1", "A0&A1", None]
+    assert all("related_pin" not in group[0] and group[0]["related_pg_pin"] == "VDD" for group in groups)
+    expected = mux_cell()["pin_power"][0]
+    for group, source in zip(groups, expected["states"] + [expected["default"]]):
+        for name in ("rise_power", "fall_power"):
+            tables = {kind: (args, inner) for kind, args, inner in group[2]}
+            args, inner = tables[name]
+            assert args == ["passive_3x1"]
+            assert "index_2" not in inner[1]
+            assert [float(v) for v in inner[1]["index_1"][0][0].split(",")] == expected["index_1"]
+            assert values_of(group, name) == [pytest.approx(source[name], abs=1e-12)]
+
+    templates = subgroups(body, "power_lut_template")
+    passive = templates[("passive_3x1",)][0]
+    assert passive["variable_1"] == "input_transition_time" and "variable_2" not in passive
+    assert [float(v) for v in templates[("passive_3x1",)][1]["index_1"][0][0].split(",")] == expected["index_1"]

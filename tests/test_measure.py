@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from iptherm.measure import MeasureError, crossing, transition
+from iptherm.measure import RAIL_FRACTION, SETTLE_FRACTION, MeasureError, crossing, hidden_energy, static_state, transition
 
 VDD = 1.2
 HAIR = 1e-6
@@ -203,3 +203,107 @@ def test_transition_output_on_the_wrong_rail():
     wave, spec = event("fall", output=VDD - pulse(0.2e-9, 0.4e-9, VDD))
     with pytest.raises(MeasureError, match="output starts at"):
         transition(wave, spec, KIT_THRESHOLDS)
+
+
+# OUTPUT HOLDING
+def hidden_event(edge, output=None, inner=None):
+    """Input ramps over 0.1-0.2 ns, an inner stage over 0.15-0.25 ns the other way, the output holds."""
+    v0, v1 = (0.0, VDD) if edge == "rise" else (VDD, 0.0)
+    level = 1 if edge == "rise" else 0
+    wave = {
+        "time": T,
+        "v(a)": ramp(0.1e-9, 0.2e-9, v0, v1),
+        "v(y)": np.full(T.size, VDD * level) if output is None else output,
+        "v(xdut.sb)": ramp(0.15e-9, 0.25e-9, v1, v0) if inner is None else inner,
+        "i(vdd)": pulse(0.15e-9, 0.25e-9, -50e-6) - 1e-6,
+        "i(vin)": pulse(0.1e-9, 0.2e-9, -20e-6),
+    }
+    before, after = (1, 0) if edge == "rise" else (0, 1)
+    spec = {"input": "a", "output": "y", "vdd": VDD, "edge": edge, "t0": 0.05e-9, "output_level": level,
+            "stages": {"xdut.sb": [before, after]}, "leakage_before": 0.5e-6, "leakage_after": 2e-6}
+    return wave, spec
+
+
+@pytest.mark.parametrize("thresholds, edge, t_in, edge_time", [
+    (KIT_THRESHOLDS, "rise", 0.15e-9, 0.06e-9),
+    (KIT_THRESHOLDS, "fall", 0.15e-9, 0.06e-9),
+    (SKEWED_THRESHOLDS, "rise", 0.13e-9, 0.06e-9),
+    (SKEWED_THRESHOLDS, "fall", 0.13e-9, 0.08e-9),
+], ids=["kit-rise", "kit-fall", "skewed-rise", "skewed-fall"])
+def test_hidden_energy_by_hand(thresholds, edge, t_in, edge_time):
+    wave, spec = hidden_event(edge)
+    result = hidden_energy(wave, spec, thresholds)
+
+    supplied = VDD * (0.5 * 50e-6 * 0.1e-9 + 1e-6 * 1e-9)
+    leakage = 0.5e-6 * t_in + 2e-6 * (1e-9 - t_in)
+    assert result["energy"] == pytest.approx(supplied - leakage, rel=1e-9, abs=0)
+    assert result["edge_time"] == pytest.approx(edge_time, rel=1e-9, abs=0)
+    assert result["edge_samples"] == round(edge_time / 1e-12) - 1
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_hidden_output_just_inside_and_past_its_rail(edge):
+    wave, spec = hidden_event(edge)
+    sign = -1 if edge == "rise" else 1
+    for share, still in ((RAIL_FRACTION - 1e-4, True), (RAIL_FRACTION + 1e-4, False)):
+        bumped = dict(wave, **{"v(y)": wave["v(y)"] + sign * pulse(0.15e-9, 0.25e-9, share * VDD)})
+        if still:
+            assert hidden_energy(bumped, spec, KIT_THRESHOLDS)["energy"] > 0
+        else:
+            with pytest.raises(MeasureError, match="not still"):
+                hidden_energy(bumped, spec, KIT_THRESHOLDS)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_hidden_inner_stage_just_settled_and_not(edge):
+    wave, spec = hidden_event(edge)
+    v0, v1 = (VDD, 0.0) if edge == "rise" else (0.0, VDD)
+    sign = 1 if edge == "rise" else -1
+    for share, settled in ((SETTLE_FRACTION - 1e-4, True), (SETTLE_FRACTION + 1e-4, False)):
+        inner = ramp(0.15e-9, 0.25e-9, v0, v1 + sign * share * VDD)
+        result = hidden_energy(dict(wave, **{"v(xdut.sb)": inner}), spec, KIT_THRESHOLDS)
+        assert (result is not None) is settled
+
+
+def test_hidden_inner_stage_on_the_wrong_rail():
+    wave, spec = hidden_event("rise", inner=ramp(0.15e-9, 0.25e-9, 0.0, 0.0))
+    spec["stages"] = {"xdut.sb": [1, 0]}
+    with pytest.raises(MeasureError, match="xdut.sb starts at"):
+        hidden_energy(wave, spec, KIT_THRESHOLDS)
+
+
+def test_hidden_without_a_switching_stage():
+    wave, spec = hidden_event("rise", inner=np.full(T.size, VDD))
+    spec["stages"] = {"xdut.sb": [1, 1]}
+    with pytest.raises(MeasureError, match="no inner stage switches"):
+        hidden_energy(wave, spec, KIT_THRESHOLDS)
+
+
+def test_hidden_stage_missing_from_the_raw_file():
+    wave, spec = hidden_event("rise")
+    del wave["v(xdut.sb)"]
+    with pytest.raises(MeasureError, match=r"no v\(xdut.sb\)"):
+        hidden_energy(wave, spec, KIT_THRESHOLDS)
+
+
+# STATIC STATES
+def static_wave(output, inner):
+    return {"v(y)": np.array([output]), "v(xdut.sb)": np.array([inner]),
+            "i(vdd)": np.array([-1e-9]), "i(va)": np.array([-2e-12])}
+
+
+def test_static_state_inner_levels():
+    spec = {"vdd": VDD, "outputs": ["Y"], "inputs": {"a": VDD}, "stages": ["xdut.sb"]}
+    low = static_state(static_wave(VDD, RAIL_FRACTION * VDD - 1e-6), spec)
+    high = static_state(static_wave(0.0, (1 - RAIL_FRACTION) * VDD + 1e-6), spec)
+    assert (low["levels"], low["stages"]) == ({"Y": 1}, {"xdut.sb": 0})
+    assert (high["levels"], high["stages"]) == ({"Y": 0}, {"xdut.sb": 1})
+    assert low["leakage"] == pytest.approx(VDD * 1e-9 + VDD * 2e-12, rel=1e-12, abs=0)
+
+
+def test_static_state_inner_net_off_the_rails():
+    spec = {"vdd": VDD, "outputs": ["Y"], "inputs": {"a": VDD}, "stages": ["xdut.sb"]}
+    with pytest.raises(MeasureError, match="inner net xdut.sb sits at"):
+        static_state(static_wave(VDD, RAIL_FRACTION * VDD + 1e-6), spec)
+    del spec["stages"]
+    assert static_state(static_wave(VDD, 0.5 * VDD), spec)["stages"] == {}

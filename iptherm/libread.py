@@ -106,10 +106,24 @@ def read(path):
     return parse(path.read_text())
 
 
+def floats(entry):
+    return [float(v) for v in ",".join(entry).replace(" ", ",").split(",") if v]
+
+
+def row_table(group):
+    """index_1 and values of a one-axis table group (an input pin's internal_power) as float lists."""
+    if "index_2" in group.attributes:
+        raise LibertyError(f"{group.kind}: has index_2, so it is no one-axis table")
+    xs = floats(group.value("index_1"))
+    rows = group.value("values")
+    values = floats(rows)
+    if len(rows) != 1 or len(values) != len(xs):
+        raise LibertyError(f"{group.kind}: values are not one row of {len(xs)}")
+    return xs, values
+
+
 def table(group):
     """index_1, index_2 and values of a table group as float lists."""
-    def floats(entry):
-        return [float(v) for v in ",".join(entry).replace(" ", ",").split(",") if v]
     xs = floats(group.value("index_1"))
     ys = floats(group.value("index_2"))
     rows = [floats([row]) for row in group.value("values")]

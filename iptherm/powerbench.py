@@ -4,6 +4,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import cells, libread, nldm, pending
 from .engine import EngineError, Job, render, run_job
 from .kit import Kit, KitError
@@ -49,6 +51,7 @@ class Bench:
         self.output = outputs[0]
         subckt = cells.read_subckt(kit.netlist, cell)
         self.nodes = " ".join({"VDD": "vdd", "VSS": "vss"}.get(port, port.lower()) for port in subckt.ports)
+        self.stage_nets = [f"xdut.{net.lower()}" for net in cells.stage_nets(subckt)]
         function = self.output.value("function")
         self.table = {tuple(v.values()): int(cells.evaluate(function, v)) for v in cells.vectors(self.inputs)}
         self.states = cells.side_states(self.inputs, self.table)
@@ -71,9 +74,10 @@ class Bench:
         output = self.output.args[0]
         for number, vector in enumerate(cells.vectors(self.inputs)):
             lines = [f"alter v{n.lower()} dc = {vdd * value:g}" for n, value in vector.items()]
-            saved = " ".join([f"v({output.lower()})"] + [f"i(v{n.lower()})" for n in self.inputs])
+            saved = " ".join([f"v({output.lower()})"] + [f"v({net})" for net in self.stage_nets]
+                             + [f"i(v{n.lower()})" for n in self.inputs])
             points.append("\n".join(lines + ["op", f"write p{number}.raw {saved} i(vdd)", "destroy all"]))
-            specs.append({"vdd": vdd, "outputs": [output],
+            specs.append({"vdd": vdd, "outputs": [output], "stages": self.stage_nets,
                           "inputs": {n.lower(): vdd * value for n, value in vector.items()}})
         results = self.run("leakage", "static", sources, points, specs)
         keys = [tuple(v.values()) for v in cells.vectors(self.inputs)]
@@ -82,12 +86,16 @@ class Bench:
                 raise BenchError(f"{self.cell}: output at {key} disagrees with the Liberty function")
         return dict(zip(keys, results))
 
-    def transitions(self, pin, state, points, static, estimate):
-        """Measured results at (slew ns, load pF, edge) points of one side state."""
+    def transitions(self, pin, state, points, static, estimate, kind="transition"):
+        """Measured results at (slew ns, load pF, edge) points of one side state.
+
+        kind "hidden" measures a state under which the output holds, by the energy of the inner stages.
+        """
         vdd = self.vdd
         output = self.output.args[0].lower()
         sides = "\n".join(f"vside_{n.lower()} {n.lower()} 0 {vdd * v:g}" for n, v in state.values)
         sources = sides + f"\nvin {pin.lower()} 0 pwl(0 0 1n 0)"
+        stages = " ".join(f"v({net})" for net in self.stage_nets)
         times = [1] * len(points)
         results = [None] * len(points)
         for _ in range(MAX_DOUBLINGS + 1):
@@ -113,20 +121,47 @@ class Bench:
                     f"alter cload = {y * 1e-12:.6e}",
                     f"alter @vin[pwl] = [ 0 {v0:g} {T0:.6e} {v0:g} {T0 + ramp:.6e} {v1:g} ]",
                     f"tran {step:.4e} {stop:.6e}",
-                    f"write p{number}.raw v({pin.lower()}) v({output}) i(vdd) i(vin)",
+                    f"write p{number}.raw v({pin.lower()}) v({output}) {stages} i(vdd) i(vin)",
                     "destroy all"]))
                 specs.append({"input": pin.lower(), "output": output, "vdd": vdd, "edge": edge,
                               "sense": state.sense, "t0": T0, "load": y * 1e-12,
+                              "output_level": self.table[before],
+                              "stages": {net: [static[before]["stages"][net], static[after]["stages"][net]]
+                                         for net in self.stage_nets},
                               "leakage_before": static[before]["supply_leakage"],
                               "leakage_after": static[after]["supply_leakage"]})
-            measured = self.run(f"{pin} when {state.when or 'always'}", "transition", sources,
-                                blocks, specs, load=f"cload {output} 0 1f")
+            what = f"{pin} when {state.when or 'always'}" + (", output holding" if kind == "hidden" else "")
+            measured = self.run(what, kind, sources, blocks, specs, load=f"cload {output} 0 1f")
             for k, result in zip(wanted, measured):
                 if result is None:
                     times[k] *= 2
                 else:
                     results[k] = result
         raise BenchError(f"{self.cell} {pin}: output did not settle after {MAX_DOUBLINGS} doublings")
+
+
+def default_timing(bench):
+    """Tables of each related pin's timing group without when, which set the windows of the direct runs."""
+    timing = {}
+    for group in bench.output.find("timing"):
+        if "when" not in group.attributes:
+            timing[group.value("related_pin")] = {
+                name: libread.table(group.one(name))
+                for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    return timing
+
+
+def window_estimator(bench, timing):
+    """For a related pin, the longest of its default delay and slew tables at a point, in ns."""
+    def estimator(pin):
+        if pin not in timing:
+            raise BenchError(f"{bench.cell}: no timing group without when for {pin}")
+        tables = timing[pin]
+
+        def estimate(x, y, edge):
+            return max(nldm.bilinear(*tables[name], x, y) for name in tables)
+        return estimate
+    return estimator
 
 
 def relative(table_value, simulated):
@@ -169,21 +204,8 @@ def judge(bench):
             raise BenchError(f"{bench.cell}: no internal_power for {pin} when {state.when}")
         return {name: libread.table(group.one(name)) for name in ("rise_power", "fall_power")}
 
-    timing = {}
-    for group in bench.output.find("timing"):
-        if "when" not in group.attributes:
-            timing[group.value("related_pin")] = {
-                name: libread.table(group.one(name))
-                for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-
-    def estimator(pin):
-        if pin not in timing:
-            raise BenchError(f"{bench.cell}: no timing group without when for {pin}")
-        tables = timing[pin]
-
-        def estimate(x, y, edge):
-            return max(nldm.bilinear(*tables[name], x, y) for name in tables)
-        return estimate
+    timing = default_timing(bench)
+    estimator = window_estimator(bench, timing)
 
     # POINTS
     x_cap, y_cap = kit.header["index_1"][1], kit.load_index(bench.cell)[0]
@@ -200,6 +222,7 @@ def judge(bench):
         left_out = pin not in timing and not any(related == pin for related, _ in power)
         if left_out:
             notes.append(f"{pin}: its arc is left out of the library, so only its capacitance is judged")
+        measured_places = []
         for state in bench.states[pin]:
             points = [(x_cap, y_cap, "rise"), (x_cap, y_cap, "fall")]
             places = []
@@ -217,15 +240,22 @@ def judge(bench):
             for number, (where, x, y) in enumerate(places):
                 pair = results[2 + 2 * number: 4 + 2 * number]
                 by_output = {("rise" if r["rising_out"] else "fall"): r["energy"] * 1e12 for r in pair}
-                cycle = abs(by_output["rise"]) + abs(by_output["fall"])
-                for word in ("rise", "fall"):
-                    table_value = nldm.bilinear(*tables[f"{word}_power"], x, y)
-                    error = 100 * abs(table_value - by_output[word]) / cycle
-                    if error >= worst_energy[where][0]:
-                        worst_energy[where] = (error, (
-                            f"{where} energy {pin} when {state.when or 'always'} {word}_power at "
-                            f"{x:.4g} ns, {y:.4g} pF: Liberty {table_value * 1e3:.4g} fJ, "
-                            f"ngspice {by_output[word] * 1e3:.4g} fJ of a {cycle * 1e3:.4g} fJ cycle"))
+                measured_places.append((where, x, y, by_output))
+                worst_energy[where] = worse_energy(worst_energy[where], tables, x, y, by_output,
+                                                   f"{where} energy {pin} when {state.when or 'always'}")
+
+        # DEFAULT GROUP
+        # the mean over the side states, judged against the mean of their own runs
+        if not left_out and len(bench.states[pin]) > 1:
+            if (pin, "") not in power:
+                raise BenchError(f"{bench.cell}: no internal_power without when for {pin} beside its when groups")
+            tables = {name: libread.table(power[(pin, "")].one(name)) for name in ("rise_power", "fall_power")}
+            count = len(places)
+            for number, (where, x, y) in enumerate(places):
+                runs = [entry[3] for entry in measured_places[number::count]]
+                mean = {word: float(np.mean([run[word] for run in runs])) for word in ("rise", "fall")}
+                worst_energy[where] = worse_energy(worst_energy[where], tables, x, y, mean,
+                                                   f"{where} energy {pin} default group")
 
         # CAPACITANCE
         for word in ("rise", "fall"):
@@ -245,7 +275,84 @@ def judge(bench):
     figures["energy_grid_error_pct"] = worst_energy["grid"][0]
     figures["energy_between_error_pct"] = worst_energy["between"][0]
     notes += [worst_cap[1], worst_energy["grid"][1], worst_energy["between"][1]]
+
+    worst_pin = pin_energy(bench, static, lambda pin: estimator(pin if pin in timing else present[0]))
+    if worst_pin:
+        figures["pin_energy_error_pct"] = worst_pin[0]
+        notes.append(worst_pin[1])
     return figures, notes
+
+
+def worse_energy(worst, tables, x, y, by_output, label):
+    """The worse of worst and this point's error per edge, in percent of the point's cycle."""
+    cycle = abs(by_output["rise"]) + abs(by_output["fall"])
+    for word in ("rise", "fall"):
+        table_value = nldm.bilinear(*tables[f"{word}_power"], x, y)
+        error = 100 * abs(table_value - by_output[word]) / cycle
+        if error >= worst[0]:
+            worst = (error, f"{label} {word}_power at {x:.4g} ns, {y:.4g} pF: Liberty {table_value * 1e3:.4g} fJ, "
+                            f"ngspice {by_output[word] * 1e3:.4g} fJ of a {cycle * 1e3:.4g} fJ cycle")
+    return worst
+
+
+def hidden_groups(bench, static, pin):
+    """The input pin's internal_power groups by the states they name, and its default group.
+
+    Each group must name exactly one state under which this run sees an inner stage switch with the
+    output holding, and every such state needs its group.
+    """
+    stages = {key: point["stages"] for key, point in static.items()}
+    states = cells.hidden_states(bench.inputs, bench.table, stages)[pin]
+    groups = bench.group.one("pin", pin).find("internal_power")
+    named, defaults = {}, [group for group in groups if "when" not in group.attributes]
+    for group in groups:
+        if "when" not in group.attributes:
+            continue
+        when = group.value("when")
+        found = [state for state in states if cells.evaluate(when, {**dict(state.values), pin: 0})]
+        if len(found) != 1 or found[0] in named:
+            raise BenchError(f"{bench.cell} {pin}: input-pin internal_power when {when} names {len(found)} "
+                             "state(s) under which an inner stage switches, or one already named")
+        named[found[0]] = group
+    expected = ", ".join(state.when for state in states) or "no state"
+    if len(named) != len(states) or len(defaults) != (1 if states else 0):
+        raise BenchError(f"{bench.cell} {pin}: {len(named)} input-pin internal_power groups with when and "
+                         f"{len(defaults)} without, where an inner stage switches with the output holding "
+                         f"under {expected}")
+    return states, named, defaults[0] if defaults else None
+
+
+def pin_energy(bench, static, estimator):
+    """Worst input-pin energy error at one point between grid points, in percent of the state's cycle, or None.
+
+    Every state's group and the default group (their mean) are judged against direct runs.
+    """
+    worst = None
+    for pin in bench.inputs:
+        states, named, default = hidden_groups(bench, static, pin)
+        if not states:
+            continue
+        xs, _ = libread.row_table(default.one("rise_power"))
+        if len(xs) < 5:
+            raise BenchError(f"{bench.cell} {pin}: input-pin energy has {len(xs)} transitions, fewer than 5")
+        x, y = 0.5 * (xs[3] + xs[4]), bench.kit.load_index(bench.cell)[0]
+        runs = {}
+        for state in states:
+            results = bench.transitions(pin, state, [(x, y, "rise"), (x, y, "fall")], static, estimator(pin),
+                                        kind="hidden")
+            runs[state] = {"rise": results[0]["energy"] * 1e12, "fall": results[1]["energy"] * 1e12}
+        mean = {word: float(np.mean([runs[state][word] for state in states])) for word in ("rise", "fall")}
+        judged = [(f"when {state.when}", named[state], runs[state]) for state in states]
+        for label, group, simulated in judged + [("default group", default, mean)]:
+            cycle = abs(simulated["rise"]) + abs(simulated["fall"])
+            for word in ("rise", "fall"):
+                table_value = float(np.interp(x, *libread.row_table(group.one(f"{word}_power"))))
+                error = 100 * abs(table_value - simulated[word]) / cycle
+                if worst is None or error >= worst[0]:
+                    worst = (error, f"pin energy {pin} {label} {word}_power at {x:.4g} ns: "
+                                    f"Liberty {table_value * 1e3:.4g} fJ, ngspice {simulated[word] * 1e3:.4g} fJ "
+                                    f"of a {cycle * 1e3:.4g} fJ cycle")
+    return worst
 
 
 def judged_library(config, corner):

@@ -132,3 +132,38 @@ def test_missing_file(tmp_path):
 def test_attribute_without_semicolon(tmp_path, old, new, found):
     with pytest.raises(libread.LibertyError, match=f"expected ';', found '{found}'"):
         libread.read(written(tmp_path, edited(old, new)))
+
+
+# ONE-AXIS TABLES
+MUX_SAMPLE = Path(__file__).resolve().parent / "cases" / "liberty" / "mux2_1_typ_1p20V_25C.lib"
+
+
+def select_power(text, when):
+    pin = libread.parse(text).one("cell", "sg13g2_mux2_1").one("pin", "S")
+    found = [g for g in pin.find("internal_power") if g.attributes.get("when") == when]
+    assert len(found) == 1
+    return found[0]
+
+
+def test_input_pin_power_table():
+    group = select_power(MUX_SAMPLE.read_text(), "A0&A1").one("fall_power")
+    assert group.args == ["passive_7x1"]
+    xs, values = libread.row_table(group)
+    assert xs == [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
+    assert len(values) == 7 and values[0] == 0.00738989
+
+
+def test_input_pin_power_table_garbled():
+    text = MUX_SAMPLE.read_text()
+    old = '"0.00738989, 0.00723838, '
+    assert text.count(old) == 1
+    with pytest.raises(libread.LibertyError, match="values are not one row of 7"):
+        libread.row_table(select_power(text.replace(old, '"0.00738989, '), "A0&A1").one("fall_power"))
+
+    # a two-axis table is refused, and the reader of two axes refuses the row
+    table = select_power(text, None).one("rise_power")
+    with pytest.raises(libread.LibertyError, match="no index_2"):
+        libread.table(table)
+    table.attributes["index_2"] = ["0.001"]
+    with pytest.raises(libread.LibertyError, match="has index_2"):
+        libread.row_table(table)

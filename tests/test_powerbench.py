@@ -5,9 +5,11 @@ import sys
 import tempfile
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from iptherm import powerbench
+from iptherm import libread, powerbench
+from iptherm.cells import hidden_states
 from iptherm.kit import Kit
 
 PROJECT = Path(__file__).resolve().parent.parent
@@ -49,7 +51,7 @@ def signoff(tmp_path_factory):
     return folder, env
 
 
-def bench(signoff, text=None, lib=None, unset=()):
+def bench(signoff, text=None, lib=None, unset=(), cell=CELL):
     folder, env = signoff
     run_folder = Path(tempfile.mkdtemp(dir=folder))
     if text is not None:
@@ -58,7 +60,7 @@ def bench(signoff, text=None, lib=None, unset=()):
     env = dict(env, SIGNOFF_DIR=str(run_folder / "signoff"))
     for name in unset:
         del env[name]
-    return subprocess.run([sys.executable, "-m", "iptherm.powerbench", CELL, "--lib", str(lib)],
+    return subprocess.run([sys.executable, "-m", "iptherm.powerbench", cell, "--lib", str(lib)],
                           cwd=PROJECT, env=env, capture_output=True, text=True, timeout=600)
 
 
@@ -242,3 +244,225 @@ def test_left_out_arc_judges_only_capacitance(signoff):
     assert "# A: its arc is left out of the library, so only its capacitance is judged" in run.stdout
     assert all(value <= LIMIT for value in found.values())
     assert not re.search(r"energy A when", run.stdout)
+
+
+# MUX2_1 SAMPLE
+MUX = "sg13g2_mux2_1"
+MUX_SAMPLE = Path(__file__).resolve().parent / "cases" / "liberty" / "mux2_1_typ_1p20V_25C.lib"
+
+
+@pytest.fixture(scope="module")
+def mux_signoff(tmp_path_factory):
+    kit = Kit()
+    folder = tmp_path_factory.mktemp("mux_bench")
+    header = folder / "header.sp"
+    header.write_text(f".lib {kit.models / 'cornerMOSlv.lib'} mos_tt\n.temp 25\n.param vdd=1.2\n")
+    netlist = folder / "netlist.sp"
+    netlist.write_text(subckt_block(kit.netlist, MUX))
+    env = dict(os.environ, PDK_ROOT=str(kit.pdk_root), SIGNOFF_CORNER=CORNER, SIGNOFF_VDD="1.2",
+               SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist))
+    return folder, env
+
+
+@pytest.fixture(scope="module")
+def mux(mux_signoff):
+    kit = Kit()
+    folder = mux_signoff[0]
+    header, netlist = folder / "header.sp", folder / "netlist.sp"
+    bench = mux_bench(kit, libread.read(MUX_SAMPLE), header, netlist, folder)
+    static = bench.static()
+    return kit, header, netlist, folder, static
+
+
+def mux_bench(kit, library, header, netlist, folder):
+    return powerbench.Bench(kit, MUX, library, 1.2, str(header), str(netlist), tempfile.mkdtemp(dir=folder))
+
+
+def pin_energy(mux, library):
+    kit, header, netlist, folder, static = mux
+    bench = mux_bench(kit, library, header, netlist, folder)
+    estimator = powerbench.window_estimator(bench, powerbench.default_timing(bench))
+    return powerbench.pin_energy(bench, static, estimator)
+
+
+def select_groups(library):
+    """S's internal_power groups by when, the default under None."""
+    groups = library.one("cell", MUX).one("pin", "S").find("internal_power")
+    return {group.attributes.get("when"): group for group in groups}
+
+
+def judged_point(library):
+    xs, _ = libread.row_table(select_groups(library)[None].one("rise_power"))
+    return 0.5 * (xs[3] + xs[4])
+
+
+def direct_runs(mux, library, when):
+    """The bench's own rise and fall energies of S under one state, in pJ, at the judged point."""
+    kit, header, netlist, folder, static = mux
+    bench = mux_bench(kit, library, header, netlist, folder)
+    stages = {key: point["stages"] for key, point in static.items()}
+    state = [s for s in hidden_states(bench.inputs, bench.table, stages)["S"] if s.when == when][0]
+    x, y = judged_point(library), kit.load_index(MUX)[0]
+    estimator = powerbench.window_estimator(bench, powerbench.default_timing(bench))
+    results = bench.transitions("S", state, [(x, y, "rise"), (x, y, "fall")], static, estimator("S"), kind="hidden")
+    return {"rise": results[0]["energy"] * 1e12, "fall": results[1]["energy"] * 1e12}
+
+
+def set_error(library, when, word, runs, percent):
+    """Shifts one table of S's group so that its error at the judged point is percent of the cycle."""
+    group = select_groups(library)[when].one(f"{word}_power")
+    xs, values = libread.row_table(group)
+    x = judged_point(library)
+    cycle = abs(runs["rise"]) + abs(runs["fall"])
+    shift = percent / 100 * cycle - (float(np.interp(x, xs, values)) - runs[word])
+    group.attributes["values"] = [", ".join(f"{value + shift:.9g}" for value in values)]
+
+
+# DEFAULT GROUP ON THE OUTPUT
+DEFAULT_S = 'internal_power () {\n        related_pin : "S";\n        related_pg_pin : "VDD";\n'
+
+
+def s_group(when):
+    return DEFAULT_S if when is None else f'related_pin : "S";\n        when : "{when}";\n'
+
+
+def s_table(text, name, when=None):
+    """Span of the values of a table in X's internal_power group for S under when, and the table."""
+    start = text.index(s_group(when))
+    begin = text.index("values (", text.index(f"{name} (", start))
+    end = text.index(");", begin)
+    rows = [[float(v) for v in row.split(",")] for row in re.findall(r'"([^"]+)"', text[begin:end])]
+    return begin, end, rows
+
+
+def shifted(text, share, when=None):
+    """X's rise_power for S under when, shifted at every point by share of its own cycle at the grid point."""
+    begin, end, rows = s_table(text, "rise_power", when)
+    shift = share * (abs(rows[2][2]) + abs(s_table(text, "fall_power", when)[2][2][2]))
+    values = ", \\\n".join('"' + ", ".join(f"{v + shift:.9g}" for v in row) + '"' for row in rows)
+    return text[:begin] + f"values ( \\\n{values} \\\n" + text[end:]
+
+
+def test_mux_sample_within_limits(mux_signoff):
+    run = bench(mux_signoff, MUX_SAMPLE.read_text(), cell=MUX)
+    assert run.returncode == 0, run.stderr
+    found = dict(FIGURE.findall(run.stdout))
+    assert list(found) == NAMES + ["pin_energy_error_pct"]
+    assert all(0 <= float(value) < LIMIT for value in found.values()), found
+
+
+def test_default_group_past_the_limit(mux_signoff):
+    # 5.5% of the cycle that the Liberty gives, give or take the sample's own error
+    run = bench(mux_signoff, shifted(MUX_SAMPLE.read_text(), 0.055), cell=MUX)
+    assert run.returncode == 0, run.stderr
+    found = {name: float(value) for name, value in FIGURE.findall(run.stdout)}
+    assert LIMIT < found["energy_grid_error_pct"] < 6.1
+    assert "# grid energy S default group rise_power" in run.stdout
+
+
+@pytest.mark.parametrize("default, state", [(0.08, 0.06), (0.06, 0.08)], ids=["default-worse", "state-worse"])
+def test_worst_of_default_and_state_picked(mux_signoff, default, state):
+    text = shifted(shifted(MUX_SAMPLE.read_text(), default), state, "A0&!A1")
+    run = bench(mux_signoff, text, cell=MUX)
+    found = {name: float(value) for name, value in FIGURE.findall(run.stdout)}
+    assert 7.4 < found["energy_grid_error_pct"] < 8.6
+    worse = "default group" if default > state else "when A0&!A1"
+    assert f"# grid energy S {worse} rise_power" in run.stdout
+
+
+def test_default_group_missing(mux_signoff):
+    text = MUX_SAMPLE.read_text()
+    start = text.index(DEFAULT_S)
+    end = text.index("\n      }\n", start) + len("\n      }\n")
+    run = bench(mux_signoff, text[:text.rindex("\n", 0, start) + 1] + text[end:], cell=MUX)
+    assert run.returncode == 1
+    assert "no internal_power without when for S beside its when groups" in run.stderr
+
+
+# INPUT-PIN ENERGY
+def test_pin_energy_sample_within_limit(mux):
+    worst = pin_energy(mux, libread.read(MUX_SAMPLE))
+    assert worst is not None and 0 <= worst[0] < LIMIT, worst
+    assert worst[1].startswith("pin energy S ")
+
+
+def test_pin_energy_past_the_limit(mux):
+    library = libread.read(MUX_SAMPLE)
+    set_error(library, "A0&A1", "fall", direct_runs(mux, library, "A0&A1"), 5.5)
+    worst = pin_energy(mux, library)
+    assert worst[0] == pytest.approx(5.5, abs=0.01)
+    assert worst[1].startswith("pin energy S when A0&A1 fall_power")
+
+
+@pytest.mark.parametrize("first, second", [(7.0, 6.0), (6.0, 7.0)], ids=["worse-first", "worse-second"])
+def test_pin_energy_worst_state_picked(mux, first, second):
+    library = libread.read(MUX_SAMPLE)
+    set_error(library, "!A0&!A1", "rise", direct_runs(mux, library, "!A0&!A1"), first)
+    set_error(library, "A0&A1", "rise", direct_runs(mux, library, "A0&A1"), second)
+    worst = pin_energy(mux, library)
+    assert worst[0] == pytest.approx(7.0, abs=0.01)
+    worse = "!A0&!A1" if first > second else "A0&A1"
+    assert worst[1].startswith(f"pin energy S when {worse} rise_power")
+
+
+def test_pin_energy_default_group_judged(mux):
+    library = libread.read(MUX_SAMPLE)
+    runs = [direct_runs(mux, library, when) for when in ("!A0&!A1", "A0&A1")]
+    mean = {word: 0.5 * (runs[0][word] + runs[1][word]) for word in ("rise", "fall")}
+    set_error(library, None, "fall", mean, -5.5)
+    worst = pin_energy(mux, library)
+    assert worst[0] == pytest.approx(5.5, abs=0.01)
+    assert worst[1].startswith("pin energy S default group fall_power")
+
+
+def drop_group(library, pin, when):
+    pin_group = library.one("cell", MUX).one("pin", pin)
+    pin_group.groups = [g for g in pin_group.groups
+                        if not (g.kind == "internal_power" and g.attributes.get("when") == when)]
+    return library
+
+
+def copy_group(library, pin, when):
+    """S's group under A0&A1 copied into pin's group under another when."""
+    source = select_groups(library)["A0&A1"]
+    copy = libread.Group(source.kind, list(source.args), dict(source.attributes, when=when), list(source.groups))
+    library.one("cell", MUX).one("pin", pin).groups.append(copy)
+    return library
+
+
+@pytest.mark.parametrize("case, message", [
+    ("state-dropped", "S: 1 input-pin internal_power groups with when and 1 without"),
+    ("default-dropped", "S: 2 input-pin internal_power groups with when and 0 without"),
+    ("state-twice", "or one already named"),
+    ("sensitising-state", "when A0&!A1 names 0 state"),
+    ("group-on-a0", "A0: input-pin internal_power when S names 0 state"),
+], ids=["state-dropped", "default-dropped", "state-twice", "sensitising-state", "group-on-a0"])
+def test_pin_energy_groups_against_the_rule(mux, case, message):
+    library = libread.read(MUX_SAMPLE)
+    if case == "state-dropped":
+        drop_group(library, "S", "A0&A1")
+    elif case == "default-dropped":
+        drop_group(library, "S", None)
+    elif case == "state-twice":
+        copy_group(library, "S", "A1&A0")
+    elif case == "sensitising-state":
+        copy_group(library, "S", "A0&!A1")
+    else:
+        copy_group(library, "A0", "S")
+    with pytest.raises(powerbench.BenchError, match=re.escape(message)):
+        pin_energy(mux, library)
+
+
+@pytest.mark.parametrize("change, message", [
+    ("two-axis", "has index_2"),
+    ("short-row", "values are not one row of"),
+], ids=["two-axis", "short-row"])
+def test_pin_energy_garbled_table(mux, change, message):
+    library = libread.read(MUX_SAMPLE)
+    group = select_groups(library)["A0&A1"].one("rise_power")
+    if change == "two-axis":
+        group.attributes["index_2"] = ["0.001, 0.002"]
+    else:
+        group.attributes["values"] = [group.attributes["values"][0].rsplit(",", 1)[0]]
+    with pytest.raises(libread.LibertyError, match=message):
+        pin_energy(mux, library)

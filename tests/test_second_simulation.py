@@ -11,12 +11,13 @@ import numpy as np
 import pytest
 
 from iptherm import kit as kitmodule
-from iptherm.characterize import Arc, CornerRun
+from iptherm.characterize import Arc, CornerRun, PinPower
 from iptherm.engine import Engine
 
 CELL = "sg13g2_nand2_2"
 PIN = "A"
 SIDE = "B"
+MUX = "sg13g2_mux2_1"
 CORNER = "typ_1p20V_25C"
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -272,3 +273,62 @@ def test_internal_energy_matches_full_cycle(kit, corner, slews, iptherm, static_
         f"output rise: iptherm {rise_energy * 1e15:.4f} fJ, second simulation {rising_half * 1e15:.4f} fJ"
     assert abs(fall_energy - falling_half) <= allowed, \
         f"output fall: iptherm {fall_energy * 1e15:.4f} fJ, second simulation {falling_half * 1e15:.4f} fJ"
+
+
+# INPUT-PIN ENERGY
+@pytest.fixture(scope="module")
+def select_energy(kit, corner, slews, tmp_path_factory):
+    root = tmp_path_factory.mktemp("select")
+    lightest = kit.load_index(MUX)[0]
+    with Engine(kit, build=root / "build", workers=2) as engine:
+        run = CornerRun(engine, kit, corner, [MUX], root / "results")
+        info = run.analyse([MUX])[MUX]
+        assert "failed" not in info, info.get("failed")
+        states = [state for state in info["hidden"]["S"] if state.values == (("A0", 1), ("A1", 1))]
+        assert len(states) == 1, f"S has output-holding states {info['hidden']['S']}"
+        item = PinPower(MUX, "S", info["outputs"][0], states, [slews[2]], lightest)
+        run.measure({MUX: info}, [item])
+    assert not item.failed, item.failed
+    return {"item": item, "state": states[0], "lightest": lightest}
+
+
+def test_select_energy_matches_full_cycle(kit, corner, slews, select_energy, tmp_path):
+    vdd = corner.vdd
+    header = kit.header
+    share = (header["slew_upper_threshold_pct_rise"] - header["slew_lower_threshold_pct_rise"]) / 100
+    ramp = slews[2] * 1e-9 * header["slew_derate_from_library"] / share
+    simulate(kit, tmp_path, "mux_select_cycle.sp", **corner_values(corner), level="high", side=f"{vdd:g}",
+             load=f"{select_energy['lightest'] * 1e-12:.6e}",
+             rise_start=f"{CYCLE_RISE_AT:.6e}", rise_end=f"{CYCLE_RISE_AT + ramp:.6e}",
+             fall_start=f"{CYCLE_FALL_AT:.6e}", fall_end=f"{CYCLE_FALL_AT + ramp:.6e}",
+             step=f"{CYCLE_STEP:.4e}", stop=f"{CYCLE_STOP:.6e}")
+    wave = read_ascii_raw(tmp_path / "cycle.raw")
+    t, select, inner, power = wave["time"], wave["v(s)"], wave["v(xdut.sb)"], -vdd * wave["i(vdd)"]
+
+    # output holds, inner stage settled at each end of both halves
+    middle = np.searchsorted(t, 0.5 * (CYCLE_RISE_AT + ramp + CYCLE_FALL_AT))
+    assert np.max(np.abs(wave["v(x)"] - vdd)) < 0.1 * vdd
+    assert abs(inner[0] - vdd) < 0.01 * vdd
+    assert abs(inner[middle]) < 0.01 * vdd
+    assert abs(inner[-1] - vdd) < 0.01 * vdd
+
+    # leakage from the quiet power at the start, middle and end
+    rise_at = crossing(t, select, vdd / 2, True, CYCLE_RISE_AT)
+    fall_at = crossing(t, select, vdd / 2, False, CYCLE_FALL_AT)
+    rising_half = (trapezoid(t[:middle + 1], power[:middle + 1])
+                   - power[0] * (rise_at - t[0]) - power[middle] * (t[middle] - rise_at))
+    falling_half = (trapezoid(t[middle:], power[middle:])
+                    - power[middle] * (fall_at - t[middle]) - power[-1] * (t[-1] - fall_at))
+
+    # Each iptherm edge starts from DC, while the cycle's fall starts where the rise left it. net4,
+    # between P1 and P2, floats while S is high and is coupled above VDD by the rising S, so VDD
+    # gives less charge on the fall here, about 3% of the cycle below iptherm at this point.
+    item, state = select_energy["item"], select_energy["state"]
+    rise_energy = item.energy(state, slews[2], "rise") * 1e-12
+    fall_energy = item.energy(state, slews[2], "fall") * 1e-12
+    allowed = ENERGY_SHARE * (abs(rise_energy) + abs(fall_energy))
+    assert abs(rising_half - falling_half) > 2 * allowed
+    assert abs(rise_energy - rising_half) <= allowed, \
+        f"S rise: iptherm {rise_energy * 1e15:.4f} fJ, second simulation {rising_half * 1e15:.4f} fJ"
+    assert abs(fall_energy - falling_half) <= allowed, \
+        f"S fall: iptherm {fall_energy * 1e15:.4f} fJ, second simulation {falling_half * 1e15:.4f} fJ"

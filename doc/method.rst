@@ -131,12 +131,63 @@ The offsets come from ``python bench/offset.py`` on the report of ``signoff run 
 
 The energy offset is the power benches' error at their grid point, where the table holds our own run and only the decks differ (the bench's time step is finer). In the ``signoff run`` of ``bench/run.py`` at commit 04b56d9 it was 0.515% and 0.875% for sg13g2_nand2_2 and 0.238% and 0.386% for sg13g2_o21ai_1, at typ_1p20V_25C and typ_0p90V_125C.
 
+Library header
+--------------
+
+The header takes its units, thresholds, slew derate and ``default_*`` attributes from the kit's typ_1p20V_25C header, read on every run, and its nominal values and operating conditions from the corner. Each cell carries the ``cell_footprint`` that the kit gives the cell of the same name.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attributes
+     - source
+   * - units of time, voltage, current, resistance, leakage power and load; input, output and slew thresholds; ``slew_derate_from_library``
+     - kit header
+   * - ``default_max_transition``, ``default_cell_leakage_power``, ``default_fanout_load``, ``default_inout_pin_cap``, ``default_input_pin_cap``, ``default_leakage_power_density``, ``default_max_capacitance``, ``default_max_fanout``, ``default_output_pin_cap``
+     - kit header
+   * - ``nom_process``, ``nom_voltage``, ``nom_temperature``, ``voltage_map``, ``operating_conditions``, ``default_operating_conditions``
+     - the corner
+   * - ``cell_footprint``
+     - the kit's cell group
+   * - ``wire_load``, ``wire_load_selection``, ``default_wire_load``, ``default_wire_load_selection``, ``default_wire_load_area``, ``default_wire_load_capacitance``, ``default_wire_load_resistance``, ``default_wire_load_mode``
+     - not written
+
+Wire-load models are kit data, not conventions, so none is copied. Without their groups, ``default_wire_load`` and ``default_wire_load_selection`` make OpenSTA warn (1142, 1143) on every library, and the other wire-load defaults only set up those models. ``default_operating_conditions`` names the corner's own operating conditions, as finding 16 of the second round of the design review asks. The header reader stops on a kit header that lacks one of the attributes read, or that carries a ``default_*`` attribute it neither writes nor leaves out, so a new one in a kit update cannot vanish unnoticed.
+
 Default group
 -------------
 
 An arc with several side states gets a timing group per state, with ``when`` and ``sdf_cond``, and one default group without ``when``. Each of the default group's four tables holds its own maximum over the states at every point. signoff judges a default group against the range of ngspice values over the states that its ``when`` allows, and the per-table maximum lies at the top of that range.
 
+The internal_power groups follow the timing groups: one per side state with ``when``, and a default group without ``when`` beside them where the arc has more than one state. Its rise_power and fall_power hold the mean over the states at every point, not the maximum. Read table by table, each default internal_power group of a combinational cell in the kit's typ_1p20V_25C library repeats one of its own ``when`` groups: the middle one by total energy of three or five (a21oi_1 B1, a221oi_1 C1), one of the middle two of four (mux4_1 S0), and the larger of two (a22oi_1 B1, mux2_1 S, xnor2_1 A). The kit therefore writes a typical energy there, not a bound. The mean is the expected energy when the states are equally likely and does not jump where two states cross. It is linear in the state tables, so its interpolation error is no larger than theirs, which refinement already probes. A maximum would overstate the energy of every state but the largest.
+
+Input-pin energy
+----------------
+
+A pin can switch an inner stage under a side state in which the output holds, as S of sg13g2_mux2_1 does with A0 equal to A1, where it drives the inverter of Sb. The supply energy of such an edge, less leakage, is hidden power. It is written in the input pin's group as internal_power with ``when``, with rise_power and fall_power over the input transition only (one-axis template ``passive_Nx1``, after the kit's ``passive_POWER_7x1ds1``) and named by the edge of the pin. A default group with the mean over the states stands beside them, as on the output.
+
+The states are chosen by this rule:
+
+- A state of the other inputs gets a group when the output holds and at least one inner stage changes level as the pin toggles. No other state gets one.
+- An inner stage is an internal net that both a PMOS and an NMOS channel reach. Nets inside a series stack touch one channel type only and do not count.
+- The levels come from the DC runs of every input vector (``static.sp``), which save the inner nets beside the output.
+
+We follow the kit and a library engineer's usual practice here. The kit's typ_1p20V_25C library writes input-pin internal_power only on pins that drive an inner stage (the selects of mux2_1 and mux4_1, A_N of nand2b, B_N of nor2b, and the data, clock and reset pins of the latches and flip-flops), and none for a blocking state of a single-stage gate, such as A1 of a22oi_1 with A2 low. Under such a state the pin moves only gates and at most a node inside a series stack, so the supply sees little more than their coupling, and the pin's own charge comes from its driver and is already counted by the pin capacitance. Groups for every non-sensitising state would add many tables that hold little more than that. With the kit's netlists the rule gives groups on S of sg13g2_mux2_1 alone, under ``!A0&!A1`` and ``A0&A1``. xnor2_1 has no state in which a toggle leaves the output still, and the inner stage of buf_8 always switches its output.
+
+The measurement uses the transition deck and the stimulus of the timing tables: the ramp of slew / 0.6, the same step, window and rerun rules, and one thread. The output carries the cell's lightest load, and the inner nets are saved.
+
+- The output must stay within 10% of its rail throughout, or the run fails.
+- Each inner net must start within 10% of its DC level, or the run fails, and end within 1% of its new level, or the window doubles.
+- Where the switching inner net holds fewer than 8 samples between its slew thresholds, the point runs again with a finer step.
+- The energy is the supply energy over the window, less the supply leakage of the states before and after the input's 50% crossing. The charge of the input source is not counted.
+
+index_1 starts from the kit's delay template index. The midpoint of every interval is simulated and compared with the linear value, per state and edge, against 1.5% of that state's cycle (rise plus fall magnitudes) at the midpoint, as for the output's energy. A midpoint that misses joins the axis, the worst first, for at most three rounds and twelve values. A miss against 4.0% after the last round leaves the cell out of the library and prints it as a row for ``signoff/pending``.
+
+Each edge starts from the DC state of its input vector, as every table does. A node that floats inside a series stack can sit elsewhere after a real earlier edge. net4 of mux2_1, between P1 and P2, floats while S is high and is coupled above VDD by the rising S, so a following fall of S draws less from VDD than from the DC start. ``tests/test_second_simulation.py`` compares both edges of S, with A0 and A1 high at 0.174 ns, with a full cycle of S in one transient at a fixed 0.5 ps step, within 5% of the cycle. The fall there sits about 3% of the cycle below our table for that reason.
+
 Power benches
 -------------
 
-``python -m iptherm.powerbench CELL`` runs as a signoff ``[[bench]]`` at each built corner. It reads the written Liberty, builds its own decks on signoff's model header and netlist, and prints the worst error of each figure in percent. Leakage is compared state by state, capacitance (rise, fall and both ends of each range) at the point where it was taken, and internal energy per edge at one grid point and at three points between grid points (the centre of an inner cell, of the first cell and of the last cell). The ``[[spec]]`` rows hold every figure to 5%.
+``python -m iptherm.powerbench CELL`` runs as a signoff ``[[bench]]`` at each built corner. It reads the written Liberty, builds its own decks on signoff's model header and netlist, and prints the worst error of each figure in percent. Leakage is compared state by state, capacitance (rise, fall and both ends of each range) at the point where it was taken, and internal energy per edge at one grid point and at three points between grid points (the centre of an inner cell, of the first cell and of the last cell). A default internal_power group is compared at the same points with the mean of the states' runs. The ``[[spec]]`` rows hold every figure to 5%.
+
+Input-pin energy is judged at one point, the middle of the fourth interval of the pin's transition axis at the lightest load, for every state's group and the default group (``pin_energy_error_pct``, printed only for a cell that has such groups, and held by the ``mux2_1_pin_energy`` row). Before it runs, the bench requires the pin's groups to name exactly the states under which its own DC runs see an inner stage change with the output holding, so a missing or extra group fails the bench.

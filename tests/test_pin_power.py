@@ -2,7 +2,8 @@ import pytest
 
 from iptherm import nldm
 from iptherm.cells import SideState
-from iptherm.characterize import MARGIN_ENERGY_PCT, PinPower, grow_hidden, hidden_ratios
+from iptherm.characterize import ACCEPT_ENERGY_PCT, MARGIN_ENERGY_PCT, CornerRun, PinPower, grow_hidden, hidden_ratios
+from iptherm.kit import find_corner
 
 XS = [0.1, 0.3, 0.5]
 LOAD = 0.001
@@ -106,3 +107,44 @@ def test_no_growth_after_the_last_round():
     assert grow_hidden(built) is False
     assert built.xs == XS
     assert built.worst["ratio"] > 1
+
+
+# ACCEPTANCE
+class KitStub:
+    header = {"index_1": XS}
+
+    def load_index(self, cell):
+        return [LOAD, 0.01]
+
+
+def accepted(monkeypatch, share):
+    """measure_hidden on one state whose midpoint at 0.4 ns misses by share of the acceptance, with no rounds."""
+    monkeypatch.setattr(nldm, "MAX_ROUNDS", 0)
+    accept = ACCEPT_ENERGY_PCT / 100
+    energy = bent(share * accept * cycle(0.4) / (1 - share * accept), (LOW, 0.4))
+    run = CornerRun.__new__(CornerRun)
+    run.kit, run.corner, lines = KitStub(), find_corner("typ_1p20V_25C"), []
+    run.progress = lines.append
+
+    def measure(infos, items):
+        for item in items:
+            for state, x, y, edge in item.needed():
+                item.measured[(state.label, x, y, edge)] = {"energy": energy(state, x, edge) * 1e-12}
+    run.measure = measure
+    infos = {"sg13g2_mux2_1": {"inputs": ["A0", "A1", "S"], "outputs": ["X"],
+                               "hidden": {"A0": [], "A1": [], "S": [LOW]}}}
+    run.measure_hidden(infos, ["sg13g2_mux2_1"])
+    return infos["sg13g2_mux2_1"]["pin_power"], lines
+
+
+@pytest.mark.parametrize("share", [0.99, 1.01], ids=["just-inside", "just-past"])
+def test_acceptance_of_input_pin_energy(monkeypatch, share):
+    items, lines = accepted(monkeypatch, share)
+    assert [item.pin for item in items] == ["S"]
+    if share < 1:
+        assert items[0].failed == ""
+        assert lines == ["iptherm: typ_1p20V_25C: sg13g2_mux2_1 S input-pin energy 3 values after 0 rounds"]
+    else:
+        assert items[0].failed.startswith(f"input-pin energy of S under {LOW.label}, rise_power, is "
+                                          f"{1.01 * ACCEPT_ENERGY_PCT:.2f}% of the cycle off ngspice at 0.4 ns")
+        assert lines == ["iptherm: typ_1p20V_25C: sg13g2_mux2_1 S input-pin energy failed"]

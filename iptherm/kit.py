@@ -182,12 +182,13 @@ HEADER_KEYS = {
 }
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 
-# default_* attributes of the kit header that a library carries; wire-load defaults name kit
-# groups that we do not write, and default_operating_conditions is the corner's own
 DEFAULT_KEYS = (
     "default_cell_leakage_power", "default_fanout_load", "default_inout_pin_cap", "default_input_pin_cap",
     "default_leakage_power_density", "default_max_capacitance", "default_max_fanout", "default_output_pin_cap",
 )
+
+# Wire-load defaults are left out because they name kit groups that we do not write.
+# default_operating_conditions is the corner's own, and default_max_transition is read above.
 DEFAULT_SKIPPED = re.compile(r"default_(wire_load\w*|operating_conditions|max_transition)")
 
 
@@ -225,7 +226,7 @@ def read_defaults(path, head):
         except ValueError:
             raise KitError(f"{path}: {key} is {match.group(1)!r}, not a number") from None
 
-    # an attribute that is neither placed nor skipped must not vanish unseen
+    # unknown default_* attributes
     for key in re.findall(r"^\s*(default_\w+)\s*:", head, re.M):
         if key not in defaults and not DEFAULT_SKIPPED.fullmatch(key):
             raise KitError(f"{path}: header carries {key}, which iptherm neither writes nor skips")

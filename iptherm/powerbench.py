@@ -245,7 +245,6 @@ def judge(bench):
                                                    f"{where} energy {pin} when {state.when or 'always'}")
 
         # DEFAULT GROUP
-        # the mean over the side states, judged against the mean of their own runs
         if not left_out and len(bench.states[pin]) > 1:
             if (pin, "") not in power:
                 raise BenchError(f"{bench.cell}: no internal_power without when for {pin} beside its when groups")

@@ -1,5 +1,6 @@
 from . import __version__
 from .characterize import POWER_TABLES, TIMING_TABLES
+from .kit import KitError
 
 HEADER_ORDER = (
     "time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit",
@@ -37,7 +38,7 @@ class Writer:
         self.lines.append("  " * depth + text)
 
     def template_name(self, kind, xs, ys):
-        name = f"{kind}_{len(xs)}x{len(ys)}"
+        name = f"{kind}_{len(xs)}x{len(ys) if ys else 1}"
         self.templates.setdefault(name, (kind, xs, ys))
         return name
 
@@ -53,6 +54,31 @@ class Writer:
         self.put(depth + 1, ");")
         self.put(depth, "}")
 
+    def row_table(self, depth, name, kind, xs, values):
+        template = self.template_name(kind, xs, None)
+        self.put(depth, f"{name} ({template}) {{")
+        self.put(depth + 1, f'index_1 ("{numbers(xs)}");')
+        self.put(depth + 1, f'values ("{numbers(values)}");')
+        self.put(depth, "}")
+
+    def footprint(self, cell):
+        footprints = self.header["footprints"]
+        if cell not in footprints:
+            raise KitError(f"{cell} has no cell_footprint in the kit's {len(footprints)} cells")
+        return footprints[cell]
+
+    # INPUT-PIN ENERGY
+    def pin_power(self, depth, entry):
+        groups = [(state["when"], state) for state in entry["states"]] + [(None, entry["default"])]
+        for when, source in groups:
+            self.put(depth, "internal_power () {")
+            if when is not None:
+                self.put(depth + 1, f'when : "{when}";')
+            self.put(depth + 1, 'related_pg_pin : "VDD";')
+            for table in POWER_TABLES:
+                self.row_table(depth + 1, table, "passive", entry["index_1"], source[table])
+            self.put(depth, "}")
+
     # CELL
     def cell(self, result):
         name = result["cell"]
@@ -62,6 +88,7 @@ class Writer:
         states = len(result["leakage"])
         self.put(1, f"cell ({name}) {{")
         self.put(2, f"area : {number(result['area'])};")
+        self.put(2, f'cell_footprint : "{self.footprint(name)}";')
         mean = sum(entry["value"] for entry in result["leakage"]) / states
         self.put(2, f"cell_leakage_power : {number(mean)};")
         for entry in result["leakage"]:
@@ -91,6 +118,9 @@ class Writer:
             self.put(3, f"fall_capacitance : {number(fall[0])};")
             self.put(3, f"fall_capacitance_range ({number(fall[1])}, {number(fall[2])});")
             self.put(3, f"max_transition : {number(self.header['default_max_transition'])};")
+            for entry in result["pin_power"]:
+                if entry["pin"] == arc["pin"]:
+                    self.pin_power(3, entry)
             self.put(2, "}")
 
         self.put(2, f"pin ({result['output']}) {{")
@@ -121,14 +151,18 @@ class Writer:
                 for table in TIMING_TABLES:
                     self.table(4, table, "delay", xs, ys, source[table])
                 self.put(3, "}")
-            for state in arc["states"]:
+            if len(arc["states"]) > 1:
+                groups = [(state["when"], state) for state in arc["states"]] + [(None, arc["default_power"])]
+            else:
+                groups = [(None, arc["states"][0])]
+            for when, source in groups:
                 self.put(3, "internal_power () {")
                 self.put(4, f'related_pin : "{arc["pin"]}";')
-                if len(arc["states"]) > 1:
-                    self.put(4, f'when : "{state["when"]}";')
+                if when is not None:
+                    self.put(4, f'when : "{when}";')
                 self.put(4, 'related_pg_pin : "VDD";')
                 for table in POWER_TABLES:
-                    self.table(4, table, "energy", xs, ys, state[table])
+                    self.table(4, table, "energy", xs, ys, source[table])
                 self.put(3, "}")
         self.put(2, "}")
         self.put(1, "}")
@@ -154,6 +188,8 @@ class Writer:
         for key in HEADER_ORDER:
             value = self.header[key]
             self.put(1, f'{key} : "{value}";' if key in QUOTED else f"{key} : {number(value)};")
+        for key, value in self.header["defaults"].items():
+            self.put(1, f"{key} : {number(value)};")
         self.put(1, "nom_process : 1;")
         self.put(1, f"nom_voltage : {number(corner.vdd)};")
         self.put(1, f"nom_temperature : {number(corner.temp)};")
@@ -166,13 +202,15 @@ class Writer:
         self.put(1, "}")
         self.put(1, f"default_operating_conditions : {corner.name};")
         for template, (kind, xs, ys) in sorted(self.templates.items()):
-            keyword = "power_lut_template" if kind == "energy" else "lu_table_template"
-            variable_1 = "input_transition_time" if kind == "energy" else "input_net_transition"
+            keyword = "lu_table_template" if kind == "delay" else "power_lut_template"
+            variable_1 = "input_net_transition" if kind == "delay" else "input_transition_time"
             self.put(1, f"{keyword} ({template}) {{")
             self.put(2, f"variable_1 : {variable_1};")
-            self.put(2, "variable_2 : total_output_net_capacitance;")
+            if ys:
+                self.put(2, "variable_2 : total_output_net_capacitance;")
             self.put(2, f'index_1 ("{numbers(xs)}");')
-            self.put(2, f'index_2 ("{numbers(ys)}");')
+            if ys:
+                self.put(2, f'index_2 ("{numbers(ys)}");')
             self.put(1, "}")
         self.lines.extend(cells)
         self.put(0, "}")

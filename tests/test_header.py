@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from iptherm.kit import find_corner
+from iptherm.kit import DEFAULT_KEYS, KitError, find_corner, read_header
 from iptherm.liberty import write_library
 
 CORNER = "typ_0p90V_125C"
@@ -87,7 +87,8 @@ def inverter():
            "fall_capacitance": [0.0029, 0.0029, 0.0029]}
     return {"cell": "sg13g2_inv_1", "corner": CORNER, "vdd": 0.9, "inputs": ["A"], "output": "Y",
             "function": "!A", "area": 5.4432, "max_capacitance": 0.05,
-            "leakage": [{"when": "!A", "value": 10.0}, {"when": "A", "value": 30.0}], "arcs": [arc]}
+            "leakage": [{"when": "!A", "value": 10.0}, {"when": "A", "value": 30.0}], "arcs": [arc],
+            "pin_power": []}
 
 
 @pytest.fixture
@@ -177,3 +178,155 @@ def test_one_cell_body(tmp_path, header):
     templates = subgroups(body, "lu_table_template")
     assert list(templates) == [("delay_2x2",)]
     assert templates[("delay_2x2",)][0]["variable_1"] == "input_net_transition"
+
+
+# DEFAULT ATTRIBUTES
+def test_kit_header_defaults(header):
+    assert list(header["defaults"]) == list(DEFAULT_KEYS)
+    assert header["defaults"]["default_max_fanout"] == 8.0
+    assert header["defaults"]["default_input_pin_cap"] == 0.006
+    assert not any(key.startswith("default_wire_load") for key in header["defaults"])
+
+
+@pytest.mark.parametrize("which", ["header", "distinct"])
+def test_defaults_written(tmp_path, header, which):
+    if which == "distinct":
+        # every value different, so a swapped key shows
+        header = dict(header, defaults={key: 0.125 * (number + 1) for number, key in enumerate(DEFAULT_KEYS)})
+    _, body = written(tmp_path, header, [inverter()])
+    simple = body[0]
+    for key, value in header["defaults"].items():
+        assert float(simple[key]) == value, key
+    assert sorted(key for key in simple if key.startswith("default_")) == \
+        sorted(list(DEFAULT_KEYS) + ["default_max_transition", "default_operating_conditions"])
+    assert simple["default_operating_conditions"] == CORNER
+
+
+def kit_text(kit):
+    return kit.liberty("typ_1p20V_25C").read_text()
+
+
+def edited_header(tmp_path, text, old, new):
+    assert text.count(old) == 1, old
+    path = tmp_path / "kit.lib"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("  default_fanout_load : 1;\n", "", "header has no default_fanout_load"),
+    ("  default_max_fanout : 8;\n", "  default_max_fanout : eight;\n", "default_max_fanout is 'eight', not a number"),
+    ("  default_max_fanout : 8;\n", "  default_max_fanout : 8;\n  default_max_density : 1;\n",
+     "carries default_max_density, which iptherm neither writes nor skips"),
+], ids=["missing", "not-a-number", "unknown"])
+def test_garbled_defaults(kit, tmp_path, old, new, message):
+    with pytest.raises(KitError, match=message):
+        read_header(edited_header(tmp_path, kit_text(kit), old, new))
+
+
+def test_wire_load_defaults_skipped(kit, tmp_path):
+    text = kit_text(kit)
+    assert 'default_wire_load : "1k";' in text and "default_wire_load_mode" in text
+    header = read_header(edited_header(tmp_path, text, '  default_wire_load : "1k";\n', ""))
+    assert header["defaults"] == read_header(kit.liberty("typ_1p20V_25C"))["defaults"]
+
+
+# FOOTPRINTS
+def test_footprint_written(tmp_path, header):
+    assert header["footprints"]["sg13g2_mux2_1"] == "mux2"
+    _, body = written(tmp_path, header, [inverter()])
+    assert subgroups(body, "cell")[("sg13g2_inv_1",)][0]["cell_footprint"] == "inv"
+
+
+def test_footprint_missing_from_the_kit(kit, tmp_path):
+    with pytest.raises(KitError, match="cell sg13g2_mux2_1 has no cell_footprint"):
+        read_header(edited_header(tmp_path, kit_text(kit), 'cell_footprint : "mux2";\n    cell_leakage_power : 246',
+                                  "cell_leakage_power : 246"))
+
+
+def test_footprint_of_a_cell_the_kit_lacks(tmp_path, header):
+    header = dict(header, footprints={"sg13g2_nand2_2": "nand2"})
+    with pytest.raises(KitError, match="sg13g2_inv_1 has no cell_footprint"):
+        written(tmp_path, header, [inverter()])
+
+
+# INTERNAL POWER GROUPS
+def power_groups(pin_body, related=None):
+    return [inner for name, _, inner in pin_body[2]
+            if name == "internal_power" and (related is None or inner[0].get("related_pin") == related)]
+
+
+def values_of(group, name):
+    tables = {kind: inner for kind, _, inner in group[2]}
+    return [[float(v) for v in row.split(",")] for row in tables[name][1]["values"][0]]
+
+
+def two_state_cell():
+    """An xnor2_1 whose A arc has two side states, each with its own energy."""
+    cell = inverter()
+    cell.update(cell="sg13g2_xnor2_1", inputs=["A", "B"], function="!(A^B)")
+    arc = cell["arcs"][0]
+    low = dict(arc["states"][0], when="!B", sdf_cond="B == 1'b0", sense=-1, label="B0")
+    high = dict(arc["states"][0], when="B", sdf_cond="B == 1'b1", sense=1, label="B1",
+                rise_power=table(0.007), fall_power=table(0.003))
+    arc.update(states=[low, high], timing_sense="non_unate",
+               default_power={"rise_power": table(0.006), "fall_power": table(0.002)})
+    return cell
+
+
+def test_default_power_group_beside_the_when_groups(tmp_path, header):
+    _, body = written(tmp_path, header, [two_state_cell()])
+    output = subgroups(subgroups(body, "cell")[("sg13g2_xnor2_1",)], "pin")[("Y",)]
+    groups = power_groups(output, "A")
+    assert [group[0].get("when") for group in groups] == ["!B", "B", None]
+    for group, base in zip(groups, (0.005, 0.007, 0.006)):
+        assert values_of(group, "rise_power") == [pytest.approx(row) for row in table(base)]
+    assert values_of(groups[2], "fall_power") == [pytest.approx(row) for row in table(0.002)]
+
+
+def test_one_state_arc_has_one_power_group(tmp_path, header):
+    _, body = written(tmp_path, header, [inverter()])
+    output = subgroups(subgroups(body, "cell")[("sg13g2_inv_1",)], "pin")[("Y",)]
+    groups = power_groups(output, "A")
+    assert len(groups) == 1 and "when" not in groups[0][0]
+    assert values_of(groups[0], "rise_power") == [pytest.approx(row) for row in table(0.005)]
+
+
+def mux_cell():
+    """A mux2_1 whose S pin toggles an inner stage with the output holding under two states."""
+    cell = inverter()
+    cell.update(cell="sg13g2_mux2_1", inputs=["A0", "A1", "S"], output="X", function="(!S&A0)|(S&A1)")
+    cell["arcs"] = [dict(cell["arcs"][0], pin=pin) for pin in ("A0", "A1", "S")]
+    xs = [0.0186, 0.1, 0.3294]
+    cell["pin_power"] = [{
+        "pin": "S", "index_1": xs, "rounds": 0, "worst_probe": {"ratio": 0.1},
+        "states": [{"when": "!A0&!A1", "label": "A00_A10", "rise_power": [-0.001, 0.0, 0.002],
+                    "fall_power": [0.007, 0.0072, 0.0075]},
+                   {"when": "A0&A1", "label": "A01_A11", "rise_power": [-0.0005, 0.0004, 0.0024],
+                    "fall_power": [0.0074, 0.0073, 0.0077]}],
+        "default": {"rise_power": [-0.00075, 0.0002, 0.0022], "fall_power": [0.0072, 0.00725, 0.0076]}}]
+    return cell
+
+
+def test_input_pin_power_groups(tmp_path, header):
+    _, body = written(tmp_path, header, [mux_cell()])
+    pins = subgroups(subgroups(body, "cell")[("sg13g2_mux2_1",)], "pin")
+    assert power_groups(pins[("A0",)]) == [] and power_groups(pins[("A1",)]) == []
+
+    groups = power_groups(pins[("S",)])
+    assert [group[0].get("when") for group in groups] == ["!A0&!A1", "A0&A1", None]
+    assert all("related_pin" not in group[0] and group[0]["related_pg_pin"] == "VDD" for group in groups)
+    expected = mux_cell()["pin_power"][0]
+    for group, source in zip(groups, expected["states"] + [expected["default"]]):
+        for name in ("rise_power", "fall_power"):
+            tables = {kind: (args, inner) for kind, args, inner in group[2]}
+            args, inner = tables[name]
+            assert args == ["passive_3x1"]
+            assert "index_2" not in inner[1]
+            assert [float(v) for v in inner[1]["index_1"][0][0].split(",")] == expected["index_1"]
+            assert values_of(group, name) == [pytest.approx(source[name], abs=1e-12)]
+
+    templates = subgroups(body, "power_lut_template")
+    passive = templates[("passive_3x1",)][0]
+    assert passive["variable_1"] == "input_transition_time" and "variable_2" not in passive
+    assert [float(v) for v in templates[("passive_3x1",)][1]["index_1"][0][0].split(",")] == expected["index_1"]

@@ -50,7 +50,7 @@ def bowed(x, y):
 def two_input_run(tmp_path, monkeypatch, delay_of_pin):
     """A two-input cell whose arcs are measured from functions of slew and load, one per pin."""
     info = {"subckt": type("Subckt", (), {"name": "sg13g2_nand2_2"})(), "inputs": ["A", "B"], "outputs": ["Y"],
-            "arcs": {"A": [STATE], "B": [STATE]}, "function": "!(A&B)",
+            "arcs": {"A": [STATE], "B": [STATE]}, "hidden": {"A": [], "B": []}, "function": "!(A&B)",
             "leakage": {(0, 0): 1e-12, (0, 1): 1e-12, (1, 0): 1e-12, (1, 1): 2e-12}}
     monkeypatch.setattr(CornerRun, "analyse", lambda self, names: {"sg13g2_nand2_2": info})
 

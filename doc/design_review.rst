@@ -1,7 +1,7 @@
 Design review
 =============
 
-Rows 1 to 13 are the findings of the design review held on the plan before any design work, each fixed in the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names its key in ``signoff/pending``. Rows A to E were found later, while building step 1 and in a second reading of the plan. Row F changed the transition deck in step 3, and rows G to J are the findings of the review of that change, by short ngspice probes against a deck with a ten times finer step. Row K changed the refinement rule when the twelve corners were built, and rows L and M are the findings of its review, on synthetic arcs through ``probe_ratios`` and a replay of the 192 released arcs.
+Rows 1 to 13 are the findings of the design review held on the plan before any design work, each fixed in the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names its key in ``signoff/pending``. Rows A to E were found later, while building step 1 and in a second reading of the plan. Row F changed the transition deck in step 3, and rows G to J are the findings of the review of that change, by short ngspice probes against a deck with a ten times finer step. Row K changed the refinement rule when the twelve corners were built, and rows L and M are the findings of its review, on synthetic arcs through ``probe_ratios`` and a replay of the 192 released arcs. Rows N and O were found by running the release as its users would, with a small design mapped by Yosys and timed by OpenSTA and the libraries set beside the kit's attribute by attribute.
 
 .. list-table::
    :header-rows: 1
@@ -135,10 +135,20 @@ Rows 1 to 13 are the findings of the design review held on the plan before any d
    * - L
      - The halving rule bets on errors falling with the square of the spacing and ranks intervals by the margin ratio, which each table kind turns into a different acceptance. On a synthetic arc with four fast intervals bowed to a margin ratio of 3 and a kink inside [1.263, 2.5074] ns, it spends the room on the kink, and the arc is left out at an acceptance ratio of 1.295 where midpoints alone give 0.324. A replay of the 192 released arcs of lib/ at commit 8f9fb6f on their own tables, by a one-off script that is not committed, found no such arc.
      - medium
-     - Not fixed. The proposed fix halves towards the acceptance ratio first and falls back to one midpoint per failing interval where that cannot fit the cap.
-     - ``tests/test_refine.py``, a listed miss (expected to fail) until the fix lands.
+     - Fixed by the rounds past the cap (row N). The normal rounds still leave the two bowed intervals at an acceptance ratio of 1.295, and the first round past the cap halves exactly those two, so the arc passes.
+     - ``tests/test_refine.py`` (``test_kink_does_not_starve_the_other_intervals``, a listed miss until this fix).
    * - M
      - A halving line was computed as low + (high - low) / 2, which differs in the last bit from the probe 0.5 (low + high) that it replaces (0.057600000000000005 against 0.0576), so that column was measured again. Values are unaffected.
      - low
      - Lines are built from repeated 0.5 (a + b), as the probes are.
      - ``tests/test_nldm.py`` (an added midpoint equals the probe exactly).
+   * - N
+     - An arc left out while its cell stays. lib/ at commit 8f9fb6f held seven arcs left out at the cap of twelve values (nand2_2 A at four corners, o21ai_1 A2 at two, xnor2_1 B at fast_1p32V_125C), all where the input is slowest and the load smallest. Yosys still maps onto such a pin, and OpenSTA then drops every path through it without a warning: a small adder mapped on those libraries reported "No paths found" from b[0] to carry_out at typ_1p50V_25C and fast_1p32V_125C. With several libraries in one session the first one read sets the arcs of every corner. inv_1 A at sf, 1.10 V, 25 C missed the same way (cell_rise 6.4% off at 2.507 ns and 2.4 fF).
+     - high
+     - An arc that would be left out after the normal rounds goes past the cap: up to three more rounds of its own and twenty values per axis, where only the probes that miss the acceptance split their intervals. An arc that misses even then takes its whole cell out of that corner's library. The cell stands in ``signoff/pending`` as ``iptherm:liberty:CELL/CORNER/present`` with its measured error, the library's ``comment`` names it, and the Liberty writer refuses a cell with an arc left out. In the release at commit fb98835 the seven arcs above went past the cap, each by one round and one value, and no cell was left out. They ran 736 more transients, 0.21% of the release.
+     - ``tests/test_left_out.py`` (the whole cell goes, the row and the comment); ``tests/test_refine.py`` (past the cap, in both limits); ``tests/test_past_cap_cases.py`` (nand2_2 A at fast_1p32V_125C and inv_1 A at sf, 1.10 V, 25 C run in ngspice and ship); ``tests/test_release_arcs.py`` (every input of every committed library has its arc); the cost in ``reports/bench.md``, section "Past the cap".
+   * - O
+     - The kit header's ``default_*`` attributes (finding 16 of the second round of the design review). Copied whole, ``default_wire_load`` "1k" and ``default_wire_load_selection`` "4_metls_routing" name groups that our libraries do not have, and OpenSTA warns (1142, 1143) on every library, which signoff liberty fails. Left out altogether, a tool that reads ``default_max_fanout`` or ``default_input_pin_cap`` finds nothing.
+     - medium
+     - The header carries the kit's other ``default_*`` attributes, read as the units are, and leaves out the wire-load ones, which are kit data and have no groups here. ``default_operating_conditions`` names our own corner. The reader fails on an unknown ``default_*`` attribute, so a new one in a later kit cannot slip through.
+     - ``tests/test_header.py`` (defaults read and written, wire-load ones skipped, garbled values fail); signoff liberty on all twelve libraries in the ``signoff run`` of ``.ci/run``.

@@ -1,6 +1,6 @@
 # iptherm
 
-iptherm characterises IHP SG13G2 standard cells at supply and temperature corners that the kit does not ship. It runs ngspice in batch on the kit's own cell netlists and device models, measures the raw files with NumPy, and writes NLDM Liberty that OpenSTA and Yosys read. The units, thresholds, slew derate and index grids come from the kit's shipped typ_1p20V_25C header; every table value comes from our own runs.
+iptherm characterises IHP SG13G2 standard cells at supply and temperature corners that the kit does not ship. It runs ngspice in batch on the kit's own cell netlists and device models, measures the raw files with NumPy, and writes NLDM Liberty that OpenSTA and Yosys read. The units, thresholds, slew derate, `default_*` attributes (but the wire-load ones), footprints and starting index grids come from the kit's shipped typ_1p20V_25C library. Every table value comes from our own runs.
 
 A device study fits the threshold voltage and effective mobility of the kit's sg13_lv_nmos and sg13_lv_pmos against temperature, and finds the ZTC gate voltage of each channel length (reports/device.md).
 
@@ -13,7 +13,7 @@ Build steps 1 to 3 and the device study are in place. The seven cells of the rel
 | typ_1p20V_25C, typ_0p90V_125C, slow_1p08V_m40C | `build/lib` | `make all`, afresh on every CI run |
 | all twelve | `lib/` (committed) | `make release`, whose run line heads each file |
 
-`signoff run` judges all twelve corners on every landing: the three fresh libraries and the nine committed ones. Its `[[rebuilt]]` entries hold the committed libraries of the three sampled corners to the fresh ones within 1%. `lib/misses.json` records the arcs that the release left out, each of which stands in `signoff/pending` with its measured error. `python bench/ci.py` runs `.ci/run` on a fresh clone of HEAD with an empty HOME and `taskset -c 0,1`, and writes its wall time by phase into "CI time, measured" in `reports/bench.md`; that section names the commit it ran. At commit aaa5d56 the run took 2,035 s (33.9 minutes): setup and tests 1.2, typ_1p20V_25C 8.1, typ_0p90V_125C 9.0, slow_1p08V_m40C 8.9, and the device study with `signoff run` 6.7. `make release` runs four corners side by side with two workers each (`RELEASE_JOBS`, `RELEASE_WORKERS`), resumes from `build/release/cache` after an interruption, and writes the same libraries apart from their run line.
+`signoff run` judges all twelve corners on every landing: the three fresh libraries and the nine committed ones. Its `[[rebuilt]]` entries hold the committed libraries of the three sampled corners to the fresh ones within 1%. `lib/misses.json` records the cells that the release left out, each of which stands in `signoff/pending` with its measured error. `python bench/ci.py` runs `.ci/run` on a fresh clone of HEAD with an empty HOME and `taskset -c 0,1`, and writes its wall time by phase into "CI time, measured" in `reports/bench.md`; that section names the commit it ran. At commit aaa5d56 the run took 2,035 s (33.9 minutes): setup and tests 1.2, typ_1p20V_25C 8.1, typ_0p90V_125C 9.0, slow_1p08V_m40C 8.9, and the device study with `signoff run` 6.7. `make release` runs four corners side by side with two workers each (`RELEASE_JOBS`, `RELEASE_WORKERS`), resumes from `build/release/cache` after an interruption, and writes the same libraries apart from their run line.
 
 ## Fresh machine
 
@@ -54,7 +54,7 @@ Both create `.venv` in the checkout on first use and install the packages that `
 | `--lib` | folder for the library; default `build/lib` |
 | `--command`, `--commit` | what the library's run line names; default this command and the checkout's commit |
 
-After `pip install .` the same command is `iptherm characterize`. A line per finished arc, with the counts done and left, goes to stderr. A library goes to `build/lib/iptherm_sg13g2_<corner>.lib`. Results per cell are kept in `build/results/<corner>` and merged, so a corner can be built one cell at a time. A table that still misses after refinement is left out and printed as a row for `signoff/pending`, with its measured error.
+After `pip install .` the same command is `iptherm characterize`. A line per finished arc, with the counts done and left, goes to stderr. A library goes to `build/lib/iptherm_sg13g2_<corner>.lib`. Results per cell are kept in `build/results/<corner>` and merged, so a corner can be built one cell at a time. An arc that still misses after refinement, even past the grid cap, takes its whole cell out of that corner's library, because OpenSTA drops the paths through an input that has no arc without a warning. The cell is printed as a row for `signoff/pending` (`iptherm:liberty:CELL/CORNER/present`) with its measured error, and the library's `comment` names it.
 
 The following are refused with one line on stderr before anything runs:
 - a supply that is not a positive number, or a temperature that is not a number
@@ -65,10 +65,10 @@ A temperature outside -40 to 125 C, or a supply above 1.65 V, is flagged as mode
 
 | exit status | meaning |
 |---|---|
-| 0 | every cell and arc asked for is in the library |
+| 0 | every cell asked for is in the library |
 | 1 | refused input, a run that could not finish, or a run that left no cell; nothing is judged |
 | 2 | bad options (argparse) |
-| 3 | the library is written, but a cell or arc asked for is left out |
+| 3 | the library is written, but a cell asked for is left out |
 
 `make libs`, `make device` and `make all` accept status 3 only when `python -m iptherm.pending`, run once at the end, finds every miss listed in `signoff/pending`.
 

@@ -97,19 +97,22 @@ def side_states(inputs, table):
     table maps a tuple of input values (port order) to the output value.
     """
     arcs = {}
-    for position, pin in enumerate(inputs):
-        others = [name for name in inputs if name != pin]
-        states = []
-        for bits in itertools.product((0, 1), repeat=len(others)):
-            low = list(bits)
-            low.insert(position, 0)
-            high = list(bits)
-            high.insert(position, 1)
-            out_low, out_high = table[tuple(low)], table[tuple(high)]
-            if out_low != out_high:
-                states.append(SideState(pin, tuple(zip(others, bits)), 1 if out_high else -1))
-        arcs[pin] = states
+    for pin in inputs:
+        arcs[pin] = [SideState(pin, values, 1 if table[high] else -1)
+                     for values, low, high in toggles(inputs, pin) if table[low] != table[high]]
     return arcs
+
+
+def toggles(inputs, pin):
+    """Each assignment of the other inputs, with the input vectors of pin low and high under it."""
+    position = inputs.index(pin)
+    others = [name for name in inputs if name != pin]
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        low = list(bits)
+        low.insert(position, 0)
+        high = list(bits)
+        high.insert(position, 1)
+        yield tuple(zip(others, bits)), tuple(low), tuple(high)
 
 
 def stage_nets(subckt):
@@ -135,18 +138,9 @@ def hidden_states(inputs, table, stages):
     the inner stage nets.
     """
     hidden = {}
-    for position, pin in enumerate(inputs):
-        others = [name for name in inputs if name != pin]
-        states = []
-        for bits in itertools.product((0, 1), repeat=len(others)):
-            low = list(bits)
-            low.insert(position, 0)
-            high = list(bits)
-            high.insert(position, 1)
-            low, high = tuple(low), tuple(high)
-            if table[low] == table[high] and stages[low] != stages[high]:
-                states.append(SideState(pin, tuple(zip(others, bits)), 0))
-        hidden[pin] = states
+    for pin in inputs:
+        hidden[pin] = [SideState(pin, values, 0) for values, low, high in toggles(inputs, pin)
+                       if table[low] == table[high] and stages[low] != stages[high]]
     return hidden
 
 

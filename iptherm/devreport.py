@@ -544,7 +544,7 @@ def hand_section(studies):
         "pmos_mobility_op.",
         "",
         table(["process", "type", "abs Vgs (V)", "abs Vt (V)", "abs Vds (V)", "abs Id (A)", "Cox AC (fF/um2)",
-               "mobility by hand (cm2/Vs)", "mobility of the study (cm2/Vs)", "difference (%)"], point_rows),
+               "mobility from the operating point (cm2/Vs)", "mobility of the study (cm2/Vs)", "difference (%)"], point_rows),
         "",
         "### Gate capacitance from the model card",
         "",

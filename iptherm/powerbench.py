@@ -211,30 +211,24 @@ def judge(bench):
     x_cap, y_cap = kit.header["index_1"][1], kit.load_index(bench.cell)[0]
     worst_cap = (0.0, "")
     worst_energy = {"grid": (0.0, ""), "between": (0.0, "")}
-    present = [pin for pin in bench.inputs if pin in timing]
-    if not present:
-        raise BenchError(f"{bench.cell}: no arc in the library")
+    # a cell ships whole, because OpenSTA drops the paths through an input with no arc unwarned
+    missing = [pin for pin in bench.inputs if pin not in timing]
+    if missing:
+        raise BenchError(f"{bench.cell}: no arc from {' '.join(missing)} in the library; the cell must ship whole")
     for pin in bench.inputs:
         pin_group = bench.group.one("pin", pin)
         captured = {"rise": [], "fall": []}
-
-        # an arc left out of the library keeps its pin capacitance, which is still judged
-        left_out = pin not in timing and not any(related == pin for related, _ in power)
-        if left_out:
-            notes.append(f"{pin}: its arc is left out of the library, so only its capacitance is judged")
         measured_places = []
         for state in bench.states[pin]:
             points = [(x_cap, y_cap, "rise"), (x_cap, y_cap, "fall")]
-            places = []
-            if not left_out:
-                tables = energy_tables(pin, state)
-                xs, ys, _ = tables["rise_power"]
-                places = [("grid", xs[2], ys[2]),
-                          ("between", 0.5 * (xs[3] + xs[4]), 0.5 * (ys[3] + ys[4])),
-                          ("between", 0.5 * (xs[-2] + xs[-1]), 0.5 * (ys[-2] + ys[-1])),
-                          ("between", 0.5 * (xs[0] + xs[1]), 0.5 * (ys[0] + ys[1]))]
+            tables = energy_tables(pin, state)
+            xs, ys, _ = tables["rise_power"]
+            places = [("grid", xs[2], ys[2]),
+                      ("between", 0.5 * (xs[3] + xs[4]), 0.5 * (ys[3] + ys[4])),
+                      ("between", 0.5 * (xs[-2] + xs[-1]), 0.5 * (ys[-2] + ys[-1])),
+                      ("between", 0.5 * (xs[0] + xs[1]), 0.5 * (ys[0] + ys[1]))]
             points += [(x, y, edge) for _, x, y in places for edge in ("rise", "fall")]
-            results = bench.transitions(pin, state, points, static, estimator(present[0] if left_out else pin))
+            results = bench.transitions(pin, state, points, static, estimator(pin))
             captured["rise"].append(results[0]["capacitance"] * 1e12)
             captured["fall"].append(results[1]["capacitance"] * 1e12)
             for number, (where, x, y) in enumerate(places):
@@ -245,7 +239,7 @@ def judge(bench):
                                                    f"{where} energy {pin} when {state.when or 'always'}")
 
         # DEFAULT GROUP
-        if not left_out and len(bench.states[pin]) > 1:
+        if len(bench.states[pin]) > 1:
             if (pin, "") not in power:
                 raise BenchError(f"{bench.cell}: no internal_power without when for {pin} beside its when groups")
             tables = {name: libread.table(power[(pin, "")].one(name)) for name in ("rise_power", "fall_power")}
@@ -275,7 +269,7 @@ def judge(bench):
     figures["energy_between_error_pct"] = worst_energy["between"][0]
     notes += [worst_cap[1], worst_energy["grid"][1], worst_energy["between"][1]]
 
-    worst_pin = pin_energy(bench, static, lambda pin: estimator(pin if pin in timing else present[0]))
+    worst_pin = pin_energy(bench, static, estimator)
     if worst_pin:
         figures["pin_energy_error_pct"] = worst_pin[0]
         notes.append(worst_pin[1])

@@ -236,14 +236,12 @@ def without_arc(text, pin):
     return "".join(out)
 
 
-def test_left_out_arc_judges_only_capacitance(signoff):
+def test_input_without_its_arc_fails(signoff):
     text = without_arc(SAMPLE.read_text(), "A")
     assert 'related_pin : "A"' not in text and 'related_pin : "B"' in text
     run = bench(signoff, text=text)
-    found = figures(run)
-    assert "# A: its arc is left out of the library, so only its capacitance is judged" in run.stdout
-    assert all(value <= LIMIT for value in found.values())
-    assert not re.search(r"energy A when", run.stdout)
+    assert run.returncode == 1
+    assert "no arc from A in the library; the cell must ship whole" in run.stderr
 
 
 # MUX2_1 SAMPLE

@@ -498,12 +498,12 @@ def hand_checks(study):
         point = study.mobility_op[kind]
         length = point["length_um"]
         cox = study.cox[kind]
-        by_hand = point_mobility(point["current_a"], point["gate_v"], point["vt_v"], point["vds_v"], cox,
+        from_point = point_mobility(point["current_a"], point["gate_v"], point["vt_v"], point["vds_v"], cox,
                                  WIDTH_UM, length)
         extracted = study.mobility[(kind, length, T0_C)]
         checks[f"{kind}_mobility_op"] = {**point, "width_um": WIDTH_UM, "cox_f_per_m2": cox,
-                                         "extracted_cm2": extracted * 1e4, "hand_cm2": by_hand * 1e4,
-                                         "error_pct": percent(extracted, by_hand)}
+                                         "extracted_cm2": extracted * 1e4, "hand_cm2": from_point * 1e4,
+                                         "error_pct": percent(extracted, from_point)}
     return checks
 
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Rows 1 to 13 are the findings of the design review held on the plan before any design work, each fixed in the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names its key in ``signoff/pending``. Rows A to E were found later, while building step 1 and in a second reading of the plan. Row F changed the transition deck in step 3, and rows G to J are the findings of the review of that change, by short ngspice probes against a deck with a ten times finer step. Row K changed the refinement rule when the twelve corners were built, and rows L and M are the findings of its review, on synthetic arcs through ``probe_ratios`` and a replay of the 192 released arcs. Rows N and O were found by running the release as its users would, with a small design mapped by Yosys and timed by OpenSTA and the libraries set beside the kit's attribute by attribute.
+Rows 1 to 13 are the findings of the design review held on the plan before any design work, each fixed in the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names its key in ``signoff/pending``. Rows A to E were found later, while building step 1 and in a second reading of the plan. Row F changed the transition deck in step 3, and rows G to J are the findings of the review of that change, by short ngspice probes against a deck with a ten times finer step. Row K changed the refinement rule when the twelve corners were built, and rows L and M are the findings of its review, on synthetic arcs through ``probe_ratios`` and a replay of the 192 released arcs. Rows N and O were found by running the release as its users would, with a small design mapped by Yosys and timed by OpenSTA and the libraries set beside the kit's attribute by attribute. Rows P to R were found by running ``iptherm characterize`` on a fresh clone at commit 06807d1 as a new user would, with bad input, kit copies that each differ in one file, and interrupted runs.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,18 @@ Rows 1 to 13 are the findings of the design review held on the plan before any d
      - medium
      - The header carries the kit's other ``default_*`` attributes, read as the units are, and leaves out the wire-load ones, which are kit data and have no groups here. ``default_operating_conditions`` names our own corner. The reader fails on an unknown ``default_*`` attribute, so a new one in a later kit cannot slip through.
      - ``tests/test_header.py`` (defaults read and written, wire-load ones skipped, garbled values fail); signoff liberty on all twelve libraries in the ``signoff run`` of ``.ci/run``.
+   * - P
+     - Stale cell. sg13g2_inv_1 was run at a new corner into a build folder, then again into the same folder from a kit copy whose Verilog model of inv_1 reads ``buf`` for ``not``. The second run listed inv_1 as left out and exited 3, yet its library held inv_1 from the first run, and its comment read "cells sg13g2_inv_1; left out: sg13g2_inv_1".
+     - high
+     - A cell that fails in the cell analysis loses its earlier result, as one that fails later already did, and the command merges no cell that the run lists as failed. Each result carries a digest of the kit files (models, netlist, ``.spiceinit``, OSDI files, Verilog, primitives, LEF, reference Liberty and the ngspice version). An earlier result of another digest is run again and never merged. A run that leaves no cell removes the corner's earlier library.
+     - ``tests/test_stale_results.py`` (the case above end to end, on a kit copy of hard links under the test's folder); ``tests/test_cli.py`` (an earlier result of another process, supply, temperature or digest runs again; a failed cell never reaches the library).
+   * - Q
+     - Merged supply. Corner names rounded the supply to 10 mV, so ``--vdd 1.651`` used the results folder of ``--vdd 1.65``. Its library (nom_voltage 1.651, flagged as above the kit's supplies) held an inv_1 made at 1.65 V, whose result was not flagged.
+     - high
+     - A corner is named with as many digits as its supply and temperature need (typ_1p651V_25C), and the Liberty writer refuses a result whose process, supply or temperature differ from the library's.
+     - ``tests/test_stale_results.py`` (1.65 V and 1.651 V into one build folder, end to end); ``tests/test_cli.py`` (corner names); ``tests/test_header.py`` (a result of another corner is refused).
+   * - R
+     - The library was written with ``Path.write_text``, while results and cache entries go through a temporary file, so a run killed while writing could leave half a library.
+     - medium
+     - The library goes through the same atomic write.
+     - ``tests/test_header.py`` (a write stopped before its rename leaves the earlier library and no temporary file).

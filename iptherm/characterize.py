@@ -506,6 +506,7 @@ class CornerRun:
             if "failed" in info:
                 misses.append({"kind": "cell", "cell": name, "corner": self.corner.name,
                                "reason": info["failed"]})
+                self.drop_results(name)
         names = [name for name in self.cells if "failed" not in infos[name]]
         arcs = []
         for name in names:
@@ -527,7 +528,7 @@ class CornerRun:
             if failed:
                 misses.append({"kind": "cell", "cell": name, "corner": self.corner.name,
                                "reason": failed[0].failed})
-                path.unlink(missing_ok=True)
+                self.drop_results(name)
                 continue
             result = self.cell_result(infos[name])
             missed = [arc for arc in result["arcs"] if arc.get("left_out")]
@@ -543,6 +544,11 @@ class CornerRun:
             kept_aside.unlink(missing_ok=True)
             write_atomic(path, json.dumps(result, indent=1))
         return misses
+
+    def drop_results(self, name):
+        """An earlier result of a cell that failed now must not reach the library."""
+        for path in (self.results_root / f"{name}.json", self.results_root / f"{name}.left_out.json"):
+            path.unlink(missing_ok=True)
 
     def cell_result(self, info):
         vdd = self.corner.vdd
@@ -584,8 +590,8 @@ class CornerRun:
         for key, value in info["leakage"].items():
             when = "&".join(n if v else f"!{n}" for n, v in zip(info["inputs"], key))
             leakage.append({"when": when, "value": value * 1e12})
-        return {"cell": info["subckt"].name, "corner": self.corner.name, "vdd": vdd,
-                "temp": self.corner.temp, "model_extrapolation": self.corner.extrapolation_flag,
+        return {"cell": info["subckt"].name, "corner": self.corner.name, "process": self.corner.process,
+                "vdd": vdd, "temp": self.corner.temp, "kit_digest": self.engine.kit_digest, "model_extrapolation": self.corner.extrapolation_flag,
                 "inputs": info["inputs"], "output": info["outputs"][0],
                 "function": info["function"], "area": self.kit.area(info["subckt"].name),
                 "max_capacitance": ys0[-1], "leakage": leakage, "arcs": arcs_out, "pin_power": pin_power}

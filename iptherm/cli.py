@@ -2,6 +2,7 @@ import argparse
 import datetime
 import json
 import math
+import signal
 import subprocess
 import sys
 import tempfile
@@ -23,6 +24,22 @@ ABSOLUTE_ZERO_C = -273.15
 
 class UsageError(RuntimeError):
     pass
+
+
+class Stopped(BaseException):
+    """SIGTERM, raised in the main process as Ctrl-C raises KeyboardInterrupt."""
+
+    def __init__(self, signum):
+        super().__init__(signum)
+        self.signum = signum
+
+
+def raise_stopped(signum, frame):
+    raise Stopped(signum)
+
+
+def cache_count(build):
+    return sum(1 for _ in (Path(build) / "cache").glob("*/*.json"))
 
 
 # CORNER FROM THE OPTIONS
@@ -110,8 +127,42 @@ def read_json(path):
 
 
 # CHARACTERIZE
+def corner_words(corner):
+    """Supply and temperature of the corner, and why it is flagged where it lies outside the models' range."""
+    words = f"the corner is process {corner.process} at {corner.vdd:g} V and {corner.temp:g} C"
+    if corner.extrapolated:
+        words += f", outside the models' range because {' and '.join(corner.extrapolation_reasons)}"
+    return words
+
+
+def made_here(result, corner, digest):
+    """Where an earlier result was made at other settings or from other kit files, else empty."""
+    settings = [("process", corner.process), ("vdd", corner.vdd), ("temp", corner.temp)]
+    other = [f"{key} {result.get(key)!r}" for key, value in settings if result.get(key) != value]
+    if result.get("kit_digest") != digest:
+        other.append("other kit files" if result.get("kit_digest") else "no kit digest")
+    return ", ".join(other)
+
+
+def earlier_results(folder, names, corner, digest):
+    """Earlier results in folder of the cells named, and the cells whose result must be run again."""
+    found, again = {}, {}
+    for name in names:
+        path = folder / f"{name}.json"
+        if not path.exists():
+            continue
+        result = read_json(path)
+        other = made_here(result, corner, digest)
+        if other:
+            again[name] = other
+        else:
+            found[name] = result
+    return found, again
+
+
 def characterize(args):
     corner = corner_from(args)
+    args.where = corner.name
     if args.workers is not None and args.workers < 1:
         raise UsageError(f"--workers {args.workers}: give one or more")
     if args.points_per_deck < 1:
@@ -132,9 +183,23 @@ def characterize(args):
     folder = results / corner.name
     miss_file = folder / "misses.json"
     earlier = read_json(miss_file) if miss_file.exists() else []
-    with Engine(kit, build=build, workers=args.workers, keep_raw=args.keep_raw) as engine:
-        misses = CornerRun(engine, kit, corner, wanted, results, points_per_deck=args.points_per_deck).run()
-        stats = dict(engine.stats)
+    candidates = release + [name for name in wanted if name not in release]
+    try:
+        with Engine(kit, build=build, workers=args.workers, keep_raw=args.keep_raw) as engine:
+            # an earlier result made elsewhere is run again, never merged
+            _, again = earlier_results(folder, [n for n in candidates if n not in wanted], corner, engine.kit_digest)
+            for name, other in again.items():
+                print(f"iptherm: {corner.name}: the earlier result of {name} was made with {other}; "
+                      "running it again", file=sys.stderr)
+            check_cells(kit, list(again))
+            wanted += list(again)
+            misses = CornerRun(engine, kit, corner, wanted, results, points_per_deck=args.points_per_deck).run()
+            stats = dict(engine.stats)
+            digest = engine.kit_digest
+    except EngineError as error:
+        print(f"iptherm: {error}", file=sys.stderr)
+        print(f"iptherm: {corner.name}: the run could not finish; {corner_words(corner)}", file=sys.stderr)
+        return EXIT_ERROR
 
     # keep earlier results of cells not asked for this time
     folder.mkdir(parents=True, exist_ok=True)
@@ -145,21 +210,26 @@ def characterize(args):
         "model_extrapolation": corner.extrapolation_flag}, indent=1))
     write_atomic(folder / "stats.json", json.dumps(stats, indent=1))
 
-    results_in = []
-    for name in release + [c for c in wanted if c not in release]:
-        path = folder / f"{name}.json"
-        if path.exists():
-            results_in.append(read_json(path))
+    left_out = sorted({miss["cell"] for miss in kept})
+    found, again = earlier_results(folder, [n for n in candidates if n not in left_out], corner, digest)
+    if again:
+        name, other = next(iter(again.items()))
+        raise UsageError(f"{corner.name}: the result of {name} was made with {other}")
+    results_in = list(found.values())
     if not results_in:
         for miss in kept:
-            print(f"  left out: {miss_row(miss)}")
-        print(f"iptherm: {corner.name}: no cell is left, so no library is written", file=sys.stderr)
+            print(f"  left out: {miss_row(miss)}", flush=True)
+        removed = ""
+        if library.exists():
+            library.unlink()
+            removed = f", and the earlier {library} is removed"
+        print(f"iptherm: {corner.name}: no cell is left, so no library is written{removed}; "
+              f"{corner_words(corner)}", file=sys.stderr)
         return EXIT_ERROR
 
     names = " ".join(cell["cell"] for cell in results_in)
     note = (f"generated from ngspice runs by iptherm characterize at corner {corner.name} "
             f"(process {corner.process}, {corner.vdd:g} V, {corner.temp:g} C); cells {names}")
-    left_out = sorted({miss["cell"] for miss in kept})
     if left_out:
         note += f"; left out: {' '.join(left_out)}"
     command = args.command or " ".join(["iptherm"] + args.argv)
@@ -167,10 +237,10 @@ def characterize(args):
 
     print(f"{corner.name}: {len(results_in)} cells in {library}")
     for miss in kept:
-        print(f"  left out: {miss_row(miss)}")
+        print(f"  left out: {miss_row(miss)}", flush=True)
     if misses:
-        print(f"iptherm: {corner.name}: {len(misses)} of the cells asked for are left out; "
-              "each must stand in signoff/pending", file=sys.stderr)
+        print(f"iptherm: {corner.name}: {len(misses)} of the cells asked for are left out, and each must "
+              f"stand in signoff/pending; {corner_words(corner)}", file=sys.stderr)
         return EXIT_LEFT_OUT
     return EXIT_BUILT
 
@@ -181,6 +251,7 @@ def device(args):
         raise UsageError(f"--workers {args.workers}: give one or more")
     kit = kitmod.Kit(args.kit)
     build = Path(args.build)
+    args.where = f"device study of {' '.join(dict.fromkeys(args.process))}"
     found = []
     with Engine(kit, build=build, workers=args.workers) as engine:
         for process in dict.fromkeys(args.process):
@@ -252,11 +323,20 @@ def main(argv=None):
 
     args = parser.parse_args(argv)
     args.argv = list(sys.argv[1:] if argv is None else argv)
+    previous = signal.signal(signal.SIGTERM, raise_stopped)
     try:
         return args.action(args)
     except (UsageError, kitmod.KitError, cellmod.CellError, EngineError, devicemod.ExtractionError) as error:
         print(f"iptherm: {error}", file=sys.stderr)
         return EXIT_ERROR
+    except (KeyboardInterrupt, Stopped) as stop:
+        signum = stop.signum if isinstance(stop, Stopped) else signal.SIGINT
+        print(f"iptherm: {getattr(args, 'where', args.command)}: stopped by {signal.Signals(signum).name}; "
+              f"{cache_count(args.build)} jobs are in the cache under {args.build}, and the next run resumes "
+              "from them", file=sys.stderr)
+        return 128 + signum
+    finally:
+        signal.signal(signal.SIGTERM, previous)
 
 
 if __name__ == "__main__":

@@ -1,9 +1,11 @@
+import ctypes
 import hashlib
 import json
 import os
 import re
 import resource
 import shutil
+import signal
 import subprocess
 import sys
 import tempfile
@@ -14,7 +16,7 @@ from pathlib import Path
 from string import Template
 
 from . import measure, raw
-from .kit import PROJECT
+from .kit import PROJECT, REFERENCE_CORNER
 
 DECKS = Path(__file__).resolve().parent / "decks"
 ERROR_LINE = re.compile(r"^\s*(error\b|.*\berror:|.*timestep too small|.*singular matrix|.*could not find)", re.I)
@@ -75,20 +77,76 @@ def inputs_digest(kit, sources=MEASURE_SOURCES):
     return digest.hexdigest()
 
 
+def kit_digest(kit, digest):
+    """Digest of the job inputs and of the kit files that decide a cell's result beyond its jobs."""
+    total = hashlib.sha256(digest.encode())
+    for path in (kit.verilog, kit.udp, kit.lef, kit.liberty(REFERENCE_CORNER)):
+        total.update(Path(path).name.encode())
+        total.update(Path(path).read_bytes())
+    return total.hexdigest()
+
+
 def job_key(job, digest):
     text = json.dumps({"kind": job.kind, "deck": job.deck, "points": job.points,
                        "thresholds": job.thresholds, "inputs": digest}, sort_keys=True)
     return hashlib.sha256(text.encode()).hexdigest()
 
 
+# PARENT DEATH
+PR_SET_PDEATHSIG = 1
+_libc = ctypes.CDLL(None, use_errno=True)
+
+
+def end_with_parent(signum):
+    """Have the kernel send signum to this process when its parent ends, however it ends."""
+    parent = os.getppid()
+    if _libc.prctl(PR_SET_PDEATHSIG, int(signum), 0, 0, 0) != 0:
+        raise OSError(ctypes.get_errno(), "prctl(PR_SET_PDEATHSIG) failed")
+    if os.getppid() != parent:
+        os._exit(1)
+
+
 # WORKER
 _run_root = None
+_spice = None     # the ngspice run under way
+
+
+def _end_worker(signum, frame):
+    # no wait here: the handler can run inside Popen.wait, which holds the lock that wait takes
+    if _spice is not None:
+        try:
+            os.kill(_spice.pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+    os._exit(128 + signum)
 
 
 def _start_worker(run_root):
     global _run_root
+
+    # Ctrl-C reaches the whole process group, and only the main process acts on it
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    signal.signal(signal.SIGTERM, _end_worker)
+    end_with_parent(signal.SIGTERM)
     _run_root = Path(run_root) / f"worker-{os.getpid()}"
     _run_root.mkdir(parents=True, exist_ok=True)
+
+
+def _spice_child():
+    os.setsid()
+    end_with_parent(signal.SIGKILL)
+
+
+def run_spice(folder, env, log):
+    """ngspice on deck.sp in folder, in a session of its own that ends with this worker."""
+    global _spice
+    with open(log, "w") as handle:
+        _spice = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, stdout=handle,
+                                  stderr=subprocess.STDOUT, preexec_fn=_spice_child)
+        try:
+            return _spice.wait()
+        finally:
+            _spice = None
 
 
 def run_job(job, spiceinit, env, failed_root, keep_raw=False, folder=None):
@@ -102,9 +160,7 @@ def run_job(job, spiceinit, env, failed_root, keep_raw=False, folder=None):
     log = folder / "run.log"
     started = time.process_time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                                stdout=handle, stderr=subprocess.STDOUT)
+    returncode = run_spice(folder, env, log)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice_seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
@@ -117,8 +173,8 @@ def run_job(job, spiceinit, env, failed_root, keep_raw=False, folder=None):
         tail = "\n".join(log.read_text(errors="replace").splitlines()[-12:])
         raise EngineError(f"{job.label}: {reason}\ndeck: {keep / 'deck.sp'}\n{tail}")
 
-    if result.returncode != 0:
-        fail(f"ngspice exited with {result.returncode}")
+    if returncode != 0:
+        fail(f"ngspice exited with {returncode}")
     errors = [line for line in log.read_text(errors="replace").splitlines() if ERROR_LINE.match(line)]
     if errors:
         fail(f"ngspice log has an error: {errors[0].strip()}")
@@ -151,6 +207,7 @@ class Engine:
         self.keep_raw = keep_raw
         self.env = kit.environment()
         self.digest = inputs_digest(kit)
+        self.kit_digest = kit_digest(kit, self.digest)
         self.executor = executor
         self.stats = {"jobs": 0, "cached": 0, "points": 0, "spice_seconds": 0.0, "python_seconds": 0.0}
 
@@ -160,8 +217,22 @@ class Engine:
                                                 initargs=(str(self.runs),))
         return self
 
-    def __exit__(self, *exc):
-        self.executor.shutdown()
+    def __exit__(self, kind, error, trace):
+        if kind is None:
+            self.executor.shutdown()
+        else:
+            self.stop()
+
+    def stop(self):
+        """End the workers and their ngspice runs now, and remove the workers' run folders."""
+        processes = list((getattr(self.executor, "_processes", None) or {}).values())
+        self.executor.shutdown(wait=False, cancel_futures=True)
+        for process in processes:
+            if process.is_alive():
+                process.terminate()
+        for process in processes:
+            process.join()
+            shutil.rmtree(self.runs / f"worker-{process.pid}", ignore_errors=True)
 
     def _cache_path(self, key):
         return self.cache / key[:2] / f"{key}.json"

@@ -6,6 +6,8 @@ from dataclasses import dataclass
 from functools import cached_property, lru_cache
 from pathlib import Path
 
+import numpy as np
+
 KIT_NAME = "ihp-sg13g2"
 PROJECT = Path(__file__).resolve().parent.parent
 LIMITS = PROJECT / "signoff" / "iptherm.limits.toml"
@@ -51,11 +53,20 @@ class Corner:
                 "so every figure at this corner is extrapolated")
 
 
+def exact_digits(value, decimals=0):
+    """The value in positional notation with as many digits as it needs, and at least decimals."""
+    text = np.format_float_positional(float(value) + 0.0, unique=True, trim="-")
+    whole, _, fraction = text.partition(".")
+    fraction = fraction.ljust(decimals, "0")
+    return f"{whole}.{fraction}" if fraction else whole
+
+
 def corner_name(process, vdd, temp):
+    """Name of a corner; two corners that differ in any digit never share a name."""
     if process not in PROCESS_PREFIX:
         raise KitError(f"process {process!r} is not one of {sorted(PROCESS_PREFIX)}")
-    volts = f"{vdd:.2f}".replace(".", "p")
-    degrees = f"{temp:g}".replace("-", "m").replace(".", "p")
+    volts = exact_digits(vdd, 2).replace(".", "p")
+    degrees = exact_digits(temp).replace("-", "m").replace(".", "p")
     return f"{PROCESS_PREFIX[process]}_{volts}V_{degrees}C"
 
 

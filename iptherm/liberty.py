@@ -1,5 +1,6 @@
 from . import __version__
 from .characterize import POWER_TABLES, TIMING_TABLES
+from .engine import write_atomic
 from .kit import KitError
 
 HEADER_ORDER = (
@@ -82,6 +83,11 @@ class Writer:
     # CELL
     def cell(self, result):
         name = result["cell"]
+        corner = self.corner
+        made = (result.get("process"), result.get("vdd"), result.get("temp"))
+        if made != (corner.process, corner.vdd, corner.temp):
+            raise ValueError(f"{name}: result made at process {made[0]}, {made[1]} V, {made[2]} C, "
+                             f"not at the library's {corner.process}, {corner.vdd:g} V, {corner.temp:g} C")
         for arc in result["arcs"]:
             if arc.get("left_out"):
                 raise ValueError(f"{name}: arc from {arc['pin']} is left out; the cell must go whole")
@@ -219,7 +225,5 @@ class Writer:
 
 def write_library(path, header, corner, results, run_note, run=None):
     writer = Writer(header, corner, run_note, run)
-    text = writer.text(results)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
+    write_atomic(path, writer.text(results))
     return path

@@ -109,7 +109,7 @@ class Stub:
                            "spice_seconds": 0.0, "python_seconds": 0.0})
         return future
 
-    def shutdown(self):
+    def shutdown(self, **options):
         pass
 
 

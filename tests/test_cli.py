@@ -6,7 +6,8 @@ import pytest
 
 from iptherm import cli
 from iptherm import kit as kitmod
-from iptherm.kit import corner_name
+from iptherm.engine import inputs_digest, kit_digest
+from iptherm.kit import corner_name, find_corner
 from test_header import inverter, parse
 
 
@@ -101,16 +102,24 @@ class FakeRun:
     misses = []
     writes = True
 
+    asked = []
+
     def __init__(self, engine, kit, corner, cells, results, points_per_deck=None):
         self.corner = corner
         self.folder = results / corner.name
+        self.digest = engine.kit_digest
+        FakeRun.asked = list(cells)
 
     def run(self):
         self.folder.mkdir(parents=True, exist_ok=True)
         if self.writes:
-            result = dict(inverter(), corner=self.corner.name, model_extrapolation=self.corner.extrapolation_flag)
-            (self.folder / "sg13g2_inv_1.json").write_text(json.dumps(result))
+            (self.folder / "sg13g2_inv_1.json").write_text(json.dumps(made_at(self.corner, self.digest)))
         return [dict(miss, corner=self.corner.name) for miss in self.misses]
+
+
+def made_at(corner, digest):
+    return dict(inverter(), corner=corner.name, process=corner.process, vdd=corner.vdd, temp=corner.temp,
+                kit_digest=digest, model_extrapolation=corner.extrapolation_flag)
 
 
 @pytest.fixture
@@ -118,6 +127,7 @@ def fake_run(monkeypatch):
     monkeypatch.setattr(cli, "CornerRun", FakeRun)
     monkeypatch.setattr(FakeRun, "misses", [])
     monkeypatch.setattr(FakeRun, "writes", True)
+    monkeypatch.setattr(FakeRun, "asked", [])
     return FakeRun
 
 
@@ -126,10 +136,12 @@ def test_all_built_exits_zero(tmp_path, fake_run):
 
 
 def test_left_out_exits_three(tmp_path, capsys, fake_run):
-    fake_run.misses = [{"kind": "cell", "cell": "sg13g2_inv_1", "reason": "no crossing"}]
-    status = characterize(tmp_path, "--corner", "typ_1p20V_25C", "--cells", "sg13g2_inv_1")
+    fake_run.misses = [{"kind": "cell", "cell": "sg13g2_nand2_2", "reason": "no crossing"}]
+    status = characterize(tmp_path, "--corner", "typ_1p20V_25C", "--cells", "sg13g2_inv_1", "sg13g2_nand2_2")
     assert status == cli.EXIT_LEFT_OUT not in (0, 1)
-    assert "iptherm:liberty:sg13g2_inv_1/typ_1p20V_25C/present" in capsys.readouterr().out
+    out, err = capsys.readouterr()
+    assert "iptherm:liberty:sg13g2_nand2_2/typ_1p20V_25C/present" in out
+    assert err.splitlines()[-1].endswith("the corner is process tt at 1.2 V and 25 C")
 
 
 def test_earlier_miss_of_other_cell_exits_zero(tmp_path, fake_run):
@@ -205,10 +217,11 @@ def test_no_cell_left_writes_no_library(tmp_path, capsys, fake_run):
     assert [miss["cell"] for miss in misses] == ["sg13g2_inv_1"]
 
 
-def test_earlier_cell_keeps_the_library(tmp_path, fake_run):
+def test_earlier_cell_keeps_the_library(tmp_path, kit, fake_run):
     folder = tmp_path / "build" / "results" / "typ_1p20V_25C"
     folder.mkdir(parents=True)
-    (folder / "sg13g2_inv_1.json").write_text(json.dumps(dict(inverter(), corner="typ_1p20V_25C")))
+    digest = kit_digest(kit, inputs_digest(kit))
+    (folder / "sg13g2_inv_1.json").write_text(json.dumps(made_at(find_corner("typ_1p20V_25C"), digest)))
     fake_run.writes = False
     fake_run.misses = [{"kind": "cell", "cell": "sg13g2_nand2_2", "reason": "no crossing"}]
     status = characterize(tmp_path, "--corner", "typ_1p20V_25C", "--cells", "sg13g2_nand2_2")
@@ -290,3 +303,86 @@ def test_run_line_takes_a_given_commit(tmp_path, fake_run):
                  "--commit", "abc1234")
     first = (tmp_path / "build" / "lib" / "iptherm_sg13g2_typ_1p20V_25C.lib").read_text().splitlines()[0]
     assert first.startswith("/* run: make release at commit abc1234 on 20")
+
+
+# RESULTS MADE ELSEWHERE
+def earlier_inverter(tmp_path, kit, **changed):
+    corner = find_corner("typ_1p20V_25C")
+    folder = tmp_path / "build" / "results" / corner.name
+    folder.mkdir(parents=True)
+    result = dict(made_at(corner, kit_digest(kit, inputs_digest(kit))), **changed)
+    result = {key: value for key, value in result.items() if value is not None}
+    (folder / "sg13g2_inv_1.json").write_text(json.dumps(result))
+
+
+@pytest.mark.parametrize("changed, words", [
+    ({"process": "ff"}, "process 'ff'"),
+    ({"vdd": 1.2001}, "vdd 1.2001"),
+    ({"temp": 25.5}, "temp 25.5"),
+    ({"kit_digest": "0" * 64}, "other kit files"),
+    ({"kit_digest": None}, "no kit digest"),
+    ({"process": None, "temp": None, "kit_digest": None}, "process None, temp None, no kit digest"),
+])
+def test_earlier_result_made_elsewhere_runs_again(tmp_path, capsys, kit, fake_run, changed, words):
+    earlier_inverter(tmp_path, kit, **changed)
+    status = characterize(tmp_path, "--corner", "typ_1p20V_25C", "--cells", "sg13g2_nand2_2")
+    assert status == cli.EXIT_BUILT
+    assert fake_run.asked == ["sg13g2_nand2_2", "sg13g2_inv_1"]
+    assert f"the earlier result of sg13g2_inv_1 was made with {words}; running it again" in capsys.readouterr().err
+
+
+def test_earlier_result_made_here_is_kept(tmp_path, capsys, kit, fake_run):
+    earlier_inverter(tmp_path, kit)
+    fake_run.writes = False
+    assert characterize(tmp_path, "--corner", "typ_1p20V_25C", "--cells", "sg13g2_nand2_2") == cli.EXIT_BUILT
+    assert fake_run.asked == ["sg13g2_nand2_2"]
+    assert "running it again" not in capsys.readouterr().err
+
+
+def test_result_of_a_failed_cell_never_reaches_the_library(tmp_path, capsys, fake_run):
+    assert characterize(tmp_path, "--corner", "typ_1p20V_25C", "--cells", "sg13g2_inv_1") == cli.EXIT_BUILT
+    library = tmp_path / "build" / "lib" / "iptherm_sg13g2_typ_1p20V_25C.lib"
+    assert library.exists()
+
+    # the run leaves its result file in place and reports the cell failed
+    fake_run.misses = [{"kind": "cell", "cell": "sg13g2_inv_1", "reason": "truth table differs"}]
+    capsys.readouterr()
+    assert characterize(tmp_path, "--corner", "typ_1p20V_25C", "--cells", "sg13g2_inv_1") == cli.EXIT_ERROR
+    assert not library.exists()
+    last = capsys.readouterr().err.strip().splitlines()[-1]
+    assert f"the earlier {library} is removed" in last
+
+
+@pytest.mark.parametrize("vdd, temp, name", [
+    (1.65, 25, "typ_1p65V_25C"), (1.651, 25, "typ_1p651V_25C"), (1.2, 25, "typ_1p20V_25C"),
+    (0.9, -40, "typ_0p90V_m40C"), (1.2, 25.5, "typ_1p20V_25p5C"), (1.2, -0.0, "typ_1p20V_0C"),
+    (1e-9, 1e3, "typ_0p000000001V_1000C"), (1.0000001, 125, "typ_1p0000001V_125C"),
+])
+def test_corner_name_keeps_every_digit(vdd, temp, name):
+    assert corner_name("tt", vdd, temp) == name
+
+
+# LAST LINE OF A FAILED CORNER
+@pytest.mark.parametrize("vdd, temp, words", [
+    ("1e-9", "25", "the corner is process tt at 1e-09 V and 25 C"),
+    ("1.2", "1e3", "the corner is process tt at 1.2 V and 1000 C, outside the models' range because "
+                   "1000 C lies outside the models' -40 to 125 C"),
+])
+def test_failed_corner_named_in_the_last_line(tmp_path, capsys, fake_run, vdd, temp, words):
+    fake_run.writes = False
+    fake_run.misses = [{"kind": "cell", "cell": "sg13g2_inv_1", "reason": "output Y sits at 7.894e-10 V"}]
+    status = characterize(tmp_path, "--process", "tt", "--vdd", vdd, "--temp", temp, "--cells", "sg13g2_inv_1")
+    assert status == cli.EXIT_ERROR
+    assert capsys.readouterr().err.strip().splitlines()[-1].endswith(words)
+
+
+def test_run_that_cannot_finish_names_the_corner(tmp_path, capsys, monkeypatch):
+    class Broken(FakeRun):
+        def run(self):
+            raise cli.EngineError("sg13g2_inv_1/typ_1p20V_1000C/static: ngspice exited with 1")
+    monkeypatch.setattr(cli, "CornerRun", Broken)
+    status = characterize(tmp_path, "--process", "tt", "--vdd", "1.2", "--temp", "1000", "--cells", "sg13g2_inv_1")
+    assert status == cli.EXIT_ERROR
+    last = capsys.readouterr().err.strip().splitlines()[-1]
+    assert last.startswith("iptherm: typ_1p20V_1000C: the run could not finish; the corner is process tt at 1.2 V")
+    assert "outside the models' range" in last

@@ -2,6 +2,7 @@ import re
 
 import pytest
 
+from iptherm import engine
 from iptherm.kit import DEFAULT_KEYS, KitError, find_corner, read_header
 from iptherm.liberty import write_library
 
@@ -85,7 +86,8 @@ def inverter():
            "worst_probe": {"ratio": 0.2}, "states": [state], "default": timing,
            "timing_sense": "negative_unate", "rise_capacitance": [0.0031, 0.0031, 0.0031],
            "fall_capacitance": [0.0029, 0.0029, 0.0029]}
-    return {"cell": "sg13g2_inv_1", "corner": CORNER, "vdd": 0.9, "inputs": ["A"], "output": "Y",
+    return {"cell": "sg13g2_inv_1", "corner": CORNER, "process": "tt", "vdd": 0.9, "temp": 125.0,
+            "kit_digest": "test", "inputs": ["A"], "output": "Y",
             "function": "!A", "area": 5.4432, "max_capacitance": 0.05,
             "leakage": [{"when": "!A", "value": 10.0}, {"when": "A", "value": 30.0}], "arcs": [arc],
             "pin_power": []}
@@ -330,3 +332,25 @@ def test_input_pin_power_groups(tmp_path, header):
     passive = templates[("passive_3x1",)][0]
     assert passive["variable_1"] == "input_transition_time" and "variable_2" not in passive
     assert [float(v) for v in templates[("passive_3x1",)][1]["index_1"][0][0].split(",")] == expected["index_1"]
+
+
+# RESULT OF ANOTHER CORNER
+@pytest.mark.parametrize("changed", [{"vdd": 0.901}, {"temp": 25.0}, {"process": "ss"}, {"temp": None}])
+def test_result_of_another_corner_refused(tmp_path, header, changed):
+    result = dict(inverter(), **changed)
+    with pytest.raises(ValueError, match="not at the library's tt, 0.9 V, 125 C"):
+        written(tmp_path, header, [result])
+
+
+def test_killed_write_leaves_the_earlier_library(tmp_path, header, monkeypatch):
+    written(tmp_path, header, [inverter()])
+    path = tmp_path / "lib" / f"{CORNER}.lib"
+    before = path.read_text()
+
+    def killed(source, target):
+        raise KeyboardInterrupt
+    monkeypatch.setattr(engine.os, "replace", killed)
+    with pytest.raises(KeyboardInterrupt):
+        written(tmp_path, header, [])
+    assert path.read_text() == before
+    assert sorted(p.name for p in path.parent.iterdir()) == [path.name]

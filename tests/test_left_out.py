@@ -62,7 +62,8 @@ def two_input_run(tmp_path, monkeypatch, delay_of_pin):
                     "delay": delay(x, y) * 1e-9, "slew": plane(x, y) * 1e-9, "energy": 2e-15,
                     "capacitance": 2e-15, "rising_out": edge == "fall"}
     monkeypatch.setattr(CornerRun, "refine", refine)
-    run = CornerRun(None, Kit(), find_corner(CORNER), ["sg13g2_nand2_2"], tmp_path)
+    engine = type("Engine", (), {"kit_digest": "test"})()
+    run = CornerRun(engine, Kit(), find_corner(CORNER), ["sg13g2_nand2_2"], tmp_path)
     return run.run(), tmp_path / CORNER / "sg13g2_nand2_2.json"
 
 

@@ -54,14 +54,16 @@ Both create `.venv` in the checkout on first use and install the packages that `
 | `--lib` | folder for the library; default `build/lib` |
 | `--command`, `--commit` | what the library's run line names; default this command and the checkout's commit |
 
-After `pip install .` the same command is `iptherm characterize`. A line per finished arc, with the counts done and left, goes to stderr. A library goes to `build/lib/iptherm_sg13g2_<corner>.lib`. Results per cell are kept in `build/results/<corner>` and merged, so a corner can be built one cell at a time. An arc that still misses after refinement, even past the grid cap, takes its whole cell out of that corner's library, because OpenSTA drops the paths through an input that has no arc without a warning. The cell is printed as a row for `signoff/pending` (`iptherm:liberty:CELL/CORNER/present`) with its measured error, and the library's `comment` names it.
+After `pip install .` the same command is `iptherm characterize`. A line per finished arc, with the counts done and left, goes to stderr. A library goes to `build/lib/iptherm_sg13g2_<corner>.lib`, written through a temporary file so that a killed run leaves the earlier library or none. A corner made from `--process --vdd --temp` is named with as many digits as its values need (typ_1p65V_25C and typ_1p651V_25C are two corners). Results per cell are kept in `build/results/<corner>` and merged, so a corner can be built one cell at a time. Each result carries the process, supply, temperature and a digest of the kit files that made it. An earlier result that differs from the run in any of them is run again and never merged, and a cell that fails in any step of a run loses its earlier result. An arc that still misses after refinement, even past the grid cap, takes its whole cell out of that corner's library, because OpenSTA drops the paths through an input that has no arc without a warning. The cell is printed as a row for `signoff/pending` (`iptherm:liberty:CELL/CORNER/present`) with its measured error, and the library's `comment` names it.
 
 The following are refused with one line on stderr before anything runs:
 - a supply that is not a positive number, or a temperature that is not a number
 - a cell that is not in the kit's netlist, or that is not a one-output combinational cell (three-state, sequential and bidirectional cells are told apart by the kit's Verilog model)
 - a `--lib` or `--build` folder that cannot be written
 
-A temperature outside -40 to 125 C, or a supply above 1.65 V, is flagged as model extrapolation on stderr when the run starts, in the library's `comment`, and in `build/results/<corner>/corner.json` and each cell's result. The supply limit is the highest `nom_voltage` of the kit's shipped Liberty files, and it is read from them on every run. A run that leaves no cell writes no library and exits with status 1.
+A temperature outside -40 to 125 C, or a supply above 1.65 V, is flagged as model extrapolation on stderr when the run starts, in the library's `comment`, and in `build/results/<corner>/corner.json` and each cell's result. The supply limit is the highest `nom_voltage` of the kit's shipped Liberty files, and it is read from them on every run. A run that leaves no cell writes no library, removes the earlier library of that corner, and exits with status 1. A run that fails or leaves a cell out ends with a line that gives the corner's process, supply and temperature, and why it is flagged where it lies outside the models' range.
+
+Ctrl-C (SIGINT) or SIGTERM ends the workers and their ngspice runs and prints one line with the corner and the number of jobs in the cache. The exit status is 130 or 143. Every file is written through a temporary file, so nothing is left half written, and the next run resumes from the cache.
 
 | exit status | meaning |
 |---|---|
@@ -69,6 +71,7 @@ A temperature outside -40 to 125 C, or a supply above 1.65 V, is flagged as mode
 | 1 | refused input, a run that could not finish, or a run that left no cell; nothing is judged |
 | 2 | bad options (argparse) |
 | 3 | the library is written, but a cell asked for is left out |
+| 130, 143 | stopped by SIGINT or SIGTERM; the cache holds every finished job |
 
 `make libs`, `make device` and `make all` accept status 3 only when `python -m iptherm.pending`, run once at the end, finds every miss listed in `signoff/pending`.
 

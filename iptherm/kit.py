@@ -102,9 +102,15 @@ class Kit:
         self.verilog = self.stdcell / "verilog" / "sg13g2_stdcell.v"
         self.udp = self.stdcell / "verilog" / "sg13g2_udp.v"
         self.lef = self.stdcell / "lef" / "sg13g2_stdcell.lef"
-        for path in (self.models, self.spiceinit, self.netlist, self.lef):
-            if not path.exists():
+        if not self.models.is_dir():
+            raise KitError(f"kit folder missing: {self.models}")
+        for path in (self.liberty(REFERENCE_CORNER), self.verilog, self.udp, self.lef, self.netlist, self.spiceinit):
+            if not path.is_file():
                 raise KitError(f"kit file missing: {path}")
+
+        # read now, to refuse a kit copy without a model or OSDI file before a build folder is made
+        self.model_files
+        self.osdi_files
 
     def environment(self):
         env = dict(os.environ)
@@ -133,8 +139,8 @@ class Kit:
             path = pending.pop()
             if path in seen:
                 continue
-            if not path.exists():
-                raise KitError(f"model file missing: {path}")
+            if not path.is_file():
+                raise KitError(f"kit file missing: {path}")
             seen.append(path)
             for included, library in pattern.findall(path.read_text(errors="replace")):
                 pending.append(self.models / (included or library))
@@ -150,6 +156,9 @@ class Kit:
                 paths.append(Path(text))
         if not paths:
             raise KitError(f"no osdi line in {self.spiceinit}")
+        for path in paths:
+            if not path.is_file():
+                raise KitError(f"kit file missing: {path}, which {self.spiceinit} loads")
         return paths
 
     # LIBERTY CONVENTIONS

@@ -1,11 +1,13 @@
 import os
+import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from iptherm.kit import Kit, KitError, highest_shipped_supply, release_corners
+from iptherm.kit import KIT_NAME, Kit, KitError, highest_shipped_supply, release_corners
 
 PROJECT = Path(__file__).resolve().parent.parent
 
@@ -73,3 +75,66 @@ def test_highest_supply_of_the_kit(kit):
     shipped_corners = [corner for corner in release_corners().values() if kit.ships(corner.name)]
     assert len(shipped_corners) == 6
     assert kit.highest_supply == max(corner.vdd for corner in shipped_corners) == 1.65
+
+
+# KIT COPIES WITH A FILE MISSING
+def kit_copy(folder, *missing):
+    """Hard links of the kit under folder/ihp-sg13g2, without the paths given relative to the kit."""
+    source = Kit().path
+    shutil.copytree(source, folder / source.name, copy_function=os.link)
+    for path in missing:
+        target = folder / source.name / path
+        if target.is_dir():
+            shutil.rmtree(target)
+        else:
+            target.unlink()
+    return folder
+
+
+STDCELL = "libs.ref/sg13g2_stdcell"
+NGSPICE = "libs.tech/ngspice"
+KIT_FILES = [f"{STDCELL}/lib/sg13g2_stdcell_typ_1p20V_25C.lib", f"{STDCELL}/verilog/sg13g2_stdcell.v",
+             f"{STDCELL}/verilog/sg13g2_udp.v", f"{STDCELL}/lef/sg13g2_stdcell.lef",
+             f"{STDCELL}/spice/sg13g2_stdcell.spice", f"{NGSPICE}/.spiceinit", f"{NGSPICE}/models/cornerMOSlv.lib",
+             f"{NGSPICE}/models/sg13g2_moslv_mod.lib", f"{NGSPICE}/osdi/psp103.osdi", f"{NGSPICE}/osdi/mosvar.osdi"]
+
+
+@pytest.mark.parametrize("missing", KIT_FILES, ids=[Path(path).name for path in KIT_FILES])
+def test_kit_file_missing(tmp_path, missing):
+    root = kit_copy(tmp_path, missing)
+    with pytest.raises(KitError, match=re.escape(f"kit file missing: {root / KIT_NAME / missing}")):
+        Kit(pdk_root=root)
+
+
+def test_model_folder_missing(tmp_path):
+    root = kit_copy(tmp_path, f"{NGSPICE}/models")
+    with pytest.raises(KitError, match="kit folder missing: .*/models"):
+        Kit(pdk_root=root)
+
+
+def test_liberty_that_is_a_folder(tmp_path):
+    liberty = f"{STDCELL}/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+    root = kit_copy(tmp_path, liberty)
+    (root / KIT_NAME / liberty).mkdir()
+    with pytest.raises(KitError, match="kit file missing: .*typ_1p20V_25C.lib"):
+        Kit(pdk_root=root)
+
+
+def test_whole_kit_copy_is_accepted(tmp_path):
+    kit = Kit(pdk_root=kit_copy(tmp_path))
+    assert len(kit.osdi_files) == 4 and all(path.is_relative_to(tmp_path) for path in kit.osdi_files)
+
+
+@pytest.mark.parametrize("command", ["characterize", "device"])
+@pytest.mark.parametrize("missing", [KIT_FILES[0], f"{NGSPICE}/osdi/psp103.osdi"], ids=["liberty", "osdi"])
+def test_command_on_a_kit_copy_with_a_file_missing(tmp_path, command, missing):
+    root = kit_copy(tmp_path / "pdk", missing)
+    arguments = ["--corner", "typ_1p20V_25C", "--cells", "sg13g2_inv_1"] if command == "characterize" else []
+    run = subprocess.run([sys.executable, "-m", "iptherm.cli", command, "--build", str(tmp_path / "build"),
+                          "--workers", "1", *arguments],
+                         cwd=PROJECT, env=dict(os.environ, PDK_ROOT=str(root)), capture_output=True, text=True)
+    assert run.returncode == 1
+    assert run.stderr.splitlines() == [f"iptherm: kit file missing: {root / KIT_NAME / missing}"
+                                       + (f", which {root / KIT_NAME / NGSPICE / '.spiceinit'} loads"
+                                          if missing.endswith(".osdi") else "")]
+    assert not (tmp_path / "build").exists()

@@ -36,6 +36,15 @@ class SideState:
         return " && ".join(f"{name} == 1'b{value}" for name, value in self.values)
 
 
+def subckt_ports(netlist, cell):
+    """Ports of the cell's .subckt line, without reading its devices."""
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            return tuple(words[2:])
+    raise CellError(f"{netlist}: no .subckt {cell}")
+
+
 def read_subckt(netlist, cell):
     lines = []
     inside = False
@@ -367,6 +376,12 @@ def module_body(path, cell):
     body = re.sub(r"/\*.*?\*/", " ", body, flags=re.S)
     body = re.sub(r"specify.*?endspecify", "", body, flags=re.S)
     return re.sub(r"//[^\n]*", "", body)
+
+
+def module_ports(path, cell):
+    """Declared ports of the cell's module, by direction."""
+    body = module_body(path, cell)
+    return {direction: _declared(body, direction) for direction in ("input", "output", "inout")}
 
 
 def verilog_gates(path, cell, primitives=None):

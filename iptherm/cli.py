@@ -57,6 +57,19 @@ def check_cells(kit, names):
     """Every cell must be a one-output combinational cell of the kit before anything runs."""
     primitives = cellmod.read_primitives(kit.udp)
     for name in names:
+        # Verilog ports before the netlist devices, because read_subckt refuses the diodes of an antenna cell
+        cellmod.subckt_ports(kit.netlist, name)
+        ports = cellmod.module_ports(kit.verilog, name)
+        if not ports["output"] and not ports["inout"]:
+            declared = ", ".join(f"{direction} {port}" for direction, found in ports.items() for port in found)
+            raise UsageError(f"{name} is a cell with no output, such as an antenna diode, fill or decap cell "
+                             f"({declared or 'no port'} in the kit's Verilog model); "
+                             "iptherm characterises one-output combinational cells")
+        if not ports["input"] and not ports["inout"]:
+            raise UsageError(f"{name} is a tie cell whose output {' '.join(ports['output'])} is a constant "
+                             "(no input in the kit's Verilog model); "
+                             "iptherm characterises one-output combinational cells")
+
         subckt = cellmod.read_subckt(kit.netlist, name)
         _, outputs = cellmod.classify_ports(subckt)
         if len(outputs) != 1:
@@ -181,6 +194,8 @@ def device(args):
         raise UsageError(f"--workers {args.workers}: give one or more")
     kit = kitmod.Kit(args.kit)
     build = Path(args.build)
+    check_writable("--build", build)
+    check_writable("--build", build / "device")
     found = []
     with Engine(kit, build=build, workers=args.workers) as engine:
         for process in dict.fromkeys(args.process):

@@ -255,6 +255,34 @@ def test_model_missing(tmp_path):
         cells.model_kind(tmp_path / "none.v", "cell_a", primitives)
 
 
+# MODULE PORTS
+@pytest.mark.parametrize("ports, declarations, expected", [
+    ("Y, A, B", " output Y;\n input A, B;\n", {"input": ["A", "B"], "output": ["Y"], "inout": []}),
+    ("Y", " output Y;\n", {"input": [], "output": ["Y"], "inout": []}),
+    ("A", " input A; // output Z;\n", {"input": ["A"], "output": [], "inout": []}),
+    ("", "", {"input": [], "output": [], "inout": []}),
+], ids=["gate", "tie", "antenna", "fill"])
+def test_module_ports(tmp_path, ports, declarations, expected):
+    path, _ = model(tmp_path, "", ports=ports, declarations=declarations)
+    assert cells.module_ports(path, "cell_a") == expected
+
+
+def test_module_ports_of_a_missing_module(tmp_path):
+    path, _ = model(tmp_path, " and (Y, A, B);")
+    with pytest.raises(cells.CellError, match="no module cell_b"):
+        cells.module_ports(path, "cell_b")
+
+
+def test_subckt_ports_without_devices(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt cell_d A VDD VSS\nXD1 VSS A dantenna l=780n w=780n m=1\n.ends\n")
+    assert cells.subckt_ports(netlist, "cell_d") == ("A", "VDD", "VSS")
+    with pytest.raises(cells.CellError, match="unexpected netlist line: XD1"):
+        cells.read_subckt(netlist, "cell_d")
+    with pytest.raises(cells.CellError, match="no .subckt cell_e"):
+        cells.subckt_ports(netlist, "cell_e")
+
+
 @pytest.mark.parametrize("cell, kind", [
     ("sg13g2_ebufn_2", "three-state"),
     ("sg13g2_einvn_2", "three-state"),

@@ -91,8 +91,39 @@ def test_one_output_cell_that_is_not_combinational(tmp_path, capsys, cell, words
     assert not (tmp_path / "build").exists()
 
 
+@pytest.mark.parametrize("cell, words", [
+    ("sg13g2_tiehi", "is a tie cell whose output L_HI is a constant (no input in the kit's Verilog model)"),
+    ("sg13g2_tielo", "is a tie cell whose output L_LO is a constant (no input in the kit's Verilog model)"),
+    ("sg13g2_antennanp", "is a cell with no output, such as an antenna diode, fill or decap cell "
+                         "(input A in the kit's Verilog model)"),
+    ("sg13g2_decap_4", "is a cell with no output, such as an antenna diode, fill or decap cell "
+                       "(no port in the kit's Verilog model)"),
+    ("sg13g2_fill_1", "is a cell with no output, such as an antenna diode, fill or decap cell "
+                      "(no port in the kit's Verilog model)"),
+], ids=["tiehi", "tielo", "antennanp", "decap_4", "fill_1"])
+def test_cell_that_is_no_logic_gate(tmp_path, capsys, cell, words):
+    status = characterize(tmp_path, "--corner", "typ_1p20V_25C", "--workers", "1", "--cells", "sg13g2_inv_1", cell)
+    assert status == cli.EXIT_ERROR
+    line = one_line(capsys)
+    assert line == f"iptherm: {cell} {words}; iptherm characterises one-output combinational cells"
+    assert not (tmp_path / "build").exists()
+
+
 def test_release_cells_pass_the_check(kit):
     cli.check_cells(kit, kitmod.release_cells())
+
+
+def test_every_kit_cell_passes_or_is_refused(kit):
+    names = [line.split()[1] for line in kit.netlist.read_text().splitlines() if line.startswith(".subckt ")]
+    passed = []
+    for name in names:
+        try:
+            cli.check_cells(kit, [name])
+        except cli.UsageError:
+            continue
+        passed.append(name)
+    assert set(kitmod.release_cells()) <= set(passed)
+    assert not {"sg13g2_tiehi", "sg13g2_tielo", "sg13g2_antennanp", "sg13g2_sighold"} & set(passed)
 
 
 # EXIT STATUS AND FLAG
@@ -253,6 +284,27 @@ def test_folder_refused_before_the_run(tmp_path, capsys, no_run, option, which):
     assert status == cli.EXIT_ERROR
     line = one_line(capsys)
     assert line.startswith(f"iptherm: {option} {path} ") and words in line
+
+
+class NoEngine:
+    def __init__(self, *args, **kwargs):
+        raise AssertionError("a refused path must stop the command before any run")
+
+
+@pytest.mark.parametrize("which", FOLDERS + ["device is a file"])
+def test_device_folder_refused_before_the_run(tmp_path, capsys, monkeypatch, which):
+    monkeypatch.setattr(cli, "Engine", NoEngine)
+    if which == "device is a file":
+        path = tmp_path / "build"
+        path.mkdir()
+        (path / "device").write_text("")
+        start, words = f"iptherm: --build {path / 'device'} ", "is a file, not a folder"
+    else:
+        path, words = unwritable(tmp_path, which)
+        start = f"iptherm: --build {path} "
+    assert cli.main(["device", "--build", str(path), "--workers", "1"]) == cli.EXIT_ERROR
+    line = one_line(capsys)
+    assert line.startswith(start) and words in line
 
 
 def test_library_written_again(tmp_path, fake_run):

@@ -58,7 +58,8 @@ After `pip install .` the same command is `iptherm characterize`. A line per fin
 
 The following are refused with one line on stderr before anything runs:
 - a supply that is not a positive number, or a temperature that is not a number
-- a cell that is not in the kit's netlist, or that is not a one-output combinational cell (three-state, sequential and bidirectional cells are told apart by the kit's Verilog model)
+- a kit under `PDK_ROOT` that lacks a file iptherm reads: the typ_1p20V_25C Liberty, the Verilog and UDP models, LEF, netlist, `.spiceinit`, the model files that cornerMOSlv.lib includes, and the OSDI files that `.spiceinit` loads
+- a cell that is not in the kit's netlist, or that is not a one-output combinational cell (three-state, sequential and bidirectional cells are told apart by the kit's Verilog model, as are tie cells, which have no input, and antenna, fill and decap cells, which have no output)
 - a `--lib` or `--build` folder that cannot be written
 
 A temperature outside -40 to 125 C, or a supply above 1.65 V, is flagged as model extrapolation on stderr when the run starts, in the library's `comment`, and in `build/results/<corner>/corner.json` and each cell's result. The supply limit is the highest `nom_voltage` of the kit's shipped Liberty files, and it is read from them on every run. A run that leaves no cell writes no library and exits with status 1.
@@ -82,7 +83,7 @@ A temperature outside -40 to 125 C, or a supply above 1.65 V, is flagged as mode
 | `--bench` | print only the figures, as `name = value`, for the signoff bench |
 | `--workers`, `--build` | as for `characterize` |
 
-Each process gives `build/device/<process>.json` with the extracted thresholds, mobilities, fitted laws and ZTC points, and the figures that the signoff rows hold. A length whose fitted law misses a check temperature is left out of that law and printed as a `plan:device:...` row for `signoff/pending`, with exit status 3. `make device-report` runs tt, ss and ff and writes `reports/device.md` and its plots through `python -m iptherm.devreport`.
+A kit file missing or a `--build` folder that cannot be written is refused as for `characterize`, before any run. Each process gives `build/device/<process>.json` with the extracted thresholds, mobilities, fitted laws and ZTC points, and the figures that the signoff rows hold. A length whose fitted law misses a check temperature is left out of that law and printed as a `plan:device:...` row for `signoff/pending`, with exit status 3. `make device-report` runs tt, ss and ff and writes `reports/device.md` and its plots through `python -m iptherm.devreport`.
 
 The result cache in `build/cache` is keyed by deck hash and holds derived data only. Entries are written through a temporary file and renamed into place. An entry that cannot be read is named on stderr and run again.
 

@@ -40,7 +40,7 @@ Rows 1 to 13 are the findings of the design review held on the plan before any d
    * - 6
      - CI red from step 1 to 4, because unbuilt accuracy rows would stand in pending.
      - high
-     - Unbuilt parts take part keys (``plan:part:NAME``, ``plan:fault:NAME``). ``python -m iptherm.pending`` fails on an accuracy row, on a part key whose bench or fault is configured, on a miss that is not listed, and on a listed miss without its measured error.
+     - Unbuilt parts take part keys (``plan:part:NAME``, ``plan:fault:NAME``). ``python -m iptherm.pending`` fails on an accuracy row, on a part key whose bench or fault is configured, on a miss that is not listed, on a listed miss without its measured error, and on a key that two rows hold, because two reasons for one key cannot both be true.
      - ``tests/test_pending.py``; the last step of ``.ci/run``.
    * - 7
      - Nominal values. A kit header copied into typ_0p90V_125C would declare 1.2 V and 25 C.

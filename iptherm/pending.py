@@ -12,10 +12,35 @@ HAND_ROW = "*_hand*"     # spec rows against a hand value, which are no accuracy
 ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 MEASURED = re.compile(r"\d(\.\d+)?\s*(%|ps|mV)")
 CELL_LEFT_OUT = re.compile(r"^([^*/?\[]+)/([^*/?\[]+)/present$")
+MISS_FIELDS = {"cell": ("cell", "corner"), "device": ("device", "length_um", "process")}
 
 
 class PendingError(RuntimeError):
     pass
+
+
+# READING
+def read_text(path):
+    data = Path(path).read_bytes()
+    try:
+        return data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        line = data[:error.start].count(b"\n") + 1
+        raise PendingError(f"{path}:{line}: byte 0x{data[error.start]:02x} is not UTF-8") from None
+
+
+def read_toml(path):
+    try:
+        return tomllib.loads(read_text(path))
+    except tomllib.TOMLDecodeError as error:
+        raise PendingError(f"{path}: {error}") from None
+
+
+def read_json(path):
+    try:
+        return json.loads(read_text(path))
+    except json.JSONDecodeError as error:
+        raise PendingError(f"{path}: {error}") from None
 
 
 def read_rows(path):
@@ -23,13 +48,19 @@ def read_rows(path):
     if not path.exists():
         raise PendingError(f"{path}: no pending list")
     rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    first = {}
+    for number, line in enumerate(read_text(path).splitlines(), 1):
         if not line.strip() or line.lstrip().startswith("#"):
             continue
         match = ROW.match(line)
         if not match:
             raise PendingError(f"{path}:{number}: a row needs a key and a reason: {line!r}")
-        rows.append((number, match.group(1), match.group(2)))
+        key = match.group(1)
+        if key in first:
+            raise PendingError(f"{path}: line {first[key]} and line {number} both hold {key}; "
+                               "a key takes one reason")
+        first[key] = number
+        rows.append((number, key, match.group(2)))
     return rows
 
 
@@ -40,24 +71,46 @@ def read_config(path):
         raise PendingError(f"{path}: no configuration")
     root = path.parent.parent
     merged = {"bench": [], "fault": [], "spec": [], "corner": []}
-    with open(path, "rb") as handle:
-        config = tomllib.load(handle)
+    config = read_toml(path)
     includes = config.get("include", [])
-    for name in [includes] if isinstance(includes, str) else includes:
-        with open(root / name, "rb") as handle:
-            for key, value in tomllib.load(handle).items():
-                if key in merged:
-                    merged[key] += value
-    for key in merged:
-        merged[key] += config.get(key, [])
+    includes = [includes] if isinstance(includes, str) else includes
+    if not isinstance(includes, list) or not all(isinstance(name, str) for name in includes):
+        raise PendingError(f"{path}: include is {includes!r}, not a file name or a list of them")
+    sources = [(root / name, read_toml(root / name)) for name in includes] + [(path, config)]
+    for source, table in sources:
+        for key in merged:
+            entries = table.get(key, [])
+            if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+                raise PendingError(f"{source}: {key} is not a list of tables ([[{key}]])")
+            named = key in ("bench", "corner")
+            if named and not all(isinstance(entry.get("name"), str) for entry in entries):
+                raise PendingError(f"{source}: a [[{key}]] has no name")
+            merged[key] += entries
     merged["name"] = config.get("name", path.stem)
+    if not isinstance(merged["name"], str):
+        raise PendingError(f"{path}: name is {merged['name']!r}, not a string")
     return merged
+
+
+def check_misses(path, misses, kind):
+    """Misses of one kind as the runs write them; anything else names its file."""
+    if not isinstance(misses, list):
+        raise PendingError(f"{path}: misses are not a list")
+    for miss in misses:
+        if not isinstance(miss, dict) or miss.get("kind") != kind:
+            raise PendingError(f"{path}: {json.dumps(miss)[:60]} is no {kind} miss")
+        absent = [name for name in MISS_FIELDS[kind] if name not in miss]
+        if absent:
+            raise PendingError(f"{path}: a {kind} miss has no {absent[0]}")
+        if kind == "device" and not isinstance(miss["length_um"], (int, float)):
+            raise PendingError(f"{path}: length_um {miss['length_um']!r} is not a number")
+    return misses
 
 
 def read_misses(results):
     misses = []
     for path in sorted(Path(results).glob("*/misses.json")):
-        misses += json.loads(path.read_text())
+        misses += check_misses(path, read_json(path), "cell")
     return misses
 
 
@@ -76,18 +129,23 @@ def read_release(path, corners_run):
     path = Path(path)
     if not path.exists():
         return [], set()
-    record = json.loads(path.read_text())
+    record = read_json(path)
+    if not isinstance(record, dict) or not isinstance(record.get("corners"), list):
+        raise PendingError(f"{path}: no list of corners")
+    misses = check_misses(path, record.get("misses"), "cell")
     corners = set(record["corners"]) - set(corners_run)
-    return [miss for miss in record["misses"] if miss["corner"] in corners], corners
+    return [miss for miss in misses if miss["corner"] in corners], corners
 
 
 def read_device(folder):
     """Device misses and the processes studied, from build/device/<process>.json."""
     misses, processes = [], set()
     for path in sorted(Path(folder).glob("*.json")):
-        data = json.loads(path.read_text())
+        data = read_json(path)
+        if not isinstance(data, dict) or not isinstance(data.get("process"), str):
+            raise PendingError(f"{path}: no process")
         processes.add(data["process"])
-        misses += data["misses"]
+        misses += check_misses(path, data.get("misses"), "device")
     return misses, processes
 
 

@@ -1,4 +1,5 @@
 import json
+from pathlib import Path
 
 import pytest
 
@@ -250,3 +251,87 @@ def test_garbled_release(tmp_path, capsys):
     (tmp_path / "release.json").write_text('{"corners": ["typ')
     assert pending.main(arguments) == 1
     assert "pending: " in capsys.readouterr().err
+
+
+# UNREADABLE AND GARBLED INPUTS
+def one_error(capsys):
+    out, err = capsys.readouterr()
+    lines = err.strip().splitlines()
+    assert len(lines) == 1 and not out, (out, err)
+    assert lines[0].startswith("pending: ")
+    return lines[0]
+
+
+def test_byte_that_is_not_utf8_in_the_list(tmp_path, capsys):
+    arguments = project(tmp_path, [("plan:part:device_study", "not built yet")])
+    with open(tmp_path / "signoff" / "pending", "ab") as handle:
+        handle.write(b"plan:part:power  caf\xe9\n")
+    assert pending.main(arguments) == 1
+    assert one_error(capsys) == f"pending: {tmp_path / 'signoff' / 'pending'}:2: byte 0xe9 is not UTF-8"
+
+
+@pytest.mark.parametrize("where", ["signoff/iptherm.toml", "signoff/limits.toml",
+                                   "results/typ_0p90V_125C/misses.json", "device/tt.json", "release.json"])
+def test_byte_that_is_not_utf8_in_an_input(tmp_path, capsys, where):
+    arguments = project(tmp_path, [], device_misses=[])
+    release(tmp_path, [])
+    path = tmp_path / where
+    text = path.read_bytes() + b"\n"
+    path.write_bytes(text + b"\xff\n")
+    line = text.count(b"\n") + 1
+    assert pending.main(arguments) == 1
+    assert one_error(capsys).endswith(f"{path}:{line}: byte 0xff is not UTF-8")
+
+
+@pytest.mark.parametrize("where, text, words", [
+    ("signoff/iptherm.toml", 'include = 5\n', "include is 5"),
+    ("signoff/iptherm.toml", 'include = "signoff/limits.toml"\nbench = "power_nand2_2"\n', "bench is not a list"),
+    ("signoff/iptherm.toml", 'name = 5\n', "name is 5"),
+    ("signoff/iptherm.toml", '[[corner]]\nlib = ["x.lib"]\n', "a [[corner]] has no name"),
+    ("signoff/iptherm.toml", 'name = "a\n', "iptherm.toml: "),
+    ("signoff/limits.toml", 'corner = [1, 2]\n', "corner is not a list of tables"),
+    ("results/typ_0p90V_125C/misses.json", '{"kind": "cell"}', "misses are not a list"),
+    ("results/typ_0p90V_125C/misses.json", '[1]', "1 is no cell miss"),
+    ("results/typ_0p90V_125C/misses.json", '[{"kind": "cell", "cell": "sg13g2_inv_1"}]', "a cell miss has no corner"),
+    ("results/typ_0p90V_125C/misses.json", '[{"kind": "ar', "misses.json: Unterminated string"),
+    ("device/tt.json", '[]', "no process"),
+    ("device/tt.json", '{"process": "tt"}', "misses are not a list"),
+    ("device/tt.json", json.dumps({"process": "tt", "misses": [dict(DEVICE_MISS, length_um="0.13")]}),
+     "length_um '0.13' is not a number"),
+    ("device/tt.json", json.dumps({"process": "tt", "misses": [ARC_MISS]}), "is no device miss"),
+    ("release.json", '{"misses": []}', "no list of corners"),
+    ("release.json", json.dumps({"corners": [], "misses": [DEVICE_MISS]}), "is no cell miss"),
+], ids=["include", "bench", "name", "corner-name", "toml", "included-corner", "misses-object",
+        "miss-number", "miss-corner", "misses-json", "device-list", "device-misses", "device-length",
+        "device-kind", "release-corners", "release-kind"])
+def test_garbled_input(tmp_path, capsys, where, text, words):
+    arguments = project(tmp_path, [], device_misses=[])
+    (tmp_path / where).write_text(text)
+    assert pending.main(arguments) == 1
+    line = one_error(capsys)
+    assert words in line and Path(where).name in line
+
+
+def test_include_missing(tmp_path, capsys):
+    arguments = project(tmp_path, [])
+    (tmp_path / "signoff" / "limits.toml").unlink()
+    assert pending.main(arguments) == 1
+    line = one_error(capsys)
+    assert "No such file or directory" in line and "limits.toml" in line
+
+
+# ONE KEY, ONE ROW
+def test_key_held_twice(tmp_path, capsys):
+    arguments = project(tmp_path, [(ARC_KEY, "left out whole: B1 rise_transition 5.0% off ngspice")], [ARC_MISS])
+    with open(tmp_path / "signoff" / "pending", "a") as handle:
+        handle.write("\n# the same arc once more\nplan:part:device_study  not built yet\n"
+                     f"{ARC_KEY}  failed: ngspice failed\n")
+    assert pending.main(arguments) == 1
+    assert one_error(capsys) == (f"pending: {tmp_path / 'signoff' / 'pending'}: line 1 and line 5 both hold "
+                                 f"{ARC_KEY}; a key takes one reason")
+
+
+def test_overlapping_keys_are_two_rows(tmp_path, capsys):
+    rows = [(ARC_KEY, "left out whole: B1 rise_transition 5.0% off ngspice"),
+            ("iptherm:liberty:sg13g2_o21ai_1/*/present", "not built yet")]
+    assert pending.main(project(tmp_path, rows, [ARC_MISS])) == 0

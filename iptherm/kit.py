@@ -251,6 +251,8 @@ DEFAULT_SKIPPED = re.compile(r"default_(wire_load\w*|operating_conditions|max_tr
 
 def read_header(path):
     text = Path(path).read_text()
+    if "  cell (" not in text:
+        raise KitError(f"{path}: no cell groups")
     head = text[:text.index("  cell (")]
     header = {}
     for key, kind in HEADER_KEYS.items():
@@ -266,7 +268,10 @@ def read_header(path):
     if not match:
         raise KitError(f"{path}: no lu_table_template {DELAY_TEMPLATE}")
     index = re.search(r"index_1\s*\(\"([^\"]+)\"\)", match.group(1))
-    header["index_1"] = [float(v) for v in index.group(1).split(",")]
+    try:
+        header["index_1"] = [float(v) for v in index.group(1).split(",")]
+    except (AttributeError, ValueError):
+        raise KitError(f"{path}: lu_table_template {DELAY_TEMPLATE} has no index_1 of numbers") from None
     header["defaults"] = read_defaults(path, head)
     header["footprints"] = read_footprints(path, text)
     return header

@@ -224,6 +224,26 @@ def test_garbled_defaults(kit, tmp_path, old, new, message):
         read_header(edited_header(tmp_path, kit_text(kit), old, new))
 
 
+def test_header_without_cell_groups(kit, tmp_path):
+    text = kit_text(kit)
+    path = tmp_path / "kit.lib"
+    path.write_text(text[:text.index("  cell (")])
+    with pytest.raises(KitError, match="no cell groups"):
+        read_header(path)
+
+
+@pytest.mark.parametrize("new", ['index_1 ("0.0186, fast, 0.1");', 'index_2 ("0.0186, 0.04");'],
+                         ids=["word", "absent"])
+def test_garbled_delay_template(kit, tmp_path, new):
+    text = kit_text(kit)
+    template = re.search(r"lu_table_template\s*\(TIMING_DELAY_7x7ds1\)\s*{.*?}", text, re.S).group(0)
+    old = re.search(r'index_1\s*\("[^"]+"\);', template).group(0)
+    path = tmp_path / "kit.lib"
+    path.write_text(text.replace(template, template.replace(old, new)))
+    with pytest.raises(KitError, match="TIMING_DELAY_7x7ds1 has no index_1 of numbers"):
+        read_header(path)
+
+
 def test_wire_load_defaults_skipped(kit, tmp_path):
     text = kit_text(kit)
     assert 'default_wire_load : "1k";' in text and "default_wire_load_mode" in text

@@ -113,9 +113,15 @@ class Kit:
         self.verilog = self.stdcell / "verilog" / "sg13g2_stdcell.v"
         self.udp = self.stdcell / "verilog" / "sg13g2_udp.v"
         self.lef = self.stdcell / "lef" / "sg13g2_stdcell.lef"
-        for path in (self.models, self.spiceinit, self.netlist, self.lef):
-            if not path.exists():
+        if not self.models.is_dir():
+            raise KitError(f"kit folder missing: {self.models}")
+        for path in (self.liberty(REFERENCE_CORNER), self.verilog, self.udp, self.lef, self.netlist, self.spiceinit):
+            if not path.is_file():
                 raise KitError(f"kit file missing: {path}")
+
+        # read now, to refuse a kit copy without a model or OSDI file before a build folder is made
+        self.model_files
+        self.osdi_files
 
     def environment(self):
         env = dict(os.environ)
@@ -144,8 +150,8 @@ class Kit:
             path = pending.pop()
             if path in seen:
                 continue
-            if not path.exists():
-                raise KitError(f"model file missing: {path}")
+            if not path.is_file():
+                raise KitError(f"kit file missing: {path}")
             seen.append(path)
             for included, library in pattern.findall(path.read_text(errors="replace")):
                 pending.append(self.models / (included or library))
@@ -161,6 +167,9 @@ class Kit:
                 paths.append(Path(text))
         if not paths:
             raise KitError(f"no osdi line in {self.spiceinit}")
+        for path in paths:
+            if not path.is_file():
+                raise KitError(f"kit file missing: {path}, which {self.spiceinit} loads")
         return paths
 
     # LIBERTY CONVENTIONS
@@ -253,6 +262,8 @@ DEFAULT_SKIPPED = re.compile(r"default_(wire_load\w*|operating_conditions|max_tr
 
 def read_header(path):
     text = Path(path).read_text()
+    if "  cell (" not in text:
+        raise KitError(f"{path}: no cell groups")
     head = text[:text.index("  cell (")]
     header = {}
     for key, kind in HEADER_KEYS.items():
@@ -268,7 +279,10 @@ def read_header(path):
     if not match:
         raise KitError(f"{path}: no lu_table_template {DELAY_TEMPLATE}")
     index = re.search(r"index_1\s*\(\"([^\"]+)\"\)", match.group(1))
-    header["index_1"] = [float(v) for v in index.group(1).split(",")]
+    try:
+        header["index_1"] = [float(v) for v in index.group(1).split(",")]
+    except (AttributeError, ValueError):
+        raise KitError(f"{path}: lu_table_template {DELAY_TEMPLATE} has no index_1 of numbers") from None
     header["defaults"] = read_defaults(path, head)
     header["footprints"] = read_footprints(path, text)
     return header

@@ -1,27 +1,24 @@
 import json
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 from iptherm.kit import KIT_NAME
+from test_kit import kit_copy
 
 PROJECT = Path(__file__).resolve().parent.parent
 CELL = "sg13g2_inv_1"
 VERILOG = "libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v"
 
 
-def kit_copy(root, replaced):
+def kit_copy_with(root, replaced):
     """The kit as hard links under root, with each file of replaced written anew as its own file."""
-    source = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_NAME
-    target = root / KIT_NAME
-    shutil.copytree(source, target, copy_function=os.link)
+    kit_copy(root, *replaced)
     for relative, text in replaced.items():
-        # unlink first, so the kit's own file behind the link is never written
-        (target / relative).unlink()
-        (target / relative).write_text(text)
+        # a new file, so the kit's own file behind the link is never written
+        (root / KIT_NAME / relative).write_text(text)
     return root
 
 
@@ -54,7 +51,7 @@ def test_cell_that_fails_later_leaves_the_library(tmp_path):
     assert f"cell ({CELL})" in library(build, corner).read_text()
 
     # the same cell again, from a kit whose Verilog model makes it a buffer
-    pdk = kit_copy(tmp_path / "pdk", {VERILOG: inverter_as_buffer()})
+    pdk = kit_copy_with(tmp_path / "pdk", {VERILOG: inverter_as_buffer()})
     second = characterize(build, pdk, "--process", "tt", "--vdd", "1.05", "--temp", "25")
     assert second.returncode == 1, second.stderr
     assert f"iptherm:liberty:{CELL}/{corner}/present  failed: truth table differs" in second.stdout

@@ -19,7 +19,13 @@ def characterize(build, **options):
     command = [sys.executable, "-m", "iptherm.cli", "characterize", "--corner", CORNER, "--cells", CELL,
                "--build", str(build), "--workers", "2"]
     options.setdefault("stderr", subprocess.DEVNULL)
-    return subprocess.Popen(command, cwd=PROJECT, stdout=subprocess.DEVNULL, start_new_session=True, **options)
+    return subprocess.Popen(command, cwd=PROJECT, stdout=subprocess.DEVNULL, start_new_session=True,
+                            preexec_fn=default_sigint, **options)
+
+
+def default_sigint():
+    # a shell that starts a job in the background ignores SIGINT for it, and the child inherits that
+    signal.signal(signal.SIGINT, signal.SIG_DFL)
 
 
 def entries(build):

@@ -87,7 +87,7 @@ def main(argv=None):
                 for arc in arcs:
                     for state in arc.states:
                         keys = sorted(k for k in arc.measured if k[0] == state.label)
-                        batch = [(k[1], k[2], k[3], 1, None) for k in keys]
+                        batch = [(k[1], k[2], k[3], 1, None, corner.vdd) for k in keys]
                         job = run._transition_job(info, arc, state, batch)
                         ours = [arc.measured[k] for k in keys]
                         reference = Job(job.kind, job.label + "/finer", finer(job.deck, ours), job.points,

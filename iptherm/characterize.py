@@ -252,32 +252,46 @@ class CornerRun:
     def _nodes(self, subckt):
         return " ".join({"VDD": "vdd", "VSS": "vss"}.get(port, port.lower()) for port in subckt.ports)
 
-    def _static_jobs(self, subckt, inputs, outputs, stages=()):
-        vdd = self.corner.vdd
+    def _supply_lines(self, supply, sides, always):
+        """alter lines that set the supply and the side inputs of a deck that holds several supplies."""
+        if not always:
+            return []
+        lines = [f"alter vdd dc = {supply:g}"]
+        return lines + [f"alter vside_{name.lower()} dc = {supply * value:g}" for name, value in sides]
+
+    def _static_jobs(self, subckt, inputs, outputs, stages=(), supplies=None):
+        supplies = supplies or [self.corner.vdd]
+        several = supplies != [self.corner.vdd]
         sources = "\n".join(f"v{name.lower()} {name.lower()} 0 0" for name in inputs)
-        blocks, points, drive_points = [], [], []
-        for number, vector in enumerate(cells.vectors(inputs)):
-            lines = [f"alter v{name.lower()} dc = {vdd * value:g}" for name, value in vector.items()]
-            saved = " ".join([f"v({name.lower()})" for name in outputs] + [f"v({net})" for net in stages]
-                             + [f"i(v{name.lower()})" for name in inputs])
-            blocks.append("\n".join(lines + ["op", f"write p{number}.raw {saved} i(vdd)", "destroy all"]))
-            drive = lines + ["op", f"write p{number}.raw i(vclamp)", "destroy all"]
-            drive_points.append("\n".join(drive))
-            levels = {name.lower(): vdd * value for name, value in vector.items()}
-            points.append({"vdd": vdd, "outputs": outputs, "inputs": levels, "stages": list(stages)})
+        blocks, points, drive_points, drive_specs = [], [], [], []
+        number = 0
+        for vdd in supplies:
+            for vector in cells.vectors(inputs):
+                lines = self._supply_lines(vdd, (), several)
+                lines += [f"alter v{name.lower()} dc = {vdd * value:g}" for name, value in vector.items()]
+                saved = " ".join([f"v({name.lower()})" for name in outputs] + [f"v({net})" for net in stages]
+                                 + [f"i(v{name.lower()})" for name in inputs])
+                blocks.append("\n".join(lines + ["op", f"write p{number}.raw {saved} i(vdd)", "destroy all"]))
+                clamp = [f"alter vclamp dc = {vdd / 2:g}"] if several else []
+                drive = lines + clamp + ["op", f"write p{number}.raw i(vclamp)", "destroy all"]
+                drive_points.append("\n".join(drive))
+                levels = {name.lower(): vdd * value for name, value in vector.items()}
+                points.append({"vdd": vdd, "outputs": outputs, "inputs": levels, "stages": list(stages)})
+                drive_specs.append({"vdd": vdd})
+                number += 1
         common = self._common(subckt.name)
         static = Job("static", f"{subckt.name}/{self.corner.name}/static",
                      render("static", **common, sources=sources, nodes=self._nodes(subckt),
                             points="\n".join(blocks)), points)
         drive = Job("drive", f"{subckt.name}/{self.corner.name}/drive",
                     render("drive", **common, sources=sources, nodes=self._nodes(subckt),
-                           output=outputs[0].lower(), half=f"{vdd / 2:g}",
-                           points="\n".join(drive_points)), [{"vdd": vdd}] * len(points))
+                           output=outputs[0].lower(), half=f"{self.corner.vdd / 2:g}",
+                           points="\n".join(drive_points)), drive_specs)
         return static, drive
 
-    def _edge(self, info, pin, state, x, y, edge, times, forced):
+    def _edge(self, info, pin, state, point, several):
         """alter and tran lines of one input edge, its start, and the input vectors before and after it."""
-        vdd = self.corner.vdd
+        x, y, edge, times, forced, vdd = point
         ramp = x * 1e-9 * self.ramp_per_slew
         v0, v1 = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
         final = dict(state.values)
@@ -286,31 +300,37 @@ class CornerRun:
         initial[pin] = 1 - final[pin]
         before = tuple(initial[name] for name in info["inputs"])
         after = tuple(final[name] for name in info["inputs"])
-        current = info["drive"][after]
+        current = info["at"][vdd]["drive"][after]
         tau = (y * 1e-12 + SELF_LOAD) * vdd / current
         step = forced or min(max(tau, ramp / 10) / STEPS_PER_EDGE, ramp / STEPS_PER_RAMP)
         step = min(max(step, MIN_STEP), MAX_STEP)
         start = QUIET_STEPS * step
         stop = start + ramp + times * (TAIL_TAUS * tau + TAIL_TIME)
-        lines = [f"alter cload = {y * 1e-12:.6e}",
-                 f"alter @vin[pwl] = [ 0 {v0:g} {start:.6e} {v0:g} {start + ramp:.6e} {v1:g} ]",
-                 f"tran {step:.4e} {stop:.6e}"]
+        lines = self._supply_lines(vdd, state.values, several)
+        lines += [f"alter cload = {y * 1e-12:.6e}",
+                  f"alter @vin[pwl] = [ 0 {v0:g} {start:.6e} {v0:g} {start + ramp:.6e} {v1:g} ]",
+                  f"tran {step:.4e} {stop:.6e}"]
         return lines, start, before, after
+
+    def _several(self, batch):
+        return any(point[5] != self.corner.vdd for point in batch)
 
     def _transition_job(self, info, arc, state, batch):
         vdd = self.corner.vdd
+        several = self._several(batch)
         sides = "\n".join(f"vside_{name.lower()} {name.lower()} 0 {vdd * value:g}"
                           for name, value in state.values)
         blocks, specs = [], []
-        for number, (x, y, edge, times, forced) in enumerate(batch):
-            lines, start, before, after = self._edge(info, arc.pin, state, x, y, edge, times, forced)
+        for number, point in enumerate(batch):
+            lines, start, before, after = self._edge(info, arc.pin, state, point, several)
             blocks.append("\n".join(lines + [
                 f"write p{number}.raw v({arc.pin.lower()}) v({arc.output.lower()}) i(vdd) i(vin)",
                 "destroy all"]))
-            specs.append({"input": arc.pin.lower(), "output": arc.output.lower(), "vdd": vdd,
-                          "edge": edge, "sense": state.sense, "t0": start, "load": y * 1e-12,
-                          "leakage_before": info["supply_leakage"][before],
-                          "leakage_after": info["supply_leakage"][after]})
+            at = info["at"][point[5]]
+            specs.append({"input": arc.pin.lower(), "output": arc.output.lower(), "vdd": point[5],
+                          "edge": point[2], "sense": state.sense, "t0": start, "load": point[1] * 1e-12,
+                          "leakage_before": at["supply_leakage"][before],
+                          "leakage_after": at["supply_leakage"][after]})
         deck = render("transition", **self._common(arc.cell), pin=arc.pin, state=state.label,
                       sides=sides, input=arc.pin.lower(), output=arc.output.lower(),
                       nodes=info["nodes"], points="\n".join(blocks))
@@ -319,21 +339,23 @@ class CornerRun:
 
     def _hidden_job(self, info, item, state, batch):
         vdd = self.corner.vdd
+        several = self._several(batch)
         sides = "\n".join(f"vside_{name.lower()} {name.lower()} 0 {vdd * value:g}"
                           for name, value in state.values)
         stages = info["stage_nets"]
         saved = " ".join([f"v({item.pin.lower()})", f"v({item.output.lower()})"]
                          + [f"v({net})" for net in stages] + ["i(vdd)", "i(vin)"])
         blocks, specs = [], []
-        for number, (x, y, edge, times, forced) in enumerate(batch):
-            lines, start, before, after = self._edge(info, item.pin, state, x, y, edge, times, forced)
+        for number, point in enumerate(batch):
+            lines, start, before, after = self._edge(info, item.pin, state, point, several)
             blocks.append("\n".join(lines + [f"write p{number}.raw {saved}", "destroy all"]))
-            specs.append({"input": item.pin.lower(), "output": item.output.lower(), "vdd": vdd, "edge": edge,
-                          "t0": start, "output_level": info["table"][before],
-                          "stages": {net: [info["stages"][before][net], info["stages"][after][net]]
+            at = info["at"][point[5]]
+            specs.append({"input": item.pin.lower(), "output": item.output.lower(), "vdd": point[5],
+                          "edge": point[2], "t0": start, "output_level": at["table"][before],
+                          "stages": {net: [at["stages"][before][net], at["stages"][after][net]]
                                      for net in stages},
-                          "leakage_before": info["supply_leakage"][before],
-                          "leakage_after": info["supply_leakage"][after]})
+                          "leakage_before": at["supply_leakage"][before],
+                          "leakage_after": at["supply_leakage"][after]})
         deck = render("transition", **self._common(item.cell), pin=item.pin, state=f"{state.label} (output holds)",
                       sides=sides, input=item.pin.lower(), output=item.output.lower(),
                       nodes=info["nodes"], points="\n".join(blocks))
@@ -341,7 +363,13 @@ class CornerRun:
         return Job("hidden", label, deck, specs, self.thresholds)
 
     # CELL ANALYSIS
-    def analyse(self, names):
+    def analyse(self, names, supplies=None):
+        """Truth table, leakage, stage levels and output drive of each cell at each supply.
+
+        The figures at each supply stand in info["at"][supply]; those at the corner's own supply,
+        which supplies must then hold, are also at the top of info.
+        """
+        supplies = list(supplies or [self.corner.vdd])
         infos = {}
         jobs = []
         for name in names:
@@ -352,7 +380,7 @@ class CornerRun:
             stages = [f"xdut.{net.lower()}" for net in cells.stage_nets(subckt)]
             infos[name] = {"subckt": subckt, "inputs": inputs, "outputs": outputs,
                            "nodes": self._nodes(subckt), "stage_nets": stages}
-            jobs.extend(self._static_jobs(subckt, inputs, outputs, stages))
+            jobs.extend(self._static_jobs(subckt, inputs, outputs, stages, supplies))
         results = self.engine.run(jobs, return_errors=True)
         for number, name in enumerate(names):
             info = infos[name]
@@ -364,11 +392,18 @@ class CornerRun:
                 continue
             keys = [tuple(v.values()) for v in cells.vectors(info["inputs"])]
             output = info["outputs"][0]
-            info["table"] = {key: point["levels"][output] for key, point in zip(keys, static)}
-            info["leakage"] = {key: point["leakage"] for key, point in zip(keys, static)}
-            info["supply_leakage"] = {key: point["supply_leakage"] for key, point in zip(keys, static)}
-            info["drive"] = {key: point["current"] for key, point in zip(keys, drive)}
-            info["stages"] = {key: point["stages"] for key, point in zip(keys, static)}
+            info["at"] = {}
+            for position, vdd in enumerate(supplies):
+                part = slice(position * len(keys), (position + 1) * len(keys))
+                at_static, at_drive = static[part], drive[part]
+                info["at"][vdd] = {
+                    "table": {key: point["levels"][output] for key, point in zip(keys, at_static)},
+                    "leakage": {key: point["leakage"] for key, point in zip(keys, at_static)},
+                    "supply_leakage": {key: point["supply_leakage"] for key, point in zip(keys, at_static)},
+                    "drive": {key: point["current"] for key, point in zip(keys, at_drive)},
+                    "stages": {key: point["stages"] for key, point in zip(keys, at_static)}}
+            own = info["at"].get(self.corner.vdd) or info["at"][supplies[0]]
+            info.update(own)
             try:
                 wrong = cells.compare_verilog(self.kit.verilog, name, info["inputs"], output, info["table"],
                                               primitives=self.kit.udp)
@@ -377,6 +412,10 @@ class CornerRun:
                 continue
             if wrong:
                 info["failed"] = f"truth table differs from the kit's Verilog model at {wrong}"
+                continue
+            other = [vdd for vdd, at in info["at"].items() if at["table"] != info["table"]]
+            if other:
+                info["failed"] = f"truth table at {other[0]:g} V differs from that at {supplies[0]:g} V"
                 continue
             info["function"] = cells.function_string(info["inputs"], info["table"])
             info["arcs"] = cells.side_states(info["inputs"], info["table"])
@@ -387,65 +426,83 @@ class CornerRun:
     def measure(self, infos, arcs):
         wanted = []
         for arc in arcs:
-            if arc.done:
+            if arc.done or arc.failed:
                 continue
             by_state = {}
-            if arc.failed:
-                continue
             for state, x, y, edge in arc.needed():
                 by_state.setdefault(state, []).append((x, y, edge))
             for state, points in by_state.items():
-                wanted.extend((arc, state, x, y, edge) for x, y, edge in points)
-        times = {id(item): 1 for item in wanted}
+                wanted.extend((arc, state, x, y, edge, self.corner.vdd) for x, y, edge in points)
+        results, failed = self.measure_points(infos, wanted)
+        for arc in arcs:
+            if id(arc) in failed:
+                arc.failed = str(failed[id(arc)])
+                arc.done = True
+        for index, (arc, state, x, y, edge, _) in enumerate(wanted):
+            if index in results:
+                arc.measured[(state.label, x, y, edge)] = results[index]
+
+    def measure_points(self, infos, wanted):
+        """Results of wanted points (owner, side state, transition, load, edge, supply), by position.
+
+        The points of one owner and side state share decks, at the corner's temperature and any
+        supply that infos were analysed at. A deck that fails fails its owner and drops the rest of
+        its points; the error of each failed owner comes back beside the results, by id of the owner.
+        """
+        results, failed = {}, {}
+        times = {index: 1 for index in range(len(wanted))}
         forced, cuts = {}, {}
         unsettled = []
+        pending = list(range(len(wanted)))
         # an internal stage can switch the output far faster than tau and the ramp suggest, so a
         # point whose output edge holds too few samples runs again with a step set from that edge
         for _ in range(MAX_DOUBLINGS + MAX_STEP_CUTS + 1):
-            if not wanted:
+            if not pending:
                 break
             jobs, members = [], []
             groups = {}
-            for item in wanted:
-                groups.setdefault((id(item[0]), item[1].label), []).append(item)
-            for items in groups.values():
-                for start in range(0, len(items), self.points_per_deck):
-                    chunk = items[start:start + self.points_per_deck]
-                    arc, state = chunk[0][0], chunk[0][1]
-                    batch = [(x, y, edge, times[id(item)], forced.get(id(item)))
-                             for item in chunk for x, y, edge in [item[2:]]]
-                    build = self._hidden_job if isinstance(arc, PinPower) else self._transition_job
-                    jobs.append(build(infos[arc.cell], arc, state, batch))
+            for index in pending:
+                owner, state = wanted[index][:2]
+                groups.setdefault((id(owner), state.label), []).append(index)
+            for indices in groups.values():
+                for start in range(0, len(indices), self.points_per_deck):
+                    chunk = indices[start:start + self.points_per_deck]
+                    owner, state = wanted[chunk[0]][:2]
+                    batch = [(*wanted[index][2:5], times[index], forced.get(index), wanted[index][5])
+                             for index in chunk]
+                    build = self._hidden_job if isinstance(owner, PinPower) else self._transition_job
+                    jobs.append(build(infos[owner.cell], owner, state, batch))
                     members.append(chunk)
-            results = self.engine.run(jobs, return_errors=True)
+            outcomes = self.engine.run(jobs, return_errors=True)
             again = []
-            for chunk, points in zip(members, results):
+            for chunk, points in zip(members, outcomes):
+                owner = wanted[chunk[0]][0]
                 if isinstance(points, EngineError):
-                    chunk[0][0].failed = str(points)
-                    chunk[0][0].done = True
+                    failed.setdefault(id(owner), points)
                     continue
-                for item, result in zip(chunk, points):
-                    arc, state, x, y, edge = item
-                    if arc.failed:
-                        continue
+                for index, result in zip(chunk, points):
                     if result is None:
-                        if times[id(item)] >= 2 ** MAX_DOUBLINGS:
-                            unsettled.append(item)
+                        if times[index] >= 2 ** MAX_DOUBLINGS:
+                            unsettled.append(index)
                             continue
-                        times[id(item)] *= 2
-                        again.append(item)
-                    elif result["edge_samples"] < MIN_EDGE_SAMPLES and cuts.get(id(item), 0) < MAX_STEP_CUTS:
-                        cuts[id(item)] = cuts.get(id(item), 0) + 1
-                        forced[id(item)] = result["edge_time"] / MIN_EDGE_SAMPLES
-                        again.append(item)
+                        times[index] *= 2
+                        again.append(index)
+                    elif result["edge_samples"] < MIN_EDGE_SAMPLES and cuts.get(index, 0) < MAX_STEP_CUTS:
+                        cuts[index] = cuts.get(index, 0) + 1
+                        forced[index] = result["edge_time"] / MIN_EDGE_SAMPLES
+                        again.append(index)
                     else:
-                        arc.measured[(state.label, x, y, edge)] = result
-            wanted = again
-        unsettled += wanted
+                        results[index] = result
+            pending = [index for index in again if id(wanted[index][0]) not in failed]
+        unsettled = [index for index in unsettled + pending if id(wanted[index][0]) not in failed]
         if unsettled:
-            first = unsettled[0]
+            owner, state = wanted[unsettled[0]][:2]
             raise EngineError(f"{len(unsettled)} points did not settle after {MAX_DOUBLINGS} doublings, "
-                              f"first {first[0].cell} {first[0].pin} {first[1].label}")
+                              f"first {owner.cell} {owner.pin} {state.label}")
+        for index in list(results):
+            if id(wanted[index][0]) in failed:
+                del results[index]
+        return results, failed
 
     def refine(self, infos, arcs):
         reported = set()

@@ -135,7 +135,7 @@ def iptherm(kit, corner, slews, tmp_path_factory):
         for _ in range(6):
             if not pending:
                 break
-            jobs = [run._transition_job(info, arc, state, [(x, y, edge, times[(x, y, edge)], None)])
+            jobs = [run._transition_job(info, arc, state, [(x, y, edge, times[(x, y, edge)], None, corner.vdd)])
                     for x, y, edge in pending]
             again = []
             for point, result in zip(pending, engine.run(jobs)):

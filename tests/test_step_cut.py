@@ -48,8 +48,8 @@ class Engine:
 
 def run_one(engine, slew=2.5074):
     run = CornerRun(engine, Kit(), find_corner("typ_1p20V_25C"), ["sg13g2_buf_8"], "/nonexistent")
-    info = {"inputs": ["A"], "nodes": "x a vdd vss", "drive": {(0,): 1e-3, (1,): 1e-3},
-            "supply_leakage": {(0,): 1e-12, (1,): 1e-12}}
+    at = {"drive": {(0,): 1e-3, (1,): 1e-3}, "supply_leakage": {(0,): 1e-12, (1,): 1e-12}}
+    info = {"inputs": ["A"], "nodes": "x a vdd vss", "at": {run.corner.vdd: at}, **at}
     arc = Arc("sg13g2_buf_8", "A", "X", [STATE], [slew], [0.001])
     arc.needed = lambda: [(STATE, slew, 0.001, "rise")]
     run.measure({"sg13g2_buf_8": info}, [arc])
@@ -93,8 +93,8 @@ def test_a_line_per_finished_arc():
     lines = []
     run = CornerRun(Engine(), Kit(), find_corner("typ_1p20V_25C"), ["sg13g2_buf_8"], "/nonexistent",
                     progress=lines.append)
-    info = {"inputs": ["A"], "nodes": "x a vdd vss", "drive": {(0,): 1e-3, (1,): 1e-3},
-            "supply_leakage": {(0,): 1e-12, (1,): 1e-12}}
+    at = {"drive": {(0,): 1e-3, (1,): 1e-3}, "supply_leakage": {(0,): 1e-12, (1,): 1e-12}}
+    info = {"inputs": ["A"], "nodes": "x a vdd vss", "at": {run.corner.vdd: at}, **at}
     arcs = []
     for slew in (0.0186, 0.0576):
         arc = Arc("sg13g2_buf_8", "A", "X", [STATE], [slew, 2 * slew], [0.001, 0.002])

@@ -237,7 +237,7 @@ class CornerRun:
         self.kit = kit
         self.corner = corner
         self.cells = cells_wanted
-        self.results_root = Path(results_root) / corner.name
+        self.results_root = Path(results_root) / corner.name if results_root is not None else None
         self.thresholds = {key: kit.header[key] for key in kit.header
                            if "threshold" in key or key == "slew_derate_from_library"}
         # full-swing ramp whose measured slew, derated, equals the table index
@@ -366,13 +366,15 @@ class CornerRun:
     def analyse(self, names, supplies=None):
         """Truth table, leakage, stage levels and output drive of each cell at each supply.
 
-        The figures at each supply stand in info["at"][supply]; those at the corner's own supply,
-        which supplies must then hold, are also at the top of info.
+        supplies is a list for every cell, or a list per cell by name. The figures at each supply
+        stand in info["at"][supply], and those at the corner's own supply (else the first) also at
+        the top of info.
         """
-        supplies = list(supplies or [self.corner.vdd])
+        by_cell = supplies if isinstance(supplies, dict) else {name: supplies for name in names}
         infos = {}
         jobs = []
         for name in names:
+            by_cell[name] = list(by_cell.get(name) or [self.corner.vdd])
             subckt = cells.read_subckt(self.kit.netlist, name)
             inputs, outputs = cells.classify_ports(subckt)
             if len(outputs) != 1:
@@ -380,7 +382,7 @@ class CornerRun:
             stages = [f"xdut.{net.lower()}" for net in cells.stage_nets(subckt)]
             infos[name] = {"subckt": subckt, "inputs": inputs, "outputs": outputs,
                            "nodes": self._nodes(subckt), "stage_nets": stages}
-            jobs.extend(self._static_jobs(subckt, inputs, outputs, stages, supplies))
+            jobs.extend(self._static_jobs(subckt, inputs, outputs, stages, by_cell[name]))
         results = self.engine.run(jobs, return_errors=True)
         for number, name in enumerate(names):
             info = infos[name]
@@ -393,6 +395,7 @@ class CornerRun:
             keys = [tuple(v.values()) for v in cells.vectors(info["inputs"])]
             output = info["outputs"][0]
             info["at"] = {}
+            supplies = by_cell[name]
             for position, vdd in enumerate(supplies):
                 part = slice(position * len(keys), (position + 1) * len(keys))
                 at_static, at_drive = static[part], drive[part]

@@ -20,6 +20,9 @@ from .kit import PROJECT, REFERENCE_CORNER
 
 DECKS = Path(__file__).resolve().parent / "decks"
 ERROR_LINE = re.compile(r"^\s*(error\b|.*\berror:|.*timestep too small|.*singular matrix|.*could not find)", re.I)
+TIMESTEP_LINE = re.compile(r".*timestep too small", re.I)
+TRAN_STOP = re.compile(r"^\s*tran\s+\S+\s+(\S+)", re.M)
+END_OF_WINDOW = 1e-9    # relative; how close to its stop an aborted transient must have come
 
 
 class EngineError(RuntimeError):
@@ -90,6 +93,11 @@ def job_key(job, digest):
     text = json.dumps({"kind": job.kind, "deck": job.deck, "points": job.points,
                        "thresholds": job.thresholds, "inputs": digest}, sort_keys=True)
     return hashlib.sha256(text.encode()).hexdigest()
+
+
+def reached_stop(times, stop):
+    """True where a transient's last time point lies at its stop, to END_OF_WINDOW."""
+    return len(times) > 0 and float(times[-1]) >= stop * (1 - END_OF_WINDOW)
 
 
 # PARENT DEATH
@@ -176,7 +184,14 @@ def run_job(job, spiceinit, env, failed_root, keep_raw=False, folder=None):
     if returncode != 0:
         fail(f"ngspice exited with {returncode}")
     errors = [line for line in log.read_text(errors="replace").splitlines() if ERROR_LINE.match(line)]
-    if errors:
+    stops = None
+    if errors and all(TIMESTEP_LINE.match(line) for line in errors):
+        # ngspice can round its way to a last step of 1e-22 s at the stop time and abort the
+        # transient there; the raw file is then whole, which each point is checked for below
+        stops = [float(value) for value in TRAN_STOP.findall(job.deck)]
+        if len(stops) != len(job.points):
+            fail(f"ngspice log has an error: {errors[0].strip()}")
+    elif errors:
         fail(f"ngspice log has an error: {errors[0].strip()}")
 
     measured = []
@@ -184,6 +199,9 @@ def run_job(job, spiceinit, env, failed_root, keep_raw=False, folder=None):
         path = folder / f"p{number}.raw"
         try:
             wave = raw.read_raw(path)
+            if stops and not reached_stop(wave["time"], stops[number]):
+                fail(f"ngspice log has an error: {errors[0].strip()}; point {number} ended at "
+                     f"{wave['time'][-1]:.6e} s, short of its stop {stops[number]:.6e} s")
             value = measure.MEASURES[job.kind](wave, spec, job.thresholds)
         except (raw.RawError, measure.MeasureError) as error:
             fail(f"point {number}: {error}")

@@ -9,6 +9,7 @@ import tempfile
 from pathlib import Path
 
 from . import cells as cellmod
+from . import crossover as crossmod
 from . import device as devicemod
 from . import kit as kitmod
 from .characterize import POINTS_PER_DECK, CornerRun
@@ -288,6 +289,49 @@ def device(args):
     return EXIT_LEFT_OUT if found else EXIT_BUILT
 
 
+# CROSSOVER STUDY
+def crossover(args):
+    if args.workers is not None and args.workers < 1:
+        raise UsageError(f"--workers {args.workers}: give one or more")
+    kit = kitmod.Kit(args.kit)
+    wanted = list(dict.fromkeys(args.cells or kitmod.release_cells()))
+    check_cells(kit, wanted)
+    build = Path(args.build)
+    args.where = f"crossover study of {' '.join(dict.fromkeys(args.process))}"
+    check_writable("--build", build)
+    check_writable("--build", build / "crossover")
+    unmet = []
+    progress = None if args.bench else (lambda text: print(text, file=sys.stderr, flush=True))
+    with Engine(kit, build=build, workers=args.workers) as engine:
+        for process in dict.fromkeys(args.process):
+            try:
+                data = crossmod.run_study(engine, kit, process, wanted, progress)
+                if args.map:
+                    data["map"] = crossmod.crossover_map(engine, kit, process, crossmod.MAP_CELL, progress)
+            except crossmod.StudyError as error:
+                raise UsageError(f"crossover study of {process}: {error}") from None
+            path = build / "crossover" / f"{process}.json"
+            write_atomic(path, json.dumps(data, indent=1))
+            figures = data["figures"]
+            if args.bench:
+                for name, value in figures.items():
+                    print(f"{name} = {value:.6g}")
+                continue
+            print(f"crossover {process}: {path}")
+            for cell in data["cells"]:
+                where = f"{cell['crossover_v']:.4f} V" if cell["found_by_both"] else f"none ({cell['why_none']})"
+                print(f"  {cell['cell']}: {where}, from its slowest arc {cell['slowest_arc']}")
+            print(f"  worst difference of bisection and sweep {figures['worst_difference_mv']:.3f} mV")
+            unmet += [f"{cell['cell']} at {process}" for cell in data["cells"] if not cell["found_by_both"]]
+    if args.bench:
+        return EXIT_BUILT
+    if unmet:
+        print(f"  left out: iptherm:spec:crossover_cells  unmet: no crossover found by both methods for "
+              f"{', '.join(unmet)}")
+        return EXIT_LEFT_OUT
+    return EXIT_BUILT
+
+
 def device_row(miss):
     """A device miss as a row of signoff/pending, with its measured error."""
     return (f"plan:device:{miss['device']}/L{miss['length_um']:g}/{miss['process']}  "
@@ -335,6 +379,16 @@ def main(argv=None):
     study.add_argument("--workers", type=int)
     study.add_argument("--bench", action="store_true", help="print only the figures, as name = value")
     study.set_defaults(action=device)
+
+    cross = commands.add_parser("crossover", help="supply at which each cell's delay stops depending on temperature")
+    cross.add_argument("--process", nargs="+", default=["tt"], choices=sorted(kitmod.PROCESS_PREFIX))
+    cross.add_argument("--cells", nargs="+")
+    cross.add_argument("--kit", default=kitmod.KIT_NAME)
+    cross.add_argument("--build", default=str(kitmod.PROJECT / "build"))
+    cross.add_argument("--workers", type=int)
+    cross.add_argument("--map", action="store_true", help="also the crossover of inv_1 at every point of the kit's grid")
+    cross.add_argument("--bench", action="store_true", help="print only the figures, as name = value")
+    cross.set_defaults(action=crossover)
 
     args = parser.parse_args(argv)
     args.argv = list(sys.argv[1:] if argv is None else argv)

@@ -13,6 +13,7 @@ TOLERANCE = 1e-3        # V, bisection stops below this bracket
 MAX_STEPS = 12          # bisection steps after the two ends
 SLOPES = ("rise", "fall", "mean")
 TEMPERATURES = (COLD, HOT)
+MAP_CELL = "sg13g2_inv_1"
 
 
 class StudyError(RuntimeError):
@@ -317,3 +318,26 @@ def run_study(engine, kit, process, cells, progress=None):
                "cells_found": sum(1 for cell in found if cell["found_by_both"]), "cells": len(cells)}
     return {"process": process, "reference_corner": REFERENCE_CORNER, "supplies_v": supplies,
             "temperatures_c": [COLD, HOT], "arcs": arcs, "cells": found, "figures": figures}
+
+
+# CROSSOVER MAP
+def crossover_map(engine, kit, process, cell, progress=None):
+    """Crossover of each slope of a one-input cell by sweep at every point of the kit's grid."""
+    study = Study(engine, kit, process, [cell], progress)
+    (reference, _), = study.reference_points()
+    xs, ys = list(kit.header["index_1"]), kit.load_index(cell)
+    points = [Point(cell, reference.pin, reference.output, reference.state, x, y) for x in xs for y in ys]
+    supplies = sweep_supplies()
+    slopes, _ = study.sweep(points, supplies)
+    grid = {slope: [[None] * len(ys) for _ in xs] for slope in SLOPES}
+    notes = []
+    for number, point in enumerate(points):
+        i, j = divmod(number, len(ys))
+        for slope in SLOPES:
+            roots = sign_changes(supplies, [entry[slope] for entry in slopes[number]])
+            if len(roots) == 1:
+                grid[slope][i][j] = roots[0]
+            else:
+                notes.append(f"{slope} at {point.transition:g} ns, {point.load:g} pF: {classify(roots)}")
+    return {"cell": cell, "pin": reference.pin, "state": reference.state.label, "index_1": xs, "index_2": ys,
+            "crossover_v": grid, "notes": notes}

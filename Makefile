@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 # dependencies as pyproject.toml lists them; the package itself runs from the checkout
 DEPENDENCIES = $(shell python3 -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(chr(39) + d + chr(39) for d in p["dependencies"] + p["optional-dependencies"]["test"]))')
 
-.PHONY: all setup libs release device device-report reference-report test signoff pending bench ci-time clean
+.PHONY: all setup libs release device crossover device-report reference-report test signoff pending bench ci-time clean
 
 setup: .venv/ready
 
@@ -23,17 +23,22 @@ RUN_LIBS = for corner in $(CORNERS); do \
 	done
 RUN_DEVICE = $(PYTHON) -m iptherm.cli device --process $(PROCESSES); status=$$?; \
 	if [ $$status -eq 3 ]; then left_out=1; elif [ $$status -ne 0 ]; then exit 1; fi
+RUN_CROSSOVER = $(PYTHON) -m iptherm.cli crossover --process $(PROCESSES) --cells $(CELLS); status=$$?; \
+	if [ $$status -eq 3 ]; then left_out=1; elif [ $$status -ne 0 ]; then exit 1; fi
 CHECK_LEFT_OUT = if [ $$left_out -eq 1 ]; then $(PYTHON) -m iptherm.pending || exit 1; fi
 
 # main job
 all: setup
-	@left_out=0; $(RUN_LIBS); $(RUN_DEVICE); $(CHECK_LEFT_OUT)
+	@left_out=0; $(RUN_LIBS); $(RUN_DEVICE); $(RUN_CROSSOVER); $(CHECK_LEFT_OUT)
 
 libs: setup
 	@left_out=0; $(RUN_LIBS); $(CHECK_LEFT_OUT)
 
 device: setup
 	@left_out=0; $(RUN_DEVICE); $(CHECK_LEFT_OUT)
+
+crossover: setup
+	@left_out=0; $(RUN_CROSSOVER); $(CHECK_LEFT_OUT)
 
 # every cell at every corner of the specification into lib/, committed with its run line
 RELEASE_CORNERS = $(shell python3 -c 'import tomllib; print(" ".join(c["name"] for c in tomllib.load(open("signoff/iptherm.limits.toml", "rb"))["corner"]))')

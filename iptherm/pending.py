@@ -9,6 +9,8 @@ from pathlib import Path
 ACCURACY_CHECKS = ("arcs", "reference", "spec", "rebuilt")
 SIGNOFF_CHECKS = ("lock", "liberty", "logic", "arcs", "reference", "spec", "rebuilt", "goals", "faults")
 HAND_ROW = "*_hand*"     # spec rows against a hand value, which are no accuracy gate
+COUNT_ROWS = ("crossover_cells",)   # spec rows that count cells, unmet while a cell stands named
+CELL_NAME = re.compile(r"\bsg13g2_\w+")
 ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 MEASURED = re.compile(r"\d(\.\d+)?\s*(%|ps|mV)")
 CELL_LEFT_OUT = re.compile(r"^([^*/?\[]+)/([^*/?\[]+)/present$")
@@ -200,9 +202,12 @@ def check(rows, config, misses, corners_run, processes_run=()):
             covered = [c for c in ACCURACY_CHECKS if fnmatch.fnmatch(c, check_name)]
             hand = check_name == "spec" and len(parts) == 3 and fnmatch.fnmatch(parts[2], HAND_ROW) \
                 and "*" not in parts[2]
+            count = check_name == "spec" and len(parts) == 3 and parts[2] in COUNT_ROWS
             if hand and not MEASURED.search(reason):
                 problems.append(f"line {number}: {key} gives no measured figure")
-            elif covered and not hand:
+            elif count and not CELL_NAME.search(reason):
+                problems.append(f"line {number}: {key} names no cell that is unmet")
+            elif covered and not hand and not count:
                 problems.append(f"line {number}: {key} is an accuracy row ({covered[0]}); "
                                 "it can never stand on the list")
             elif check_name not in SIGNOFF_CHECKS:

@@ -335,3 +335,19 @@ def test_overlapping_keys_are_two_rows(tmp_path, capsys):
     rows = [(ARC_KEY, "left out whole: B1 rise_transition 5.0% off ngspice"),
             ("iptherm:liberty:sg13g2_o21ai_1/*/present", "not built yet")]
     assert pending.main(project(tmp_path, rows, [ARC_MISS])) == 0
+
+
+# COUNT ROWS
+def test_count_row_naming_its_cell(tmp_path, capsys):
+    rows = [("iptherm:spec:crossover_cells", "unmet: no crossover found by both methods for sg13g2_buf_8 at tt")]
+    assert pending.main(project(tmp_path, rows)) == 0
+    assert "clean" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("key, reason, rule", [
+    ("iptherm:spec:crossover_cells", "unmet: one cell has none", "names no cell"),
+    ("iptherm:spec:crossover_agreement", "21 mV against 20 mV for sg13g2_buf_8", "accuracy row"),
+], ids=["no-cell", "agreement"])
+def test_count_row_rules(tmp_path, capsys, key, reason, rule):
+    assert pending.main(project(tmp_path, [(key, reason)])) == 1
+    assert rule in capsys.readouterr().out

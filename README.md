@@ -17,7 +17,7 @@ Build steps 1 to 3 and the device study are in place. The seven cells of the rel
 
 ## Fresh machine
 
-Set up and run the main job (characterise the seven cells at the three sampled corners into `build/lib`, and run the device study at tt into `build/device`):
+Set up and run the main job (characterise the seven cells at the three sampled corners into `build/lib`, and run the device study and the crossover study at tt into `build/device` and `build/crossover`):
 
     make all
 
@@ -88,6 +88,20 @@ Ctrl-C (SIGINT) or SIGTERM ends the workers and their ngspice runs and prints on
 
 A kit file missing or a `--build` folder that cannot be written is refused as for `characterize`, before any run. Each process gives `build/device/<process>.json` with the extracted thresholds, mobilities, fitted laws and ZTC points, and the figures that the signoff rows hold. A length whose fitted law misses a check temperature is left out of that law and printed as a `plan:device:...` row for `signoff/pending`, with exit status 3. `make device-report` runs tt, ss and ff and writes `reports/device.md` and its plots through `python -m iptherm.devreport`.
 
+### Crossover study
+
+    python -m iptherm.cli crossover --process tt ss ff [--cells sg13g2_inv_1 ...] [--map]
+
+| option | meaning |
+|---|---|
+| `--process` | process corners to study; default tt |
+| `--cells` | cells to study; default the specification's seven |
+| `--map` | also the crossover of sg13g2_inv_1 by sweep at every point of the kit's 7 by 7 grid |
+| `--bench` | print only the figures, as `name = value`, for the signoff bench |
+| `--workers`, `--build` | as for `characterize` |
+
+Each arc is taken with the side state that is slowest at typ_1p20V_25C, at 0.0966 ns and the cell's third load index of the kit. The study finds where f(V) = d(V, 125 C) - d(V, -40 C) changes sign for the rise delay, the fall delay and their mean, by bisection and by a 10 mV sweep from 0.6 to 1.65 V, and writes `build/crossover/<process>.json`. A cell's crossover is that of its slowest arc. A cell whose crossover the two methods do not both find is printed as an unmet row of `iptherm:spec:crossover_cells` for `signoff/pending`, with exit status 3. Any failed run fails the study with its deck named, and exit status 1.
+
 The result cache in `build/cache` is keyed by deck hash and holds derived data only. Entries are written through a temporary file and renamed into place. An entry that cannot be read is named on stderr and run again.
 
 ## Layout
@@ -103,6 +117,7 @@ The result cache in `build/cache` is keyed by deck hash and holds derived data o
 | iptherm/liberty.py, libread.py | Liberty writer and reader |
 | iptherm/powerbench.py | capacitance, leakage and energy against direct runs, a signoff bench |
 | iptherm/device.py, devreport.py | device study (threshold, mobility, ZTC) and its report |
+| iptherm/crossover.py | crossover study: reference states, bisection, sweep, the map |
 | iptherm/pending.py | the rules of the pending list |
 | bench/ | benchmark of the characterisation, the timed CI run, and the deck offset against signoff |
 | reports/ | committed reports, each naming its run |
@@ -113,9 +128,10 @@ The result cache in `build/cache` is keyed by deck hash and holds derived data o
 | target | does |
 |---|---|
 | `setup` | `.venv` with the dependencies |
-| `all` | the main job: `libs`, then `device` |
+| `all` | the main job: `libs`, then `device` and `crossover` |
 | `libs` | every cell and corner built so far |
 | `device` | the device study at tt |
+| `crossover` | the crossover study at tt |
 | `device-report` | the device study at tt, ss and ff, and `reports/device.md` |
 | `release` | every cell at every corner into `lib/` |
 | `reference-report` | `reports/reference.md`, error histograms against the kit's tables from the last `signoff run` |

@@ -20,6 +20,8 @@ LIMIT_MINUTES = 60
 # PHASE ENDS
 TESTS_DONE = re.compile(r"^\d+ passed\b")
 CORNER_DONE = re.compile(r"^(\S+): \d+ cells? in \S+$")
+DEVICE_DONE = re.compile(r"^mos_tt: \S+$")
+CROSSOVER_DONE = re.compile(r"^crossover tt: \S+$")
 VERDICT = re.compile(r"^SIGNOFF (PASS|OPEN|FAIL)\b")
 
 
@@ -41,11 +43,13 @@ def phases(timeline, corners):
         if corner and corner.group(1) in corners:
             marks.append((f"characterisation at {corner.group(1)}", line, seconds))
             continue
-        if VERDICT.match(line):
-            marks.append(("device study and signoff run", line, seconds))
+        for name, pattern in (("device study", DEVICE_DONE), ("crossover study", CROSSOVER_DONE),
+                              ("signoff run", VERDICT)):
+            if pattern.match(line):
+                marks.append((name, line, seconds))
     names = [mark[0] for mark in marks]
     wanted = ["setup and unit tests"] + [f"characterisation at {corner}" for corner in corners] \
-        + ["device study and signoff run"]
+        + ["device study", "crossover study", "signoff run"]
     if names != wanted:
         missing = [name for name in wanted if name not in names]
         if missing:

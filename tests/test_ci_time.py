@@ -21,6 +21,8 @@ def timeline(drop=None, swap=False):
              (900.0, "typ_1p20V_25C: 7 cells in /tmp/x/build/lib/iptherm_sg13g2_typ_1p20V_25C.lib\n"),
              (1500.0, "typ_0p90V_125C: 7 cells in /tmp/x/build/lib/iptherm_sg13g2_typ_0p90V_125C.lib\n"),
              (2100.0, "slow_1p08V_m40C: 7 cells in /tmp/x/build/lib/iptherm_sg13g2_slow_1p08V_m40C.lib\n"),
+             (2110.0, "mos_tt: build/device/tt.json\n"),
+             (2300.0, "crossover tt: build/crossover/tt.json\n"),
              (2500.0, "SIGNOFF OPEN\n"),
              (2510.0, "pending: 17 rows, clean\n")]
     if swap:
@@ -34,14 +36,15 @@ def test_phases_from_timeline(ci):
     assert [name for name, _, _ in rows] == ["setup and unit tests", "characterisation at typ_1p20V_25C",
                                              "characterisation at typ_0p90V_125C",
                                              "characterisation at slow_1p08V_m40C",
-                                             "device study and signoff run", "pending list"]
-    assert [seconds for _, _, seconds in rows] == [300.0, 600.0, 600.0, 600.0, 400.0, 10.0]
+                                             "device study", "crossover study", "signoff run", "pending list"]
+    assert [seconds for _, _, seconds in rows] == [300.0, 600.0, 600.0, 600.0, 10.0, 190.0, 200.0, 10.0]
     assert total == 2510.0
     assert verdict == "SIGNOFF OPEN"
 
 
 @pytest.mark.parametrize("drop, phase", [("typ_0p90V_125C: 7 cells", "typ_0p90V_125C"),
-                                         ("SIGNOFF", "signoff"), ("passed", "unit tests")])
+                                         ("SIGNOFF", "signoff"), ("passed", "unit tests"),
+                                         ("mos_tt:", "device study"), ("crossover tt:", "crossover study")])
 def test_missing_phase_fails(ci, drop, phase):
     with pytest.raises(ci.CiError, match=phase):
         ci.phases(timeline(drop), CORNERS)

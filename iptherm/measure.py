@@ -2,6 +2,7 @@ import numpy as np
 
 SETTLE_FRACTION = 0.01
 RAIL_FRACTION = 0.1
+RING_SPREAD = 0.01     # largest spread of the measured ring periods, over their mean
 
 
 class MeasureError(RuntimeError):
@@ -246,5 +247,54 @@ def gate_capacitance(wave, spec, thresholds=None):
     return {"capacitance": capacitance}
 
 
+def ring_period(wave, spec, thresholds=None):
+    """Mean period of a ring oscillator over its last periods, between rising crossings of half the supply.
+
+    Returns None when the window holds fewer than the skipped and counted periods, or when the
+    counted periods are not settled (they differ, or the node does not reach both rails), so the
+    caller can widen it.
+    """
+    name = f"v({spec['node']})"
+    if name not in wave:
+        raise MeasureError(f"no {name} in the raw file")
+    if "time" not in wave:
+        raise MeasureError("no time in the raw file")
+    t = np.asarray(wave["time"], dtype=float)
+    v = np.asarray(wave[name], dtype=float)
+    if t.size < 2 or t.size != v.size:
+        raise MeasureError(f"{t.size} times and {v.size} values of {name}")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError(f"time or {name} holds nan or inf")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time does not rise at every sample")
+    vdd = spec["vdd"]
+    level = vdd / 2
+
+    # RISING CROSSINGS
+    # each search starts past the previous crossing of the other sense, so none is counted twice
+    rises = []
+    after = spec["after"]
+    try:
+        while True:
+            rises.append(crossing(t, v, level, True, after, smooth=True))
+            after = crossing(t, v, level, False, rises[-1], smooth=True)
+    except MeasureError:    # no crossing left in the window
+        pass
+    count = spec["count"]
+    if len(rises) < spec["skip"] + count + 1:
+        return None
+
+    # LAST PERIODS
+    edges = np.array(rises[-(count + 1):])
+    periods = np.diff(edges)
+    period = float(np.mean(periods))
+    spread = float(np.ptp(periods)) / period
+    inside = (t >= edges[0]) & (t <= edges[-1])
+    low, high = float(np.min(v[inside])), float(np.max(v[inside]))
+    if spread > RING_SPREAD or low > RAIL_FRACTION * vdd or high < (1 - RAIL_FRACTION) * vdd:
+        return None
+    return {"period": period, "spread": spread, "samples": int(np.count_nonzero(inside)) / count}
+
+
 MEASURES = {"transition": transition, "hidden": hidden_energy, "static": static_state, "drive": drive_current,
-            "currents": drain_currents, "capacitance": gate_capacitance}
+            "currents": drain_currents, "capacitance": gate_capacitance, "ring": ring_period}

@@ -501,7 +501,8 @@ class CornerRun:
         if unsettled:
             owner, state = wanted[unsettled[0]][:2]
             raise EngineError(f"{len(unsettled)} points did not settle after {MAX_DOUBLINGS} doublings, "
-                              f"first {owner.cell} {owner.pin} {state.label}")
+                              f"first {owner.cell} {owner.pin} {state.label} at {wanted[unsettled[0]][5]:g} V "
+                              f"in {self.corner.name}")
         for index in list(results):
             if id(wanted[index][0]) in failed:
                 del results[index]

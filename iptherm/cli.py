@@ -321,7 +321,14 @@ def crossover(args):
             for cell in data["cells"]:
                 where = f"{cell['crossover_v']:.4f} V" if cell["found_by_both"] else f"none ({cell['why_none']})"
                 print(f"  {cell['cell']}: {where}, from its slowest arc {cell['slowest_arc']}")
-            print(f"  worst difference of bisection and sweep {figures['worst_difference_mv']:.3f} mV")
+            oscillator = data["ring"]
+            where = f"{oscillator['crossover_v']:.4f} V" if oscillator["crossover_v"] is not None else \
+                f"none (sweep: {oscillator['sweep']}; bisection: {oscillator['bisection']})"
+            print(f"  ring of {oscillator['stages']} {oscillator['cell']}: {where}")
+            if "worst_difference_mv" in figures:
+                print(f"  worst difference of bisection and sweep {figures['worst_difference_mv']:.3f} mV")
+            else:
+                print("  no arc and no ring has one crossover by both methods, so their agreement is not measured")
             unmet += [f"{cell['cell']} at {process}" for cell in data["cells"] if not cell["found_by_both"]]
     if args.bench:
         return EXIT_BUILT

@@ -3,6 +3,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from . import ring
 from .characterize import Arc, CornerRun
 from .engine import EngineError
 from .kit import REFERENCE_CORNER, Corner, corner_name, find_corner
@@ -300,6 +301,33 @@ def cell_records(arcs, cells):
     return out
 
 
+def ring_record(engine, kit, process, supplies, progress=None):
+    """The ring oscillator's period against supply at both temperatures, and its crossover by both methods."""
+    progress = progress or (lambda text: None)
+    periods = ring.ring_sweep(engine, kit, process, TEMPERATURES, supplies)
+    values = [hot - cold for hot, cold in zip(periods[HOT], periods[COLD])]
+    roots = sign_changes(supplies, values)
+    progress(f"iptherm: crossover {process}: ring sweep done")
+
+    low, high = LOW_MV / 1000, HIGH_MV / 1000
+    search = Bisection(low, high)
+    ends = ring.ring_sweep(engine, kit, process, TEMPERATURES, [low, high])
+    search.ends(ends[HOT][0] - ends[COLD][0], ends[HOT][1] - ends[COLD][1])
+    while (vdd := search.next_supply()) is not None:
+        at = ring.ring_sweep(engine, kit, process, TEMPERATURES, [vdd])
+        search.take(at[HOT][0] - at[COLD][0])
+    record = {"cell": ring.CELL, "stages": ring.STAGES, "supplies_v": supplies,
+              "period_ns": {"cold": [1e9 * p for p in periods[COLD]], "hot": [1e9 * p for p in periods[HOT]]},
+              "f_ps": [1e12 * value for value in values], "sweep_roots_v": roots, "sweep": classify(roots),
+              "bisection_v": search.root, "bisection": search.status, "bisection_steps": search.steps,
+              "bisection_points": [[vdd, 1e12 * value] for vdd, value in search.points],
+              "crossover_v": None, "difference_mv": None}
+    if len(roots) == 1 and search.root is not None:
+        record["crossover_v"] = search.root
+        record["difference_mv"] = 1e3 * abs(search.root - roots[0])
+    return record
+
+
 def run_study(engine, kit, process, cells, progress=None):
     study = Study(engine, kit, process, cells, progress)
     chosen = study.reference_points()
@@ -310,14 +338,20 @@ def run_study(engine, kit, process, cells, progress=None):
     arcs = [arc_record(point, delays, sweep_slopes[number], sweep_delays[number], searches, number, supplies)
             for number, (point, delays) in enumerate(chosen)]
     found = cell_records(arcs, cells)
+    oscillator = ring_record(engine, kit, process, supplies, progress)
     differences = [slope["difference_mv"] for arc in arcs for slope in arc["slopes"].values()
                    if "difference_mv" in slope]
-    if not differences:
-        raise StudyError(f"{process}: no arc has one crossover by both methods, so there is no difference to report")
-    figures = {"worst_difference_mv": max(differences),
-               "cells_found": sum(1 for cell in found if cell["found_by_both"]), "cells": len(cells)}
+    if oscillator["difference_mv"] is not None:
+        differences.append(oscillator["difference_mv"])
+
+    # with no difference at all the agreement figure is left out, so its row cannot pass
+    figures = {"cells_found": sum(1 for cell in found if cell["found_by_both"]), "cells": len(cells)}
+    if differences:
+        figures["worst_difference_mv"] = max(differences)
+    if oscillator["crossover_v"] is not None:
+        figures["ring_crossover_v"] = oscillator["crossover_v"]
     return {"process": process, "reference_corner": REFERENCE_CORNER, "supplies_v": supplies,
-            "temperatures_c": [COLD, HOT], "arcs": arcs, "cells": found, "figures": figures}
+            "temperatures_c": [COLD, HOT], "arcs": arcs, "cells": found, "ring": oscillator, "figures": figures}
 
 
 # CROSSOVER MAP

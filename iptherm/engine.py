@@ -274,7 +274,7 @@ class Engine:
         A failed job raises, or with return_errors stands in the list as its EngineError.
         """
         results = [None] * len(jobs)
-        futures = {}
+        futures, running = {}, {}
         for index, job in enumerate(jobs):
             key = job_key(job, self.digest)
             path = self._cache_path(key)
@@ -283,9 +283,13 @@ class Engine:
                 results[index] = points
                 self.stats["cached"] += 1
                 continue
-            future = self.executor.submit(run_job, job, str(self.kit.spiceinit), self.env,
-                                          str(self.failed), self.keep_raw)
-            futures[index] = (future, path)
+
+            # a job asked for twice in one call runs once
+            if key not in running:
+                running[key] = self.executor.submit(run_job, job, str(self.kit.spiceinit), self.env,
+                                                    str(self.failed), self.keep_raw)
+            futures[index] = (running[key], path)
+        done = set()
         for index, (future, path) in futures.items():
             try:
                 outcome = future.result()
@@ -294,8 +298,12 @@ class Engine:
                     raise
                 results[index] = error
                 continue
-            write_atomic(path, json.dumps({"label": jobs[index].label, "points": outcome["points"]}))
             results[index] = outcome["points"]
+            if id(future) in done:
+                self.stats["cached"] += 1
+                continue
+            done.add(id(future))
+            write_atomic(path, json.dumps({"label": jobs[index].label, "points": outcome["points"]}))
             self.stats["jobs"] += 1
             self.stats["points"] += len(jobs[index].points)
             self.stats["spice_seconds"] += outcome["spice_seconds"]

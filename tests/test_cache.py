@@ -132,6 +132,14 @@ def test_entry_written_then_hit(stub_engine):
     assert not [p for p in entry(running, job()).parent.iterdir() if p.name.startswith(".")]
 
 
+def test_same_job_twice_in_one_call_runs_once(stub_engine):
+    running, stub = stub_engine
+    other = Job("transition", "b", "* other deck", [{"a": 2}])
+    results = running.run([job(), other, job()])
+    assert results[0] == results[2] and len(results[1]) == 1
+    assert (stub.submitted, running.stats["jobs"], running.stats["cached"]) == (2, 2, 1)
+
+
 @pytest.mark.parametrize("damage", ["half", "empty", "no_points", "wrong_count", "not_a_list"])
 def test_damaged_entry_named_and_run_again(stub_engine, capsys, damage):
     running, stub = stub_engine

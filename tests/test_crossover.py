@@ -301,6 +301,11 @@ class Engine:
                                  "leakage": 1e-12, "supply_leakage": 1e-12} for spec in job.points])
             elif job.kind == "drive":
                 answers.append([{"current": 2e-4 * spec["vdd"]} for spec in job.points])
+            elif job.kind == "ring":
+                # seven stages, each the mean of the two edges, on a fixed 1 ns that keeps it positive
+                answers.append([{"period": 1e-9 + 7 * (model_delay("rise", spec["vdd"], temp)
+                                                       + model_delay("fall", spec["vdd"], temp))}
+                                for spec in job.points])
             else:
                 answers.append([self.transition(spec, temp) for spec in job.points])
         return answers
@@ -352,6 +357,16 @@ def test_whole_study_reports_the_mean_crossover(kit):
     assert cell["crossover_v"] == pytest.approx(0.5 * sum(ROOTS.values()), abs=1e-3)
     assert result["figures"]["cells_found"] == result["figures"]["cells"] == 1
     assert result["figures"]["worst_difference_mv"] < 1
+    assert result["ring"]["crossover_v"] == pytest.approx(0.5 * sum(ROOTS.values()), abs=1e-3)
+    assert result["figures"]["ring_crossover_v"] == result["ring"]["crossover_v"]
+
+
+def test_no_crossover_at_all_leaves_the_agreement_out(kit, monkeypatch):
+    monkeypatch.setitem(ROOTS, "rise", 2.0)
+    monkeypatch.setitem(ROOTS, "fall", 2.2)
+    result = crossover.run_study(Engine(), kit, "tt", [INVERTER])
+    assert "worst_difference_mv" not in result["figures"]
+    assert result["figures"]["cells_found"] == 0 and result["ring"]["crossover_v"] is None
 
 
 # FAILED RUNS

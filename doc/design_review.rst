@@ -1,7 +1,7 @@
 Design review
 =============
 
-Rows 1 to 13 are the findings of the design review held on the plan before any design work, each fixed in the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names its key in ``signoff/pending``. Rows A to E were found later, while building step 1 and in a second reading of the plan. Row F changed the transition deck in step 3, and rows G to J are the findings of the review of that change, by short ngspice probes against a deck with a ten times finer step. Row K changed the refinement rule when the twelve corners were built, and rows L and M are the findings of its review, on synthetic arcs through ``probe_ratios`` and a replay of the 192 released arcs. Rows N and O were found by running the release as its users would, with a small design mapped by Yosys and timed by OpenSTA and the libraries set beside the kit's attribute by attribute. Rows P to R were found by running ``iptherm characterize`` on a fresh clone at commit 06807d1 as a new user would, with bad input, kit copies that each differ in one file, and interrupted runs.
+Rows 1 to 13 are the findings of the design review held on the plan before any design work, each fixed in the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names its key in ``signoff/pending``. Rows A to E were found later, while building step 1 and in a second reading of the plan. Row F changed the transition deck in step 3, and rows G to J are the findings of the review of that change, by short ngspice probes against a deck with a ten times finer step. Row K changed the refinement rule when the twelve corners were built, and rows L and M are the findings of its review, on synthetic arcs through ``probe_ratios`` and a replay of the 192 released arcs. Rows N and O were found by running the release as its users would, with a small design mapped by Yosys and timed by OpenSTA and the libraries set beside the kit's attribute by attribute. Rows P to R were found by running ``iptherm characterize`` on a fresh clone at commit 06807d1 as a new user would, with bad input, kit copies that each differ in one file, and interrupted runs. Row S was found while building the crossover study.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ Rows 1 to 13 are the findings of the design review held on the plan before any d
      - Crossover study. A 5 mV sweep of every side state at two temperatures, with bisection of every arc, is about 14,000 transients per process corner.
      - high
      - One side state per arc (the slowest at typ_1p20V_25C), a 10 mV sweep, tt in CI and ss, ff in the release run.
-     - Not built yet (``plan:part:crossover``).
+     - The study at tt in ``make all`` and its rows in ``signoff run`` (``crossover_agreement``, ``crossover_cells``); ``tests/test_crossover.py``; the cost is in the CI time of ``reports/bench.md``.
    * - 2
      - Refinement cost. Growth capped only by rounds allows 49 values per axis, and twelve corners then cost 59 to 105 CPU-minutes.
      - high
@@ -167,3 +167,8 @@ Rows 1 to 13 are the findings of the design review held on the plan before any d
      - medium
      - The library goes through the same atomic write.
      - ``tests/test_header.py`` (a write stopped before its rename leaves the earlier library and no temporary file).
+   * - S
+     - ngspice aborted the last step of a transient at its stop time ("Timestep too small", a step of 2.5e-23 s) for sg13g2_a22oi_1 A1 falling at 0.61 V, -40 C and 39 fF in the first crossover sweep, and the deck failed although its raw file reached the stop within 4e-22 s. The same stop time fails every time, and 1,200 random stop times near it never did.
+     - medium
+     - A log whose only errors are such lines is accepted where every raw file of the deck reaches its own ``tran`` stop to one part in 1e9. Any other error still fails.
+     - ``tests/test_end_of_window.py`` (that point runs and is measured; a raw file short of its stop fails; the limit on both sides).

@@ -25,7 +25,9 @@ Decks
      - the power benches
      - the same points, with signoff's model header and netlist
 
-A deck serves up to 96 points from one model load. Its ``.control`` block alters the load capacitor and the input source, runs, writes ``p<k>.raw`` and destroys the plot, once per point. Temperature is never changed inside a deck.
+A deck serves up to 96 points from one model load. Its ``.control`` block alters the load capacitor and the input source, runs, writes ``p<k>.raw`` and destroys the plot, once per point. Temperature is never changed inside a deck. A deck of the crossover study can hold points at several supplies, and then every point alters the supply and the side sources as well. The static and drive decks loop over the supplies in the same way, so that every point gets its own window. A characterisation deck holds one supply and carries none of these alters.
+
+ngspice can abort the last step of a transient when rounding leaves a step of about 1e-22 s at the stop time ("Timestep too small" at the stop, seen once in the first crossover sweep at tt). A log whose only errors are such lines is accepted when every raw file of the deck reaches its own ``tran`` stop to one part in 1e9. Any other error, or a transient that ended short of its stop, still fails the deck.
 
 Stimulus and measurement
 ------------------------
@@ -188,6 +190,17 @@ The measurement uses the transition deck and the stimulus of the timing tables: 
 index_1 starts from the kit's delay template index. The midpoint of every interval is simulated and compared with the linear value, per state and edge, against 1.5% of that state's cycle (rise plus fall magnitudes) at the midpoint, as for the output's energy. A midpoint that misses joins the axis, the worst first, for at most three rounds and twelve values. A miss against 4.0% after the last round leaves the cell out of the library and prints it as a row for ``signoff/pending``.
 
 Each edge starts from the DC state of its input vector, as every table does. A node that floats inside a series stack can sit elsewhere after a real earlier edge. net4 of mux2_1, between P1 and P2, floats while S is high and is coupled above VDD by the rising S, so a following fall of S draws less from VDD than from the DC start. ``tests/test_second_simulation.py`` compares both edges of S, with A0 and A1 high at 0.174 ns, with a full cycle of S in one transient at a fixed 0.5 ps step, within 5% of the cycle. The fall there sits about 3% of the cycle below our table for that reason.
+
+Crossover study
+---------------
+
+Each arc is taken at one reference point with one side state: the input transition of the kit's second index_1 value (0.0966 ns, applied with the library's thresholds and derate), the cell's own third load index of the kit, and the side state whose mean of rise and fall delay is largest at typ_1p20V_25C. The inputs swing from 0 to the supply. The slope f(V) = d(V, 125 C) - d(V, -40 C) is taken for the rise delay, the fall delay and their mean, so f is negative where the cell speeds up when hot.
+
+The sweep runs 0.6 to 1.65 V in 10 mV steps, one deck per arc and temperature with 212 points, and finds every sign change by linear interpolation between neighbours. The bisection starts from its own runs at 0.6 and 1.65 V, halves the bracket on the sign of f until it is under 1 mV or has taken 12 steps, and then interpolates linearly inside the last bracket. Each step is one deck per temperature with the arc's two edges. Every slope of every arc bisects in step with the others, so the analysis decks of a step serve all of them. Where f changes sign more than once in the sweep, or its ends share a sign, no crossover is claimed for that slope. A cell's crossover is the mean slope's crossover of its slowest arc, the arc whose mean delay at the reference point is largest at typ_1p20V_25C.
+
+The ring oscillator has seven sg13g2_inv_1 stages from the kit's netlist. Its period is twice the stage count times the stage delay, so the crossover depends on the stage delay alone, and seven stages give the stage delay of eleven within 0.035% at tt over the whole range. A 10 ps current pulse into one node starts it, because its operating point is the metastable one. The period is the mean of four periods after the first, and a point whose periods differ by more than 1% runs again with a longer window. Its time step is a fifteenth of the stage delay, and a run at a four times finer step moved the period by at most 0.043% at tt, ss and ff. The ring gets the same sweep and bisection on its period.
+
+The delays that the study measures are held to the libraries in ``tests/test_crossover_second.py``. At typ_1p20V_25C and typ_0p90V_125C the reference-point delays of inv_1, o21ai_1 and mux2_1 meet the committed libraries within 0.0003%, because the point lies on their grid and the decks are the same. A swapped edge misses by 5.6 to 56%, and a dropped ``.temp`` (27 C against 125 C) by 5.7 to 8.1% on the rise delay. The ring's period at tt, 1.2 V and 25 C is 369.45 ps against 367.34 ps from the library's inv_1 tables at the ring's own slews and loads (``tests/test_ring.py``).
 
 Power benches
 -------------

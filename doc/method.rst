@@ -198,9 +198,9 @@ Each arc is taken at one reference point with one side state: the input transiti
 
 The sweep runs 0.6 to 1.65 V in 10 mV steps, one deck per arc and temperature with 212 points, and finds every sign change by linear interpolation between neighbours. The bisection starts from its own runs at 0.6 and 1.65 V, halves the bracket on the sign of f until it is under 1 mV or has taken 12 steps, and then interpolates linearly inside the last bracket. Each step is one deck per temperature with the arc's two edges. Every slope of every arc bisects in step with the others, so the analysis decks of a step serve all of them. Where f changes sign more than once in the sweep, or its ends share a sign, no crossover is claimed for that slope. A cell's crossover is the mean slope's crossover of its slowest arc, the arc whose mean delay at the reference point is largest at typ_1p20V_25C.
 
-The ring oscillator has seven sg13g2_inv_1 stages from the kit's netlist. Its period is twice the stage count times the stage delay, so the crossover depends on the stage delay alone, and seven stages give the stage delay of eleven within 0.035% at tt over the whole range. A 10 ps current pulse into one node starts it, because its operating point is the metastable one. The period is the mean of four periods after the first, and a point whose periods differ by more than 1% runs again with a longer window. Its time step is a fifteenth of the stage delay, and a run at a four times finer step moved the period by at most 0.043% at tt, ss and ff. The ring gets the same sweep and bisection on its period.
+The ring oscillator has seven sg13g2_inv_1 stages from the kit's netlist. Its period is twice the stage count times the stage delay, so the crossover depends on the stage delay alone. In a one-off probe while the ring was built (a script that is not committed), seven stages gave the stage delay of eleven within 0.035% at tt from 0.6 to 1.65 V at -40 and 125 C. A 10 ps current pulse into one node starts it, because its operating point is the metastable one. The period is the mean of four periods after the first, and a point whose periods differ by more than 1% runs again with a longer window. Its time step is a fifteenth of the stage delay. In the same probe a four times finer step moved the period by at most 0.043% at tt, ss and ff, and ``tests/test_ring.py`` repeats that comparison at tt, 1.2 V and 25 C. The ring gets the same sweep and bisection on its period.
 
-The delays that the study measures are held to the libraries in ``tests/test_crossover_second.py``. At typ_1p20V_25C and typ_0p90V_125C the reference-point delays of inv_1, o21ai_1 and mux2_1 meet the committed libraries within 0.0003%, because the point lies on their grid and the decks are the same. A swapped edge misses by 5.6 to 56%, and a dropped ``.temp`` (27 C against 125 C) by 5.7 to 8.1% on the rise delay. The ring's period at tt, 1.2 V and 25 C is 369.45 ps against 367.34 ps from the library's inv_1 tables at the ring's own slews and loads (``tests/test_ring.py``).
+The delays that the study measures are held to the committed libraries within 5% or 2 ps by ``tests/test_crossover_second.py``, at typ_1p20V_25C and typ_0p90V_125C, for the reference points of inv_1, o21ai_1 and mux2_1. When the test was written they met within 0.0003%, because the point lies on the libraries' grid and the decks are the same. A swapped edge missed by 5.6 to 56%, and a dropped ``.temp`` (27 C against 125 C) by 5.7 to 8.1% on the rise delay, and the test asserts that both miss. The ring's period at tt, 1.2 V and 25 C is 369.45 ps against 367.34 ps from the library's inv_1 tables at the ring's own slews and loads (``tests/test_ring.py``).
 
 Power benches
 -------------

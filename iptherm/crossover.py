@@ -1,11 +1,8 @@
 import math
 from dataclasses import dataclass, field
 
-import numpy as np
-
 from . import ring
 from .characterize import Arc, CornerRun
-from .engine import EngineError
 from .kit import REFERENCE_CORNER, Corner, corner_name, find_corner
 
 COLD, HOT = -40.0, 125.0

@@ -32,6 +32,7 @@ CI_CPUS = "0,1"
 ARC_KEYS = ("pin", "index_1", "index_2", "rounds", "transients", "worst_probe", "states")
 STAT_KEYS = ("jobs", "points", "spice_seconds")
 PAST_CAP_HEADING = "## Past the cap"     # bench/past_cap.py
+CROSSOVER_HEADING = "## Crossover study"     # bench/crossover.py
 
 
 class BenchError(RuntimeError):
@@ -256,7 +257,7 @@ def main(argv=None):
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     # sections written by bench/ci.py and bench/past_cap.py
-    for heading in (ci.HEADING, PAST_CAP_HEADING):
+    for heading in (ci.HEADING, PAST_CAP_HEADING, CROSSOVER_HEADING):
         kept = ci.section_of(out.read_text(), heading) if out.exists() else []
         if kept:
             text = ci.replace_section(text, heading, kept)

@@ -304,12 +304,14 @@ def crossover(args):
     progress = None if args.bench else (lambda text: print(text, file=sys.stderr, flush=True))
     with Engine(kit, build=build, workers=args.workers) as engine:
         for process in dict.fromkeys(args.process):
+            before = dict(engine.stats)
             try:
                 data = crossmod.run_study(engine, kit, process, wanted, progress)
                 if args.map:
                     data["map"] = crossmod.crossover_map(engine, kit, process, crossmod.MAP_CELL, progress)
             except crossmod.StudyError as error:
                 raise UsageError(f"crossover study of {process}: {error}") from None
+            data["stats"] = {key: engine.stats[key] - before[key] for key in engine.stats}
             path = build / "crossover" / f"{process}.json"
             write_atomic(path, json.dumps(data, indent=1))
             figures = data["figures"]

@@ -100,7 +100,7 @@ A kit file missing or a `--build` folder that cannot be written is refused as fo
 | `--bench` | print only the figures, as `name = value`, for the signoff bench |
 | `--workers`, `--build` | as for `characterize` |
 
-Each arc is taken with the side state that is slowest at typ_1p20V_25C, at 0.0966 ns and the cell's third load index of the kit. The study finds where f(V) = d(V, 125 C) - d(V, -40 C) changes sign for the rise delay, the fall delay and their mean, by bisection and by a 10 mV sweep from 0.6 to 1.65 V, and writes `build/crossover/<process>.json`. A cell's crossover is that of its slowest arc. A cell whose crossover the two methods do not both find is printed as an unmet row of `iptherm:spec:crossover_cells` for `signoff/pending`, with exit status 3. Any failed run fails the study with its deck named, and exit status 1.
+Each arc is taken with the side state that is slowest at typ_1p20V_25C, at 0.0966 ns and the cell's third load index of the kit. The study finds where f(V) = d(V, 125 C) - d(V, -40 C) changes sign for the rise delay, the fall delay and their mean, by bisection and by a 10 mV sweep from 0.6 to 1.65 V, and writes `build/crossover/<process>.json`. A cell's crossover is that of its slowest arc. `python bench/crossover.py` times the study at tt on two cores, from an empty cache and from the cache, into "Crossover study" in `reports/bench.md`. A cell whose crossover the two methods do not both find is printed as an unmet row of `iptherm:spec:crossover_cells` for `signoff/pending`, with exit status 3. Any failed run fails the study with its deck named, and exit status 1.
 
 The result cache in `build/cache` is keyed by deck hash and holds derived data only. Entries are written through a temporary file and renamed into place. An entry that cannot be read is named on stderr and run again.
 

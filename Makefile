@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 # dependencies as pyproject.toml lists them; the package itself runs from the checkout
 DEPENDENCIES = $(shell python3 -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(chr(39) + d + chr(39) for d in p["dependencies"] + p["optional-dependencies"]["test"]))')
 
-.PHONY: all setup libs release device device-report reference-report test signoff pending bench ci-time clean
+.PHONY: all setup libs release device device-report crossover-report reference-report test signoff pending bench ci-time clean
 
 setup: .venv/ready
 
@@ -58,6 +58,16 @@ device-report: PROCESSES = tt ss ff
 device-report: device
 	$(PYTHON) -m iptherm.devreport --build build --out reports \
 		--run "make device-report at commit $$(git rev-parse --short HEAD) on $$(date -u +%F)"
+
+# reports/crossover.md and its plots, with the crossover map at tt only. Status 3, a cell without a crossover by
+# both methods, still gets its report, because the report names that cell.
+crossover-report: setup
+	@for study in "tt --map" "ss ff"; do \
+		$(PYTHON) -m iptherm.cli crossover --process $$study; status=$$?; \
+		if [ $$status -ne 0 ] && [ $$status -ne 3 ]; then exit 1; fi; \
+	done
+	$(PYTHON) -m iptherm.crossreport --build build --out reports \
+		--run "make crossover-report at commit $$(git rev-parse --short HEAD) on $$(date -u +%F)"
 
 # reports/reference.md and its histograms, from the reference check of the last signoff run
 reference-report: setup

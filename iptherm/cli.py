@@ -312,6 +312,7 @@ def crossover(args):
             except crossmod.StudyError as error:
                 raise UsageError(f"crossover study of {process}: {error}") from None
             data["stats"] = {key: engine.stats[key] - before[key] for key in engine.stats}
+            data["run"] = run_line(" ".join(["iptherm"] + args.argv))
             path = build / "crossover" / f"{process}.json"
             write_atomic(path, json.dumps(data, indent=1))
             figures = data["figures"]

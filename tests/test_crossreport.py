@@ -8,7 +8,7 @@ import pytest
 from iptherm import crossover, crossreport
 
 PROJECT = Path(__file__).resolve().parent.parent
-FAKE = PROJECT / "tests" / "cases" / "fake_crossover.sh"
+FAKE = PROJECT / "tests" / "cases" / "fake_python.sh"
 SUPPLIES = crossover.sweep_supplies()
 TRANSITIONS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
 LOADS = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]

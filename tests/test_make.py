@@ -8,11 +8,12 @@ PROJECT = Path(__file__).resolve().parent.parent
 FAKE = PROJECT / "tests" / "cases" / "fake_python.sh"
 
 
-def make(tmp_path, target, characterize=0, device=0, pending=0):
+def make(tmp_path, target, characterize=0, device=0, pending=0, crossover=0):
     calls = tmp_path / "calls"
     calls.touch()
     env = dict(os.environ, FAKE_CALLS=str(calls), FAKE_CHARACTERIZE_STATUS=str(characterize),
-               FAKE_DEVICE_STATUS=str(device), FAKE_PENDING_STATUS=str(pending))
+               FAKE_DEVICE_STATUS=str(device), FAKE_PENDING_STATUS=str(pending),
+               FAKE_CROSSOVER_STATUS=str(crossover))
     run = subprocess.run(["make", "--no-print-directory", "-o", ".venv/ready", target, f"PYTHON={FAKE}",
                           "CORNERS=typ_1p20V_25C typ_0p90V_125C"],
                          cwd=PROJECT, env=env, capture_output=True, text=True)
@@ -38,20 +39,25 @@ def test_libs_status(tmp_path, characterize, pending, status, pending_run):
     assert count(calls, " device") == 0
 
 
-@pytest.mark.parametrize("characterize, device, pending, status, pending_runs", [
-    (0, 0, 1, 0, 0),
-    (3, 0, 0, 0, 1),
-    (0, 3, 0, 0, 1),
-    (3, 3, 0, 0, 1),
-    (0, 3, 1, 2, 1),
-    (0, 1, 0, 2, 0),
-    (1, 0, 0, 2, 0),
+@pytest.mark.parametrize("characterize, device, crossover, pending, status, pending_runs", [
+    (0, 0, 0, 1, 0, 0),
+    (3, 0, 0, 0, 0, 1),
+    (0, 3, 0, 0, 0, 1),
+    (3, 3, 0, 0, 0, 1),
+    (0, 3, 0, 1, 2, 1),
+    (0, 1, 0, 0, 2, 0),
+    (1, 0, 0, 0, 2, 0),
+    (0, 0, 3, 0, 0, 1),
+    (0, 0, 3, 1, 2, 1),
+    (0, 0, 1, 0, 2, 0),
 ])
-def test_all_status(tmp_path, characterize, device, pending, status, pending_runs):
-    returncode, calls = make(tmp_path, "all", characterize=characterize, device=device, pending=pending)
+def test_all_status(tmp_path, characterize, device, crossover, pending, status, pending_runs):
+    returncode, calls = make(tmp_path, "all", characterize=characterize, device=device, pending=pending,
+                             crossover=crossover)
     assert returncode == status
     assert count(calls, "iptherm.pending") == pending_runs
-    # the list is checked once, after every corner and the device study have run
+    # the list is checked once, after every corner and both studies have run
     if pending_runs:
         assert "iptherm.pending" in calls[-1]
     assert count(calls, " device") == (0 if characterize == 1 else 1)
+    assert count(calls, " crossover") == (0 if 1 in (characterize, device) else 1)

@@ -4,6 +4,8 @@ echo "$*" >> "$FAKE_CALLS"
 case "$2 $3" in
     "iptherm.cli characterize") exit "${FAKE_CHARACTERIZE_STATUS:-0}" ;;
     "iptherm.cli device") exit "${FAKE_DEVICE_STATUS:-0}" ;;
+    "iptherm.cli crossover") exit "${FAKE_CROSSOVER_STATUS:-0}" ;;
+    "iptherm.crossreport "*) exit "${FAKE_REPORT_STATUS:-0}" ;;
     "iptherm.pending "*) exit "${FAKE_PENDING_STATUS:-0}" ;;
 esac
 exit 99

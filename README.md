@@ -132,6 +132,7 @@ The result cache in `build/cache` is keyed by deck hash and holds derived data o
 | `libs` | every cell and corner built so far |
 | `device` | the device study at tt |
 | `crossover` | the crossover study at tt |
+| `crossover-report` | the crossover study at tt with the inv_1 map, at ss and ff, and `reports/crossover.md` |
 | `device-report` | the device study at tt, ss and ff, and `reports/device.md` |
 | `release` | every cell at every corner into `lib/` |
 | `reference-report` | `reports/reference.md`, error histograms against the kit's tables from the last `signoff run` |

@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 # dependencies as pyproject.toml lists them; the package itself runs from the checkout
 DEPENDENCIES = $(shell python3 -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(chr(39) + d + chr(39) for d in p["dependencies"] + p["optional-dependencies"]["test"]))')
 
-.PHONY: all setup libs release device device-report reference-report test signoff pending bench ci-time clean
+.PHONY: all setup libs release device crossover device-report crossover-report reference-report test signoff pending bench ci-time clean
 
 setup: .venv/ready
 
@@ -23,17 +23,22 @@ RUN_LIBS = for corner in $(CORNERS); do \
 	done
 RUN_DEVICE = $(PYTHON) -m iptherm.cli device --process $(PROCESSES); status=$$?; \
 	if [ $$status -eq 3 ]; then left_out=1; elif [ $$status -ne 0 ]; then exit 1; fi
+RUN_CROSSOVER = $(PYTHON) -m iptherm.cli crossover --process $(PROCESSES) --cells $(CELLS); status=$$?; \
+	if [ $$status -eq 3 ]; then left_out=1; elif [ $$status -ne 0 ]; then exit 1; fi
 CHECK_LEFT_OUT = if [ $$left_out -eq 1 ]; then $(PYTHON) -m iptherm.pending || exit 1; fi
 
 # main job
 all: setup
-	@left_out=0; $(RUN_LIBS); $(RUN_DEVICE); $(CHECK_LEFT_OUT)
+	@left_out=0; $(RUN_LIBS); $(RUN_DEVICE); $(RUN_CROSSOVER); $(CHECK_LEFT_OUT)
 
 libs: setup
 	@left_out=0; $(RUN_LIBS); $(CHECK_LEFT_OUT)
 
 device: setup
 	@left_out=0; $(RUN_DEVICE); $(CHECK_LEFT_OUT)
+
+crossover: setup
+	@left_out=0; $(RUN_CROSSOVER); $(CHECK_LEFT_OUT)
 
 # every cell at every corner of the specification into lib/, committed with its run line
 RELEASE_CORNERS = $(shell python3 -c 'import tomllib; print(" ".join(c["name"] for c in tomllib.load(open("signoff/iptherm.limits.toml", "rb"))["corner"]))')
@@ -58,6 +63,16 @@ device-report: PROCESSES = tt ss ff
 device-report: device
 	$(PYTHON) -m iptherm.devreport --build build --out reports \
 		--run "make device-report at commit $$(git rev-parse --short HEAD) on $$(date -u +%F)"
+
+# reports/crossover.md and its plots, with the crossover map at tt only. Status 3, a cell without a crossover by
+# both methods, still gets its report, because the report names that cell.
+crossover-report: setup
+	@for study in "tt --map" "ss ff"; do \
+		$(PYTHON) -m iptherm.cli crossover --process $$study; status=$$?; \
+		if [ $$status -ne 0 ] && [ $$status -ne 3 ]; then exit 1; fi; \
+	done
+	$(PYTHON) -m iptherm.crossreport --build build --out reports \
+		--run "make crossover-report at commit $$(git rev-parse --short HEAD) on $$(date -u +%F)"
 
 # reports/reference.md and its histograms, from the reference check of the last signoff run
 reference-report: setup

@@ -45,7 +45,7 @@ def stats_of(path):
         stats = json.loads(Path(path).read_text())["stats"]
     except (OSError, ValueError, KeyError) as error:
         raise CrossoverBenchError(f"{path} holds no stats ({error})") from None
-    for key in ("jobs", "cached", "points", "spice_seconds"):
+    for key in ("jobs", "cached", "shared", "points", "spice_seconds"):
         if not isinstance(stats.get(key), (int, float)):
             raise CrossoverBenchError(f"{path}: stats lack {key}")
     return stats
@@ -56,11 +56,11 @@ def section(runs, commit, cpus, date):
              f"Run: `python bench/crossover.py` on commit {commit}, {date}: `iptherm.cli crossover --process tt` "
              f"with {WORKERS} workers under `taskset -c {cpus}`, as `make all` runs it in CI, first from an empty "
              "cache and then again from the cache, as the signoff bench sees it.", "",
-             "| run | wall s | CPU s | ngspice runs | transients | from the cache | ngspice CPU s |",
-             "|---|---|---|---|---|---|---|"]
+             "| run | wall s | CPU s | ngspice runs | transients | from the cache | asked twice, run once | ngspice CPU s |",
+             "|---|---|---|---|---|---|---|---|"]
     for label, (wall, cpu, stats) in zip(("empty cache", "cached"), runs):
         lines.append(f"| {label} | {wall:.1f} | {cpu:.1f} | {stats['jobs']} | {stats['points']} | "
-                     f"{stats['cached']} | {stats['spice_seconds']:.1f} |")
+                     f"{stats['cached']} | {stats['shared']} | {stats['spice_seconds']:.1f} |")
     wall, cpu, _ = runs[0]
     lines += ["", f"The study adds {wall / 60:.1f} minutes of wall time and {cpu / 60:.1f} CPU-minutes to CI.", ""]
     return lines

@@ -227,7 +227,7 @@ class Engine:
         self.digest = inputs_digest(kit)
         self.kit_digest = kit_digest(kit, self.digest)
         self.executor = executor
-        self.stats = {"jobs": 0, "cached": 0, "points": 0, "spice_seconds": 0.0, "python_seconds": 0.0}
+        self.stats = {"jobs": 0, "cached": 0, "shared": 0, "points": 0, "spice_seconds": 0.0, "python_seconds": 0.0}
 
     def __enter__(self):
         if self.executor is None:
@@ -300,7 +300,7 @@ class Engine:
                 continue
             results[index] = outcome["points"]
             if id(future) in done:
-                self.stats["cached"] += 1
+                self.stats["shared"] += 1
                 continue
             done.add(id(future))
             write_atomic(path, json.dumps({"label": jobs[index].label, "points": outcome["points"]}))

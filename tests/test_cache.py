@@ -137,7 +137,7 @@ def test_same_job_twice_in_one_call_runs_once(stub_engine):
     other = Job("transition", "b", "* other deck", [{"a": 2}])
     results = running.run([job(), other, job()])
     assert results[0] == results[2] and len(results[1]) == 1
-    assert (stub.submitted, running.stats["jobs"], running.stats["cached"]) == (2, 2, 1)
+    assert (stub.submitted, running.stats["jobs"], running.stats["shared"], running.stats["cached"]) == (2, 2, 1, 0)
 
 
 @pytest.mark.parametrize("damage", ["half", "empty", "no_points", "wrong_count", "not_a_list"])

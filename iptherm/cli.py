@@ -8,6 +8,7 @@ import sys
 import tempfile
 from pathlib import Path
 
+from . import analytic as analyticmod
 from . import cells as cellmod
 from . import crossover as crossmod
 from . import device as devicemod
@@ -342,6 +343,26 @@ def crossover(args):
     return EXIT_BUILT
 
 
+# ANALYTIC COMPARISON
+def analytic(args):
+    if args.workers is not None and args.workers < 1:
+        raise UsageError(f"--workers {args.workers}: give one or more")
+    kit = kitmod.Kit(args.kit)
+    build = Path(args.build)
+    args.where = f"analytic comparison of {args.process}"
+    check_writable("--build", build / "analytic")
+    device = analyticmod.read_device(build, args.process)
+    progress = None if args.bench else (lambda text: print(text, file=sys.stderr, flush=True))
+    with Engine(kit, build=build, workers=args.workers) as engine:
+        data = analyticmod.compare(engine, kit, args.process, device, progress)
+    data["run"] = run_line(" ".join(["iptherm"] + args.argv))
+    path = build / "analytic" / f"{args.process}.json"
+    write_atomic(path, json.dumps(data, indent=1))
+    for line in analyticmod.lines(data, path, args.bench):
+        print(line)
+    return EXIT_BUILT
+
+
 def device_row(miss):
     """A device miss as a row of signoff/pending, with its measured error."""
     return (f"plan:device:{miss['device']}/L{miss['length_um']:g}/{miss['process']}  "
@@ -400,12 +421,22 @@ def main(argv=None):
     cross.add_argument("--bench", action="store_true", help="print only the figures, as name = value")
     cross.set_defaults(action=crossover)
 
+    compared = commands.add_parser("analytic", help="inverter delay equations 7 to 9 fitted to sg13g2_inv_1")
+    compared.add_argument("--process", default="tt", choices=sorted(kitmod.PROCESS_PREFIX))
+    compared.add_argument("--kit", default=kitmod.KIT_NAME)
+    compared.add_argument("--build", default=str(kitmod.PROJECT / "build"),
+                          help="folder of the device result, the cache and build/analytic")
+    compared.add_argument("--workers", type=int)
+    compared.add_argument("--bench", action="store_true", help="print only the figures, as name = value")
+    compared.set_defaults(action=analytic)
+
     args = parser.parse_args(argv)
     args.argv = list(sys.argv[1:] if argv is None else argv)
     previous = signal.signal(signal.SIGTERM, raise_stopped)
     try:
         return args.action(args)
-    except (UsageError, kitmod.KitError, cellmod.CellError, EngineError, devicemod.ExtractionError) as error:
+    except (UsageError, kitmod.KitError, cellmod.CellError, EngineError, devicemod.ExtractionError,
+            analyticmod.AnalyticError) as error:
         print(f"iptherm: {error}", file=sys.stderr)
         return EXIT_ERROR
     except (KeyboardInterrupt, Stopped) as stop:

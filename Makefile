@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 # dependencies as pyproject.toml lists them; the package itself runs from the checkout
 DEPENDENCIES = $(shell python3 -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(chr(39) + d + chr(39) for d in p["dependencies"] + p["optional-dependencies"]["test"]))')
 
-.PHONY: all setup libs release device crossover device-report crossover-report reference-report test signoff pending bench ci-time clean
+.PHONY: all setup libs release device crossover device-report crossover-report analytic-report reference-report test signoff pending bench ci-time clean
 
 setup: .venv/ready
 
@@ -73,6 +73,12 @@ crossover-report: setup
 	done
 	$(PYTHON) -m iptherm.crossreport --build build --out reports \
 		--run "make crossover-report at commit $$(git rev-parse --short HEAD) on $$(date -u +%F)"
+
+# reports/analytic.md and its plot, from the device study and the comparison at tt
+analytic-report: device
+	$(PYTHON) -m iptherm.cli analytic --process tt
+	$(PYTHON) -m iptherm.anreport --build build --out reports \
+		--run "make analytic-report at commit $$(git rev-parse --short HEAD) on $$(date -u +%F)"
 
 # reports/reference.md and its histograms, from the reference check of the last signoff run
 reference-report: setup

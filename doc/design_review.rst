@@ -1,7 +1,7 @@
 Design review
 =============
 
-Rows 1 to 13 are the findings of the design review held on the plan before any design work, each fixed in the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names its key in ``signoff/pending``. Rows A to E were found later, while building step 1 and in a second reading of the plan. Row F changed the transition deck in step 3, and rows G to J are the findings of the review of that change, by short ngspice probes against a deck with a ten times finer step. Row K changed the refinement rule when the twelve corners were built, and rows L and M are the findings of its review, on synthetic arcs through ``probe_ratios`` and a replay of the 192 released arcs. Rows N and O were found by running the release as its users would, with a small design mapped by Yosys and timed by OpenSTA and the libraries set beside the kit's attribute by attribute. Rows P to R were found by running ``iptherm characterize`` on a fresh clone at commit 06807d1 as a new user would, with bad input, kit copies that each differ in one file, and interrupted runs. Row S was found while building the crossover study.
+Rows 1 to 13 are the findings of the design review held on the plan before any design work, each fixed in the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names its key in ``signoff/pending``. Rows A to E were found later, while building step 1 and in a second reading of the plan. Row F changed the transition deck in step 3, and rows G to J are the findings of the review of that change, by short ngspice probes against a deck with a ten times finer step. Row K changed the refinement rule when the twelve corners were built, and rows L and M are the findings of its review, on synthetic arcs through ``probe_ratios`` and a replay of the 192 released arcs. Rows N and O were found by running the release as its users would, with a small design mapped by Yosys and timed by OpenSTA and the libraries set beside the kit's attribute by attribute. Rows P to R were found by running ``iptherm characterize`` on a fresh clone at commit 06807d1 as a new user would, with bad input, kit copies that each differ in one file, and interrupted runs. Row S was found while building the crossover study. Row 18 is finding 18 of the second round of the design review, on the analytic comparison, and keeps its number.
 
 .. list-table::
    :header-rows: 1
@@ -77,6 +77,11 @@ Rows 1 to 13 are the findings of the design review held on the plan before any d
      - medium
      - The first window comes from the load charge over the output stage's DC on-current at the corner (the drive deck), with at most five doublings.
      - ``tests/test_window.py`` at 0.6 V, ss, -40 C.
+   * - 18
+     - Analytic fit. Every term of equations 7 and 8 of "Performance variations in digital CMOS circuit technologies due to temperature" (section II) is proportional to C_L/k, so with C_L and a scale on k fitted per edge the Jacobian has rank 2 of 3, and the fitted C_L depends only on its starting value.
+     - low
+     - One factor C_L/k(T0) is fitted per edge by least squares, and nothing else. The C_L that it implies at the device study's k is reported beside the reference load and the self-load from the kit's tables.
+     - ``tests/test_analytic.py`` (the fit returns the factors of synthetic delays from starts of 1e-3, 1 and 1e4 ps V, and the least-squares factor of scattered ones); the stretch rows of the ``analytic`` bench in ``signoff run``.
    * - A
      - Leakage. signoff takes leakage as the power from every source, inputs included. For nand2_2 A&B at typ_1p20V_25C the supply alone gives 216.4 pW and all sources 316.1 pW (both from the operating points of ``tests/test_second_simulation.py``), so supply power misses the gate leakage fed by the inputs.
      - medium

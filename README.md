@@ -102,6 +102,12 @@ A kit file missing or a `--build` folder that cannot be written is refused as fo
 
 Each arc is taken with the side state that is slowest at typ_1p20V_25C, at 0.0966 ns and the cell's third load index of the kit. The study finds where f(V) = d(V, 125 C) - d(V, -40 C) changes sign for the rise delay, the fall delay and their mean, by bisection and by a 10 mV sweep from 0.6 to 1.65 V, and writes `build/crossover/<process>.json`. A cell's crossover is that of its slowest arc. `python bench/crossover.py` times the study at tt on two cores, from an empty cache and from the cache, into "Crossover study" in `reports/bench.md`. A cell whose crossover the two methods do not both find is printed as an unmet row of `iptherm:spec:crossover_cells` for `signoff/pending`, with exit status 3. Any failed run fails the study with its deck named, and exit status 1.
 
+### Analytic comparison
+
+    python -m iptherm.cli analytic --process tt [--bench]
+
+The comparison fits the inverter delay of equations 7 to 9 of "Performance variations in digital CMOS circuit technologies due to temperature" (section II) to sg13g2_inv_1, with one factor C_L/k per edge. kn, kp, Vtn(T) and Vtp(T) come from `build/device/<process>.json` at the widths and length that the kit's netlist gives the inverter, so the device study must run first. The delays are simulated at the crossover study's reference point from 0.8 to 1.5 V in 50 mV steps and at -40, 25 and 125 C. The result, with the errors, the implied C_L and the crossover of the fitted equations beside the simulated one, goes to `build/analytic/<process>.json`. A missing or damaged device result is refused in one line with exit status 1. `make analytic-report` writes `reports/analytic.md` and its plot through `python -m iptherm.anreport`.
+
 The result cache in `build/cache` is keyed by deck hash and holds derived data only. Entries are written through a temporary file and renamed into place. An entry that cannot be read is named on stderr and run again.
 
 ## Layout
@@ -118,6 +124,7 @@ The result cache in `build/cache` is keyed by deck hash and holds derived data o
 | iptherm/powerbench.py | capacitance, leakage and energy against direct runs, a signoff bench |
 | iptherm/device.py, devreport.py | device study (threshold, mobility, ZTC) and its report |
 | iptherm/crossover.py | crossover study: reference states, bisection, sweep, the map |
+| iptherm/analytic.py, anreport.py | equations 7 to 9 fitted to sg13g2_inv_1, and their report |
 | iptherm/pending.py | the rules of the pending list |
 | bench/ | benchmark of the characterisation, the timed CI run, and the deck offset against signoff |
 | reports/ | committed reports, each naming its run |
@@ -134,6 +141,7 @@ The result cache in `build/cache` is keyed by deck hash and holds derived data o
 | `crossover` | the crossover study at tt |
 | `crossover-report` | the crossover study at tt with the inv_1 map, at ss and ff, and `reports/crossover.md` |
 | `device-report` | the device study at tt, ss and ff, and `reports/device.md` |
+| `analytic-report` | the device study and the analytic comparison at tt, and `reports/analytic.md` |
 | `release` | every cell at every corner into `lib/` |
 | `reference-report` | `reports/reference.md`, error histograms against the kit's tables from the last `signoff run` |
 | `test` | unit tests and the second-simulation checks |

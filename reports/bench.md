@@ -202,3 +202,14 @@ Run: make release at commit fb98835 on 2026-12-23, results read from `/work/main
 | typ_1p50V_25C | sg13g2_o21ai_1 | A2 | 12x13 | 1 | 1058 | 1150 | 92 | 3.2 | 0.804 |
 
 7 arcs of 12 corners went past the cap. They ran 736 more transients, 0.21% of the 350892 that the corners' arcs ran, and about 24 of 13064 ngspice seconds. A row's seconds are its extra transients times its corner's ngspice seconds per point.
+
+## Crossover study
+
+Run: `python bench/crossover.py` on commit 989b233, 2026-12-23: `iptherm.cli crossover --process tt` with 2 workers under `taskset -c 0,1`, as `make all` runs it in CI, first from an empty cache and then again from the cache, as the signoff bench sees it.
+
+| run | wall s | CPU s | ngspice runs | transients | from the cache | asked twice, run once | ngspice CPU s |
+|---|---|---|---|---|---|---|---|
+| empty cache | 215.0 | 419.3 | 1185 | 34628 | 0 | 384 | 400.6 |
+| cached | 1.6 | 1.7 | 0 | 0 | 1569 | 0 | 0.0 |
+
+The study adds 3.6 minutes of wall time and 7.0 CPU-minutes to CI.

@@ -1,19 +1,13 @@
 import argparse
-import json
-import math
-import shlex
 import sys
-from datetime import datetime, timezone
 from pathlib import Path
 
 import matplotlib
 from matplotlib.figure import Figure
 
 from . import analytic as analyticmod
-from .devreport import DPI, describe, png, table, write_bytes
-from .engine import write_atomic
 from .kit import PROJECT
-from .refreport import git
+from .reporting import DPI, default_run, number, numbers, optional, png, publish, read_json, table, write_files
 
 matplotlib.use("Agg")
 
@@ -34,27 +28,7 @@ ROWS = (
 )
 
 
-class ReportError(RuntimeError):
-    pass
-
-
 # READING THE RESULT
-def number(value, where):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise ValueError(f"{where} is {value!r}, not a finite number")
-    return float(value)
-
-
-def optional(value, where):
-    return None if value is None else number(value, where)
-
-
-def numbers(values, where, size):
-    if not isinstance(values, list) or len(values) != size:
-        raise ValueError(f"{where} is not a list of {size} numbers")
-    return [number(value, where) for value in values]
-
-
 def summary(entry, where):
     return {"rms": number(entry["rms_pct"], f"{where} rms_pct"),
             "worst": number(entry["worst_pct"], f"{where} worst_pct"),
@@ -114,23 +88,8 @@ def parse(data, process):
 
 
 def read_result(build, process):
-    path = Path(build) / "analytic" / f"{process}.json"
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise ReportError(f"no comparison result {path}; run python -m iptherm.cli analytic --process {process} "
-                          f"--build {build} first") from None
-    except OSError as error:
-        raise ReportError(f"cannot read {path} ({describe(error)})") from None
-    try:
-        data = json.loads(text)
-    except ValueError as error:
-        raise ReportError(f"{path} is not JSON ({describe(error)}); run the comparison again") from None
-    try:
-        return parse(data, process)
-    except (KeyError, TypeError, ValueError, AttributeError, IndexError) as error:
-        raise ReportError(f"{path} is not a whole comparison result ({describe(error)}); "
-                          "run the comparison again") from None
+    return read_json(Path(build) / "analytic" / f"{process}.json", lambda data: parse(data, process), "comparison",
+                     f"python -m iptherm.cli analytic --process {process} --build {build}", "run the comparison again")
 
 
 # FORMATTING
@@ -330,23 +289,10 @@ def report(study, run):
 
 
 # OUTPUT
-def default_run(argv):
-    words = sys.argv[1:] if argv is None else list(argv)
-    command = " ".join(["python -m iptherm.anreport", shlex.join(words)]).strip()
-    commit = git("rev-parse", "--short", "HEAD") or "unknown"
-    changes = " with uncommitted changes" if git("status", "--porcelain", "--untracked-files=no") else ""
-    date = datetime.now(timezone.utc).strftime("%Y-%m-%d")
-    return f"{command} at commit {commit}{changes} on {date}"
-
-
 def write_report(study, out, run):
     plot = plot_delays(study)
     text = report(study, run)
-    folder = out / "analytic"
-    folder.mkdir(parents=True, exist_ok=True)
-    write_bytes(folder / "delay.png", plot)
-    write_atomic(out / "analytic.md", text)
-    return out / "analytic.md"
+    return write_files(out, "analytic", {"delay.png": plot}, text)
 
 
 def main(argv=None):
@@ -357,17 +303,12 @@ def main(argv=None):
     parser.add_argument("--out", default=str(PROJECT / "reports"))
     parser.add_argument("--run", help="command, commit and date of the run, for the first section")
     args = parser.parse_args(argv)
-    try:
+
+    def write():
         study = read_result(args.build, args.process)
-        path = write_report(study, Path(args.out), args.run or default_run(argv))
-    except ReportError as error:
-        print(f"iptherm: {error}", file=sys.stderr)
-        return EXIT_ERROR
-    except OSError as error:
-        print(f"iptherm: cannot write the report in {args.out} ({describe(error)})", file=sys.stderr)
-        return EXIT_ERROR
-    print(path)
-    return 0
+        return write_report(study, Path(args.out), args.run or default_run(parser.prog, argv))
+
+    return EXIT_ERROR if publish(write, args.out) is None else 0
 
 
 if __name__ == "__main__":

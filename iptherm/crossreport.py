@@ -1,9 +1,6 @@
 import argparse
-import json
 import math
-import shlex
 import sys
-from datetime import datetime, timezone
 from pathlib import Path
 
 import matplotlib
@@ -13,10 +10,10 @@ from matplotlib.figure import Figure
 from . import crossover as crossmod
 from .cells import CellError
 from .characterize import CornerRun
-from .devreport import DPI, describe, png, table, write_bytes
-from .engine import Engine, EngineError, write_atomic
+from .engine import Engine, EngineError
 from .kit import PROJECT, REFERENCE_CORNER, Kit, KitError, find_corner, release_corners
-from .refreport import git
+from .reporting import (DPI, ReportError, default_run, describe, number, numbers, optional, png, publish, read_json,
+                        table, write_files)
 
 matplotlib.use("Agg")
 
@@ -37,43 +34,24 @@ SYMLOG_PS = 10.0                                               # f axis is linea
 EXIT_ERROR = 1
 
 
-class ReportError(RuntimeError):
-    pass
-
-
 # READING THE RESULTS
-def number(value, where):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise ValueError(f"{where} is {value!r}, not a finite number")
-    return float(value)
-
-
-def optional(value, where):
-    return None if value is None else number(value, where)
-
-
-def numbers(values, where, size=None):
-    if not isinstance(values, list):
-        raise ValueError(f"{where} is not a list")
-    array = np.array([number(value, where) for value in values])
-    if size is not None and array.size != size:
-        raise ValueError(f"{where} holds {array.size} values against {size} supplies")
-    return array
+def array(values, where, size=None):
+    return np.array(numbers(values, where, size))
 
 
 def rising(values, where):
-    array = numbers(values, where)
-    if array.size < 2 or np.any(np.diff(array) <= 0):
+    found = array(values, where)
+    if found.size < 2 or np.any(np.diff(found) <= 0):
         raise ValueError(f"{where} is not a rising list of two or more supplies")
-    return array
+    return found
 
 
 def parse_slope(entry, where, size):
-    slope = {"roots": list(numbers(entry["sweep_roots_v"], f"{where} sweep_roots_v")),
+    slope = {"roots": list(array(entry["sweep_roots_v"], f"{where} sweep_roots_v")),
              "sweep": str(entry["sweep"]), "bisection": str(entry["bisection"]),
              "bisection_v": optional(entry["bisection_v"], f"{where} bisection_v"),
              "steps": int(entry["bisection_steps"]),
-             "f_ps": numbers(entry["f_ps"], f"{where} f_ps", size),
+             "f_ps": array(entry["f_ps"], f"{where} f_ps", size),
              "crossover": optional(entry.get("crossover_v"), f"{where} crossover_v"),
              "difference": optional(entry.get("difference_mv"), f"{where} difference_mv")}
     if slope["crossover"] is not None:
@@ -90,10 +68,10 @@ def parse_arc(entry, size):
            "state": str(entry["state"]), "when": str(entry["when"]),
            "transition": number(entry["transition_ns"], f"{where} transition_ns"),
            "load": number(entry["load_pf"], f"{where} load_pf"),
-           "reference": tuple(numbers(entry["reference_delay_ns"], f"{where} reference_delay_ns", 2)),
-           "states": {str(label): tuple(numbers(pair, f"{where} state {label}", 2))
+           "reference": tuple(array(entry["reference_delay_ns"], f"{where} reference_delay_ns", 2)),
+           "states": {str(label): tuple(array(pair, f"{where} state {label}", 2))
                       for label, pair in entry["states_at_reference_ns"].items()},
-           "delay": {side: {edge: numbers(entry["delay_ns"][side][edge], f"{where} {side} {edge} delay", size)
+           "delay": {side: {edge: array(entry["delay_ns"][side][edge], f"{where} {side} {edge} delay", size)
                             for edge in EDGES} for side in ("cold", "hot")},
            "slopes": {slope: parse_slope(entry["slopes"][slope], f"{where} {slope}", size)
                       for slope in crossmod.SLOPES}}
@@ -131,12 +109,12 @@ def parse_ring(entry):
     if isinstance(stages, bool) or not isinstance(stages, int) or stages < 3 or stages % 2 == 0:
         raise ValueError(f"ring stages {stages!r} is not an odd count of three or more")
     supplies = rising(entry["supplies_v"], "ring supplies_v")
-    periods = {side: numbers(entry["period_ns"][side], f"ring {side} period", supplies.size)
+    periods = {side: array(entry["period_ns"][side], f"ring {side} period", supplies.size)
                for side in ("cold", "hot")}
     if any(np.any(values <= 0) for values in periods.values()):
         raise ValueError("ring period holds a value that is not positive")
     ring = {"stages": stages, "supplies": supplies, "period": periods,
-            "roots": list(numbers(entry["sweep_roots_v"], "ring sweep_roots_v")),
+            "roots": list(array(entry["sweep_roots_v"], "ring sweep_roots_v")),
             "bisection_v": optional(entry["bisection_v"], "ring bisection_v"),
             "crossover": optional(entry["crossover_v"], "ring crossover_v"),
             "difference": optional(entry["difference_mv"], "ring difference_mv")}
@@ -150,7 +128,7 @@ def parse(data, process):
     if data["process"] != process:
         raise ValueError(f"process {data['process']!r} in the file of {process}")
     supplies = rising(data["supplies_v"], "supplies_v")
-    temperatures = list(numbers(data["temperatures_c"], "temperatures_c", 2))
+    temperatures = list(array(data["temperatures_c"], "temperatures_c", 2))
     if temperatures != [crossmod.COLD, crossmod.HOT]:
         raise ValueError(f"temperatures_c {temperatures} are not {crossmod.COLD:g} and {crossmod.HOT:g} C")
     study = {"process": process, "reference_corner": str(data["reference_corner"]), "supplies": supplies,
@@ -181,22 +159,8 @@ def parse(data, process):
 
 def read_result(build, process):
     path = Path(build) / "crossover" / f"{process}.json"
-    again = f"run python -m iptherm.cli crossover --process {process} --build {build} again"
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise ReportError(f"no crossover result {path}; run python -m iptherm.cli crossover "
-                          f"--process {process} --build {build} first") from None
-    except OSError as error:
-        raise ReportError(f"cannot read {path} ({describe(error)})") from None
-    try:
-        data = json.loads(text)
-    except ValueError as error:
-        raise ReportError(f"{path} is not JSON ({describe(error)}); {again}") from None
-    try:
-        study = parse(data, process)
-    except (KeyError, TypeError, ValueError, AttributeError, IndexError) as error:
-        raise ReportError(f"{path} is not a whole crossover result ({describe(error)}); {again}") from None
+    command = f"python -m iptherm.cli crossover --process {process} --build {build}"
+    study = read_json(path, lambda data: parse(data, process), "crossover", command, f"run {command} again")
     if process == MAP_PROCESS and study["map"] is None:
         raise ReportError(f"{path} holds no crossover map; run python -m iptherm.cli crossover --process "
                           f"{process} --map --build {build}")
@@ -703,15 +667,6 @@ def report(studies, corners, delays, kit, run):
 
 
 # OUTPUT
-def default_run(argv):
-    words = sys.argv[1:] if argv is None else list(argv)
-    command = " ".join(["python -m iptherm.crossreport", shlex.join(words)]).strip()
-    commit = git("rev-parse", "--short", "HEAD") or "unknown"
-    changes = " with uncommitted changes" if git("status", "--porcelain", "--untracked-files=no") else ""
-    date = datetime.now(timezone.utc).strftime("%Y-%m-%d")
-    return f"{command} at commit {commit}{changes} on {date}"
-
-
 def write_report(studies, corners, delays, kit, out, run):
     # plots and text are made before anything is written
     plots = {f"slopes_{process}.png": plot_slopes(studies[process]) for process in PROCESSES}
@@ -720,13 +675,7 @@ def write_report(studies, corners, delays, kit, out, run):
     if any(studies[process]["ring"] is not None for process in PROCESSES):
         plots["ring_frequency.png"] = plot_ring(studies)
     text = report(studies, corners, delays, kit, run)
-
-    folder = out / "crossover"
-    folder.mkdir(parents=True, exist_ok=True)
-    for name, data in plots.items():
-        write_bytes(folder / name, data)
-    write_atomic(out / "crossover.md", text)
-    return out / "crossover.md"
+    return write_files(out, "crossover", plots, text)
 
 
 def main(argv=None):
@@ -754,16 +703,9 @@ def main(argv=None):
     except OSError as error:
         print(f"iptherm: temperature runs in {args.build} ({describe(error)})", file=sys.stderr)
         return EXIT_ERROR
-    try:
-        path = write_report(studies, corners, delays, kit, Path(args.out), args.run or default_run(argv))
-    except ReportError as error:
-        print(f"iptherm: {error}", file=sys.stderr)
-        return EXIT_ERROR
-    except OSError as error:
-        print(f"iptherm: cannot write the report in {args.out} ({describe(error)})", file=sys.stderr)
-        return EXIT_ERROR
-    print(path)
-    return 0
+    run = args.run or default_run(parser.prog, argv)
+    path = publish(lambda: write_report(studies, corners, delays, kit, Path(args.out), run), args.out)
+    return EXIT_ERROR if path is None else 0
 
 
 if __name__ == "__main__":

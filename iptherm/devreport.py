@@ -1,11 +1,5 @@
 import argparse
-import io
-import json
-import os
-import shlex
-import subprocess
 import sys
-from datetime import datetime, timezone
 from pathlib import Path
 
 import matplotlib
@@ -13,8 +7,8 @@ import numpy as np
 from matplotlib.figure import Figure
 
 from . import device as devicemod
-from .engine import write_atomic
 from .kit import MODEL_RANGE_C, PROJECT
+from .reporting import DPI, FIGURE_SIZE, default_run, png, publish, read_json, table, write_files
 
 matplotlib.use("Agg")
 
@@ -27,8 +21,6 @@ PLOT_PROCESS = "tt"
 PAPER_LENGTH_UM = 0.18
 PLOT_LENGTHS_UM = (0.13, 0.18, 1.0, 10.0)
 TREND_OFFSET = 0.1           # V either side of the ZTC gate voltage
-FIGURE_SIZE = (5.0, 3.5)
-DPI = 90
 STYLE = {"tt": ("-", "o"), "ss": ("--", "s"), "ff": (":", "^")}
 COLOUR = {"nmos": "tab:blue", "pmos": "tab:red"}
 FIGURE_NAMES = ("nmos_vt_check_mv", "pmos_vt_check_mv", "nmos_mobility_check_pct", "pmos_mobility_check_pct",
@@ -39,10 +31,6 @@ CARD_TERMS = ("overdrive_v", "oxide", "qq", "centroid", "doping", "charge", "dep
 OP_NUMBERS = ("length_um", "width_um", "gate_v", "vt_v", "vds_v", "current_a", "cox_f_per_m2", "extracted_cm2",
               "hand_cm2", "error_pct")
 EXIT_ERROR = 1
-
-
-class ReportError(RuntimeError):
-    pass
 
 
 # READING THE RESULTS
@@ -136,30 +124,10 @@ def parse(data, process):
     return study
 
 
-def describe(error):
-    if isinstance(error, KeyError):
-        return f"no entry {error.args[0]!r}"
-    return " ".join(str(error).split())
-
-
 def read_result(build, process):
-    path = Path(build) / "device" / f"{process}.json"
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise ReportError(f"no device result {path}; run python -m iptherm.cli device "
-                          f"--process {' '.join(PROCESSES)} --build {build} first") from None
-    except OSError as error:
-        raise ReportError(f"cannot read {path} ({describe(error)})") from None
-    try:
-        data = json.loads(text)
-    except ValueError as error:
-        raise ReportError(f"{path} is not JSON ({describe(error)}); run the device study again") from None
-    try:
-        return parse(data, process)
-    except (KeyError, TypeError, ValueError, AttributeError, IndexError) as error:
-        raise ReportError(f"{path} is not a whole device result ({describe(error)}); "
-                          "run the device study again") from None
+    return read_json(Path(build) / "device" / f"{process}.json", lambda data: parse(data, process), "device",
+                     f"python -m iptherm.cli device --process {' '.join(PROCESSES)} --build {build}",
+                     "run the device study again")
 
 
 # FORMATTING
@@ -172,12 +140,6 @@ def fmt(value):
 def listed(values):
     words = [value if isinstance(value, str) else f"{value:g}" for value in values]
     return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
-
-
-def table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
-    return "\n".join(lines)
 
 
 # TRENDS
@@ -261,13 +223,6 @@ def trends(studies):
 
 
 # PLOTS
-def png(figure):
-    figure.tight_layout()
-    buffer = io.BytesIO()
-    figure.savefig(buffer, format="png", dpi=DPI)
-    return buffer.getvalue()
-
-
 def new_axes():
     figure = Figure(figsize=FIGURE_SIZE, dpi=DPI)
     axes = figure.add_subplot()
@@ -635,26 +590,6 @@ def report(studies, run):
 
 
 # OUTPUT
-def default_run(argv):
-    words = sys.argv[1:] if argv is None else list(argv)
-    command = " ".join(["python -m iptherm.devreport", shlex.join(words)]).strip()
-    try:
-        answer = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=PROJECT, capture_output=True,
-                                text=True, timeout=30)
-        commit = answer.stdout.strip() if answer.returncode == 0 else ""
-    except (OSError, subprocess.SubprocessError):
-        commit = ""
-    date = datetime.now(timezone.utc).strftime("%Y-%m-%d")
-    return f"{command} at commit {commit or 'unknown'} on {date}"
-
-
-def write_bytes(path, data):
-    """Through a temporary name, as write_atomic does for text."""
-    temporary = path.with_name(f".{path.name}.part")
-    temporary.write_bytes(data)
-    os.replace(temporary, path)
-
-
 def write_report(studies, out, run):
     # every plot and the text are made before anything is written
     plots = {f"idvg_{kind}.png": plot_idvg(studies[PLOT_PROCESS], kind) for kind in KINDS}
@@ -662,13 +597,7 @@ def write_report(studies, out, run):
     plots.update({f"mobility_{kind}.png": plot_mobility(studies[PLOT_PROCESS], kind) for kind in KINDS})
     plots["ztc_length.png"] = plot_ztc(studies)
     text = report(studies, run)
-
-    folder = out / "device"
-    folder.mkdir(parents=True, exist_ok=True)
-    for name, data in plots.items():
-        write_bytes(folder / name, data)
-    write_atomic(out / "device.md", text)
-    return out / "device.md"
+    return write_files(out, "device", plots, text)
 
 
 def main(argv=None):
@@ -678,17 +607,12 @@ def main(argv=None):
     parser.add_argument("--out", default=str(PROJECT / "reports"))
     parser.add_argument("--run", help="command, commit and date of the run, for the first paragraph")
     args = parser.parse_args(argv)
-    try:
+
+    def write():
         studies = {process: read_result(args.build, process) for process in PROCESSES}
-        path = write_report(studies, Path(args.out), args.run or default_run(argv))
-    except ReportError as error:
-        print(f"iptherm: {error}", file=sys.stderr)
-        return EXIT_ERROR
-    except OSError as error:
-        print(f"iptherm: cannot write the report in {args.out} ({describe(error)})", file=sys.stderr)
-        return EXIT_ERROR
-    print(path)
-    return 0
+        return write_report(studies, Path(args.out), args.run or default_run(parser.prog, argv))
+
+    return EXIT_ERROR if publish(write, args.out) is None else 0
 
 
 if __name__ == "__main__":

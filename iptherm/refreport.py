@@ -1,20 +1,16 @@
 import argparse
 import csv
 import math
-import shlex
-import subprocess
 import sys
 from dataclasses import dataclass
-from datetime import datetime, timezone
 from pathlib import Path
 
 import matplotlib
 import numpy as np
 from matplotlib.figure import Figure
 
-from .devreport import DPI, FIGURE_SIZE, describe, png, table, write_bytes
-from .engine import write_atomic
 from .kit import LIMITS, PROJECT, Kit, KitError, release_corners
+from .reporting import DPI, FIGURE_SIZE, ReportError, default_run, describe, png, publish, table, write_files
 
 matplotlib.use("Agg")
 
@@ -33,10 +29,6 @@ COLOUR = {"delay rise": "tab:red", "delay fall": "tab:blue", "slew rise": "tab:o
 EXIT_WRITTEN = 0
 EXIT_ERROR = 1
 EXIT_NOT_JUDGED = 3
-
-
-class ReportError(RuntimeError):
-    pass
 
 
 @dataclass(frozen=True)
@@ -348,35 +340,12 @@ def report(corners, shipped, folder, run):
 
 
 # OUTPUT
-def git(*words):
-    try:
-        answer = subprocess.run(["git", *words], cwd=PROJECT, capture_output=True, text=True, timeout=30)
-    except (OSError, subprocess.SubprocessError):
-        return None
-    return answer.stdout.strip() if answer.returncode == 0 else None
-
-
-def default_run(argv):
-    words = sys.argv[1:] if argv is None else list(argv)
-    command = " ".join(["python -m iptherm.refreport", shlex.join(words)]).strip()
-    commit = git("rev-parse", "--short", "HEAD") or "unknown"
-    changes = " with uncommitted changes" if git("status", "--porcelain", "--untracked-files=no") else ""
-    date = datetime.now(timezone.utc).strftime("%Y-%m-%d")
-    return f"{command} at commit {commit}{changes} on {date}"
-
-
 def write_report(corners, shipped, folder, out, run):
     # plots and text are made before anything is written
     plots = {f"{corner.name}.png": plot_corner(corner) for corner in corners}
     plots["medians.png"] = plot_medians(corners, shipped)
     text = report(corners, shipped, folder, run)
-
-    images = out / "reference"
-    images.mkdir(parents=True, exist_ok=True)
-    for name, data in plots.items():
-        write_bytes(images / name, data)
-    write_atomic(out / "reference.md", text)
-    return out / "reference.md"
+    return write_files(out, "reference", plots, text)
 
 
 def main(argv=None):
@@ -387,21 +356,19 @@ def main(argv=None):
     parser.add_argument("--out", default=str(PROJECT / "reports"))
     parser.add_argument("--run", help="command, commit and date of the run, for the first section")
     args = parser.parse_args(argv)
-    try:
+    found = {}
+
+    def write():
         shipped = shipped_corners()
-        found = {name: read_corner(args.signoff, name) for name in shipped}
+        found.update((name, read_corner(args.signoff, name)) for name in shipped)
         corners = [corner for corner in found.values() if corner is not None]
         if not corners:
             raise ReportError(f"no reference CSV under {Path(args.signoff) / 'models'} for any shipped corner; "
                               "run signoff run signoff/iptherm.toml first")
-        path = write_report(corners, shipped, args.signoff, Path(args.out), args.run or default_run(argv))
-    except ReportError as error:
-        print(f"iptherm: {error}", file=sys.stderr)
+        return write_report(corners, shipped, args.signoff, Path(args.out), args.run or default_run(parser.prog, argv))
+
+    if publish(write, args.out) is None:
         return EXIT_ERROR
-    except OSError as error:
-        print(f"iptherm: cannot write the report in {args.out} ({describe(error)})", file=sys.stderr)
-        return EXIT_ERROR
-    print(path)
     missing = [name for name, corner in found.items() if corner is None]
     if missing:
         print(f"iptherm: not judged, no reference CSV: {', '.join(missing)}", file=sys.stderr)

@@ -125,6 +125,7 @@ The result cache in `build/cache` is keyed by deck hash and holds derived data o
 | iptherm/device.py, devreport.py | device study (threshold, mobility, ZTC) and its report |
 | iptherm/crossover.py | crossover study: reference states, bisection, sweep, the map |
 | iptherm/analytic.py, anreport.py | equations 7 to 9 fitted to sg13g2_inv_1, and their report |
+| iptherm/reporting.py | what the reports share: reading a result, tables, plots, the run line |
 | iptherm/pending.py | the rules of the pending list |
 | bench/ | benchmark of the characterisation, the timed CI run, and the deck offset against signoff |
 | reports/ | committed reports, each naming its run |

@@ -22,6 +22,13 @@ def load_script(path, name):
     return module
 
 
+def row(text, start):
+    """Cells of the one table row of text that begins with start."""
+    lines = [line for line in text.splitlines() if line.startswith(start)]
+    assert len(lines) == 1, start
+    return [cell.strip() for cell in lines[0].strip("|").split("|")]
+
+
 @pytest.fixture
 def kit():
     return Kit()

@@ -5,6 +5,8 @@ import pytest
 
 from iptherm import anreport, cli
 
+from conftest import row
+
 SECTIONS = ("# Analytic inverter delay against simulation", "## Inputs", "## Fit", "## Error by temperature",
             "## Crossover", "## Signoff rows")
 
@@ -27,12 +29,6 @@ def build(comparison, tmp_path):
 def generate(build, out, capsys):
     status = anreport.main(["--build", str(build), "--out", str(out), "--run", "test run at commit abc1234"])
     return status, capsys.readouterr()
-
-
-def row(text, start):
-    lines = [line for line in text.splitlines() if line.startswith(start)]
-    assert len(lines) == 1, start
-    return [cell.strip() for cell in lines[0].strip("|").split("|")]
 
 
 def test_sections_and_plot(build, tmp_path, capsys):

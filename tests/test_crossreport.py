@@ -7,6 +7,8 @@ import pytest
 
 from iptherm import crossover, crossreport
 
+from conftest import row
+
 PROJECT = Path(__file__).resolve().parent.parent
 FAKE = PROJECT / "tests" / "cases" / "fake_python.sh"
 SUPPLIES = crossover.sweep_supplies()
@@ -125,12 +127,6 @@ def section(text, heading):
     for mark in {"##", level}:
         part = part.split(f"\n{mark} ", 1)[0]
     return part
-
-
-def row(text, start):
-    lines = [line for line in text.splitlines() if line.startswith(start)]
-    assert len(lines) == 1, start
-    return [cell.strip() for cell in lines[0].strip("|").split("|")]
 
 
 # TABLES BY HAND

@@ -5,6 +5,8 @@ import pytest
 
 from iptherm import cli, devreport
 
+from conftest import row
+
 SECTIONS = ("# Temperature study", "## Threshold and mobility laws", "### mos_tt", "### mos_ss", "### mos_ff",
             "## ZTC point", "## Hand checks", "### Mobility from one operating point",
             "### Gate capacitance from the model card", "## Trends of the paper", "## Lengths left out",
@@ -34,12 +36,6 @@ def build(study, tmp_path):
 def generate(build, out, capsys):
     status = devreport.main(["--build", str(build), "--out", str(out), "--run", "test run at commit abc1234"])
     return status, capsys.readouterr()
-
-
-def row(text, start):
-    lines = [line for line in text.splitlines() if line.startswith(start)]
-    assert len(lines) == 1, start
-    return [cell.strip() for cell in lines[0].strip("|").split("|")]
 
 
 # REPORT

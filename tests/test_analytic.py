@@ -38,7 +38,7 @@ def relative(value, reference):
     return abs(value - reference) / abs(reference)
 
 
-# EQUATIONS BY HAND
+# EQUATIONS WORKED OUT IN THE TEST
 def test_equation_7_by_hand():
     # overdrive 1.2 - 0.5 = 0.7 V
     first = 2 * 50e-15 * 0.5 / (1.8e-3 * 0.7 ** 2)                      # 5.6689e-11 s

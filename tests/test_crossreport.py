@@ -129,7 +129,7 @@ def section(text, heading):
     return part
 
 
-# TABLES BY HAND
+# TABLES COMPUTED IN THE TEST
 def test_arc_row(tmp_path, kit):
     text, out = written(tmp_path, kit)
     cells = row(section(text, "### tt"), "| sg13g2_inv_1 | A |")

@@ -163,6 +163,8 @@ Default group
 
 An arc with several side states gets a timing group per state, with ``when`` and ``sdf_cond``, and one default group without ``when``. Each of the default group's four tables holds its own maximum over the states at every point. signoff judges a default group against the range of ngspice values over the states that its ``when`` allows, and the per-table maximum lies at the top of that range.
 
+A binate pin (A and B of sg13g2_xnor2_1, S of sg13g2_mux2_1) gets its unate ``when`` groups and no default timing group. OpenSTA's ``write_sdf`` writes one IOPATH per timing group and output edge, without an input edge, with the delay of one of the two input edges, and ``read_sdf`` puts that delay on both. A non_unate group therefore reads back wrong wherever it sets a path, and ours, at the maximum over the states, sets every path through the pin. Before this rule, reading back its own SDF moved the worst path of ``designs/select.v`` by 1.1 to 5.2 ps on the twelve libraries of ``lib/``, and single input to output pairs of the adder by up to 42 ps. Without the non_unate groups every pair reads back within 0.003 ps. The other pins keep their default group, written after the ``when`` groups. ``write_sdf`` lists a pin's groups in reverse order, and an IOPATH without COND sets every group of its pin on ``read_sdf``, so the COND entries must follow it.
+
 The internal_power groups follow the timing groups: one per side state with ``when``, and a default group without ``when`` beside them where the arc has more than one state. Its rise_power and fall_power hold the mean over the states at every point, not the maximum. Read table by table, each default internal_power group of a combinational cell in the kit's typ_1p20V_25C library repeats one of its own ``when`` groups: the middle one by total energy of three or five (a21oi_1 B1, a221oi_1 C1), one of the middle two of four (mux4_1 S0), and the larger of two (a22oi_1 B1, mux2_1 S, xnor2_1 A). The kit therefore writes a typical energy there, not a bound. The mean is the expected energy when the states are equally likely and does not jump where two states cross. It is linear in the state tables, so its interpolation error is no larger than theirs, which refinement already probes. A maximum would overstate the energy of every state but the largest.
 
 Input-pin energy

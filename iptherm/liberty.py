@@ -140,7 +140,13 @@ class Writer:
             groups = []
             if len(arc["states"]) > 1:
                 groups += [(state, state["sense"]) for state in arc["states"]]
-            groups.append((None, None))
+
+            # A binate pin gets no default group. write_sdf gives an arc set one IOPATH per output edge, so a
+            # non_unate group reads back with one input edge's delay on both, and the default, at the maximum
+            # over the states, sets every path through the pin. The default goes last, because write_sdf lists
+            # a pin's groups in reverse and an IOPATH without COND sets every group of the pin on read_sdf.
+            if arc["timing_sense"] != "non_unate":
+                groups.append((None, None))
             for state, sense in groups:
                 self.put(3, "timing () {")
                 self.put(4, f'related_pin : "{arc["pin"]}";')

@@ -141,25 +141,29 @@ class Bench:
 
 
 def default_timing(bench):
-    """Tables of each related pin's timing group without when, which set the windows of the direct runs."""
-    timing = {}
+    """Tables of each related pin's group without when, or of all its when groups where it has none (a binate
+    pin), which set the windows of the direct runs."""
+    groups = {}
     for group in bench.output.find("timing"):
-        if "when" not in group.attributes:
-            timing[group.value("related_pin")] = {
-                name: libread.table(group.one(name))
-                for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+        groups.setdefault(group.value("related_pin"), []).append(group)
+    timing = {}
+    for pin, found in groups.items():
+        defaults = [group for group in found if "when" not in group.attributes]
+        timing[pin] = [{name: libread.table(group.one(name))
+                        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+                       for group in defaults or found]
     return timing
 
 
 def window_estimator(bench, timing):
-    """For a related pin, the longest of its default delay and slew tables at a point, in ns."""
+    """For a related pin, the longest of its delay and slew tables at a point, in ns."""
     def estimator(pin):
         if pin not in timing:
-            raise BenchError(f"{bench.cell}: no timing group without when for {pin}")
-        tables = timing[pin]
+            raise BenchError(f"{bench.cell}: no timing group for {pin}")
+        groups = timing[pin]
 
         def estimate(x, y, edge):
-            return max(nldm.bilinear(*tables[name], x, y) for name in tables)
+            return max(nldm.bilinear(*tables[name], x, y) for tables in groups for name in tables)
         return estimate
     return estimator
 

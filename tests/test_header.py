@@ -306,6 +306,32 @@ def test_default_power_group_beside_the_when_groups(tmp_path, header):
     assert values_of(groups[2], "fall_power") == [pytest.approx(row) for row in table(0.002)]
 
 
+def timing_groups(pin_body, related):
+    return [inner for name, _, inner in pin_body[2]
+            if name == "timing" and inner[0].get("related_pin") == related]
+
+
+def test_binate_pin_has_no_default_timing_group(tmp_path, header):
+    _, body = written(tmp_path, header, [two_state_cell()])
+    output = subgroups(subgroups(body, "cell")[("sg13g2_xnor2_1",)], "pin")[("Y",)]
+    groups = timing_groups(output, "A")
+    assert [(group[0].get("when"), group[0]["timing_sense"]) for group in groups] == [
+        ("!B", "negative_unate"), ("B", "positive_unate")]
+    assert [group[0]["sdf_cond"] for group in groups] == ["B == 1'b0", "B == 1'b1"]
+
+
+def test_unate_pin_keeps_its_default_timing_group_last(tmp_path, header):
+    cell = two_state_cell()
+    arc = cell["arcs"][0]
+    arc["states"][1].update(sense=-1)
+    arc["timing_sense"] = "negative_unate"
+    _, body = written(tmp_path, header, [cell])
+    output = subgroups(subgroups(body, "cell")[("sg13g2_xnor2_1",)], "pin")[("Y",)]
+    groups = timing_groups(output, "A")
+    assert [(group[0].get("when"), group[0]["timing_sense"]) for group in groups] == [
+        ("!B", "negative_unate"), ("B", "negative_unate"), (None, "negative_unate")]
+
+
 def test_one_state_arc_has_one_power_group(tmp_path, header):
     _, body = written(tmp_path, header, [inverter()])
     output = subgroups(subgroups(body, "cell")[("sg13g2_inv_1",)], "pin")[("Y",)]

@@ -4,6 +4,7 @@ import subprocess
 import sys
 import tempfile
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -375,6 +376,24 @@ def test_default_group_missing(mux_signoff):
     run = bench(mux_signoff, text[:text.rindex("\n", 0, start) + 1] + text[end:], cell=MUX)
     assert run.returncode == 1
     assert "no internal_power without when for S beside its when groups" in run.stderr
+
+
+# WINDOWS
+def test_binate_pin_windows_from_its_when_groups():
+    output = libread.read(MUX_SAMPLE).one("cell", MUX).one("pin", "X")
+    with_default = powerbench.default_timing(SimpleNamespace(output=output))
+    output.groups = [group for group in output.groups
+                     if not (group.kind == "timing" and group.attributes.get("timing_sense") == "non_unate")]
+    without = powerbench.default_timing(SimpleNamespace(output=output))
+    assert len(with_default["S"]) == 1 and len(without["S"]) == 2
+
+    # the default holds the maximum over the states, so the two agree at its grid points
+    xs, ys, _ = with_default["S"][0]["cell_rise"]
+    wide = powerbench.window_estimator(SimpleNamespace(cell=MUX), with_default)("S")
+    narrow = powerbench.window_estimator(SimpleNamespace(cell=MUX), without)("S")
+    for x in xs:
+        for y in ys:
+            assert narrow(x, y, "rise") == pytest.approx(wide(x, y, "rise"), rel=1e-9)
 
 
 # INPUT-PIN ENERGY

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Rows 1 to 13 are the findings of the design review held on the plan before any design work, each fixed in the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names its key in ``signoff/pending``. Rows A to E were found later, while building step 1 and in a second reading of the plan. Row F changed the transition deck in step 3, and rows G to J are the findings of the review of that change, by short ngspice probes against a deck with a ten times finer step. Row K changed the refinement rule when the twelve corners were built, and rows L and M are the findings of its review, on synthetic arcs through ``probe_ratios`` and a replay of the 192 released arcs. Rows N and O were found by running the release as its users would, with a small design mapped by Yosys and timed by OpenSTA and the libraries set beside the kit's attribute by attribute. Rows P to R were found by running ``iptherm characterize`` on a fresh clone at commit 06807d1 as a new user would, with bad input, kit copies that each differ in one file, and interrupted runs.
+Rows 1 to 13 are the findings of the design review held on the plan before any design work, each fixed in the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names its key in ``signoff/pending``. Rows A to E were found later, while building step 1 and in a second reading of the plan. Row F changed the transition deck in step 3, and rows G to J are the findings of the review of that change, by short ngspice probes against a deck with a ten times finer step. Row K changed the refinement rule when the twelve corners were built, and rows L and M are the findings of its review, on synthetic arcs through ``probe_ratios`` and a replay of the 192 released arcs. Rows N and O were found by running the release as its users would, with a small design mapped by Yosys and timed by OpenSTA and the libraries set beside the kit's attribute by attribute. Rows P to R were found by running ``iptherm characterize`` on a fresh clone at commit 06807d1 as a new user would, with bad input, kit copies that each differ in one file, and interrupted runs. Rows 15 and 17 come from the second round of the review and were built with the timing flow (Yosys mapping, OpenSTA paths and SDF), which found row S.
 
 .. list-table::
    :header-rows: 1
@@ -77,6 +77,16 @@ Rows 1 to 13 are the findings of the design review held on the plan before any d
      - medium
      - The first window comes from the load charge over the output stage's DC on-current at the corner (the drive deck), with at most five doublings.
      - ``tests/test_window.py`` at 0.6 V, ss, -40 C.
+   * - 15
+     - Twelve libraries in one OpenSTA session. With a cell left out whole at one corner (nand2_2 at typ_1p20V_125C), ``link_design`` stops with "Error: 1112 Liberty cell ... sg13g2_nand2_2 for corner c125/min not found", so every listed miss would turn into a CI failure.
+     - high
+     - The ``define_corners`` session maps its netlists with only the cells that every library holds (``abc -dont_use``), and its log names the cells excluded. A design that instantiates an excluded cell, or that abc cannot map without it, is left out and named. abc needs a two-input AND, NAND, OR or NOR, so without nand2_2 only ``designs/select.v`` maps. The sessions of single corners keep their own netlists.
+     - ``tests/test_timing.py`` (a copy of typ_1p20V_125C without sg13g2_nand2_2 links beside typ_1p20V_25C, and the log names the cell); the ``define_corners`` session over the twelve libraries of ``lib/`` in ``make timing``.
+   * - 17
+     - SDF and report precision. ``write_sdf`` with its default three decimals in ns turns an eight-stage chain of 0.261461 ns into 0.263000 ns on read-back (1.54 ps, over the 1 ps bound). Plain ``report_checks`` prints a load of 3.749 fF as 0.00, so a hand check from the printed values is 18% off.
+     - medium
+     - ``write_sdf -digits 6``, and ``report_checks -digits 6 -fields {slew cap input_pins}``, from which the hand check reads the slew and load of every stage.
+     - ``tests/test_timing.py`` (``tests/cases/timing/chain.v`` reads back within 1 ps; the hand check of its paths passes, and fails with one stage 1.04% off, the path doubled or its edges swapped); the ``timing_sdf_round_trip`` and ``timing_hand_check`` rows of ``signoff run``.
    * - A
      - Leakage. signoff takes leakage as the power from every source, inputs included. For nand2_2 A&B at typ_1p20V_25C the supply alone gives 216.4 pW and all sources 316.1 pW (both from the operating points of ``tests/test_second_simulation.py``), so supply power misses the gate leakage fed by the inputs.
      - medium
@@ -167,3 +177,8 @@ Rows 1 to 13 are the findings of the design review held on the plan before any d
      - medium
      - The library goes through the same atomic write.
      - ``tests/test_header.py`` (a write stopped before its rename leaves the earlier library and no temporary file).
+   * - S
+     - SDF round trip through binate pins. OpenSTA's ``write_sdf`` writes one IOPATH per timing group and output edge, without an input edge, with the delay of one of the two input edges, and ``read_sdf`` puts that delay on both. Our non_unate default group of xnor2_1 A and B and of mux2_1 S holds the maximum over the states, so it sets every path through those pins. On ``lib/`` at commit ca6a33a, reading back its own SDF moved the worst path of ``designs/select.v`` by 1.1 to 5.2 ps at the twelve corners, and single input to output pairs of the adder by up to 42 ps (typ_0p90V_m40C). The kit's libraries move the same select netlist by 13 to 52 ps at their six corners.
+     - high
+     - A binate pin gets its unate ``when`` groups and no default group. The other pins keep their default group after the ``when`` groups, because ``write_sdf`` lists a pin's groups in reverse order and an IOPATH without COND sets every group of its pin on ``read_sdf``. Copies of ``lib/`` without the non_unate groups read back within 0.003 ps at every pair. ``lib/`` must be released again with this writer.
+     - ``tests/test_header.py`` (a binate pin has no default group, a unate pin keeps it last); ``tests/test_timing.py`` (``chain.v`` through xnor2_1 A and mux2_1 S reads back); ``tests/test_powerbench.py`` (direct-run windows from the ``when`` groups of a binate pin); the ``timing_sdf_round_trip`` row of ``signoff run``.

@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 # dependencies as pyproject.toml lists them; the package itself runs from the checkout
 DEPENDENCIES = $(shell python3 -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(chr(39) + d + chr(39) for d in p["dependencies"] + p["optional-dependencies"]["test"]))')
 
-.PHONY: all setup libs release device device-report reference-report test signoff pending bench ci-time clean
+.PHONY: all setup libs release device device-report reference-report timing timing-report test signoff pending bench ci-time clean
 
 setup: .venv/ready
 
@@ -62,6 +62,14 @@ device-report: device
 # reports/reference.md and its histograms, from the reference check of the last signoff run
 reference-report: setup
 	$(PYTHON) -m iptherm.refreport --signoff build/signoff/iptherm --out reports
+
+# Yosys mapping, OpenSTA paths and SDF read-back on every library written, into build/timing
+timing: setup
+	$(PYTHON) -m iptherm.timing
+
+# reports/timing.md from that run
+timing-report: timing
+	$(PYTHON) -m iptherm.timingreport --run "make timing-report at commit $(RELEASE_COMMIT) on $$(date -u +%F)"
 
 test: setup
 	$(PYTHON) -m pytest tests -q -p no:cacheprovider

@@ -28,6 +28,7 @@ CHECK_LEFT_OUT = if [ $$left_out -eq 1 ]; then $(PYTHON) -m iptherm.pending || e
 # main job
 all: setup
 	@left_out=0; $(RUN_LIBS); $(RUN_DEVICE); $(CHECK_LEFT_OUT)
+	$(PYTHON) -m iptherm.timing
 
 libs: setup
 	@left_out=0; $(RUN_LIBS); $(CHECK_LEFT_OUT)

@@ -8,11 +8,11 @@ PROJECT = Path(__file__).resolve().parent.parent
 FAKE = PROJECT / "tests" / "cases" / "fake_python.sh"
 
 
-def make(tmp_path, target, characterize=0, device=0, pending=0):
+def make(tmp_path, target, characterize=0, device=0, pending=0, timing=0):
     calls = tmp_path / "calls"
     calls.touch()
     env = dict(os.environ, FAKE_CALLS=str(calls), FAKE_CHARACTERIZE_STATUS=str(characterize),
-               FAKE_DEVICE_STATUS=str(device), FAKE_PENDING_STATUS=str(pending))
+               FAKE_DEVICE_STATUS=str(device), FAKE_PENDING_STATUS=str(pending), FAKE_TIMING_STATUS=str(timing))
     run = subprocess.run(["make", "--no-print-directory", "-o", ".venv/ready", target, f"PYTHON={FAKE}",
                           "CORNERS=typ_1p20V_25C typ_0p90V_125C"],
                          cwd=PROJECT, env=env, capture_output=True, text=True)
@@ -51,7 +51,18 @@ def test_all_status(tmp_path, characterize, device, pending, status, pending_run
     returncode, calls = make(tmp_path, "all", characterize=characterize, device=device, pending=pending)
     assert returncode == status
     assert count(calls, "iptherm.pending") == pending_runs
-    # the list is checked once, after every corner and the device study have run
+    # the list is checked once, after every corner and the device study have run, and the timing flow comes last
+    timing_runs = 1 if status == 0 else 0
+    assert count(calls, "iptherm.timing") == timing_runs
     if pending_runs:
-        assert "iptherm.pending" in calls[-1]
+        assert "iptherm.pending" in calls[-1 - timing_runs]
+    if timing_runs:
+        assert "iptherm.timing" in calls[-1]
     assert count(calls, " device") == (0 if characterize == 1 else 1)
+
+
+@pytest.mark.parametrize("characterize", [0, 3])
+def test_all_fails_with_the_timing_flow(tmp_path, characterize):
+    returncode, calls = make(tmp_path, "all", characterize=characterize, timing=1)
+    assert returncode == 2
+    assert "iptherm.timing" in calls[-1]

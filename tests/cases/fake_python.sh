@@ -5,5 +5,6 @@ case "$2 $3" in
     "iptherm.cli characterize") exit "${FAKE_CHARACTERIZE_STATUS:-0}" ;;
     "iptherm.cli device") exit "${FAKE_DEVICE_STATUS:-0}" ;;
     "iptherm.pending "*) exit "${FAKE_PENDING_STATUS:-0}" ;;
+    "iptherm.timing "*) exit "${FAKE_TIMING_STATUS:-0}" ;;
 esac
 exit 99

@@ -4,7 +4,7 @@ iptherm characterises IHP SG13G2 standard cells at supply and temperature corner
 
 A device study fits the threshold voltage and effective mobility of the kit's sg13_lv_nmos and sg13_lv_pmos against temperature, and finds the ZTC gate voltage of each channel length (reports/device.md).
 
-Build steps 1 to 3 and the device study are in place. The seven cells of the release (sg13g2_inv_1, nand2_2, o21ai_1, a22oi_1, xnor2_1, mux2_1 and buf_8) are characterised at all twelve corners of the specification, and `lib/` holds the committed release. Everything else that the specification names stands in `signoff/pending`.
+Build steps 1 to 3, the device study and the timing flow through Yosys and OpenSTA are in place. The seven cells of the release (sg13g2_inv_1, nand2_2, o21ai_1, a22oi_1, xnor2_1, mux2_1 and buf_8) are characterised at all twelve corners of the specification, and `lib/` holds the committed release. Everything else that the specification names stands in `signoff/pending`.
 
 ## Release and CI sample
 
@@ -17,7 +17,7 @@ Build steps 1 to 3 and the device study are in place. The seven cells of the rel
 
 ## Fresh machine
 
-Set up and run the main job (characterise the seven cells at the three sampled corners into `build/lib`, and run the device study at tt into `build/device`):
+Set up and run the main job (characterise the seven cells at the three sampled corners into `build/lib`, run the device study at tt into `build/device`, and time every library through Yosys and OpenSTA into `build/timing`):
 
     make all
 
@@ -88,6 +88,20 @@ Ctrl-C (SIGINT) or SIGTERM ends the workers and their ngspice runs and prints on
 
 A kit file missing or a `--build` folder that cannot be written is refused as for `characterize`, before any run. Each process gives `build/device/<process>.json` with the extracted thresholds, mobilities, fitted laws and ZTC points, and the figures that the signoff rows hold. A length whose fitted law misses a check temperature is left out of that law and printed as a `plan:device:...` row for `signoff/pending`, with exit status 3. `make device-report` runs tt, ss and ff and writes `reports/device.md` and its plots through `python -m iptherm.devreport`.
 
+### Timing flow
+
+    python -m iptherm.timing [--libs LIB ...] [--multi LIB ...]
+
+Yosys maps each design of `designs/` with every library written (`lib/` and `build/lib`), and OpenSTA times the netlists at that library's corner, writes their SDF with six digits and reads it back in a second session. One more OpenSTA session loads the twelve libraries of `lib/` with `define_corners`, on netlists mapped with only the cells that every library holds, and its log names any cell excluded. The Tcl and Yosys scripts are in `flow/`, and the results go to `build/timing` (`summary.json`, the mapped netlists, reports, SDF and logs of each library).
+
+| design | cells it reaches |
+|---|---|
+| `adder.v`, eight-bit ripple carry | inv_1, nand2_2, o21ai_1 and xnor2_1, chosen by abc |
+| `comparator.v`, four bits with parity and a selected output | a22oi_1 and mux2_1 besides those, chosen by abc |
+| `select.v`, two 16-bit words | mux2_1 and buf_8, instantiated, because abc rarely picks them; the buf_8 drives all sixteen S pins |
+
+A library fails when it has an input without a timing arc (checked before any tool runs), when a tool exits non-zero or prints a warning or error that is not on the flow's known list, when a design leaves a cell unmapped or no design uses one of its cells, when any input to output pair moves by more than 1 ps on SDF read-back, or when a worst path or one of its stages differs by more than 1% from the Liberty tables at the slews and loads that the report prints. Where the kit ships the corner, the same netlists are timed with the kit's library beside ours. With `--bench` the command prints the figures of the `timing` bench of `signoff run`, and `make timing-report` writes `reports/timing.md`.
+
 The result cache in `build/cache` is keyed by deck hash and holds derived data only. Entries are written through a temporary file and renamed into place. An entry that cannot be read is named on stderr and run again.
 
 ## Layout
@@ -104,6 +118,8 @@ The result cache in `build/cache` is keyed by deck hash and holds derived data o
 | iptherm/powerbench.py | capacitance, leakage and energy against direct runs, a signoff bench |
 | iptherm/device.py, devreport.py | device study (threshold, mobility, ZTC) and its report |
 | iptherm/pending.py | the rules of the pending list |
+| iptherm/timing.py, timingreport.py | the timing flow's job control and checks, and its report |
+| designs/, flow/ | Verilog designs, and the Yosys and OpenSTA Tcl of the timing flow |
 | bench/ | benchmark of the characterisation, the timed CI run, and the deck offset against signoff |
 | reports/ | committed reports, each naming its run |
 | doc/ | method notes and the design review table |
@@ -113,11 +129,13 @@ The result cache in `build/cache` is keyed by deck hash and holds derived data o
 | target | does |
 |---|---|
 | `setup` | `.venv` with the dependencies |
-| `all` | the main job: `libs`, then `device` |
+| `all` | the main job: `libs`, then `device`, then the timing flow |
 | `libs` | every cell and corner built so far |
 | `device` | the device study at tt |
 | `device-report` | the device study at tt, ss and ff, and `reports/device.md` |
 | `release` | every cell at every corner into `lib/` |
+| `timing` | the timing flow on every library written, into `build/timing` |
+| `timing-report` | `timing`, then `reports/timing.md` |
 | `reference-report` | `reports/reference.md`, error histograms against the kit's tables from the last `signoff run` |
 | `test` | unit tests and the second-simulation checks |
 | `signoff` | `all`, then `signoff run` |

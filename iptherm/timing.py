@@ -466,10 +466,15 @@ def main(argv=None):
                         help="libraries to time one by one; default lib/ and build/lib")
     parser.add_argument("--multi", nargs="*", type=Path,
                         help="libraries of the define_corners session; default the twelve of lib/")
-    parser.add_argument("--out", type=Path, default=PROJECT / "build" / "timing")
+    parser.add_argument("--out", type=Path,
+                        help="results folder; default $SIGNOFF_DIR/timing under signoff, else build/timing")
     parser.add_argument("--jobs", type=int, default=2, help="libraries timed side by side")
     parser.add_argument("--bench", action="store_true", help="print only the figures, as name = value")
     args = parser.parse_args(argv)
+    if args.out is None:
+        # signoff may run a bench at several corners side by side, each in its own folder
+        signoff_dir = os.environ.get("SIGNOFF_DIR")
+        args.out = Path(signoff_dir) / "timing" if signoff_dir else PROJECT / "build" / "timing"
 
     try:
         libs = [library(path) for path in args.libs] if args.libs is not None else written_libraries()

@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 # dependencies as pyproject.toml lists them; the package itself runs from the checkout
 DEPENDENCIES = $(shell python3 -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(chr(39) + d + chr(39) for d in p["dependencies"] + p["optional-dependencies"]["test"]))')
 
-.PHONY: all setup libs release device crossover device-report crossover-report analytic-report reference-report test signoff pending bench ci-time clean
+.PHONY: all setup libs release device crossover device-report crossover-report analytic-report reference-report timing timing-report test signoff pending bench ci-time clean
 
 setup: .venv/ready
 
@@ -30,6 +30,7 @@ CHECK_LEFT_OUT = if [ $$left_out -eq 1 ]; then $(PYTHON) -m iptherm.pending || e
 # main job
 all: setup
 	@left_out=0; $(RUN_LIBS); $(RUN_DEVICE); $(RUN_CROSSOVER); $(CHECK_LEFT_OUT)
+	$(PYTHON) -m iptherm.timing
 
 libs: setup
 	@left_out=0; $(RUN_LIBS); $(CHECK_LEFT_OUT)
@@ -83,6 +84,14 @@ analytic-report: device
 # reports/reference.md and its histograms, from the reference check of the last signoff run
 reference-report: setup
 	$(PYTHON) -m iptherm.refreport --signoff build/signoff/iptherm --out reports
+
+# Yosys mapping, OpenSTA paths and SDF read-back on every library written, into build/timing
+timing: setup
+	$(PYTHON) -m iptherm.timing
+
+# reports/timing.md from that run
+timing-report: timing
+	$(PYTHON) -m iptherm.timingreport --run "make timing-report at commit $(RELEASE_COMMIT) on $$(date -u +%F)"
 
 test: setup
 	$(PYTHON) -m pytest tests -q -p no:cacheprovider

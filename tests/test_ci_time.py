@@ -23,6 +23,7 @@ def timeline(drop=None, swap=False):
              (2100.0, "slow_1p08V_m40C: 7 cells in /tmp/x/build/lib/iptherm_sg13g2_slow_1p08V_m40C.lib\n"),
              (2110.0, "mos_tt: build/device/tt.json\n"),
              (2300.0, "crossover tt: build/crossover/tt.json\n"),
+             (2320.0, "pass  define_corners over 12 corners\n"),
              (2500.0, "SIGNOFF OPEN\n"),
              (2510.0, "pending: 17 rows, clean\n")]
     if swap:
@@ -36,15 +37,16 @@ def test_phases_from_timeline(ci):
     assert [name for name, _, _ in rows] == ["setup and unit tests", "characterisation at typ_1p20V_25C",
                                              "characterisation at typ_0p90V_125C",
                                              "characterisation at slow_1p08V_m40C",
-                                             "device study", "crossover study", "signoff run", "pending list"]
-    assert [seconds for _, _, seconds in rows] == [300.0, 600.0, 600.0, 600.0, 10.0, 190.0, 200.0, 10.0]
+                                             "device study", "crossover study", "timing flow", "signoff run", "pending list"]
+    assert [seconds for _, _, seconds in rows] == [300.0, 600.0, 600.0, 600.0, 10.0, 190.0, 20.0, 180.0, 10.0]
     assert total == 2510.0
     assert verdict == "SIGNOFF OPEN"
 
 
 @pytest.mark.parametrize("drop, phase", [("typ_0p90V_125C: 7 cells", "typ_0p90V_125C"),
                                          ("SIGNOFF", "signoff"), ("passed", "unit tests"),
-                                         ("mos_tt:", "device study"), ("crossover tt:", "crossover study")])
+                                         ("mos_tt:", "device study"), ("crossover tt:", "crossover study"),
+                                         ("define_corners over", "timing flow")])
 def test_missing_phase_fails(ci, drop, phase):
     with pytest.raises(ci.CiError, match=phase):
         ci.phases(timeline(drop), CORNERS)

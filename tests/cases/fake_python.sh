@@ -9,5 +9,6 @@ case "$2 $3" in
     "iptherm.crossreport "*) exit "${FAKE_REPORT_STATUS:-0}" ;;
     "iptherm.anreport "*) exit "${FAKE_REPORT_STATUS:-0}" ;;
     "iptherm.pending "*) exit "${FAKE_PENDING_STATUS:-0}" ;;
+    "iptherm.timing "*) exit "${FAKE_TIMING_STATUS:-0}" ;;
 esac
 exit 99

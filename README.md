@@ -4,7 +4,7 @@ iptherm characterises IHP SG13G2 standard cells at supply and temperature corner
 
 A device study fits the threshold voltage and effective mobility of the kit's sg13_lv_nmos and sg13_lv_pmos against temperature, and finds the ZTC gate voltage of each channel length (reports/device.md).
 
-Build steps 1 to 3 and the device study are in place. The seven cells of the release (sg13g2_inv_1, nand2_2, o21ai_1, a22oi_1, xnor2_1, mux2_1 and buf_8) are characterised at all twelve corners of the specification, and `lib/` holds the committed release. Everything else that the specification names stands in `signoff/pending`.
+Build steps 1 to 3, the device study and the timing flow through Yosys and OpenSTA are in place. The seven cells of the release (sg13g2_inv_1, nand2_2, o21ai_1, a22oi_1, xnor2_1, mux2_1 and buf_8) are characterised at all twelve corners of the specification, and `lib/` holds the committed release. Everything else that the specification names stands in `signoff/pending`.
 
 ## Release and CI sample
 
@@ -17,7 +17,7 @@ Build steps 1 to 3 and the device study are in place. The seven cells of the rel
 
 ## Fresh machine
 
-Set up and run the main job (characterise the seven cells at the three sampled corners into `build/lib`, and run the device study and the crossover study at tt into `build/device` and `build/crossover`):
+Set up and run the main job (characterise the seven cells at the three sampled corners into `build/lib`, run the device study and the crossover study at tt into `build/device` and `build/crossover`, and time every library through Yosys and OpenSTA into `build/timing`):
 
     make all
 
@@ -108,6 +108,20 @@ Each arc is taken with the side state that is slowest at typ_1p20V_25C, at 0.096
 
 The comparison fits the inverter delay of equations 7 to 9 of "Performance variations in digital CMOS circuit technologies due to temperature" (section II) to sg13g2_inv_1, with one factor C_L/k per edge. kn, kp, Vtn(T) and Vtp(T) come from `build/device/<process>.json` at the widths and length that the kit's netlist gives the inverter, so the device study must run first. The delays are simulated at the crossover study's reference point from 0.8 to 1.5 V in 50 mV steps and at -40, 25 and 125 C. The result, with the errors, the implied C_L and the crossover of the fitted equations beside the simulated one, goes to `build/analytic/<process>.json`. A missing or damaged device result is refused in one line with exit status 1. `make analytic-report` writes `reports/analytic.md` and its plot through `python -m iptherm.anreport`.
 
+### Timing flow
+
+    python -m iptherm.timing [--libs LIB ...] [--multi LIB ...]
+
+Yosys maps each design of `designs/` with every library written (`lib/` and `build/lib`), and OpenSTA times the netlists at that library's corner, writes their SDF with six digits and reads it back in a second session. One more OpenSTA session loads the twelve libraries of `lib/` with `define_corners`, on netlists mapped with only the cells that every library holds, and its log names any cell excluded. The Tcl and Yosys scripts are in `flow/`, and the results go to `build/timing` (`summary.json`, the mapped netlists, reports, SDF and logs of each library).
+
+| design | cells it reaches |
+|---|---|
+| `adder.v`, eight-bit ripple carry | inv_1, nand2_2, o21ai_1 and xnor2_1, chosen by abc |
+| `comparator.v`, four bits with parity and a selected output | a22oi_1 and mux2_1 besides those, chosen by abc |
+| `select.v`, two 16-bit words | mux2_1 and buf_8, instantiated, because abc rarely picks them; the buf_8 drives all sixteen S pins |
+
+A library fails when it has an input without a timing arc (checked before any tool runs), when a tool exits non-zero or prints a warning or error that is not on the flow's known list, when a design leaves a cell unmapped or no design uses one of its cells, when any input to output pair moves by more than 1 ps on SDF read-back, or when a worst path or one of its stages differs by more than 1% from the Liberty tables at the slews and loads that the report prints. Where the kit ships the corner, the same netlists are timed with the kit's library beside ours. With `--bench` the command prints the figures of the `timing` bench of `signoff run`, and `make timing-report` writes `reports/timing.md`.
+
 The result cache in `build/cache` is keyed by deck hash and holds derived data only. Entries are written through a temporary file and renamed into place. An entry that cannot be read is named on stderr and run again.
 
 ## Layout
@@ -127,6 +141,8 @@ The result cache in `build/cache` is keyed by deck hash and holds derived data o
 | iptherm/analytic.py, anreport.py | equations 7 to 9 fitted to sg13g2_inv_1, and their report |
 | iptherm/reporting.py | what the reports share: reading a result, tables, plots, the run line |
 | iptherm/pending.py | the rules of the pending list |
+| iptherm/timing.py, timingreport.py | the timing flow's job control and checks, and its report |
+| designs/, flow/ | Verilog designs, and the Yosys and OpenSTA Tcl of the timing flow |
 | bench/ | benchmark of the characterisation, the timed CI run, and the deck offset against signoff |
 | reports/ | committed reports, each naming its run |
 | doc/ | method notes and the design review table |
@@ -136,7 +152,7 @@ The result cache in `build/cache` is keyed by deck hash and holds derived data o
 | target | does |
 |---|---|
 | `setup` | `.venv` with the dependencies |
-| `all` | the main job: `libs`, then `device` and `crossover` |
+| `all` | the main job: `libs`, then `device` and `crossover`, then the timing flow |
 | `libs` | every cell and corner built so far |
 | `device` | the device study at tt |
 | `crossover` | the crossover study at tt |
@@ -144,6 +160,8 @@ The result cache in `build/cache` is keyed by deck hash and holds derived data o
 | `device-report` | the device study at tt, ss and ff, and `reports/device.md` |
 | `analytic-report` | the device study and the analytic comparison at tt, and `reports/analytic.md` |
 | `release` | every cell at every corner into `lib/` |
+| `timing` | the timing flow on every library written, into `build/timing` |
+| `timing-report` | `timing`, then `reports/timing.md` |
 | `reference-report` | `reports/reference.md`, error histograms against the kit's tables from the last `signoff run` |
 | `test` | unit tests and the second-simulation checks |
 | `signoff` | `all`, then `signoff run` |

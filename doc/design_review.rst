@@ -35,7 +35,7 @@ Rows 1 to 13 are the findings of the design review held on the plan before any d
    * - 5
      - Default group transitions. Where the slowest state swaps, taking its transition too makes the default table jump (mux2_1 S to X, 25.6 to 97.0 ps near 7 fF).
      - high
-     - Each of the four default tables holds its own maximum over the side states. signoff was seen to judge a default group against the range over the states its ``when`` allows, for example o21ai_1 B1 to Y fall at typ_1p20V_25C in the ``signoff run`` of ``.ci/run`` at commit ebe8fdc: "the table gives 299.6 ps ...; ngspice 258.5 to 299.4 ps", a pass. So the per-table maximum agrees with it, and no 'tool:' row is needed. mux2_1 S to X was judged the same way in the ``signoff run`` at commit 0699e7b: at typ_1p20V_25C the default rise transition "gives 44.75 ps at slew 1263 ps ..., load 1 fF; ngspice 21.31 to 44.63 ps", and the default fall delay "226.5 ps ...; ngspice 197.3 to 226.5 ps", both passes.
+     - Each of the four default tables holds its own maximum over the side states. signoff was seen to judge a default group against the range over the states its ``when`` allows, for example o21ai_1 B1 to Y fall at typ_1p20V_25C in the ``signoff run`` of ``.ci/run`` at commit ebe8fdc: "the table gives 299.6 ps ...; ngspice 258.5 to 299.4 ps", a pass. So the per-table maximum agrees with it, and no 'tool:' row is needed. mux2_1 S to X was judged the same way in the ``signoff run`` at commit 0699e7b: at typ_1p20V_25C the default rise transition "gives 44.75 ps at slew 1263 ps ..., load 1 fF; ngspice 21.31 to 44.63 ps", and the default fall delay "226.5 ps ...; ngspice 197.3 to 226.5 ps", both passes. A binate pin such as mux2_1 S has carried no default group since row T, so this last case no longer arises.
      - ``tests/test_default_group.py`` (crossing tables, both orders, nand2_2 and mux2_1 S to X); ``signoff run`` on o21ai_1 and mux2_1.
    * - 6
      - CI red from step 1 to 4, because unbuilt accuracy rows would stand in pending.

@@ -160,7 +160,7 @@ Rows 1 to 13 are the findings of the design review held on the plan before any d
    * - N
      - An arc left out while its cell stays. lib/ at commit 8f9fb6f held seven arcs left out at the cap of twelve values (nand2_2 A at four corners, o21ai_1 A2 at two, xnor2_1 B at fast_1p32V_125C), all where the input is slowest and the load smallest. Yosys still maps onto such a pin, and OpenSTA then drops every path through it without a warning: a small adder mapped on those libraries reported "No paths found" from b[0] to carry_out at typ_1p50V_25C and fast_1p32V_125C. With several libraries in one session the first one read sets the arcs of every corner. In the same review's run inv_1 A at sf, 1.10 V, 25 C missed the same way (cell_rise 6.4% off at 2.507 ns and 2.4 fF).
      - high
-     - An arc that would be left out after the normal rounds goes past the cap: up to three more rounds of its own and twenty values per axis, where only the probes that miss the acceptance split their intervals. An arc that misses even then takes its whole cell out of that corner's library. The cell stands in ``signoff/pending`` as ``iptherm:liberty:CELL/CORNER/present`` with its measured error, the library's ``comment`` names it, the Liberty writer refuses a cell with an arc left out, and the power bench fails on a library cell that lacks one. In the release at commit fb98835 the seven arcs above went past the cap, each by one round and one value, and no cell was left out. They ran 736 more transients, 0.21% of the release.
+     - An arc that would be left out after the normal rounds goes past the cap: up to three more rounds of its own and twenty values per axis, where only the probes that miss the acceptance split their intervals. An arc that misses even then takes its whole cell out of that corner's library. The cell stands in ``signoff/pending`` as ``iptherm:liberty:CELL/CORNER/present`` with its measured error, the library's ``comment`` names it, the Liberty writer refuses a cell with an arc left out, and the power bench fails on a library cell that lacks one. In the releases at commits fb98835 and f088424 the seven arcs above went past the cap, each by one round and one value, and no cell was left out. They ran 736 more transients, 0.21% of the release.
      - ``tests/test_left_out.py`` (the whole cell goes, the row and the comment); ``tests/test_powerbench.py`` (an input without its arc fails the bench); ``tests/test_refine.py`` (past the cap, in both limits); ``tests/test_past_cap_cases.py`` (nand2_2 A at fast_1p32V_125C and inv_1 A at sf, 1.10 V, 25 C run in ngspice and ship); ``tests/test_release_arcs.py`` (every input of every committed library has its arc); the cost in ``reports/bench.md``, section "Past the cap".
    * - O
      - The kit header's ``default_*`` attributes (finding 16 of the second round of the design review). Copied whole, ``default_wire_load`` "1k" and ``default_wire_load_selection`` "4_metls_routing" name groups that our libraries do not have, and OpenSTA warns (1142, 1143) on every library, which signoff liberty fails. Left out altogether, a tool that reads ``default_max_fanout`` or ``default_input_pin_cap`` finds nothing.

@@ -189,19 +189,19 @@ The run took 33.9 minutes, within CI's 60 minutes. signoff's last line was: SIGN
 
 ## Past the cap
 
-Run: make release at commit fb98835 on 2026-12-23, results read from `/work/main/build/release/results` by `python bench/past_cap.py`.
+Run: make release at commit f088424 on 2026-12-23, results read from `/work/main/build/release/results` by `python bench/past_cap.py`.
 
 | corner | cell | pin | grid | rounds past the cap | transients at the cap | transients | more | ngspice s, estimated | worst probe over acceptance |
 |---|---|---|---|---|---|---|---|---|---|
 | fast_1p32V_125C | sg13g2_nand2_2 | A | 12x13 | 1 | 1058 | 1150 | 92 | 2.8 | 0.756 |
 | fast_1p32V_125C | sg13g2_o21ai_1 | A2 | 12x13 | 1 | 1058 | 1150 | 92 | 2.8 | 0.864 |
 | fast_1p32V_125C | sg13g2_xnor2_1 | B | 13x12 | 1 | 2116 | 2300 | 184 | 5.6 | 0.828 |
-| fast_1p32V_m40C | sg13g2_nand2_2 | A | 12x13 | 1 | 1058 | 1150 | 92 | 3.0 | 0.727 |
-| typ_1p20V_125C | sg13g2_nand2_2 | A | 12x13 | 1 | 1058 | 1150 | 92 | 3.0 | 0.814 |
-| typ_1p50V_25C | sg13g2_nand2_2 | A | 12x13 | 1 | 1058 | 1150 | 92 | 3.2 | 0.679 |
-| typ_1p50V_25C | sg13g2_o21ai_1 | A2 | 12x13 | 1 | 1058 | 1150 | 92 | 3.2 | 0.804 |
+| fast_1p32V_m40C | sg13g2_nand2_2 | A | 12x13 | 1 | 1058 | 1150 | 92 | 2.7 | 0.727 |
+| typ_1p20V_125C | sg13g2_nand2_2 | A | 12x13 | 1 | 1058 | 1150 | 92 | 2.9 | 0.814 |
+| typ_1p50V_25C | sg13g2_nand2_2 | A | 12x13 | 1 | 1058 | 1150 | 92 | 2.5 | 0.679 |
+| typ_1p50V_25C | sg13g2_o21ai_1 | A2 | 12x13 | 1 | 1058 | 1150 | 92 | 2.5 | 0.804 |
 
-7 arcs of 12 corners went past the cap. They ran 736 more transients, 0.21% of the 350892 that the corners' arcs ran, and about 24 of 13064 ngspice seconds. A row's seconds are its extra transients times its corner's ngspice seconds per point.
+7 arcs of 12 corners went past the cap. They ran 736 more transients, 0.21% of the 350892 that the corners' arcs ran, and about 22 of 11997 ngspice seconds. A row's seconds are its extra transients times its corner's ngspice seconds per point.
 
 ## Crossover study
 

@@ -296,5 +296,52 @@ def ring_period(wave, spec, thresholds=None):
     return {"period": period, "spread": spread, "samples": int(np.count_nonzero(inside)) / count}
 
 
+def path_delay(wave, spec, thresholds):
+    """Delay of a replayed path, from the start input's threshold crossing to the end's, with the arrival at every net.
+
+    The output must start on the rail that its edge leaves and settle on the other one inside the window.
+    """
+    t = wave["time"]
+    vdd = spec["vdd"]
+    rising_in = spec["input_edge"] == "rise"
+    rising_out = spec["output_edge"] == "rise"
+    name = f"v({spec['output']})"
+    if name not in wave:
+        raise MeasureError(f"no {name} in the raw file")
+    vout = wave[name]
+    start, final = (0.0, vdd) if rising_out else (vdd, 0.0)
+    if abs(float(vout[0]) - start) > RAIL_FRACTION * vdd:
+        raise MeasureError(f"path output {spec['output']} starts at {vout[0]:.4g} V, not at {start:.4g} V, "
+                           "so the side inputs do not sensitise the path")
+
+    # CROSSINGS
+    in_pct = thresholds["input_threshold_pct_rise" if rising_in else "input_threshold_pct_fall"]
+    t_in = crossing(t, wave[f"v({spec['input']})"], vdd * in_pct / 100, rising_in, spec["t0"])
+    arrivals = []
+    for net, edge in spec["nets"]:
+        rising = edge == "rise"
+        pct = thresholds["output_threshold_pct_rise" if rising else "output_threshold_pct_fall"]
+        try:
+            arrivals.append(crossing(t, wave[f"v({net})"], vdd * pct / 100, rising, spec["t0"], smooth=True) - t_in)
+        except MeasureError:
+            what = "path output" if net == spec["output"] else "path net"
+            raise MeasureError(f"{what} {net} never crosses {pct:g}% of the supply ({edge}) inside the window, "
+                               f"which ends at {t[-1]:.4g} s") from None
+    if not settled(vout, vdd, rising_out):
+        raise MeasureError(f"path output {spec['output']} ends at {vout[-1]:.4g} V, not settled at {final:.4g} V "
+                           f"when the window ends at {t[-1]:.4g} s")
+
+    # OUTPUT EDGE
+    suffix = "rise" if rising_out else "fall"
+    lower = vdd * thresholds[f"slew_lower_threshold_pct_{suffix}"] / 100
+    upper = vdd * thresholds[f"slew_upper_threshold_pct_{suffix}"] / 100
+    first = crossing(t, vout, lower if rising_out else upper, rising_out, spec["t0"], smooth=True)
+    second = crossing(t, vout, upper if rising_out else lower, rising_out, first, smooth=True)
+    return {"delay": arrivals[-1], "arrivals": arrivals,
+            "slew": (second - first) / thresholds["slew_derate_from_library"],
+            "edge_samples": int(np.count_nonzero((t > first) & (t < second)))}
+
+
 MEASURES = {"transition": transition, "hidden": hidden_energy, "static": static_state, "drive": drive_current,
-            "currents": drain_currents, "capacitance": gate_capacitance, "ring": ring_period}
+            "currents": drain_currents, "capacitance": gate_capacitance, "ring": ring_period,
+            "path": path_delay}

@@ -47,7 +47,55 @@ def kit_rows(summary):
     return rows
 
 
-def text(summary, run):
+def replay_rows(replay):
+    rows = []
+    for entry in replay["libraries"]:
+        for record in entry["paths"]:
+            if "fanout_error_pct" not in record:
+                continue
+            start, end = record["edges"]
+            rows.append([
+                record["design"], record["corner"], record["source"],
+                f"{record['kind']}: {record['start']} {start} to {record['end']} {end}",
+                f"{1000 * record['sta_ns']['reported']:.1f}",
+                f"{1000 * record['ngspice_ns']['capacitors']['reported']:.1f}", f"{record['error_pct']:+.2f}",
+                f"{1000 * record['ngspice_ns']['fanout']['reported']:.1f}", f"{record['fanout_error_pct']:+.2f}"])
+    return rows
+
+
+def replay_text(replay):
+    figures = replay["figures"]
+    parts = [
+        "## Paths replayed in ngspice",
+        "",
+        f"The replay comes from {replay['run']}. The longest and the shortest path of each design were rebuilt from "
+        "the kit's transistor netlists, with every side input tied to a level that sensitises its cell and a ramp "
+        "at the input transition on the start input. OpenSTA timed the same path again with those side inputs held "
+        "by `set_case_analysis`, so both take the timing group of the same state. The other fanout pins of every "
+        "net on the path are capacitances at the library's value for the net's edge, as OpenSTA sums them, and "
+        f"that replay is held to {replay['bound_pct']:g}%. The real fanout columns put the cells themselves "
+        "there instead, in the states that the design gives them, and gate nothing. A pin held in a blocking "
+        "state takes less charge than the library's switching value.",
+        "",
+    ]
+    if "worst_error_pct" in figures:
+        parts += [f"The worst error over the {figures['paths']} paths is {figures['worst_error_pct']:.2f}%, "
+                  f"and with the real fanout {figures['worst_fanout_error_pct']:.2f}%.", ""]
+    loose = sorted({f"{record['design']} {record['kind']}" for entry in replay["libraries"]
+                    for record in entry["paths"] if not record.get("by_inputs", True)})
+    if loose:
+        parts += [f"No single input vector holds every side input of the {', '.join(loose)} path at its level, so "
+                  "the cells that it leaves take their own slowest or fastest state, tied at their pins.", ""]
+    parts.append(table(["design", "corner", "library", "path", "OpenSTA (ps)", "ngspice (ps)", "error (%)",
+                        "real fanout (ps)", "error (%)"], replay_rows(replay)))
+    problems = [f"{entry['corner']} ({entry['source']}): {problem}"
+                for entry in replay["libraries"] for problem in entry["problems"]]
+    if problems:
+        parts += ["", "These paths could not be replayed:", ""] + [f"- {problem}" for problem in problems]
+    return parts + [""]
+
+
+def text(summary, run, replay=None):
     corners = summary["corners"]
     figures = summary["figures"]
     parts = [
@@ -90,6 +138,8 @@ def text(summary, run):
                         if corner in corners["designs"][design] else "" for design in designs]
             for corner in corners["corners"]]
     parts += ["", table(["corner"] + [f"{design} (ps)" for design in designs], rows), ""]
+    if replay is not None:
+        parts += replay_text(replay)
     parts += ["## Known lines", "", "These lines from the tools pass the flow's log check:", ""]
     parts += [f"- `{known['line']}`: {known['reason']}." for known in summary["known_lines"]]
     return "\n".join(parts) + "\n"
@@ -99,13 +149,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m iptherm.timingreport")
     parser.add_argument("--summary", type=Path, default=PROJECT / "build" / "timing" / "summary.json")
     parser.add_argument("--out", type=Path, default=PROJECT / "reports" / "timing.md")
+    parser.add_argument("--replay", type=Path, default=PROJECT / "build" / "replay" / "summary.json")
     parser.add_argument("--run", required=True, help="the run that the report names")
     args = parser.parse_args(argv)
     if not args.summary.exists():
         print(f"timingreport: {args.summary} is missing; run make timing first", file=sys.stderr)
         return 1
+    if not args.replay.exists():
+        print(f"timingreport: {args.replay} is missing; run make replay first", file=sys.stderr)
+        return 1
     summary = json.loads(args.summary.read_text())
-    args.out.write_text(text(summary, args.run))
+    args.out.write_text(text(summary, args.run, json.loads(args.replay.read_text())))
     return 0
 
 

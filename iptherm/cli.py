@@ -13,6 +13,7 @@ from . import cells as cellmod
 from . import crossover as crossmod
 from . import device as devicemod
 from . import kit as kitmod
+from . import replay as replaymod
 from .characterize import POINTS_PER_DECK, CornerRun
 from .engine import Engine, EngineError, write_atomic
 from .liberty import library_name, write_library
@@ -363,6 +364,12 @@ def analytic(args):
     return EXIT_BUILT
 
 
+# PATH REPLAY
+def replay(args):
+    args.where = "path replay"
+    return replaymod.command(args, run_line(" ".join(["iptherm"] + args.argv)))
+
+
 def device_row(miss):
     """A device miss as a row of signoff/pending, with its measured error."""
     return (f"plan:device:{miss['device']}/L{miss['length_um']:g}/{miss['process']}  "
@@ -429,6 +436,10 @@ def main(argv=None):
     compared.add_argument("--workers", type=int)
     compared.add_argument("--bench", action="store_true", help="print only the figures, as name = value")
     compared.set_defaults(action=analytic)
+
+    replayed = commands.add_parser("replay", help="worst paths of every design rebuilt in ngspice from the kit's cells")
+    replaymod.add_arguments(replayed)
+    replayed.set_defaults(action=replay)
 
     args = parser.parse_args(argv)
     args.argv = list(sys.argv[1:] if argv is None else argv)

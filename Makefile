@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 # dependencies as pyproject.toml lists them; the package itself runs from the checkout
 DEPENDENCIES = $(shell python3 -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(chr(39) + d + chr(39) for d in p["dependencies"] + p["optional-dependencies"]["test"]))')
 
-.PHONY: all setup libs release device crossover device-report crossover-report analytic-report reference-report timing timing-report test signoff pending bench ci-time clean
+.PHONY: all setup libs release device crossover device-report crossover-report analytic-report reference-report timing replay timing-report test signoff pending bench ci-time clean
 
 setup: .venv/ready
 
@@ -31,6 +31,7 @@ CHECK_LEFT_OUT = if [ $$left_out -eq 1 ]; then $(PYTHON) -m iptherm.pending || e
 all: setup
 	@left_out=0; $(RUN_LIBS); $(RUN_DEVICE); $(RUN_CROSSOVER); $(CHECK_LEFT_OUT)
 	$(PYTHON) -m iptherm.timing
+	$(PYTHON) -m iptherm.cli replay
 
 libs: setup
 	@left_out=0; $(RUN_LIBS); $(CHECK_LEFT_OUT)
@@ -89,8 +90,14 @@ reference-report: setup
 timing: setup
 	$(PYTHON) -m iptherm.timing
 
-# reports/timing.md from that run
+# worst paths of every design replayed in ngspice, into build/replay; NEW_CORNERS=1 adds lib/ at the corners
+# that the kit does not ship
+replay: setup
+	$(PYTHON) -m iptherm.cli replay $(if $(NEW_CORNERS),--new-corners)
+
+# reports/timing.md from that run, with the replay at the new corners too
 timing-report: timing
+	$(PYTHON) -m iptherm.cli replay --new-corners
 	$(PYTHON) -m iptherm.timingreport --run "make timing-report at commit $(RELEASE_COMMIT) on $$(date -u +%F)"
 
 test: setup

@@ -8,12 +8,13 @@ PROJECT = Path(__file__).resolve().parent.parent
 FAKE = PROJECT / "tests" / "cases" / "fake_python.sh"
 
 
-def make(tmp_path, target, characterize=0, device=0, pending=0, crossover=0, timing=0):
+def make(tmp_path, target, characterize=0, device=0, pending=0, crossover=0, timing=0, replay=0):
     calls = tmp_path / "calls"
     calls.touch()
     env = dict(os.environ, FAKE_CALLS=str(calls), FAKE_CHARACTERIZE_STATUS=str(characterize),
                FAKE_DEVICE_STATUS=str(device), FAKE_PENDING_STATUS=str(pending),
-               FAKE_CROSSOVER_STATUS=str(crossover), FAKE_TIMING_STATUS=str(timing))
+               FAKE_CROSSOVER_STATUS=str(crossover), FAKE_TIMING_STATUS=str(timing),
+               FAKE_REPLAY_STATUS=str(replay))
     run = subprocess.run(["make", "--no-print-directory", "-o", ".venv/ready", target, f"PYTHON={FAKE}",
                           "CORNERS=typ_1p20V_25C typ_0p90V_125C"],
                          cwd=PROJECT, env=env, capture_output=True, text=True)
@@ -56,13 +57,14 @@ def test_all_status(tmp_path, characterize, device, crossover, pending, status, 
                              crossover=crossover)
     assert returncode == status
     assert count(calls, "iptherm.pending") == pending_runs
-    # the list is checked once, after every corner and both studies have run, and the timing flow comes last
+    # the list is checked once, after every corner and both studies have run, and the timing flow and replay come last
     timing_runs = 1 if status == 0 else 0
     assert count(calls, "iptherm.timing") == timing_runs
+    assert count(calls, "iptherm.cli replay") == timing_runs
     if pending_runs:
-        assert "iptherm.pending" in calls[-1 - timing_runs]
+        assert "iptherm.pending" in calls[-1 - 2 * timing_runs]
     if timing_runs:
-        assert "iptherm.timing" in calls[-1]
+        assert "iptherm.timing" in calls[-2] and "iptherm.cli replay" in calls[-1]
     assert count(calls, " device") == (0 if characterize == 1 else 1)
     assert count(calls, " crossover") == (0 if 1 in (characterize, device) else 1)
 
@@ -72,3 +74,9 @@ def test_all_fails_with_the_timing_flow(tmp_path, characterize):
     returncode, calls = make(tmp_path, "all", characterize=characterize, timing=1)
     assert returncode == 2
     assert "iptherm.timing" in calls[-1]
+
+
+def test_all_fails_with_the_replay(tmp_path):
+    returncode, calls = make(tmp_path, "all", replay=1)
+    assert returncode == 2
+    assert "iptherm.cli replay" in calls[-1]

@@ -23,6 +23,7 @@ CORNER_DONE = re.compile(r"^(\S+): \d+ cells? in \S+$")
 DEVICE_DONE = re.compile(r"^mos_tt: \S+$")
 CROSSOVER_DONE = re.compile(r"^crossover tt: \S+$")
 TIMING_DONE = re.compile(r"^(pass|fail)  define_corners over \d+ corners$")
+REPLAY_DONE = re.compile(r"^replay: \d+ paths, ")
 VERDICT = re.compile(r"^SIGNOFF (PASS|OPEN|FAIL)\b")
 
 
@@ -45,12 +46,12 @@ def phases(timeline, corners):
             marks.append((f"characterisation at {corner.group(1)}", line, seconds))
             continue
         for name, pattern in (("device study", DEVICE_DONE), ("crossover study", CROSSOVER_DONE),
-                              ("timing flow", TIMING_DONE), ("signoff run", VERDICT)):
+                              ("timing flow", TIMING_DONE), ("path replay", REPLAY_DONE), ("signoff run", VERDICT)):
             if pattern.match(line):
                 marks.append((name, line, seconds))
     names = [mark[0] for mark in marks]
     wanted = ["setup and unit tests"] + [f"characterisation at {corner}" for corner in corners] \
-        + ["device study", "crossover study", "timing flow", "signoff run"]
+        + ["device study", "crossover study", "timing flow", "path replay", "signoff run"]
     if names != wanted:
         missing = [name for name in wanted if name not in names]
         if missing:

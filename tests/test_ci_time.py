@@ -24,6 +24,7 @@ def timeline(drop=None, swap=False):
              (2110.0, "mos_tt: build/device/tt.json\n"),
              (2300.0, "crossover tt: build/crossover/tt.json\n"),
              (2320.0, "pass  define_corners over 12 corners\n"),
+             (2400.0, "replay: 18 paths, worst error 4.12% against 10%\n"),
              (2500.0, "SIGNOFF OPEN\n"),
              (2510.0, "pending: 17 rows, clean\n")]
     if swap:
@@ -37,8 +38,9 @@ def test_phases_from_timeline(ci):
     assert [name for name, _, _ in rows] == ["setup and unit tests", "characterisation at typ_1p20V_25C",
                                              "characterisation at typ_0p90V_125C",
                                              "characterisation at slow_1p08V_m40C",
-                                             "device study", "crossover study", "timing flow", "signoff run", "pending list"]
-    assert [seconds for _, _, seconds in rows] == [300.0, 600.0, 600.0, 600.0, 10.0, 190.0, 20.0, 180.0, 10.0]
+                                             "device study", "crossover study", "timing flow", "path replay", "signoff run",
+                                             "pending list"]
+    assert [seconds for _, _, seconds in rows] == [300.0, 600.0, 600.0, 600.0, 10.0, 190.0, 20.0, 80.0, 100.0, 10.0]
     assert total == 2510.0
     assert verdict == "SIGNOFF OPEN"
 
@@ -46,7 +48,7 @@ def test_phases_from_timeline(ci):
 @pytest.mark.parametrize("drop, phase", [("typ_0p90V_125C: 7 cells", "typ_0p90V_125C"),
                                          ("SIGNOFF", "signoff"), ("passed", "unit tests"),
                                          ("mos_tt:", "device study"), ("crossover tt:", "crossover study"),
-                                         ("define_corners over", "timing flow")])
+                                         ("define_corners over", "timing flow"), ("replay:", "path replay")])
 def test_missing_phase_fails(ci, drop, phase):
     with pytest.raises(ci.CiError, match=phase):
         ci.phases(timeline(drop), CORNERS)

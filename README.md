@@ -4,7 +4,7 @@ iptherm characterises IHP SG13G2 standard cells at supply and temperature corner
 
 A device study fits the threshold voltage and effective mobility of the kit's sg13_lv_nmos and sg13_lv_pmos against temperature, and finds the ZTC gate voltage of each channel length (reports/device.md).
 
-Build steps 1 to 3, the device study and the timing flow through Yosys and OpenSTA are in place. The seven cells of the release (sg13g2_inv_1, nand2_2, o21ai_1, a22oi_1, xnor2_1, mux2_1 and buf_8) are characterised at all twelve corners of the specification, and `lib/` holds the committed release. Everything else that the specification names stands in `signoff/pending`.
+Build steps 1 to 3, the device study, the timing flow through Yosys and OpenSTA and the path replay in ngspice are in place. The seven cells of the release (sg13g2_inv_1, nand2_2, o21ai_1, a22oi_1, xnor2_1, mux2_1 and buf_8) are characterised at all twelve corners of the specification, and `lib/` holds the committed release. Everything else that the specification names stands in `signoff/pending`.
 
 ## Release and CI sample
 
@@ -17,7 +17,7 @@ Build steps 1 to 3, the device study and the timing flow through Yosys and OpenS
 
 ## Fresh machine
 
-Set up and run the main job (characterise the seven cells at the three sampled corners into `build/lib`, run the device study and the crossover study at tt into `build/device` and `build/crossover`, and time every library through Yosys and OpenSTA into `build/timing`):
+Set up and run the main job (characterise the seven cells at the three sampled corners into `build/lib`, run the device study and the crossover study at tt into `build/device` and `build/crossover`, time every library through Yosys and OpenSTA into `build/timing`, and replay the worst paths in ngspice into `build/replay`):
 
     make all
 
@@ -122,6 +122,14 @@ Yosys maps each design of `designs/` with every library written (`lib/` and `bui
 
 A library fails when it has an input without a timing arc (checked before any tool runs), when a tool exits non-zero or prints a warning or error that is not on the flow's known list, when a design leaves a cell unmapped or no design uses one of its cells, when any input to output pair moves by more than 1 ps on SDF read-back, or when a worst path or one of its stages differs by more than 1% from the Liberty tables at the slews and loads that the report prints. Where the kit ships the corner, the same netlists are timed with the kit's library beside ours. With `--bench` the command prints the figures of the `timing` bench of `signoff run`, and `make timing-report` writes `reports/timing.md`.
 
+### Path replay
+
+    python -m iptherm.cli replay [--libs LIB ...] [--new-corners] [--designs NAME ...] [--netlists FOLDER] [--bench]
+
+Each design is mapped and timed with every library of `build/lib` (or those given), and the longest and the shortest path that OpenSTA reports are built again in ngspice from the kit's subcircuits, ports in `.subckt` order. The start input gets a ramp at the input transition, full swing over the slew times CornerRun's ramp per slew, and every side input of a cell on the path is tied to a level that sensitises it. The levels come from an input vector of the design that holds as many cells as it can in a sensitising state, the slowest such states for a longest path and the fastest for a shortest. OpenSTA times the same path again with those side inputs held by `set_case_analysis`, on a copy of the library whose pins with `when` groups keep only those, so that both take the same arcs. Each cell input on the path is a transistor instance, every other fanout pin of a net on the path is a capacitor at the library's rise or fall capacitance for the net's edge, and the output carries the STA load. The delay runs from the start input's threshold crossing to the end's, for the edge that OpenSTA reports, and its error against OpenSTA must stay within 10%. A second deck puts the real fanout cells on the path nets, held at the levels that the same vector gives after the edge, and its error is reported beside it without gating.
+
+The decks, reports and `summary.json` go to `build/replay`, and the runs go through the engine's cache, so `signoff run` takes the replay of `make all` from `build/cache`. `--new-corners` adds the committed libraries of the six corners that the kit does not ship, as `make timing-report` does. `--netlists` replays netlists mapped already, in place of Yosys. A path that cannot be laid onto its netlist, a reported load that the library's pin capacitances do not sum to within 0.001 fF, an ngspice run that fails or an output that never crosses fails the command, with the deck named.
+
 The result cache in `build/cache` is keyed by deck hash and holds derived data only. Entries are written through a temporary file and renamed into place. An entry that cannot be read is named on stderr and run again.
 
 ## Layout
@@ -142,7 +150,8 @@ The result cache in `build/cache` is keyed by deck hash and holds derived data o
 | iptherm/reporting.py | what the reports share: reading a result, tables, plots, the run line |
 | iptherm/pending.py | the rules of the pending list |
 | iptherm/timing.py, timingreport.py | the timing flow's job control and checks, and its report |
-| designs/, flow/ | Verilog designs, and the Yosys and OpenSTA Tcl of the timing flow |
+| iptherm/replay.py | the worst paths of every design replayed in ngspice |
+| designs/, flow/ | Verilog designs, and the Yosys and OpenSTA Tcl of the timing flow and the replay |
 | bench/ | benchmark of the characterisation, the timed CI run, and the deck offset against signoff |
 | reports/ | committed reports, each naming its run |
 | doc/ | method notes and the design review table |
@@ -152,7 +161,7 @@ The result cache in `build/cache` is keyed by deck hash and holds derived data o
 | target | does |
 |---|---|
 | `setup` | `.venv` with the dependencies |
-| `all` | the main job: `libs`, then `device` and `crossover`, then the timing flow |
+| `all` | the main job: `libs`, then `device` and `crossover`, then the timing flow and the path replay |
 | `libs` | every cell and corner built so far |
 | `device` | the device study at tt |
 | `crossover` | the crossover study at tt |
@@ -161,7 +170,8 @@ The result cache in `build/cache` is keyed by deck hash and holds derived data o
 | `analytic-report` | the device study and the analytic comparison at tt, and `reports/analytic.md` |
 | `release` | every cell at every corner into `lib/` |
 | `timing` | the timing flow on every library written, into `build/timing` |
-| `timing-report` | `timing`, then `reports/timing.md` |
+| `replay` | the path replay on every library of `build/lib` into `build/replay`, and with `NEW_CORNERS=1` on `lib/` at the six new corners too |
+| `timing-report` | `timing` and the replay at the new corners too, then `reports/timing.md` |
 | `reference-report` | `reports/reference.md`, error histograms against the kit's tables from the last `signoff run` |
 | `test` | unit tests and the second-simulation checks |
 | `signoff` | `all`, then `signoff run` |

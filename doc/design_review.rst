@@ -1,7 +1,7 @@
 Design review
 =============
 
-Rows 1 to 13 are the findings of the design review held on the plan before any design work, each fixed in the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names its key in ``signoff/pending``. Rows A to E were found later, while building step 1 and in a second reading of the plan. Row F changed the transition deck in step 3, and rows G to J are the findings of the review of that change, by short ngspice probes against a deck with a ten times finer step. Row K changed the refinement rule when the twelve corners were built, and rows L and M are the findings of its review, on synthetic arcs through ``probe_ratios`` and a replay of the 192 released arcs. Rows N and O were found by running the release as its users would, with a small design mapped by Yosys and timed by OpenSTA and the libraries set beside the kit's attribute by attribute. Rows P to R were found by running ``iptherm characterize`` on a fresh clone at commit 06807d1 as a new user would, with bad input, kit copies that each differ in one file, and interrupted runs. Row S was found while building the crossover study. Rows 15, 17 and 18 are findings of the second round of the review and keep their numbers: 15 and 17 were built with the timing flow (Yosys mapping, OpenSTA paths and SDF), which found row T, and 18 with the analytic comparison.
+Rows 1 to 13 are the findings of the design review held on the plan before any design work, each fixed in the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names its key in ``signoff/pending``. Rows A to E were found later, while building step 1 and in a second reading of the plan. Row F changed the transition deck in step 3, and rows G to J are the findings of the review of that change, by short ngspice probes against a deck with a ten times finer step. Row K changed the refinement rule when the twelve corners were built, and rows L and M are the findings of its review, on synthetic arcs through ``probe_ratios`` and a replay of the 192 released arcs. Rows N and O were found by running the release as its users would, with a small design mapped by Yosys and timed by OpenSTA and the libraries set beside the kit's attribute by attribute. Rows P to R were found by running ``iptherm characterize`` on a fresh clone at commit 06807d1 as a new user would, with bad input, kit copies that each differ in one file, and interrupted runs. Row S was found while building the crossover study. Rows 14, 15, 17 and 18 are findings of the second round of the review and keep their numbers: 15 and 17 were built with the timing flow (Yosys mapping, OpenSTA paths and SDF), which found row T, 18 with the analytic comparison and 14 with the path replay.
 
 .. list-table::
    :header-rows: 1
@@ -77,6 +77,11 @@ Rows 1 to 13 are the findings of the design review held on the plan before any d
      - medium
      - The first window comes from the load charge over the output stage's DC on-current at the corner (the drive deck), with at most five doublings.
      - ``tests/test_window.py`` at 0.6 V, ss, -40 C.
+   * - 14
+     - Path replay with real fanout. inv_1 drives nand2_2 A on the path with B high, and three more nand2_2 A pins held with B low. Those three take 4.02 and 4.24 fF in ngspice where the library gives 6.64 fF, so OpenSTA puts 26.6 fF on the net while the transistors see about 19 fF. Against a replay with the real fanout the path comes out 20.4% (output rising) and 16.9% (output falling) slow, and a correct library would fail the 10% bound.
+     - high
+     - Each cell input on the path is a transistor instance, and every other fanout pin is a capacitor at the library's rise or fall capacitance for the net's edge, as OpenSTA sums it. The 10% row judges that replay. A second deck puts the real fanout cells on the path nets, held in the states that the design gives them, and is reported beside it without gating. OpenSTA times the replayed path again with the side inputs held by ``set_case_analysis``, on a copy of the library whose pins with ``when`` groups keep only those. OpenSTA would otherwise take the slower of the default group and the ``when`` group of the state held. Its ``sta_cond_default_arcs_enabled`` switch cannot be used instead, because it also drops the only group of o21ai_1 A1 and A2, and no path through the adder's carry chain is left.
+     - ``tests/test_replay.py``, on ``tests/cases/replay/two_stage.v`` at typ_1p20V_25C: the capacitor replay meets OpenSTA within 0.97% (output falling) and 1.67% (rising), and the real fanout puts it 16.5% and 20.1% slow. The ``path_replay_error`` and ``path_replay_fanout`` rows of ``signoff run``.
    * - 15
      - Twelve libraries in one OpenSTA session. With a cell left out whole at one corner (nand2_2 at typ_1p20V_125C), ``link_design`` stops with "Error: 1112 Liberty cell ... sg13g2_nand2_2 for corner c125/min not found", so every listed miss would turn into a CI failure.
      - high

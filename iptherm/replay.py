@@ -16,7 +16,7 @@ from .kit import KIT_NAME, PROJECT, Kit, KitError, find_corner, release_corners
 
 BOUND_PCT = 10.0
 KINDS = ("max", "min")
-MODES = ("capacitors", "fanout")    # other fanout pins as library capacitances, or as transistors
+MODES = {"capacitors": "library capacitances", "fanout": "transistors held in their states"}    # other fanout pins
 EDGES = {"^": "rise", "v": "fall"}
 OPPOSITE = {"rise": "fall", "fall": "rise"}
 CAP_TOLERANCE = 1e-6        # pF, twice the rounding of the six digits that the report prints
@@ -746,7 +746,7 @@ def library_jobs(lib, out, kit, subckts, designs=timing.DESIGNS, netlists=None):
                       "ngspice_ns": {}, "arrivals_ns": {}, "decks": {}}
             result["paths"].append(record)
             for mode in MODES:
-                what = f"{design} {kind} path {path.start} to {path.end}, other fanout as {mode}"
+                what = f"{design} {kind} path {path.start} to {path.end}, other fanout as {MODES[mode]}"
                 text, specs = deck(plan, mode, netlist, models, subckts, output_load, run, corner, held, what)
                 file = folder / f"{design}.{kind}.{mode}.sp"
                 file.write_text(text)

@@ -260,7 +260,7 @@ def hand_holds(check):
 
 # ONE LIBRARY
 def time_library(lib, out, designs=DESIGNS, kit=None):
-    """Maps every design with one library, times it, reads its SDF back and checks the worst paths by hand."""
+    """Maps every design with one library, times it, reads its SDF back and recomputes the worst paths from the tables."""
     folder = out / lib.tag
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)

@@ -93,19 +93,7 @@ def spice_number(text):
 
 def device_parameters(netlist, cell):
     """name = value parameters of each device line of the cell's subcircuit."""
-    lines, inside = [], False
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
-            inside = True
-        elif inside and words[0].lower() == ".ends":
-            break
-        elif inside and line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif inside and not line.startswith("*"):
-            lines.append(line)
+    _, lines = cells.subckt_lines(netlist, cell)
     parameters = {}
     for line in lines:
         words = line.split()

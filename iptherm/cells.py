@@ -45,7 +45,8 @@ def subckt_ports(netlist, cell):
     raise CellError(f"{netlist}: no .subckt {cell}")
 
 
-def read_subckt(netlist, cell):
+def subckt_lines(netlist, cell):
+    """Ports of the cell's .subckt and its device lines, with continuation lines joined."""
     lines = []
     inside = False
     for line in Path(netlist).read_text().splitlines():
@@ -65,6 +66,11 @@ def read_subckt(netlist, cell):
                 lines.append(line)
     if not inside:
         raise CellError(f"{netlist}: no .subckt {cell}")
+    return ports, lines
+
+
+def read_subckt(netlist, cell):
+    ports, lines = subckt_lines(netlist, cell)
     devices = []
     for line in lines:
         words = line.split()

@@ -173,19 +173,23 @@ The verdict line was: OPEN.
 
 ## CI time, measured
 
-Run: `python bench/ci.py` on commit aaa5d56, 2026-12-23: `bash .ci/run` on a fresh clone of that commit, with HOME set to an empty folder and `taskset -c 0,1`.
+Run: `python bench/ci.py` on commit 5f21bdf, 2026-12-23: `bash .ci/run` on a fresh clone of that commit, with HOME set to an empty folder and `taskset -c 0,1`.
 
 | phase | last line | wall s | minutes |
 |---|---|---|---|
-| setup and unit tests | `370 passed, 1 xfailed in 50.83s` | 70 | 1.2 |
-| characterisation at typ_1p20V_25C | `typ_1p20V_25C: 7 cells in /tmp/iptherm-ci-irhdkhrg/clone/build/lib/iptherm_sg13g2_typ_1p20V_25C.lib` | 486 | 8.1 |
-| characterisation at typ_0p90V_125C | `typ_0p90V_125C: 7 cells in /tmp/iptherm-ci-irhdkhrg/clone/build/lib/iptherm_sg13g2_typ_0p90V_125C.lib` | 542 | 9.0 |
-| characterisation at slow_1p08V_m40C | `slow_1p08V_m40C: 7 cells in /tmp/iptherm-ci-irhdkhrg/clone/build/lib/iptherm_sg13g2_slow_1p08V_m40C.lib` | 536 | 8.9 |
-| device study and signoff run | `SIGNOFF OPEN iptherm (not signed off): 6 passed; open: spec; not applicable: lock, goals` | 400 | 6.7 |
-| pending list | `pending: 17 rows, 7 misses, clean` | 1 | 0.0 |
-| all | exit status 0 | 2035 | 33.9 |
+| setup and unit tests | `942 passed in 207.34s (0:03:27)` | 222 | 3.7 |
+| characterisation at typ_1p20V_25C | `typ_1p20V_25C: 7 cells in /tmp/iptherm-ci-qho3bbk_/clone/build/lib/iptherm_sg13g2_typ_1p20V_25C.lib` | 452 | 7.5 |
+| characterisation at typ_0p90V_125C | `typ_0p90V_125C: 7 cells in /tmp/iptherm-ci-qho3bbk_/clone/build/lib/iptherm_sg13g2_typ_0p90V_125C.lib` | 547 | 9.1 |
+| characterisation at slow_1p08V_m40C | `slow_1p08V_m40C: 7 cells in /tmp/iptherm-ci-qho3bbk_/clone/build/lib/iptherm_sg13g2_slow_1p08V_m40C.lib` | 544 | 9.1 |
+| device study | `mos_tt: /tmp/iptherm-ci-qho3bbk_/clone/build/device/tt.json` | 3 | 0.0 |
+| crossover study | `crossover tt: /tmp/iptherm-ci-qho3bbk_/clone/build/crossover/tt.json` | 239 | 4.0 |
+| timing flow | `pass  define_corners over 12 corners` | 16 | 0.3 |
+| path replay | `replay: 18 paths, worst error 7.23% against 10%` | 38 | 0.6 |
+| signoff run | `SIGNOFF PASS iptherm: 7 passed; not applicable: lock, goals` | 424 | 7.1 |
+| pending list | `pending: 4 rows, 0 misses, clean` | 0 | 0.0 |
+| all | exit status 0 | 2486 | 41.4 |
 
-The run took 33.9 minutes, within CI's 60 minutes. signoff's last line was: SIGNOFF OPEN iptherm (not signed off): 6 passed; open: spec; not applicable: lock, goals
+The run took 41.4 minutes, within CI's 60 minutes. signoff's last line was: SIGNOFF PASS iptherm: 7 passed; not applicable: lock, goals
 
 ## Past the cap
 

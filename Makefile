@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 # dependencies as pyproject.toml lists them; the package itself runs from the checkout
 DEPENDENCIES = $(shell python3 -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(chr(39) + d + chr(39) for d in p["dependencies"] + p["optional-dependencies"]["test"]))')
 
-.PHONY: all setup libs release device crossover device-report crossover-report analytic-report reference-report timing replay timing-report test signoff pending bench ci-time clean
+.PHONY: all setup libs release kfactors device crossover device-report crossover-report analytic-report reference-report timing replay timing-report test signoff pending bench ci-time clean
 
 setup: .venv/ready
 
@@ -25,11 +25,13 @@ RUN_DEVICE = $(PYTHON) -m iptherm.cli device --process $(PROCESSES); status=$$?;
 	if [ $$status -eq 3 ]; then left_out=1; elif [ $$status -ne 0 ]; then exit 1; fi
 RUN_CROSSOVER = $(PYTHON) -m iptherm.cli crossover --process $(PROCESSES) --cells $(CELLS); status=$$?; \
 	if [ $$status -eq 3 ]; then left_out=1; elif [ $$status -ne 0 ]; then exit 1; fi
+RUN_KFACTOR = $(PYTHON) -m iptherm.cli kfactor --corner typ_1p20V_25C --rungs-from lib/iptherm_sg13g2_typ_1p20V_25C_k.lib; \
+	status=$$?; if [ $$status -eq 3 ]; then left_out=1; elif [ $$status -ne 0 ]; then exit 1; fi
 CHECK_LEFT_OUT = if [ $$left_out -eq 1 ]; then $(PYTHON) -m iptherm.pending || exit 1; fi
 
 # main job
 all: setup
-	@left_out=0; $(RUN_LIBS); $(RUN_DEVICE); $(RUN_CROSSOVER); $(CHECK_LEFT_OUT)
+	@left_out=0; $(RUN_LIBS); $(RUN_DEVICE); $(RUN_CROSSOVER); $(RUN_KFACTOR); $(CHECK_LEFT_OUT)
 	$(PYTHON) -m iptherm.timing
 	$(PYTHON) -m iptherm.cli replay
 
@@ -59,6 +61,20 @@ release: setup
 			> build/release/CORNER.out; \
 		status=$$?; cat build/release/CORNER.out; [ $$status -eq 0 ] || [ $$status -eq 3 ]' || exit 1
 	$(PYTHON) -m iptherm.pending --results build/release/results --collect
+
+# k factors fitted on the whole ladders at each process nominal into lib/*_k.lib, from the committed nominal
+# libraries, with the gate against direct runs; the cells left out go to lib/k_misses.json and must stand in
+# the list
+K_NOMINALS = typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+K_WORKERS ?= 6
+
+kfactors: setup
+	@for corner in $(K_NOMINALS); do \
+		$(PYTHON) -m iptherm.cli kfactor --corner $$corner --lib lib --build build/release --workers $(K_WORKERS) \
+			--command "make kfactors" --commit "$(RELEASE_COMMIT)"; status=$$?; \
+		if [ $$status -ne 0 ] && [ $$status -ne 3 ]; then exit 1; fi; \
+	done
+	$(PYTHON) -m iptherm.pending --kfactor build/release/kfactor --collect-k
 
 # reports/device.md and its plots, at every process
 device-report: PROCESSES = tt ss ff

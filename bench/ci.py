@@ -22,6 +22,7 @@ TESTS_DONE = re.compile(r"^\d+ passed\b")
 CORNER_DONE = re.compile(r"^(\S+): \d+ cells? in \S+$")
 DEVICE_DONE = re.compile(r"^mos_tt: \S+$")
 CROSSOVER_DONE = re.compile(r"^crossover tt: \S+$")
+KFACTOR_DONE = re.compile(r"^kfactor typ_1p20V_25C: ")
 TIMING_DONE = re.compile(r"^(pass|fail)  define_corners over \d+ corners$")
 REPLAY_DONE = re.compile(r"^replay: \d+ paths, ")
 VERDICT = re.compile(r"^SIGNOFF (PASS|OPEN|FAIL)\b")
@@ -46,12 +47,16 @@ def phases(timeline, corners):
             marks.append((f"characterisation at {corner.group(1)}", line, seconds))
             continue
         for name, pattern in (("device study", DEVICE_DONE), ("crossover study", CROSSOVER_DONE),
-                              ("timing flow", TIMING_DONE), ("path replay", REPLAY_DONE), ("signoff run", VERDICT)):
+                              ("k factor fit", KFACTOR_DONE), ("timing flow", TIMING_DONE),
+                              ("path replay", REPLAY_DONE), ("signoff run", VERDICT)):
             if pattern.match(line):
+                if name == "signoff run" and name in [mark[0] for mark in marks]:
+                    name = "k signoff run"
                 marks.append((name, line, seconds))
     names = [mark[0] for mark in marks]
     wanted = ["setup and unit tests"] + [f"characterisation at {corner}" for corner in corners] \
-        + ["device study", "crossover study", "timing flow", "path replay", "signoff run"]
+        + ["device study", "crossover study", "k factor fit", "timing flow", "path replay", "signoff run",
+           "k signoff run"]
     if names != wanted:
         missing = [name for name in wanted if name not in names]
         if missing:
@@ -63,7 +68,8 @@ def phases(timeline, corners):
         last = seconds
     end = timeline[-1][0]
     rows.append(("pending list", timeline[-1][1].rstrip("\n"), end - last))
-    return rows, end, marks[-1][1].rstrip("\n")
+    verdicts = [line.rstrip("\n") for name, line, _ in marks if name.endswith("signoff run")]
+    return rows, end, " and ".join(verdicts)
 
 
 def section(rows, total, verdict, commit, cpus, date):
@@ -76,7 +82,7 @@ def section(rows, total, verdict, commit, cpus, date):
     lines.append(f"| all | exit status 0 | {total:.0f} | {total / 60:.1f} |")
     state = "within" if total <= LIMIT_MINUTES * 60 else "over"
     lines += ["", f"The run took {total / 60:.1f} minutes, {state} CI's {LIMIT_MINUTES} minutes. "
-              f"signoff's last line was: {verdict}", ""]
+              f"The last lines of the two signoff runs were: {verdict}", ""]
     return lines
 
 

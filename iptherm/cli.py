@@ -12,7 +12,9 @@ from . import analytic as analyticmod
 from . import cells as cellmod
 from . import crossover as crossmod
 from . import device as devicemod
+from . import kfactor as kmod
 from . import kit as kitmod
+from . import klib as klibmod
 from . import replay as replaymod
 from .characterize import POINTS_PER_DECK, CornerRun
 from .engine import Engine, EngineError, write_atomic
@@ -364,6 +366,113 @@ def analytic(args):
     return EXIT_BUILT
 
 
+# K FACTORS
+def k_rungs(path):
+    """Cells and rungs of a committed k library, from its factors and its operating_conditions."""
+    library = klibmod.libread.read(path)
+    corner = kmod.library_corner(library)
+    found = kmod.range_conditions(library, corner)
+    temp_rung = max(abs(temp - corner.temp) for _, temp in found)
+    volt_rung = round(max(abs(vdd - corner.vdd) for vdd, _ in found) / corner.vdd * 100, 6)
+    if temp_rung not in kmod.rungs("temp") or volt_rung not in kmod.rungs("volt"):
+        raise UsageError(f"{path}: range of {temp_rung:g} C and {volt_rung:g}% is no pair of rungs of the ladders")
+    return corner, sorted(klibmod.read_k_factors(path)), temp_rung, volt_rung
+
+
+def k_gate(engine, kit, paths, progress):
+    gates = []
+    for path in paths:
+        try:
+            gates.append(kmod.gate_library(engine, kit, path, progress))
+        except (kmod.KError, klibmod.KLibError, klibmod.libread.LibertyError) as error:
+            raise UsageError(f"gate of {path}: {error}") from None
+    return gates
+
+
+def kfactor(args):
+    if args.workers is not None and args.workers < 1:
+        raise UsageError(f"--workers {args.workers}: give one or more")
+    kit = kitmod.Kit(args.kit)
+    build = Path(args.build)
+    check_writable("--build", build / "kfactor")
+    progress = None if args.bench else (lambda text: print(text, file=sys.stderr, flush=True))
+    line = run_line(" ".join(["iptherm"] + args.argv))
+    if args.gate:
+        args.where = "k factor gate"
+        with Engine(kit, build=build, workers=args.workers) as engine:
+            gates = k_gate(engine, kit, args.gate, progress)
+        for gate in gates:
+            gate["run"] = line
+            write_atomic(build / "kfactor" / f"gate_{gate['corner']}.json", json.dumps(gate, indent=1))
+        worst = max((item for gate in gates for item in gate["worst"].values()), key=lambda item: item["error"])
+        figures = {"k_libraries": len(gates), "k_gate_items": sum(gate["items"] for gate in gates),
+                   "k_gate_worst_bound": worst["error"],
+                   "k_gate_cells_missed": sum(len(gate["missed"]) for gate in gates)}
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        if not args.bench:
+            print(f"worst: {worst['cell']} {worst['pin']} {worst['table']} at {worst['vdd']:g} V, "
+                  f"{worst['temp']:g} C, {worst['transition_ns']:g} ns, {worst['load_pf']:g} pF: "
+                  f"{worst['error']:.3f} of the bound")
+        return EXIT_BUILT if not figures["k_gate_cells_missed"] else EXIT_ERROR
+
+    if args.corner not in kmod.NOMINALS:
+        raise UsageError(f"--corner {args.corner}: k factors are fitted at {', '.join(kmod.NOMINALS)}")
+    corner = kitmod.find_corner(args.corner)
+    args.where = f"k factors at {corner.name}"
+    folder = Path(args.lib) if args.lib else build / "lib"
+    nominal = folder / f"{library_name(corner.name)}.lib"
+    if not nominal.exists():
+        raise UsageError(f"{nominal}: no nominal library; characterise {corner.name} first")
+    cells = list(dict.fromkeys(args.cells or kitmod.release_cells()))
+    temp_rungs, volt_rungs = kmod.rungs("temp"), kmod.rungs("volt")
+    if args.rungs_from:
+        committed, cells, temp_rung, volt_rung = k_rungs(args.rungs_from)
+        if committed.name != corner.name:
+            raise UsageError(f"--rungs-from {args.rungs_from} is a k library of {committed.name}, not {corner.name}")
+        temp_rungs, volt_rungs = (temp_rung,), (volt_rung,)
+    check_cells(kit, cells)
+    out = folder / f"{library_name(corner.name)}_k.lib"
+    check_writable("--lib", folder)
+    with Engine(kit, build=build, workers=args.workers) as engine:
+        try:
+            record = kmod.fit_corner(engine, kit, corner, cells, temp_rungs, volt_rungs, progress)
+        except (kmod.KError, kmod.kfit.FitError) as error:
+            raise UsageError(f"k factors at {corner.name}: {error}") from None
+        record["run"] = line
+        left_out = dict(record["range"]["left_out"])
+        missed = []
+        if "factors" in record:
+            note = args.command or " ".join(["iptherm"] + args.argv)
+            klibmod.write_k_library(nominal, out, record["factors"], record["conditions"], record["range_note"],
+                                    run_line(note, args.commit))
+            gate, = k_gate(engine, kit, [out], progress)
+            record["gate"] = gate
+            missed = gate["missed"]
+            if missed:
+                kept = {cell: k for cell, k in record["factors"].items() if cell not in missed}
+                if kept:
+                    klibmod.write_k_library(nominal, out, kept, record["conditions"], record["range_note"],
+                                            run_line(note, args.commit))
+                else:
+                    out.unlink()
+        rows = [f"iptherm-k:liberty:{cell}/{corner.name}/present  left out of the k library: at the smallest "
+                f"rungs its errors at the unseen points sum to {total:.2f} of the bound ({100 * total:.0f}% of 5% "
+                "or 2 ps)" for cell, total in left_out.items()]
+        rows += [kmod.miss_row(corner.name, record["gate"]["worst"][cell]) for cell in missed]
+        record["misses"] = [{"kind": "k", "cell": row.split(":")[2].split("/")[0], "corner": corner.name, "row": row}
+                            for row in rows]
+        write_atomic(build / "kfactor" / f"{corner.name}.json", json.dumps(record, indent=1))
+    chosen = record["range"]
+    if chosen["temp_rung"] is None:
+        print(f"kfactor {corner.name}: no cell holds at the smallest rungs, so no k library is written")
+    else:
+        print(f"kfactor {corner.name}: {out}, range {chosen['temp_rung']:g} C and {chosen['volt_rung']:g}%")
+    for row in rows:
+        print(f"  left out: {row}")
+    return EXIT_LEFT_OUT if rows else EXIT_BUILT
+
+
 # PATH REPLAY
 def replay(args):
     args.where = "path replay"
@@ -440,6 +549,20 @@ def main(argv=None):
     replayed = commands.add_parser("replay", help="worst paths of every design rebuilt in ngspice from the kit's cells")
     replaymod.add_arguments(replayed)
     replayed.set_defaults(action=replay)
+
+    scaled = commands.add_parser("kfactor", help="k_volt and k_temp fitted at a process nominal into a _k library")
+    scaled.add_argument("--corner", help="one of " + ", ".join(kmod.NOMINALS))
+    scaled.add_argument("--cells", nargs="+")
+    scaled.add_argument("--rungs-from", help="a committed k library whose cells and rungs the fit takes")
+    scaled.add_argument("--gate", nargs="+", help="k libraries to gate against direct runs, in place of a fit")
+    scaled.add_argument("--kit", default=kitmod.KIT_NAME)
+    scaled.add_argument("--build", default=str(kitmod.PROJECT / "build"))
+    scaled.add_argument("--workers", type=int)
+    scaled.add_argument("--lib", help="folder of the nominal library and the k library; default BUILD/lib")
+    scaled.add_argument("--command", help="command named on the library's run line; default this one")
+    scaled.add_argument("--commit", help="commit named on the run line, where a caller took it before the run")
+    scaled.add_argument("--bench", action="store_true", help="print only the figures, as name = value")
+    scaled.set_defaults(action=kfactor)
 
     args = parser.parse_args(argv)
     args.argv = list(sys.argv[1:] if argv is None else argv)

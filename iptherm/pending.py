@@ -14,7 +14,8 @@ CELL_NAME = re.compile(r"\bsg13g2_\w+")
 ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 MEASURED = re.compile(r"\d(\.\d+)?\s*(%|ps|mV)")
 CELL_LEFT_OUT = re.compile(r"^([^*/?\[]+)/([^*/?\[]+)/present$")
-MISS_FIELDS = {"cell": ("cell", "corner"), "device": ("device", "length_um", "process")}
+MISS_FIELDS = {"cell": ("cell", "corner"), "device": ("device", "length_um", "process"), "k": ("cell", "corner")}
+K_NAME = "iptherm-k"
 
 
 class PendingError(RuntimeError):
@@ -126,6 +127,14 @@ def collect(results, into):
     return record
 
 
+def collect_k(folder, into):
+    """The k misses of every nominal fitted under folder, written as the committed k libraries' record."""
+    misses, corners = read_k(folder, Path(folder) / "no committed record")
+    if not corners:
+        raise PendingError(f"{folder}: no k fit")
+    Path(into).write_text(json.dumps({"corners": sorted(corners), "misses": misses}, indent=1) + "\n")
+
+
 def read_release(path, corners_run):
     """Misses and corners of the committed release, for the corners that this build did not run."""
     path = Path(path)
@@ -151,9 +160,34 @@ def read_device(folder):
     return misses, processes
 
 
+def read_k(folder, committed):
+    """Cells left out of a k library, from build/kfactor/<corner>.json, and those of the committed k libraries
+    at the corners that this build did not fit; and the corners of either."""
+    misses, corners = [], set()
+    for path in sorted(Path(folder).glob("*.json")):
+        if path.name.startswith("gate_"):
+            continue
+        data = read_json(path)
+        if not isinstance(data, dict) or not isinstance(data.get("corner"), str):
+            raise PendingError(f"{path}: no corner")
+        corners.add(data["corner"])
+        misses += check_misses(path, data.get("misses"), "k")
+    committed = Path(committed)
+    if committed.exists():
+        record = read_json(committed)
+        if not isinstance(record, dict) or not isinstance(record.get("corners"), list):
+            raise PendingError(f"{committed}: no list of corners")
+        others = set(record["corners"]) - corners
+        misses += [miss for miss in check_misses(committed, record.get("misses"), "k") if miss["corner"] in others]
+        corners |= others
+    return misses, corners
+
+
 def miss_keys(miss):
     if miss["kind"] == "device":
         return [f"plan:device:{miss['device']}/L{miss['length_um']:g}/{miss['process']}"]
+    if miss["kind"] == "k":
+        return [f"{K_NAME}:liberty:{miss['cell']}/{miss['corner']}/present"]
     return [f"iptherm:liberty:{miss['cell']}/{miss['corner']}/present"]
 
 
@@ -169,10 +203,14 @@ def miss_row_problems(number, key, reason, where, run, misses, measured):
     return problems
 
 
-def check(rows, config, misses, corners_run, processes_run=()):
-    """Problems of a pending list, one line each; an empty list passes."""
+def check(rows, config, misses, corners_run, processes_run=(), others=(), other_corners=None):
+    """Problems of a pending list, one line each; an empty list passes.
+
+    others are further configurations, whose rows name the corners in other_corners by configuration name.
+    """
     problems = []
     name = config["name"]
+    other_corners = other_corners or {}
     benches = {bench["name"] for bench in config["bench"]}
     faults = {fault.get("name") or Path(fault.get("patch", "")).stem for fault in config["fault"]}
     built = {corner["name"] for corner in config["corner"] if corner.get("lib")}
@@ -197,7 +235,9 @@ def check(rows, config, misses, corners_run, processes_run=()):
                                               misses, measured=True)
             else:
                 problems.append(f"line {number}: {key} is no part, corner, fault or device key")
-        elif fnmatch.fnmatch(name, parts[0]) and len(parts) in (2, 3):
+        elif len(parts) in (2, 3) and any(fnmatch.fnmatch(c["name"], parts[0]) for c in [config, *others]):
+            owner = next(c for c in [config, *others] if fnmatch.fnmatch(c["name"], parts[0]))
+            run = corners_run if owner is config else other_corners.get(owner["name"], set())
             check_name = parts[1]
             covered = [c for c in ACCURACY_CHECKS if fnmatch.fnmatch(c, check_name)]
             hand = check_name == "spec" and len(parts) == 3 and fnmatch.fnmatch(parts[2], HAND_ROW) \
@@ -216,7 +256,7 @@ def check(rows, config, misses, corners_run, processes_run=()):
                 # a cell left out at a corner; wildcard rows stand for parts not built yet
                 corner = CELL_LEFT_OUT.match(parts[2]).group(2)
                 measured = any(key in miss_keys(m) and "error" in m for m in misses)
-                problems += miss_row_problems(number, key, reason, corner, corners_run, misses, measured)
+                problems += miss_row_problems(number, key, reason, corner, run, misses, measured)
         else:
             problems.append(f"line {number}: {key} is not a key of this project")
 
@@ -231,15 +271,22 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m iptherm.pending")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--config", default="signoff/iptherm.toml")
+    parser.add_argument("--k-config", default="signoff/iptherm-k.toml")
+    parser.add_argument("--kfactor", default="build/kfactor")
+    parser.add_argument("--k-release", default="lib/k_misses.json", help="the committed k libraries' misses")
     parser.add_argument("--results", default="build/results")
     parser.add_argument("--device", default="build/device")
     parser.add_argument("--release", default="lib/misses.json", help="the committed release's misses")
+    parser.add_argument("--collect-k", action="store_true",
+                        help="write the k misses under --kfactor to --k-release, then check")
     parser.add_argument("--collect", action="store_true",
                         help="write the misses under --results to --release, then check")
     args = parser.parse_args(argv)
     try:
         if args.collect:
             collect(args.results, args.release)
+        if args.collect_k:
+            collect_k(args.kfactor, args.k_release)
         rows = read_rows(args.pending)
         config = read_config(args.config)
         misses = read_misses(args.results)
@@ -249,7 +296,10 @@ def main(argv=None):
         corners |= release_corners
         device_misses, processes = read_device(args.device)
         misses += device_misses
-        problems = check(rows, config, misses, corners, processes)
+        k_config = read_config(args.k_config)
+        k_misses, k_corners = read_k(args.kfactor, args.k_release)
+        misses += k_misses
+        problems = check(rows, config, misses, corners, processes, [k_config], {k_config["name"]: k_corners})
     except (PendingError, tomllib.TOMLDecodeError, OSError, KeyError, json.JSONDecodeError) as error:
         print(f"pending: {error}", file=sys.stderr)
         return 1

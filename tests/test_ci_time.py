@@ -23,9 +23,11 @@ def timeline(drop=None, swap=False):
              (2100.0, "slow_1p08V_m40C: 7 cells in /tmp/x/build/lib/iptherm_sg13g2_slow_1p08V_m40C.lib\n"),
              (2110.0, "mos_tt: build/device/tt.json\n"),
              (2300.0, "crossover tt: build/crossover/tt.json\n"),
+             (2310.0, "kfactor typ_1p20V_25C: build/lib/iptherm_sg13g2_typ_1p20V_25C_k.lib, range 5 C and 1.25%\n"),
              (2320.0, "pass  define_corners over 12 corners\n"),
              (2400.0, "replay: 18 paths, worst error 4.12% against 10%\n"),
              (2500.0, "SIGNOFF OPEN\n"),
+             (2505.0, "SIGNOFF PASS\n"),
              (2510.0, "pending: 17 rows, clean\n")]
     if swap:
         lines[3], lines[4] = (900.0, lines[4][1]), (1500.0, lines[3][1])
@@ -38,17 +40,19 @@ def test_phases_from_timeline(ci):
     assert [name for name, _, _ in rows] == ["setup and unit tests", "characterisation at typ_1p20V_25C",
                                              "characterisation at typ_0p90V_125C",
                                              "characterisation at slow_1p08V_m40C",
-                                             "device study", "crossover study", "timing flow", "path replay", "signoff run",
-                                             "pending list"]
-    assert [seconds for _, _, seconds in rows] == [300.0, 600.0, 600.0, 600.0, 10.0, 190.0, 20.0, 80.0, 100.0, 10.0]
+                                             "device study", "crossover study", "k factor fit", "timing flow",
+                                             "path replay", "signoff run", "k signoff run", "pending list"]
+    assert [seconds for _, _, seconds in rows] == [300.0, 600.0, 600.0, 600.0, 10.0, 190.0, 10.0, 10.0, 80.0, 100.0,
+                                                   5.0, 5.0]
     assert total == 2510.0
-    assert verdict == "SIGNOFF OPEN"
+    assert verdict == "SIGNOFF OPEN and SIGNOFF PASS"
 
 
 @pytest.mark.parametrize("drop, phase", [("typ_0p90V_125C: 7 cells", "typ_0p90V_125C"),
                                          ("SIGNOFF", "signoff"), ("passed", "unit tests"),
                                          ("mos_tt:", "device study"), ("crossover tt:", "crossover study"),
-                                         ("define_corners over", "timing flow"), ("replay:", "path replay")])
+                                         ("define_corners over", "timing flow"), ("replay:", "path replay"),
+                                         ("kfactor", "k factor fit"), ("SIGNOFF PASS", "k signoff run")])
 def test_missing_phase_fails(ci, drop, phase):
     with pytest.raises(ci.CiError, match=phase):
         ci.phases(timeline(drop), CORNERS)

@@ -20,9 +20,23 @@ kit = "ihp-sg13g2"
 """
 
 
-def project(tmp_path, rows, misses=(), device_misses=None):
+K_CONFIG = """include = "signoff/k.limits.toml"
+
+[[corner]]
+name = "typ_1p20V_25C"
+lib = ["build/lib/iptherm_sg13g2_typ_1p20V_25C_k.lib"]
+"""
+
+
+def project(tmp_path, rows, misses=(), device_misses=None, k_misses=None):
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "iptherm.toml").write_text(CONFIG)
+    (tmp_path / "signoff" / "iptherm-k.toml").write_text(K_CONFIG)
+    (tmp_path / "signoff" / "k.limits.toml").write_text(LIMITS)
+    kfactor = tmp_path / "kfactor"
+    kfactor.mkdir()
+    if k_misses is not None:
+        (kfactor / "typ_1p20V_25C.json").write_text(json.dumps({"corner": "typ_1p20V_25C", "misses": k_misses}))
     (tmp_path / "signoff" / "limits.toml").write_text(LIMITS)
     (tmp_path / "signoff" / "pending").write_text("".join(f"{key}  {reason}\n" for key, reason in rows))
     corner = tmp_path / "results" / "typ_0p90V_125C"
@@ -35,7 +49,9 @@ def project(tmp_path, rows, misses=(), device_misses=None):
     return ["--pending", str(tmp_path / "signoff" / "pending"),
             "--config", str(tmp_path / "signoff" / "iptherm.toml"),
             "--results", str(tmp_path / "results"), "--device", str(device),
-            "--release", str(tmp_path / "release.json")]
+            "--release", str(tmp_path / "release.json"),
+            "--k-config", str(tmp_path / "signoff" / "iptherm-k.toml"), "--kfactor", str(kfactor),
+            "--k-release", str(tmp_path / "k_release.json")]
 
 
 ARC_ERROR = {"ratio": 1.2, "group": "A10_B11", "table": "rise_transition", "transition_ns": 2.2, "load_pf": 0.2,
@@ -351,3 +367,58 @@ def test_count_row_naming_its_cell(tmp_path, capsys):
 def test_count_row_rules(tmp_path, capsys, key, reason, rule):
     assert pending.main(project(tmp_path, [(key, reason)])) == 1
     assert rule in capsys.readouterr().out
+
+
+# K LIBRARIES
+K_MISS = {"kind": "k", "cell": "sg13g2_o21ai_1", "corner": "typ_1p20V_25C"}
+K_KEY = "iptherm-k:liberty:sg13g2_o21ai_1/typ_1p20V_25C/present"
+K_REASON = "left out of the k library: B1 cell_fall 5.4% off ngspice (602.1 against 571.2 ps)"
+
+
+def test_one_row_of_each_configuration(tmp_path, capsys):
+    rows = [(ARC_KEY, "left out whole: B1 rise_transition 5.0% off ngspice at 2.2 ns, 0.2 pF"), (K_KEY, K_REASON)]
+    assert pending.main(project(tmp_path, rows, [ARC_MISS], k_misses=[K_MISS])) == 0
+    assert "2 misses, clean" in capsys.readouterr().out
+
+
+def test_k_miss_unlisted(tmp_path, capsys):
+    assert pending.main(project(tmp_path, [], k_misses=[K_MISS])) == 1
+    assert f"miss not listed: {K_KEY}" in capsys.readouterr().out
+
+
+def test_k_row_under_the_other_name(tmp_path, capsys):
+    key = "iptherm:liberty:sg13g2_o21ai_1/typ_1p20V_25C/present"
+    assert pending.main(project(tmp_path, [(key, K_REASON)], k_misses=[K_MISS])) == 1
+    out = capsys.readouterr().out
+    assert f"{key} names typ_1p20V_25C, which was not run" in out
+    assert f"miss not listed: {K_KEY}" in out
+
+
+def test_k_row_with_nothing_missed(tmp_path, capsys):
+    assert pending.main(project(tmp_path, [(K_KEY, K_REASON)], k_misses=[])) == 1
+    assert "stands, but nothing of it missed" in capsys.readouterr().out
+
+
+def test_row_of_an_unknown_name(tmp_path, capsys):
+    key = "nokit-k:liberty:sg13g2_o21ai_1/typ_1p20V_25C/present"
+    assert pending.main(project(tmp_path, [(key, K_REASON)], k_misses=[K_MISS])) == 1
+    assert f"{key} is not a key of this project" in capsys.readouterr().out
+
+
+def test_k_gate_row_is_accuracy(tmp_path, capsys):
+    assert pending.main(project(tmp_path, [("iptherm-k:spec:k_gate_worst", "not met")])) == 1
+    assert "accuracy row" in capsys.readouterr().out
+
+
+def test_garbled_k_record(tmp_path, capsys):
+    args = project(tmp_path, [], k_misses=[{"kind": "cell", "cell": "sg13g2_inv_1"}])
+    assert pending.main(args) == 1
+    assert "is no k miss" in capsys.readouterr().err
+
+
+def test_committed_k_record(tmp_path, capsys):
+    args = project(tmp_path, [(K_KEY.replace("typ_1p20V_25C", "slow_1p08V_125C"), K_REASON)])
+    miss = dict(K_MISS, corner="slow_1p08V_125C")
+    (tmp_path / "k_release.json").write_text(json.dumps({"corners": ["slow_1p08V_125C"], "misses": [miss]}))
+    assert pending.main(args) == 0
+    capsys.readouterr()

@@ -141,3 +141,46 @@ def inputs_without_arcs(library):
         found += [(cell.args[0], pin.args[0]) for pin in pins
                   if pin.attributes.get("direction") == "input" and pin.args[0] not in related]
     return found
+
+
+# SCALING FACTORS
+def scaling_factors(library):
+    """Every scaling_factors group of the library by name, each with its attributes as floats."""
+    found = {}
+    for group in library.find("scaling_factors"):
+        if len(group.args) != 1:
+            raise LibertyError(f"scaling_factors {group.args}: takes one name")
+        name = group.args[0]
+        if name in found:
+            raise LibertyError(f"scaling_factors {name}: defined twice")
+        if group.groups:
+            raise LibertyError(f"scaling_factors {name}: holds a {group.groups[0].kind} group")
+        values = {}
+        for key, value in group.attributes.items():
+            try:
+                values[key] = float(value)
+            except (TypeError, ValueError):
+                raise LibertyError(f"scaling_factors {name}: {key} is no number ({value!r})") from None
+        found[name] = values
+    return found
+
+
+def cell_scaling_factors(library):
+    """The scaling_factors group that each cell names, or None, by cell.
+
+    OpenSTA looks the group up when it reads the cell's attribute, so a group written after the cell
+    is missing for it, and the cell is derated by 1 with one warning.
+    """
+    seen = set()
+    found = {}
+    for group in library.groups:
+        if group.kind == "scaling_factors":
+            seen.update(group.args[:1])
+        elif group.kind == "cell":
+            name = group.attributes.get("scaling_factors")
+            if name is not None and not isinstance(name, str):
+                raise LibertyError(f"cell {group.args[0]}: scaling_factors {name} is no group name")
+            if name is not None and name not in seen:
+                raise LibertyError(f"cell {group.args[0]}: scaling_factors {name} is not defined before the cell")
+            found[group.args[0]] = name
+    return found

@@ -167,3 +167,50 @@ def test_input_pin_power_table_garbled():
     table.attributes["index_2"] = ["0.001"]
     with pytest.raises(libread.LibertyError, match="has index_2"):
         libread.row_table(table)
+
+
+# SCALING FACTORS
+GROUP = "  scaling_factors (nand2_k) {\n    k_volt_cell_rise : -0.83;\n    k_temp_cell_rise : 0.0013;\n  }\n"
+CELL_LINE = "  cell (sg13g2_nand2_2) {\n"
+
+
+def with_scaling(group_text, cell_attribute="    scaling_factors : nand2_k;\n", after=False):
+    text = SAMPLE.read_text()
+    assert text.count(CELL_LINE) == 1
+    text = text.replace(CELL_LINE, ("" if after else group_text) + CELL_LINE + cell_attribute)
+    if after:
+        text = text.rstrip()[:-1] + group_text + "}\n"
+    return libread.parse(text)
+
+
+def test_scaling_factors_read():
+    library = with_scaling(GROUP)
+    assert libread.scaling_factors(library) == {"nand2_k": {"k_volt_cell_rise": -0.83, "k_temp_cell_rise": 0.0013}}
+    assert libread.cell_scaling_factors(library) == {CELL: "nand2_k"}
+
+
+def test_cell_without_scaling_factors():
+    library = libread.read(SAMPLE)
+    assert libread.scaling_factors(library) == {}
+    assert libread.cell_scaling_factors(library) == {CELL: None}
+
+
+def test_group_after_the_cell_fails():
+    with pytest.raises(libread.LibertyError, match="nand2_k is not defined before the cell"):
+        libread.cell_scaling_factors(with_scaling(GROUP, after=True))
+
+
+def test_cell_naming_a_missing_group_fails():
+    library = with_scaling(GROUP, "    scaling_factors : nand2_x;\n")
+    with pytest.raises(libread.LibertyError, match="nand2_x is not defined before the cell"):
+        libread.cell_scaling_factors(library)
+
+
+@pytest.mark.parametrize("group_text, message", [
+    (GROUP.replace("-0.83", "fast"), "k_volt_cell_rise is no number"),
+    (GROUP + GROUP, "nand2_k: defined twice"),
+    (GROUP.replace("(nand2_k)", "(nand2_k, other)"), "takes one name"),
+])
+def test_garbled_scaling_factors(group_text, message):
+    with pytest.raises(libread.LibertyError, match=message):
+        libread.scaling_factors(with_scaling(group_text))

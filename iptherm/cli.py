@@ -367,6 +367,7 @@ def analytic(args):
 
 
 # K FACTORS
+K_DCALC_AT = (0.9, 125.0)   # far from every nominal, where rise and fall factors differ most
 def k_rungs(path):
     """Cells and rungs of a committed k library, from its factors and its operating_conditions."""
     library = klibmod.libread.read(path)
@@ -384,9 +385,33 @@ def k_gate(engine, kit, paths, progress):
     for path in paths:
         try:
             gates.append(kmod.gate_library(engine, kit, path, progress))
-        except (kmod.KError, klibmod.KLibError, klibmod.libread.LibertyError) as error:
+        except (kmod.KError, klibmod.KLibraryError, klibmod.libread.LibertyError) as error:
             raise UsageError(f"gate of {path}: {error}") from None
     return gates
+
+
+def k_written(path, factors):
+    """The k factors read back from the library, which must equal the fit exactly, and OpenSTA's derating of one
+    arc of the first cell far from nominal."""
+    try:
+        written = klibmod.read_k_factors(path)
+    except (klibmod.KLibraryError, klibmod.libread.LibertyError) as error:
+        raise UsageError(f"{path}: {error}") from None
+    for cell, values in factors.items():
+        for key, value in values.items():
+            if written.get(cell, {}).get(key) != value:
+                raise UsageError(f"{path}: {cell} {key} reads back as {written.get(cell, {}).get(key)!r}, "
+                                 f"not the fitted {value!r}")
+    if sorted(written) != sorted(factors):
+        raise UsageError(f"{path}: holds k factors of {sorted(written)}, not of {sorted(factors)}")
+    cell = next(iter(factors))
+    pins = klibmod.libread.read(path).one("cell", cell).find("pin")
+    pin = next(group.args[0] for group in pins if group.attributes.get("direction") == "input")
+    check = klibmod.dcalc_check(path, cell, pin, *K_DCALC_AT, factors=factors[cell])
+    if check["problems"]:
+        raise UsageError(f"{path}: OpenSTA derates {cell} {pin} otherwise: {check['problems'][0]}")
+    return {"cell": cell, "pin": pin, "voltage": K_DCALC_AT[0], "temperature": K_DCALC_AT[1],
+            "worst_pct": check["worst_pct"]}
 
 
 def kfactor(args):
@@ -446,6 +471,7 @@ def kfactor(args):
             note = args.command or " ".join(["iptherm"] + args.argv)
             klibmod.write_k_library(nominal, out, record["factors"], record["conditions"], record["range_note"],
                                     run_line(note, args.commit))
+            record["dcalc"] = k_written(out, record["factors"])
             gate, = k_gate(engine, kit, [out], progress)
             record["gate"] = gate
             missed = gate["missed"]

@@ -59,10 +59,11 @@ def kit_points(kit, cell, positions):
 
 def gate_points(kit, cell):
     """The kit's even index points, and the centre of the kit's grid cell above and right of each."""
+    even = kit_points(kit, cell, UNSEEN_POSITIONS)
     xs, ys = kit.header["index_1"], kit.load_index(cell)
     centres = [(0.5 * (xs[i] + xs[i + 1]), 0.5 * (ys[j] + ys[j + 1]))
                for i in UNSEEN_POSITIONS for j in UNSEEN_POSITIONS]
-    return kit_points(kit, cell, UNSEEN_POSITIONS) + centres
+    return even + centres
 
 
 def fit_points(kit, cell):

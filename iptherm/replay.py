@@ -808,7 +808,7 @@ def cell_names(lib):
 
 
 def default_libraries(kit, new_corners):
-    libs = [timing.library(path) for path in sorted(timing.FRESH.glob(f"{timing.LIBRARY_PREFIX}*.lib"))]
+    libs = [timing.library(path) for path in timing.corner_libraries(timing.FRESH)]
     if new_corners:
         libs += [timing.library(timing.COMMITTED / f"{timing.LIBRARY_PREFIX}{name}.lib")
                  for name in release_corners() if not kit.ships(name)]

@@ -56,7 +56,7 @@ def test_fit_and_gate_points():
     assert len(gate) == 18
     assert (2.0, 0.2) in gate and (32.0, 1.3) in gate
     # centres of the last interval of both axes
-    assert (48.0, 1.7) in gate
+    assert (48.0, 0.5 * (1.3 + 2.1)) in gate
     assert not set(seen) & set(gate)
 
 

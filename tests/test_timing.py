@@ -276,3 +276,10 @@ def test_report_names_the_run_and_the_kit(tmp_path):
     assert "make timing-report at commit abc1234" in text
     assert "| typ_1p20V_25C | fresh | chain | 450.0 | 500.0 | -10.0 |" in text
     assert "sg13g2_nand2_2 (missing at typ_1p20V_25C)" in text
+
+
+def test_k_library_is_no_corner_of_its_own(tmp_path):
+    for name in ("typ_1p20V_25C", "typ_1p20V_25C_k", "slow_1p08V_125C"):
+        (tmp_path / f"{timing.LIBRARY_PREFIX}{name}.lib").write_text("")
+    found = [path.stem for path in timing.corner_libraries(tmp_path)]
+    assert found == [f"{timing.LIBRARY_PREFIX}slow_1p08V_125C", f"{timing.LIBRARY_PREFIX}typ_1p20V_25C"]

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Rows 1 to 13 are the findings of the design review held on the plan before any design work, each fixed in the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names its key in ``signoff/pending``. Rows A to E were found later, while building step 1 and in a second reading of the plan. Row F changed the transition deck in step 3, and rows G to J are the findings of the review of that change, by short ngspice probes against a deck with a ten times finer step. Row K changed the refinement rule when the twelve corners were built, and rows L and M are the findings of its review, on synthetic arcs through ``probe_ratios`` and a replay of the 192 released arcs. Rows N and O were found by running the release as its users would, with a small design mapped by Yosys and timed by OpenSTA and the libraries set beside the kit's attribute by attribute. Rows P to R were found by running ``iptherm characterize`` on a fresh clone at commit 06807d1 as a new user would, with bad input, kit copies that each differ in one file, and interrupted runs. Row S was found while building the crossover study. Rows 14, 15, 17 and 18 are findings of the second round of the review and keep their numbers: 15 and 17 were built with the timing flow (Yosys mapping, OpenSTA paths and SDF), which found row T, 18 with the analytic comparison and 14 with the path replay.
+Rows 1 to 13 are the findings of the design review held on the plan before any design work, each fixed in the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names its key in ``signoff/pending``. Rows A to E were found later, while building step 1 and in a second reading of the plan. Row F changed the transition deck in step 3, and rows G to J are the findings of the review of that change, by short ngspice probes against a deck with a ten times finer step. Row K changed the refinement rule when the twelve corners were built, and rows L and M are the findings of its review, on synthetic arcs through ``probe_ratios`` and a replay of the 192 released arcs. Rows N and O were found by running the release as its users would, with a small design mapped by Yosys and timed by OpenSTA and the libraries set beside the kit's attribute by attribute. Rows P to R were found by running ``iptherm characterize`` on a fresh clone at commit 06807d1 as a new user would, with bad input, kit copies that each differ in one file, and interrupted runs. Row S was found while building the crossover study. Rows 14, 15, 17 and 18 are findings of the second round of the review and keep their numbers: 15 and 17 were built with the timing flow (Yosys mapping, OpenSTA paths and SDF), which found row T, 18 with the analytic comparison and 14 with the path replay. Rows 19 to 23 were built with the k factors, which found row U.
 
 .. list-table::
    :header-rows: 1
@@ -97,6 +97,31 @@ Rows 1 to 13 are the findings of the design review held on the plan before any d
      - low
      - One factor C_L/k(T0) is fitted per edge by least squares, and nothing else. The C_L that it implies at the device study's k is reported beside the reference load and the self-load from the kit's tables.
      - ``tests/test_analytic.py`` (the fit returns the factors of synthetic delays from starts of 1e-3, 1 and 1e4 ps V, and the least-squares factor of scattered ones); the stretch rows of the ``analytic`` bench in ``signoff run``.
+   * - 19
+     - Range against gate. The range rule let each axis use up to the whole bound on its own, while the gate adds both. At (1.25%, 10 C) o21ai_1 cell_fall passes the axes at 0.58 and 0.62 of the bound and misses the diagonal 1.215 V, 35 C at 1.05 (570.4 against 602.1 ps, B1 with A1&A2, 96.6 ps, 180 fF). At (2.5%, 10 C) nand2_2 cell_rise does the same at 1.34. The cell that set the range was the one the gate removed.
+     - high
+     - The range is the widest pair of rungs at which, for every cell and table, the errors of the two axis fits at the kit's even index points sum to at most the bound. A cell that misses at the smallest pair leaves first.
+     - ``tests/test_kfit.py`` (two synthetic cells, one passing each axis alone and failing their sum, in both orders; 1.0 passes and 1.0 + 1e-9 fails); the gate at the diagonals (``k_gate_worst`` in the ``signoff run`` of ``signoff/iptherm-k.toml``).
+   * - 20
+     - Pending key of a ``_k`` miss. Under ``iptherm:liberty:CELL/CORNER/present`` the main signoff run fails with "nothing fails under the pending row", and the row does not cover the item of the iptherm-k run. Under ``iptherm-k:...`` signoff accepts it but ``iptherm.pending`` rejected it as not a key of this project. Including the locked ``iptherm.limits.toml`` in ``iptherm-k.toml`` fails nine corners as not present.
+     - high
+     - Misses are keyed ``iptherm-k:liberty:CELL/CORNER/present``. ``iptherm.pending`` reads both configurations, the k misses of ``build/kfactor`` and those of the committed k libraries in ``lib/k_misses.json``. ``iptherm-k.toml`` includes its own limits file with the three nominals.
+     - ``tests/test_pending.py`` (one row of each name passes; a k miss under the other name, a k row with nothing missed and a row of an unknown name fail).
+   * - 21
+     - Nominals on the edge of the models. At slow_1p08V_125C the ladder has only 120, 115, 105 and 85 C, yet dT = 10 C would declare operating_conditions at 135 C and run the gate there, outside the models' range. fast_1p32V_m40C does the same at -50 C.
+     - medium
+     - At those nominals the temperature ladder, the range and its operating_conditions are one-sided, towards the inside. The gate refuses a library whose operating_conditions lie outside -40 to 125 C.
+     - ``tests/test_kfactor.py`` (no offset below -40 C at fast_1p32V_m40C and none above 125 C at slow_1p08V_125C at any rung; two diagonals, both inside; conditions outside refused).
+   * - 22
+     - slow and fast k factors never judged. CI gated only the typ ``_k`` library, and signoff reads a ``_k`` library at its nominal tables only, so a probe library with k_temp_cell_rise = -0.5 per C and k_volt_cell_fall = 40 per V signed off.
+     - medium
+     - The gate runs in CI on all three committed ``_k`` libraries, with fresh direct runs at their diagonals. Only typ_1p20V_25C is fitted afresh, at its committed rungs. The fit uses 25 of the 49 kit points per offset.
+     - The ``k_gate`` bench and its rows in the ``signoff run`` of ``signoff/iptherm-k.toml``.
+   * - 23
+     - Writer check blind to a transition swap. Near the range the rise and fall transition factors of nand2_2, buf_8, xnor2_1 and inv_1 differ by 0.015 to 0.095%, inside the 0.1% tolerance of the report_dcalc check.
+     - medium
+     - Every k is read back after writing and must equal the fit exactly. ``report_dcalc`` is checked at 0.9 V and 125 C, where rise and fall factors differ by 0.9 to 8.9%, against the fitted factors, because a value filed under the wrong name is read back under that name by OpenSTA and by our reader alike.
+     - ``tests/test_klib.py`` (every k reads back; the three planted swaps of ``tests/faults/swap_k_*.patch`` each fail the check); ``iptherm kfactor`` runs both after writing.
    * - A
      - Leakage. signoff takes leakage as the power from every source, inputs included. For nand2_2 A&B at typ_1p20V_25C the supply alone gives 216.4 pW and all sources 316.1 pW (both from the operating points of ``tests/test_second_simulation.py``), so supply power misses the gate leakage fed by the inputs.
      - medium
@@ -197,3 +222,8 @@ Rows 1 to 13 are the findings of the design review held on the plan before any d
      - high
      - A binate pin gets its unate ``when`` groups and no default group. The other pins keep their default group after the ``when`` groups, because ``write_sdf`` lists a pin's groups in reverse order and an IOPATH without COND sets every group of its pin on ``read_sdf``. Copies of ``lib/`` without the non_unate groups read back within 0.003 ps at every pair. ``lib/`` must be released again with this writer.
      - ``tests/test_header.py`` (a binate pin has no default group, a unate pin keeps it last); ``tests/test_timing.py`` (``chain.v`` through xnor2_1 A and mux2_1 S reads back); ``tests/test_powerbench.py`` (direct-run windows from the ``when`` groups of a binate pin); the ``timing_sdf_round_trip`` row of ``signoff run``.
+   * - U
+     - Silent derating by 1. OpenSTA 3.1.0 looks up a cell's ``scaling_factors`` group when it reads the cell's attribute, so a group written after the cell gives warning 1230 and that cell is derated by exactly 1. A cell with no ``scaling_factors`` attribute is derated by 1 without any warning.
+     - medium
+     - The writer places every group at library level before the first cell, and a ``_k`` library holds no cell without k factors. The read-back fails a cell that names a missing or later group.
+     - ``tests/test_klib.py`` (the groups stand before the cells; a cell naming no group and a missing group fail; the library reads clean in OpenSTA).

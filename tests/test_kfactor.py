@@ -26,7 +26,9 @@ def test_one_sided_ladder_at_fast():
 
 
 def test_one_sided_ladder_at_slow():
-    assert kfactor.offsets(SLOW, "temp", 40.0) == [(1.08, 85.0)]
+    for rung in kfit.TEMP_RUNGS_C:
+        assert kfactor.offsets(SLOW, "temp", rung) == [(1.08, 125.0 - rung)]
+    assert [temp for _, temp in kfactor.diagonals(SLOW, 20.0, 5.0)] == [105.0, 105.0]
     assert "from 85 to 125 C" in kfactor.range_note(SLOW, 40.0, 1.25)
 
 

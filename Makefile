@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 # dependencies as pyproject.toml lists them; the package itself runs from the checkout
 DEPENDENCIES = $(shell python3 -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(chr(39) + d + chr(39) for d in p["dependencies"] + p["optional-dependencies"]["test"]))')
 
-.PHONY: all setup libs release kfactors device crossover device-report crossover-report analytic-report reference-report timing replay timing-report test signoff pending bench ci-time clean
+.PHONY: all setup libs release kfactors kfactor-report study-corner derating-report device crossover device-report crossover-report analytic-report reference-report timing replay timing-report test signoff pending bench ci-time clean
 
 setup: .venv/ready
 
@@ -75,6 +75,23 @@ kfactors: setup
 		if [ $$status -ne 0 ] && [ $$status -ne 3 ]; then exit 1; fi; \
 	done
 	$(PYTHON) -m iptherm.pending --kfactor build/release/kfactor --collect-k
+
+# reports/kfactors.md and its plots, from the records that make kfactors leaves in build/release/kfactor
+kfactor-report: setup
+	$(PYTHON) -m iptherm.kreport --build build/release --out reports \
+		--run "make kfactor-report at commit $$(git rev-parse --short HEAD) on $$(date -u +%F)"
+
+# the derating study's own corner, which no signoff row locks, into lib/study
+study-corner: setup
+	$(PYTHON) -m iptherm.cli characterize --process tt --vdd 1.35 --temp 25 --cells $(CELLS) --build build/study \
+		--lib lib/study --command "make study-corner" --commit "$(RELEASE_COMMIT)"
+
+# the derating study on the committed libraries, with the crossover study at tt for the direction of temperature,
+# into build/derating, then reports/derating.md
+derating-report: crossover
+	$(PYTHON) -m iptherm.cli derating
+	$(PYTHON) -m iptherm.derreport --build build --out reports \
+		--run "make derating-report at commit $$(git rev-parse --short HEAD) on $$(date -u +%F)"
 
 # reports/device.md and its plots, at every process
 device-report: PROCESSES = tt ss ff

@@ -1,5 +1,6 @@
 import argparse
 import datetime
+import hashlib
 import json
 import math
 import signal
@@ -11,6 +12,8 @@ from pathlib import Path
 from . import analytic as analyticmod
 from . import cells as cellmod
 from . import crossover as crossmod
+from . import derating as deratingmod
+from . import derpaths as derpathsmod
 from . import device as devicemod
 from . import kfactor as kmod
 from . import kit as kitmod
@@ -465,7 +468,7 @@ def kfactor(args):
         except (kmod.KError, kmod.kfit.FitError) as error:
             raise UsageError(f"k factors at {corner.name}: {error}") from None
         record["run"] = line
-        left_out = dict(record["range"]["left_out"])
+        left_out = sorted(record["range"]["left_out"])
         missed = []
         if "factors" in record:
             note = args.command or " ".join(["iptherm"] + args.argv)
@@ -482,9 +485,7 @@ def kfactor(args):
                                             run_line(note, args.commit))
                 else:
                     out.unlink()
-        rows = [f"iptherm-k:liberty:{cell}/{corner.name}/present  left out of the k library: at the smallest "
-                f"rungs its errors at the unseen points sum to {total:.2f} of the bound ({100 * total:.0f}% of 5% "
-                "or 2 ps)" for cell, total in left_out.items()]
+        rows = [kmod.left_out_row(record, cell) for cell in left_out]
         rows += [kmod.miss_row(corner.name, record["gate"]["worst"][cell]) for cell in missed]
         record["misses"] = [{"kind": "k", "cell": row.split(":")[2].split("/")[0], "corner": corner.name, "row": row}
                             for row in rows]
@@ -497,6 +498,40 @@ def kfactor(args):
     for row in rows:
         print(f"  left out: {row}")
     return EXIT_LEFT_OUT if rows else EXIT_BUILT
+
+
+# DERATING STUDY
+def derating(args):
+    build = Path(args.build)
+    args.where = "derating study"
+    check_writable("--build", build / "derating")
+    try:
+        study = deratingmod.run_study(record=Path(args.record))
+        study["paths"] = derpathsmod.paths(derpathsmod.committed_k_libraries(), derpathsmod.targets(),
+                                           build / "derating" / "paths")
+    except (deratingmod.DeratingError, derpathsmod.PathsError, kitmod.KitError) as error:
+        raise UsageError(f"derating study: {error}") from None
+    read = {pair["target_path"] for pair in study["k_pairs"] + study["interpolation"]}
+    read |= {str(deratingmod.library_path(name, suffix="_k")) for name in kmod.NOMINALS}
+    read |= {str(deratingmod.library_path(name)) for name in deratingmod.SHIPPED}
+    study["digests"] = {str(Path(path).resolve().relative_to(kitmod.PROJECT)): file_digest(path)
+                        for path in sorted(read)}
+    study["run"] = run_line(" ".join(["iptherm"] + args.argv))
+    path = build / "derating" / "study.json"
+    write_atomic(path, json.dumps(study, indent=1))
+    figures, paths = study["figures"], study["paths"]["summary"]
+    print(f"derating: {path}")
+    print(f"  {figures['pairs_k']} k pairs, worst {figures['worst_k_pct']:.1f}% ({figures['worst_k_pair']}); "
+          f"interpolation at 1.35 V, worst {figures['worst_interpolation_pct']:.1f}%")
+    print(f"  direction of temperature wrong in {figures['direction_wrong']} of {figures['direction_entries']} "
+          f"arc, supply and slope entries")
+    print(f"  {paths['pairs']} paths, worst {paths['worst_error_pct']:+.2f}% ({paths['worst_design']} at "
+          f"{paths['worst_target']})")
+    return EXIT_BUILT
+
+
+def file_digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
 # PATH REPLAY
@@ -589,6 +624,13 @@ def main(argv=None):
     scaled.add_argument("--commit", help="commit named on the run line, where a caller took it before the run")
     scaled.add_argument("--bench", action="store_true", help="print only the figures, as name = value")
     scaled.set_defaults(action=kfactor)
+
+    derated = commands.add_parser("derating", help="k derating and interpolation in supply against "
+                                  "re-characterised libraries")
+    derated.add_argument("--build", default=str(kitmod.PROJECT / "build"))
+    derated.add_argument("--record", default=str(kitmod.PROJECT / "build" / "crossover" / "tt.json"),
+                         help="the crossover study's record, for the direction of temperature")
+    derated.set_defaults(action=derating)
 
     args = parser.parse_args(argv)
     args.argv = list(sys.argv[1:] if argv is None else argv)

@@ -257,7 +257,10 @@ def direct_value(values, states, cell, pin, when, table, x, y):
         states = [state for state in states if state.when == when]
         if len(states) != 1:
             raise KError(f"{cell} {pin}: when {when!r} matches {len(states)} side states")
-    return max(values[cell][table][(pin, state.label, x, y)] for state in states)
+    try:
+        return max(values[cell][table][(pin, state.label, x, y)] for state in states)
+    except KeyError:
+        raise KError(f"{cell} {pin} {table} at {x:g} ns, {y:g} pF: no direct run") from None
 
 
 def compare(library, factors, corner, vdd, temp, values, states, points_of):
@@ -310,6 +313,17 @@ def gate_library(engine, kit, path, progress=None):
     worst = worst_items(items)
     return {"library": str(path), "corner": corner.name, "items": len(items), "worst": worst,
             "missed": sorted(cell for cell, item in worst.items() if item["error"] > 1)}
+
+
+def left_out_row(record, cell):
+    """A cell that misses the range at the smallest rungs, as a row of signoff/pending with its errors."""
+    temp_rung, volt_rung = rung_key(kfit.TEMP_RUNGS_C[0]), rung_key(kfit.SUPPLY_RUNGS_PCT[0])
+    temp, volt = record["fits"]["temp"][temp_rung][cell], record["fits"]["volt"][volt_rung][cell]
+    table = max(TIMING_TABLES, key=lambda name: temp[name]["unseen_error"] + volt[name]["unseen_error"])
+    errors = temp[table]["unseen_error"], volt[table]["unseen_error"]
+    return (f"iptherm-k:liberty:{cell}/{record['corner']}/present  left out of the k library: {table} at the kit's "
+            f"even index points misses by {errors[0]:.2f} of the bound on the {temp_rung} C fit and {errors[1]:.2f} "
+            f"on the {volt_rung}% fit, {sum(errors):.2f} together, where 1 is 5% or 2 ps")
 
 
 def miss_row(corner, item):

@@ -171,7 +171,7 @@ def test_when_that_matches_no_state():
 
 
 def test_missing_direct_value():
-    with pytest.raises(KeyError):
+    with pytest.raises(kfactor.KError, match="no direct run"):
         kfactor.compare(library(), FACTORS, TYP, 1.215, 30.0, direct(0.3, 0.3, x=1.0), STATES,
                         lambda cell: [(2.0, 0.3)])
 
@@ -228,3 +228,24 @@ def test_k_volt_by_hand():
     assert fitted.k == pytest.approx(-1.93140, abs=5e-5)
     assert fitted.error == pytest.approx(0.291637, abs=5e-6)
     assert fitted.index in (0, 1)
+
+
+# PENDING ROWS
+def fits_record(first, second):
+    tables = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+    entry = lambda error: {"k": 0.0, "fit_error": error, "unseen_error": error}
+    temp = {table: entry(0.1) for table in tables}
+    volt = {table: entry(0.1) for table in tables}
+    temp["cell_fall"], volt["cell_fall"] = entry(first[0]), entry(first[1])
+    temp["cell_rise"], volt["cell_rise"] = entry(second[0]), entry(second[1])
+    return {"corner": "fast_1p32V_m40C", "fits": {"temp": {"5": {"sg13g2_o21ai_1": temp}},
+                                                  "volt": {"1.25": {"sg13g2_o21ai_1": volt}}}}
+
+
+@pytest.mark.parametrize("first, second, table, words", [
+    ((1.00, 1.73), (0.9, 0.3), "cell_fall", "1.00 of the bound on the 5 C fit and 1.73 on the 1.25% fit, 2.73"),
+    ((0.9, 0.3), (1.00, 1.73), "cell_rise", "1.00 of the bound on the 5 C fit and 1.73 on the 1.25% fit, 2.73")])
+def test_left_out_row_names_the_worst_table(first, second, table, words):
+    row = kfactor.left_out_row(fits_record(first, second), "sg13g2_o21ai_1")
+    assert row.startswith("iptherm-k:liberty:sg13g2_o21ai_1/fast_1p32V_m40C/present  ")
+    assert f"{table} at the kit's even index points misses by {words}" in row

@@ -4,7 +4,7 @@ iptherm characterises IHP SG13G2 standard cells at supply and temperature corner
 
 A device study fits the threshold voltage and effective mobility of the kit's sg13_lv_nmos and sg13_lv_pmos against temperature, and finds the ZTC gate voltage of each channel length (reports/device.md).
 
-Build steps 1 to 3, the device study, the timing flow through Yosys and OpenSTA and the path replay in ngspice are in place. The seven cells of the release (sg13g2_inv_1, nand2_2, o21ai_1, a22oi_1, xnor2_1, mux2_1 and buf_8) are characterised at all twelve corners of the specification, and `lib/` holds the committed release. Everything else that the specification names stands in `signoff/pending`.
+Build steps 1 to 3, the device study, the crossover study, the analytic comparison, the timing flow through Yosys and OpenSTA, the path replay in ngspice and the k factors are in place. The seven cells of the release (sg13g2_inv_1, nand2_2, o21ai_1, a22oi_1, xnor2_1, mux2_1 and buf_8) are characterised at all twelve corners of the specification, and `lib/` holds the committed release. Everything else that the specification names stands in `signoff/pending`.
 
 ## Release and CI sample
 
@@ -12,12 +12,13 @@ Build steps 1 to 3, the device study, the timing flow through Yosys and OpenSTA 
 |---|---|---|
 | typ_1p20V_25C, typ_0p90V_125C, slow_1p08V_m40C | `build/lib` | `make all`, afresh on every CI run |
 | all twelve | `lib/` (committed) | `make release`, whose run line heads each file |
+| typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C with k factors | `lib/*_k.lib` (committed) | `make kfactors`; CI fits typ_1p20V_25C afresh into `build/lib` |
 
 `signoff run` judges all twelve corners on every landing: the three fresh libraries and the nine committed ones. Its `[[rebuilt]]` entries hold the committed libraries of the three sampled corners to the fresh ones within 1%. `lib/misses.json` records the cells that the release left out, each of which stands in `signoff/pending` with its measured error. `python bench/ci.py` runs `.ci/run` on a fresh clone of HEAD with an empty HOME and `taskset -c 0,1`, and writes its wall time by phase into "CI time, measured" in `reports/bench.md`; that section names the commit it ran. At commit aaa5d56 the run took 2,035 s (33.9 minutes): setup and tests 1.2, typ_1p20V_25C 8.1, typ_0p90V_125C 9.0, slow_1p08V_m40C 8.9, and the device study with `signoff run` 6.7. `make release` runs four corners side by side with two workers each (`RELEASE_JOBS`, `RELEASE_WORKERS`), resumes from `build/release/cache` after an interruption, and writes the same libraries apart from their run line.
 
 ## Fresh machine
 
-Set up and run the main job (characterise the seven cells at the three sampled corners into `build/lib`, run the device study and the crossover study at tt into `build/device` and `build/crossover`, time every library through Yosys and OpenSTA into `build/timing`, and replay the worst paths in ngspice into `build/replay`):
+Set up and run the main job (characterise the seven cells at the three sampled corners into `build/lib`, run the device study and the crossover study at tt into `build/device` and `build/crossover`, fit the typ_1p20V_25C k factors into `build/lib`, time every library through Yosys and OpenSTA into `build/timing`, and replay the worst paths in ngspice into `build/replay`):
 
     make all
 
@@ -36,7 +37,7 @@ Both create `.venv` in the checkout on first use and install the packages that `
 | OpenSTA (`sta`), Yosys | called by `signoff` |
 | ihp-sg13g2 under PDK_ROOT | netlists, models, `.spiceinit`, shipped Liberty header, LEF |
 
-`signoff run signoff/iptherm.toml` judges the libraries. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+`signoff run signoff/iptherm.toml` judges the libraries, and `signoff run signoff/iptherm-k.toml` the three `_k` libraries at their nominals with the gate of their k factors. Only SIGNOFF PASS, the last line of each, is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 ## Command line
 
@@ -130,6 +131,23 @@ Each design is mapped and timed with every library of `build/lib` (or those give
 
 The decks, reports and `summary.json` go to `build/replay`, and the runs go through the engine's cache, so `signoff run` takes the replay of `make all` from `build/cache`. `--new-corners` adds the committed libraries of the six corners that the kit does not ship, as `make timing-report` does. `--netlists` replays netlists mapped already, in place of Yosys. A path that cannot be laid onto its netlist, a reported load that the library's pin capacitances do not sum to within 0.001 fF, an ngspice run that fails or an output that never crosses fails the command, with the deck named.
 
+### k factors
+
+    python -m iptherm.cli kfactor --corner typ_1p20V_25C [--cells ...] [--rungs-from LIB] [--lib FOLDER]
+    python -m iptherm.cli kfactor --gate LIB ... [--bench]
+
+OpenSTA derates every table of a cell by (1 + k_volt dV)(1 + k_temp dT) from the library's nominal supply and temperature when the cell names a `scaling_factors` group and the instance's operating conditions differ from nominal (`set_pvt`, `set_operating_conditions`). A fit runs every side state of every cell at one of the three process nominals (typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C) and at the offsets of two ladders, temperature 5, 10, 20 and 40 C and supply 1.25, 2.5, 5 and 10%, on the odd and even index points of the kit's 7 by 7 grid. At slow_1p08V_125C and fast_1p32V_m40C the temperature ladder runs towards the inside of -40 to 125 C only.
+
+| step | rule |
+|---|---|
+| fit | per rung, cell and table, the k that minimises the worst error over the odd index points, every timing group and both offsets; the error is normalised to 5% or 2 ps of the direct run |
+| range | the widest temperature rung, then the widest supply rung, at which for every cell and table the errors of the two fits at the even index points sum to at most the bound; a cell over it at the smallest pair leaves first |
+| library | `iptherm_sg13g2_CORNER_k.lib`: the nominal library's tables, a `scaling_factors` group per cell with the factors of the chosen rungs, and operating_conditions at the corners of the range beside the nominal one, which stays the default |
+| checks | every k read back equals the fit; OpenSTA's `report_dcalc` under `set_pvt` at 0.9 V and 125 C equals the rule within 0.1% |
+| gate | at the corners of the range, every timing table derated by the rule against direct runs at the even index points and the centres of the grid cells beside them, within 5% or 2 ps |
+
+A cell that misses the range or the gate is left out of the `_k` library whole, because OpenSTA derates a cell without k factors by 1 without a word, and it is printed as a row `iptherm-k:liberty:CELL/CORNER/present` for `signoff/pending` with its error, with exit status 3. Power, capacitance and leakage carry no k factors. `make kfactors` fits the three nominals on the whole ladders from the committed nominal libraries into `lib/`, and `make kfactor-report` writes `reports/kfactors.md`. CI fits typ_1p20V_25C afresh at the committed library's rungs (`--rungs-from`) from the fresh nominal of `build/lib`, and `signoff run signoff/iptherm-k.toml` holds the committed library to it by `[[rebuilt]]` and runs the gate on all three committed `_k` libraries (`--gate`). The records go to `build/kfactor/<corner>.json`.
+
 The result cache in `build/cache` is keyed by deck hash and holds derived data only. Entries are written through a temporary file and renamed into place. An entry that cannot be read is named on stderr and run again.
 
 ## Layout
@@ -151,6 +169,7 @@ The result cache in `build/cache` is keyed by deck hash and holds derived data o
 | iptherm/pending.py | the rules of the pending list |
 | iptherm/timing.py, timingreport.py | the timing flow's job control and checks, and its report |
 | iptherm/replay.py | the worst paths of every design replayed in ngspice |
+| iptherm/kfit.py, kfactor.py, klib.py, kreport.py | the k factor fit and range, its runs and gate, the `_k` Liberty writer and OpenSTA check, and the report |
 | designs/, flow/ | Verilog designs, and the Yosys and OpenSTA Tcl of the timing flow and the replay |
 | bench/ | benchmark of the characterisation, the timed CI run, and the deck offset against signoff |
 | reports/ | committed reports, each naming its run |
@@ -161,7 +180,7 @@ The result cache in `build/cache` is keyed by deck hash and holds derived data o
 | target | does |
 |---|---|
 | `setup` | `.venv` with the dependencies |
-| `all` | the main job: `libs`, then `device` and `crossover`, then the timing flow and the path replay |
+| `all` | the main job: `libs`, then `device`, `crossover` and the typ_1p20V_25C k factors, then the timing flow and the path replay |
 | `libs` | every cell and corner built so far |
 | `device` | the device study at tt |
 | `crossover` | the crossover study at tt |
@@ -169,6 +188,8 @@ The result cache in `build/cache` is keyed by deck hash and holds derived data o
 | `device-report` | the device study at tt, ss and ff, and `reports/device.md` |
 | `analytic-report` | the device study and the analytic comparison at tt, and `reports/analytic.md` |
 | `release` | every cell at every corner into `lib/` |
+| `kfactors` | k factors at the three process nominals on the whole ladders into `lib/*_k.lib`, and `lib/k_misses.json` |
+| `kfactor-report` | `reports/kfactors.md` from the records of `kfactors` |
 | `timing` | the timing flow on every library written, into `build/timing` |
 | `replay` | the path replay on every library of `build/lib` into `build/replay`, and with `NEW_CORNERS=1` on `lib/` at the six new corners too |
 | `timing-report` | `timing` and the replay at the new corners too, then `reports/timing.md` |

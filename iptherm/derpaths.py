@@ -3,10 +3,11 @@ from pathlib import Path
 
 from . import klib, libread, timing
 from .kfactor import NOMINALS
-from .kit import PROJECT, release_corners
+from .kit import PROJECT, release_cells, release_corners
 
 OUT = PROJECT / "build" / "derating" / "paths"
 K_SUFFIX = "_k"
+FULL_CELLS = release_cells()
 
 
 class PathsError(timing.FlowError):
@@ -112,6 +113,12 @@ def session(liberty, netlist, top, prefix, pvt=None):
     return {"delay_ns": path["delay"], "start": path["start"], "end": path["end"]}
 
 
+def unmapped(k_library, cells, error):
+    lacking = sorted(set(FULL_CELLS) - cells)
+    return (f"{k_library.name} holds no {', '.join(lacking)}, and Yosys cannot map the design onto the "
+            f"cells it holds: {error}")
+
+
 # ONE TARGET AND DESIGN
 def compare(derated, committed):
     return {"derated": derated, "committed": committed,
@@ -123,7 +130,8 @@ def summary(records):
     rows = [(record["error_pct"], target, design)
             for target, entry in records.items() for design, record in entry["designs"].items()]
     out = {"pairs": len(rows), "ends_differ": sum(not record["same_ends"] for entry in records.values()
-                                                  for record in entry["designs"].values())}
+                                                  for record in entry["designs"].values()),
+           "not_compared": sum(len(entry["not_compared"]) for entry in records.values())}
     if rows:
         error, target, design = max(rows, key=lambda row: abs(row[0]))
         out.update({"worst_error_pct": error, "worst_target": target, "worst_design": design})
@@ -144,7 +152,8 @@ def paths(k_libraries, targets, out, designs=timing.DESIGNS, libraries=timing.CO
         library = target_library(target, libraries)
         nominal, k_library = k_of.get(target.process, (None, None))
         entry = {"process": target.process, "vdd": target.vdd, "temp": target.temp, "nominal": nominal,
-                 "k_library": str(k_library) if k_library else None, "library": str(library), "designs": {}}
+                 "k_library": str(k_library) if k_library else None, "library": str(library), "designs": {},
+                 "not_compared": {}}
         folder = out / target.name
         shutil.rmtree(folder, ignore_errors=True)
         folder.mkdir(parents=True)
@@ -157,9 +166,19 @@ def paths(k_libraries, targets, out, designs=timing.DESIGNS, libraries=timing.CO
                     checked[k_library] = k_cells(k_library)
                 if library not in checked:
                     checked[library] = library_cells(library)
+                # A k library that left cells out may hold too few for Yosys to map a design at all. Such a
+                # design is not compared at that process, and the record says why.
                 if (nominal, design) not in netlists:
-                    netlists[nominal, design] = map_design(k_library, design, out / "netlists" / nominal)
+                    try:
+                        netlists[nominal, design] = map_design(k_library, design, out / "netlists" / nominal)
+                    except PathsError as error:
+                        if checked[k_library] >= set(FULL_CELLS):
+                            raise
+                        netlists[nominal, design] = unmapped(k_library, checked[k_library], error)
                 netlist = netlists[nominal, design]
+                if isinstance(netlist, str):
+                    entry["not_compared"][design] = netlist
+                    continue
                 lacking = sorted(timing.netlist_cells(netlist) - checked[library])
                 if lacking:
                     raise PathsError(f"{library.name} lacks {', '.join(lacking)}")

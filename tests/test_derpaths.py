@@ -139,3 +139,22 @@ def test_missing_tool_fails_with_the_names(k_library, tmp_path, monkeypatch):
 def test_unknown_nominal_refused(tmp_path):
     with pytest.raises(derpaths.PathsError, match="nokit_k.lib: not the k library of a nominal"):
         derpaths.paths([tmp_path / "iptherm_sg13g2_nokit_k.lib"], [TARGET], tmp_path / "out")
+
+
+# A K LIBRARY THAT LEFT CELLS OUT
+def test_design_that_no_longer_maps_is_not_compared(tmp_path):
+    kept = {cell: FACTORS for cell in ("sg13g2_inv_1", "sg13g2_buf_8")}
+    short = klib.write_k_library(NOMINAL, derpaths.k_library_path("typ_1p20V_25C", tmp_path), kept, CONDITIONS,
+                                 "made-up factors", "test_derpaths")
+    result = derpaths.paths([short], [TARGET], tmp_path / "paths", designs=(DESIGN,))
+    reason = result["targets"][TARGET.name]["not_compared"][DESIGN]
+    assert "holds no sg13g2_a22oi_1, sg13g2_mux2_1, sg13g2_nand2_2, sg13g2_o21ai_1, sg13g2_xnor2_1" in reason
+    assert result["summary"]["pairs"] == 0 and result["summary"]["not_compared"] == 1
+    assert "worst_error_pct" not in result["summary"]
+
+
+def test_design_that_fails_to_map_on_a_whole_library_fails(k_library, tmp_path, monkeypatch):
+    monkeypatch.setattr(derpaths.timing, "DESIGN_FOLDER", tmp_path)
+    (tmp_path / f"{DESIGN}.v").write_text("module adder(input a, output y); assign y = a +; endmodule\n")
+    with pytest.raises(derpaths.PathsError, match="adder at typ_0p90V_125C"):
+        derpaths.paths([k_library], [TARGET], tmp_path / "paths", designs=(DESIGN,))

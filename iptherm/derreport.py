@@ -46,6 +46,12 @@ def mapping(value, where):
     return value
 
 
+def reasons(value, where):
+    if not isinstance(value, dict):
+        raise ValueError(f"{where} is not a mapping")
+    return value
+
+
 def items(value, where):
     if not isinstance(value, list) or not value:
         raise ValueError(f"{where} is not a list of one or more entries")
@@ -173,10 +179,14 @@ def parse_paths(entry):
         record = {"process": text(found["process"], f"paths {target} process"),
                   "vdd": number(found["vdd"], f"paths {target} vdd"),
                   "temp": number(found["temp"], f"paths {target} temp"),
-                  "nominal": text(found["nominal"], f"paths {target} nominal"), "designs": {}}
-        if sorted(found["designs"]) != sorted(designs):
-            raise ValueError(f"paths {target} holds the designs {sorted(found['designs'])}, not {sorted(designs)}")
-        for design in designs:
+                  "nominal": text(found["nominal"], f"paths {target} nominal"), "designs": {},
+                  "not_compared": {design: text(reason, f"paths {target} {design} not compared")
+                                   for design, reason in reasons(found["not_compared"],
+                                                                 f"paths {target} not_compared").items()}}
+        held = sorted(list(found["designs"]) + list(record["not_compared"]))
+        if held != sorted(designs):
+            raise ValueError(f"paths {target} holds the designs {held}, not {sorted(designs)}")
+        for design in found["designs"]:
             where = f"paths {target} {design}"
             result = found["designs"][design]
             pair = derpaths.compare(parse_run(result["derated"], f"{where} derated"),
@@ -502,6 +512,10 @@ def paths_section(study):
                                                  f"committed {committed['start']} to {committed['end']}")
             rows.append([target, design, f"{1e3 * derated['delay_ns']:.1f}", f"{1e3 * committed['delay_ns']:.1f}",
                          f"{pair['error_pct']:+.2f}", note])
+    skipped = [f"{design} at {target} ({reason})" for target, record in paths["targets"].items()
+               for design, reason in record["not_compared"].items()]
+    unmapped = (" These pairs are not compared, because the k library of their process left out cells and Yosys "
+                f"cannot map the design onto the rest: {'; '.join(skipped)}." if skipped else "")
     ends = (f"The two sessions end the worst path at different pins in {summary['ends_differ']} of "
             f"{summary['pairs']} pairs." if summary["ends_differ"] else "Both sessions report the same start and "
             "end pins in every pair.")
@@ -514,7 +528,7 @@ def paths_section(study):
         "(derated - committed) / committed.",
         "",
         f"The worst error is {summary['worst_error_pct']:+.2f}% ({summary['worst_design']} at "
-        f"{summary['worst_target']}). {ends}",
+        f"{summary['worst_target']}). {ends}{unmapped}",
         "",
         table(["target", "design", "derated (ps)", "committed (ps)", "error (%)", "note"], rows),
     ])

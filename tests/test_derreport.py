@@ -157,3 +157,17 @@ def test_bench_fails_on_a_digest_outside_the_project(bench_files, capsys):
     assert bench(path, root) == 1
     assert "not a path inside the project" in capsys.readouterr().err
 
+
+
+def test_design_not_compared_is_named(tmp_path):
+    def drop(data):
+        from iptherm import derpaths
+        target = next(iter(data["paths"]["targets"].values()))
+        design = next(iter(target["designs"]))
+        del target["designs"][design]
+        target["not_compared"][design] = "the k library holds no sg13g2_nand2_2"
+        data["paths"]["summary"] = derpaths.summary(data["paths"]["targets"])
+    build = write_study(tmp_path / "build", drop)
+    assert derreport.main(["--build", str(build), "--out", str(tmp_path / "out"), "--run", RUN]) == 0
+    text = (tmp_path / "out" / "derating.md").read_text()
+    assert "These pairs are not compared" in text and "(the k library holds no sg13g2_nand2_2)" in text

@@ -148,6 +148,24 @@ OpenSTA derates every table of a cell by (1 + k_volt dV)(1 + k_temp dT) from the
 
 A cell that misses the range or the gate is left out of the `_k` library whole, because OpenSTA derates a cell without k factors by 1 without a word, and it is printed as a row `iptherm-k:liberty:CELL/CORNER/present` for `signoff/pending` with its error, with exit status 3. Power, capacitance and leakage carry no k factors. `make kfactors` fits the three nominals on the whole ladders from the committed nominal libraries into `lib/`, and `make kfactor-report` writes `reports/kfactors.md`. CI fits typ_1p20V_25C afresh at the committed library's rungs (`--rungs-from`) from the fresh nominal of `build/lib`, and `signoff run signoff/iptherm-k.toml` holds the committed library to it by `[[rebuilt]]` and runs the gate on all three committed `_k` libraries (`--gate`). The records go to `build/kfactor/<corner>.json`.
 
+At the release run (`make kfactors` at commit 87f65d2, `reports/kfactors.md`) the range is 5 C and 1.25% at typ_1p20V_25C, set by o21ai_1, 10 C and 1.25% at slow_1p08V_125C, set by nand2_2, and 5 C and 1.25% at fast_1p32V_m40C, set by xnor2_1. At fast_1p32V_m40C nand2_2 and o21ai_1 miss even the smallest pair (1.54 and 2.73 of the bound), so that library holds five cells. The worst gate items are 0.91, 0.89 and 0.85 of the bound.
+
+### Derating study
+
+    python -m iptherm.cli derating [--record build/crossover/tt.json]
+
+The study sets the two practices by which tools reach a corner without a library against our own re-characterisation there. Each `_k` library is derated by OpenSTA's rule to every other locked corner of its process (nine pairs). The tables of typ_1p20V_25C and typ_1p50V_25C are interpolated linearly in supply at 1.35 V against `lib/study/iptherm_sg13g2_typ_1p35V_25C.lib`, a study corner that no signoff row locks (`make study-corner`). Both are compared at the kit's 7 by 7 index points, which are grid points of every library of ours. The direction of temperature is judged per arc of the crossover study at 0.9, 1.2 and 1.5 V, and the worst max path of each design is timed by OpenSTA on the `_k` library under `set_pvt` and on the committed library of each target. The study runs in the release run (`make derating-report`), and the `derating` bench of `signoff/iptherm-k.toml` prints its figures from `reports/derating/figures.json` once the sha256 of every library that it read matches.
+
+| figure (`make derating-report` at commit 7dfb6af, `reports/derating.md`) | value |
+|---|---|
+| k derating, worst error over the nine pairs | 1461% (fast_1p32V_m40C to fast_1p65V_m40C, xnor2_1 cell_fall at 2.5 ns and 1 fF) |
+| k derating within the same supply, typ_1p20V_25C to typ_1p20V_m40C | worst 19.3%, 67 to 86% of points within 5% or 2 ps per cell |
+| interpolation in supply at 1.35 V | worst 17.5%; 90 to 98% of each cell's points, and at least 74.5% of any one table's, within 5% or 2 ps |
+| direction of temperature wrong | 96 of 144 arc, supply and slope entries: none at 0.9 V, every one at 1.2 and 1.5 V |
+| worst max path under `set_pvt` | -43.8% (comparator at typ_1p50V_25C), 23 paths; four fast paths cannot be mapped onto the five cells of the fast `_k` library |
+
+Every k_temp of cell_rise and cell_fall fitted at typ_1p20V_25C is negative. At 1.2 V, a little above the crossover, one table holds points of both slopes: inv_1 cell_rise at 1 fF falls with temperature and at 0.3 pF rises, and the minimax k lands on the falling side. Derating therefore makes every arc faster when hot at every supply, while our runs at the crossover study's reference points show the cells slow down when hot above their crossover near 1.0 to 1.1 V. Interpolation between the shipped supplies holds far better than k derating across the kit's range.
+
 The result cache in `build/cache` is keyed by deck hash and holds derived data only. Entries are written through a temporary file and renamed into place. An entry that cannot be read is named on stderr and run again.
 
 ## Layout
@@ -170,6 +188,7 @@ The result cache in `build/cache` is keyed by deck hash and holds derived data o
 | iptherm/timing.py, timingreport.py | the timing flow's job control and checks, and its report |
 | iptherm/replay.py | the worst paths of every design replayed in ngspice |
 | iptherm/kfit.py, kfactor.py, klib.py, kreport.py | the k factor fit and range, its runs and gate, the `_k` Liberty writer and OpenSTA check, and the report |
+| iptherm/derating.py, derpaths.py, derreport.py | the derating study's library comparisons, its paths under `set_pvt`, and its report and bench |
 | designs/, flow/ | Verilog designs, and the Yosys and OpenSTA Tcl of the timing flow and the replay |
 | bench/ | benchmark of the characterisation, the timed CI run, and the deck offset against signoff |
 | reports/ | committed reports, each naming its run |
@@ -190,6 +209,8 @@ The result cache in `build/cache` is keyed by deck hash and holds derived data o
 | `release` | every cell at every corner into `lib/` |
 | `kfactors` | k factors at the three process nominals on the whole ladders into `lib/*_k.lib`, and `lib/k_misses.json` |
 | `kfactor-report` | `reports/kfactors.md` from the records of `kfactors` |
+| `study-corner` | the derating study's typ_1p35V_25C into `lib/study` |
+| `derating-report` | the crossover study at tt, the derating study on the committed libraries, and `reports/derating.md` |
 | `timing` | the timing flow on every library written, into `build/timing` |
 | `replay` | the path replay on every library of `build/lib` into `build/replay`, and with `NEW_CORNERS=1` on `lib/` at the six new corners too |
 | `timing-report` | `timing` and the replay at the new corners too, then `reports/timing.md` |

@@ -164,7 +164,7 @@ The study sets the two practices by which tools reach a corner without a library
 | direction of temperature wrong | 96 of 144 arc, supply and slope entries: none at 0.9 V, every one at 1.2 and 1.5 V |
 | worst max path under `set_pvt` | -43.8% (comparator at typ_1p50V_25C), 23 paths; four fast paths cannot be mapped onto the five cells of the fast `_k` library |
 
-Every k_temp of cell_rise and cell_fall fitted at typ_1p20V_25C is negative. At 1.2 V, a little above the crossover, one table holds points of both slopes: inv_1 cell_rise at 1 fF falls with temperature and at 0.3 pF rises, and the minimax k lands on the falling side. Derating therefore makes every arc faster when hot at every supply, while our runs at the crossover study's reference points show the cells slow down when hot above their crossover, which lies between 0.96 and 1.10 V for every arc and slope. Interpolation between the shipped supplies holds far better than k derating across the kit's range.
+Every k_temp of cell_rise and cell_fall fitted at typ_1p20V_25C is negative. At 1.2 V, a little above the crossover, one table holds points of both slopes: inv_1 cell_rise at 1 fF falls with temperature and at 0.3 pF rises, and the minimax k lands on the falling side. Derating therefore makes every arc faster when hot at every supply, while our runs at the crossover study's reference points show the cells slow down when hot above their crossover, which lies between 0.96 and 1.11 V for every arc and slope. Interpolation between the shipped supplies holds far better than k derating across the kit's range.
 
 The result cache in `build/cache` is keyed by deck hash and holds derived data only. Entries are written through a temporary file and renamed into place. An entry that cannot be read is named on stderr and run again.
 

@@ -1,5 +1,6 @@
 import argparse
 import datetime
+import hashlib
 import json
 import math
 import signal
@@ -11,8 +12,12 @@ from pathlib import Path
 from . import analytic as analyticmod
 from . import cells as cellmod
 from . import crossover as crossmod
+from . import derating as deratingmod
+from . import derpaths as derpathsmod
 from . import device as devicemod
+from . import kfactor as kmod
 from . import kit as kitmod
+from . import klib as klibmod
 from . import replay as replaymod
 from .characterize import POINTS_PER_DECK, CornerRun
 from .engine import Engine, EngineError, write_atomic
@@ -364,6 +369,171 @@ def analytic(args):
     return EXIT_BUILT
 
 
+# K FACTORS
+K_DCALC_AT = (0.9, 125.0)   # far from every nominal, where rise and fall factors differ most
+def k_rungs(path):
+    """Cells and rungs of a committed k library, from its factors and its operating_conditions."""
+    library = klibmod.libread.read(path)
+    corner = kmod.library_corner(library)
+    found = kmod.range_conditions(library, corner)
+    temp_rung = max(abs(temp - corner.temp) for _, temp in found)
+    volt_rung = round(max(abs(vdd - corner.vdd) for vdd, _ in found) / corner.vdd * 100, 6)
+    if temp_rung not in kmod.rungs("temp") or volt_rung not in kmod.rungs("volt"):
+        raise UsageError(f"{path}: range of {temp_rung:g} C and {volt_rung:g}% is no pair of rungs of the ladders")
+    return corner, sorted(klibmod.read_k_factors(path)), temp_rung, volt_rung
+
+
+def k_gate(engine, kit, paths, progress):
+    gates = []
+    for path in paths:
+        try:
+            gates.append(kmod.gate_library(engine, kit, path, progress))
+        except (kmod.KError, klibmod.KLibraryError, klibmod.libread.LibertyError) as error:
+            raise UsageError(f"gate of {path}: {error}") from None
+    return gates
+
+
+def k_written(path, factors):
+    """The k factors read back from the library, which must equal the fit exactly, and OpenSTA's derating of one
+    arc of the first cell far from nominal."""
+    try:
+        written = klibmod.read_k_factors(path)
+    except (klibmod.KLibraryError, klibmod.libread.LibertyError) as error:
+        raise UsageError(f"{path}: {error}") from None
+    for cell, values in factors.items():
+        for key, value in values.items():
+            if written.get(cell, {}).get(key) != value:
+                raise UsageError(f"{path}: {cell} {key} reads back as {written.get(cell, {}).get(key)!r}, "
+                                 f"not the fitted {value!r}")
+    if sorted(written) != sorted(factors):
+        raise UsageError(f"{path}: holds k factors of {sorted(written)}, not of {sorted(factors)}")
+    cell = next(iter(factors))
+    pins = klibmod.libread.read(path).one("cell", cell).find("pin")
+    pin = next(group.args[0] for group in pins if group.attributes.get("direction") == "input")
+    check = klibmod.dcalc_check(path, cell, pin, *K_DCALC_AT, factors=factors[cell])
+    if check["problems"]:
+        raise UsageError(f"{path}: OpenSTA derates {cell} {pin} otherwise: {check['problems'][0]}")
+    return {"cell": cell, "pin": pin, "voltage": K_DCALC_AT[0], "temperature": K_DCALC_AT[1],
+            "worst_pct": check["worst_pct"]}
+
+
+def kfactor(args):
+    if args.workers is not None and args.workers < 1:
+        raise UsageError(f"--workers {args.workers}: give one or more")
+    kit = kitmod.Kit(args.kit)
+    build = Path(args.build)
+    check_writable("--build", build / "kfactor")
+    progress = None if args.bench else (lambda text: print(text, file=sys.stderr, flush=True))
+    line = run_line(" ".join(["iptherm"] + args.argv))
+    if args.gate:
+        args.where = "k factor gate"
+        with Engine(kit, build=build, workers=args.workers) as engine:
+            gates = k_gate(engine, kit, args.gate, progress)
+        for gate in gates:
+            gate["run"] = line
+            write_atomic(build / "kfactor" / f"gate_{gate['corner']}.json", json.dumps(gate, indent=1))
+        worst = max((item for gate in gates for item in gate["worst"].values()), key=lambda item: item["error"])
+        figures = {"k_libraries": len(gates), "k_gate_items": sum(gate["items"] for gate in gates),
+                   "k_gate_worst_bound": worst["error"],
+                   "k_gate_cells_missed": sum(len(gate["missed"]) for gate in gates)}
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        if not args.bench:
+            print(f"worst: {worst['cell']} {worst['pin']} {worst['table']} at {worst['vdd']:g} V, "
+                  f"{worst['temp']:g} C, {worst['transition_ns']:g} ns, {worst['load_pf']:g} pF: "
+                  f"{worst['error']:.3f} of the bound")
+        return EXIT_BUILT if not figures["k_gate_cells_missed"] else EXIT_ERROR
+
+    if args.corner not in kmod.NOMINALS:
+        raise UsageError(f"--corner {args.corner}: k factors are fitted at {', '.join(kmod.NOMINALS)}")
+    corner = kitmod.find_corner(args.corner)
+    args.where = f"k factors at {corner.name}"
+    folder = Path(args.lib) if args.lib else build / "lib"
+    nominal = folder / f"{library_name(corner.name)}.lib"
+    if not nominal.exists():
+        raise UsageError(f"{nominal}: no nominal library; characterise {corner.name} first")
+    cells = list(dict.fromkeys(args.cells or kitmod.release_cells()))
+    temp_rungs, volt_rungs = kmod.rungs("temp"), kmod.rungs("volt")
+    if args.rungs_from:
+        committed, cells, temp_rung, volt_rung = k_rungs(args.rungs_from)
+        if committed.name != corner.name:
+            raise UsageError(f"--rungs-from {args.rungs_from} is a k library of {committed.name}, not {corner.name}")
+        temp_rungs, volt_rungs = (temp_rung,), (volt_rung,)
+    check_cells(kit, cells)
+    out = folder / f"{library_name(corner.name)}_k.lib"
+    check_writable("--lib", folder)
+    with Engine(kit, build=build, workers=args.workers) as engine:
+        try:
+            record = kmod.fit_corner(engine, kit, corner, cells, temp_rungs, volt_rungs, progress)
+        except (kmod.KError, kmod.kfit.FitError) as error:
+            raise UsageError(f"k factors at {corner.name}: {error}") from None
+        record["run"] = line
+        left_out = sorted(record["range"]["left_out"])
+        missed = []
+        if "factors" in record:
+            note = args.command or " ".join(["iptherm"] + args.argv)
+            klibmod.write_k_library(nominal, out, record["factors"], record["conditions"], record["range_note"],
+                                    run_line(note, args.commit))
+            record["dcalc"] = k_written(out, record["factors"])
+            gate, = k_gate(engine, kit, [out], progress)
+            record["gate"] = gate
+            missed = gate["missed"]
+            if missed:
+                kept = {cell: k for cell, k in record["factors"].items() if cell not in missed}
+                if kept:
+                    klibmod.write_k_library(nominal, out, kept, record["conditions"], record["range_note"],
+                                            run_line(note, args.commit))
+                else:
+                    out.unlink()
+        rows = [kmod.left_out_row(record, cell) for cell in left_out]
+        rows += [kmod.miss_row(corner.name, record["gate"]["worst"][cell]) for cell in missed]
+        record["misses"] = [{"kind": "k", "cell": row.split(":")[2].split("/")[0], "corner": corner.name, "row": row}
+                            for row in rows]
+        write_atomic(build / "kfactor" / f"{corner.name}.json", json.dumps(record, indent=1))
+    chosen = record["range"]
+    if chosen["temp_rung"] is None:
+        print(f"kfactor {corner.name}: no cell holds at the smallest rungs, so no k library is written")
+    else:
+        print(f"kfactor {corner.name}: {out}, range {chosen['temp_rung']:g} C and {chosen['volt_rung']:g}%")
+    for row in rows:
+        print(f"  left out: {row}")
+    return EXIT_LEFT_OUT if rows else EXIT_BUILT
+
+
+# DERATING STUDY
+def derating(args):
+    build = Path(args.build)
+    args.where = "derating study"
+    check_writable("--build", build / "derating")
+    try:
+        study = deratingmod.run_study(record=Path(args.record))
+        study["paths"] = derpathsmod.paths(derpathsmod.committed_k_libraries(), derpathsmod.targets(),
+                                           build / "derating" / "paths")
+    except (deratingmod.DeratingError, derpathsmod.PathsError, kitmod.KitError) as error:
+        raise UsageError(f"derating study: {error}") from None
+    read = {pair["target_path"] for pair in study["k_pairs"] + study["interpolation"]}
+    read |= {str(deratingmod.library_path(name, suffix="_k")) for name in kmod.NOMINALS}
+    read |= {str(deratingmod.library_path(name)) for name in deratingmod.SHIPPED}
+    study["digests"] = {str(Path(path).resolve().relative_to(kitmod.PROJECT)): file_digest(path)
+                        for path in sorted(read)}
+    study["run"] = run_line(" ".join(["iptherm"] + args.argv))
+    path = build / "derating" / "study.json"
+    write_atomic(path, json.dumps(study, indent=1))
+    figures, paths = study["figures"], study["paths"]["summary"]
+    print(f"derating: {path}")
+    print(f"  {figures['pairs_k']} k pairs, worst {figures['worst_k_pct']:.1f}% ({figures['worst_k_pair']}); "
+          f"interpolation at 1.35 V, worst {figures['worst_interpolation_pct']:.1f}%")
+    print(f"  direction of temperature wrong in {figures['direction_wrong']} of {figures['direction_entries']} "
+          f"arc, supply and slope entries")
+    print(f"  {paths['pairs']} paths, worst {paths['worst_error_pct']:+.2f}% ({paths['worst_design']} at "
+          f"{paths['worst_target']})")
+    return EXIT_BUILT
+
+
+def file_digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
 # PATH REPLAY
 def replay(args):
     args.where = "path replay"
@@ -440,6 +610,27 @@ def main(argv=None):
     replayed = commands.add_parser("replay", help="worst paths of every design rebuilt in ngspice from the kit's cells")
     replaymod.add_arguments(replayed)
     replayed.set_defaults(action=replay)
+
+    scaled = commands.add_parser("kfactor", help="k_volt and k_temp fitted at a process nominal into a _k library")
+    scaled.add_argument("--corner", help="one of " + ", ".join(kmod.NOMINALS))
+    scaled.add_argument("--cells", nargs="+")
+    scaled.add_argument("--rungs-from", help="a committed k library whose cells and rungs the fit takes")
+    scaled.add_argument("--gate", nargs="+", help="k libraries to gate against direct runs, in place of a fit")
+    scaled.add_argument("--kit", default=kitmod.KIT_NAME)
+    scaled.add_argument("--build", default=str(kitmod.PROJECT / "build"))
+    scaled.add_argument("--workers", type=int)
+    scaled.add_argument("--lib", help="folder of the nominal library and the k library; default BUILD/lib")
+    scaled.add_argument("--command", help="command named on the library's run line; default this one")
+    scaled.add_argument("--commit", help="commit named on the run line, where a caller took it before the run")
+    scaled.add_argument("--bench", action="store_true", help="print only the figures, as name = value")
+    scaled.set_defaults(action=kfactor)
+
+    derated = commands.add_parser("derating", help="k derating and interpolation in supply against "
+                                  "re-characterised libraries")
+    derated.add_argument("--build", default=str(kitmod.PROJECT / "build"))
+    derated.add_argument("--record", default=str(kitmod.PROJECT / "build" / "crossover" / "tt.json"),
+                         help="the crossover study's record, for the direction of temperature")
+    derated.set_defaults(action=derating)
 
     args = parser.parse_args(argv)
     args.argv = list(sys.argv[1:] if argv is None else argv)

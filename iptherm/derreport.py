@@ -18,8 +18,8 @@ from .characterize import BOUND_PCT, BOUND_PS
 from .crossover import COLD, HOT, SLOPES
 from .kfactor import NOMINALS
 from .kit import PROJECT, KitError, find_corner
-from .reporting import (DPI, ReportError, default_run, describe, number, optional, png, publish, read_json, table,
-                        write_files)
+from .reporting import (DPI, ReportError, default_run, describe, mapping, number, optional, png, publish, read_json,
+                        table, text, write_files)
 
 matplotlib.use("Agg")
 
@@ -34,22 +34,8 @@ EXIT_ERROR = 1
 
 
 # READING THE STUDY
-def text(value, where):
-    if not isinstance(value, str):
-        raise ValueError(f"{where} is {value!r}, not text")
-    return value
-
-
-def mapping(value, where):
-    if not isinstance(value, dict) or not value:
-        raise ValueError(f"{where} is not a mapping of one or more entries")
-    return value
-
-
-def reasons(value, where):
-    if not isinstance(value, dict):
-        raise ValueError(f"{where} is not a mapping")
-    return value
+def entries(value, where):
+    return mapping(value, where, least=1)
 
 
 def items(value, where):
@@ -125,7 +111,7 @@ def parse_pair(entry, kind):
                     process=find_corner(nominal(pair["sources"][0])).process)
     else:
         pair.update(vdd=number(entry["vdd"], f"{where} vdd"), weight=number(entry["weight"], f"{where} weight"))
-    for cell, tables in mapping(entry["cells"], f"{where} cells").items():
+    for cell, tables in entries(entry["cells"], f"{where} cells").items():
         pair["cells"][cell] = {name: parse_table(tables[name], f"{where} {cell} {name}") for name in TABLES}
 
     # the pair's own figures must be those of its cells
@@ -175,13 +161,13 @@ def parse_run(entry, where):
 def parse_paths(entry):
     designs = [text(design, "paths designs") for design in items(entry["designs"], "paths designs")]
     targets = {}
-    for target, found in mapping(entry["targets"], "paths targets").items():
+    for target, found in entries(entry["targets"], "paths targets").items():
         record = {"process": text(found["process"], f"paths {target} process"),
                   "vdd": number(found["vdd"], f"paths {target} vdd"),
                   "temp": number(found["temp"], f"paths {target} temp"),
                   "nominal": text(found["nominal"], f"paths {target} nominal"), "designs": {},
                   "not_compared": {design: text(reason, f"paths {target} {design} not compared")
-                                   for design, reason in reasons(found["not_compared"],
+                                   for design, reason in mapping(found["not_compared"],
                                                                  f"paths {target} not_compared").items()}}
         held = sorted(list(found["designs"]) + list(record["not_compared"]))
         if held != sorted(designs):
@@ -213,7 +199,7 @@ def parse_paths(entry):
 
 def parse_digests(entry, where="digests"):
     digests = {}
-    for path, digest in mapping(entry, where).items():
+    for path, digest in entries(entry, where).items():
         if PurePosixPath(path).is_absolute() or ".." in PurePosixPath(path).parts:
             raise ValueError(f"{where} name {path}, which is not a path inside the project")
         if not isinstance(digest, str) or not DIGEST.match(digest):

@@ -9,8 +9,8 @@ from matplotlib.figure import Figure
 from . import kfit
 from .characterize import BOUND_PCT, BOUND_PS, TIMING_TABLES
 from .kit import MODEL_RANGE_C, PROJECT, KitError, find_corner
-from .reporting import (DPI, ReportError, default_run, describe, number, numbers, optional, png, publish, read_json,
-                        table, write_files)
+from .reporting import (DPI, ReportError, default_run, describe, mapping, number, numbers, optional, png, publish,
+                        read_json, table, text, write_files)
 
 matplotlib.use("Agg")
 
@@ -26,18 +26,6 @@ EXIT_ERROR = 1
 
 
 # READING A RECORD
-def text(value, where):
-    if not isinstance(value, str):
-        raise ValueError(f"{where} is {value!r}, not text")
-    return value
-
-
-def mapping(value, where):
-    if not isinstance(value, dict):
-        raise ValueError(f"{where} is not a mapping")
-    return value
-
-
 def rung_key(rung):
     return f"{rung:g}"
 

@@ -31,6 +31,18 @@ def number(value, where):
     return float(value)
 
 
+def text(value, where):
+    if not isinstance(value, str):
+        raise ValueError(f"{where} is {value!r}, not text")
+    return value
+
+
+def mapping(value, where, least=0):
+    if not isinstance(value, dict) or len(value) < least:
+        raise ValueError(f"{where} is not a mapping" + (" of one or more entries" if least else ""))
+    return value
+
+
 def optional(value, where):
     return None if value is None else number(value, where)
 

@@ -371,6 +371,8 @@ def analytic(args):
 
 # K FACTORS
 K_DCALC_AT = (0.9, 125.0)   # far from every nominal, where rise and fall factors differ most
+
+
 def k_rungs(path):
     """Cells and rungs of a committed k library, from its factors and its operating_conditions."""
     library = klibmod.libread.read(path)
@@ -483,19 +485,21 @@ def kfactor(args):
                 if kept:
                     klibmod.write_k_library(nominal, out, kept, record["conditions"], record["range_note"],
                                             run_line(note, args.commit))
+                    record["dcalc"] = k_written(out, kept)
                 else:
                     out.unlink()
-        rows = [kmod.left_out_row(record, cell) for cell in left_out]
-        rows += [kmod.miss_row(corner.name, record["gate"]["worst"][cell]) for cell in missed]
-        record["misses"] = [{"kind": "k", "cell": row.split(":")[2].split("/")[0], "corner": corner.name, "row": row}
-                            for row in rows]
+        elif out.exists():
+            out.unlink()
+        rows = [(cell, kmod.left_out_row(record, cell)) for cell in left_out]
+        rows += [(cell, kmod.miss_row(corner.name, record["gate"]["worst"][cell])) for cell in missed]
+        record["misses"] = [{"kind": "k", "cell": cell, "corner": corner.name, "row": row} for cell, row in rows]
         write_atomic(build / "kfactor" / f"{corner.name}.json", json.dumps(record, indent=1))
     chosen = record["range"]
     if chosen["temp_rung"] is None:
         print(f"kfactor {corner.name}: no cell holds at the smallest rungs, so no k library is written")
     else:
         print(f"kfactor {corner.name}: {out}, range {chosen['temp_rung']:g} C and {chosen['volt_rung']:g}%")
-    for row in rows:
+    for _, row in rows:
         print(f"  left out: {row}")
     return EXIT_LEFT_OUT if rows else EXIT_BUILT
 

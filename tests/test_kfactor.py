@@ -1,8 +1,8 @@
 import pytest
 
-from iptherm import kfactor, kfit, libread
+from iptherm import cli, kfactor, kfit, libread
 from iptherm.cells import SideState
-from iptherm.kit import Corner, find_corner
+from iptherm.kit import PROJECT, Corner, find_corner
 
 TYP = find_corner("typ_1p20V_25C")
 SLOW = find_corner("slow_1p08V_125C")
@@ -249,3 +249,41 @@ def test_left_out_row_names_the_worst_table(first, second, table, words):
     row = kfactor.left_out_row(fits_record(first, second), "sg13g2_o21ai_1")
     assert row.startswith("iptherm-k:liberty:sg13g2_o21ai_1/fast_1p32V_m40C/present  ")
     assert f"{table} at the kit's even index points misses by {words}" in row
+
+
+# COMMAND LINE
+COMMITTED_K = PROJECT / "lib" / "iptherm_sg13g2_typ_1p20V_25C_k.lib"
+
+
+def kfactor_cli(tmp_path, *options):
+    return cli.main(["kfactor", "--build", str(tmp_path / "build"), *options])
+
+
+def test_rungs_of_the_committed_library():
+    corner, cells, temp_rung, volt_rung = cli.k_rungs(COMMITTED_K)
+    assert (corner.name, temp_rung, volt_rung) == ("typ_1p20V_25C", 5.0, 1.25)
+    assert len(cells) == 7
+
+
+def test_corner_that_is_no_nominal_refused(tmp_path, capsys):
+    assert kfactor_cli(tmp_path, "--corner", "typ_0p90V_125C") == cli.EXIT_ERROR
+    assert "k factors are fitted at typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C" in capsys.readouterr().err
+
+
+def test_missing_nominal_library_refused(tmp_path, capsys):
+    assert kfactor_cli(tmp_path, "--corner", "typ_1p20V_25C", "--lib", str(tmp_path)) == cli.EXIT_ERROR
+    assert "no nominal library; characterise typ_1p20V_25C first" in capsys.readouterr().err
+
+
+def test_rungs_from_another_nominal_refused(tmp_path, capsys):
+    (tmp_path / "iptherm_sg13g2_typ_1p20V_25C.lib").write_text("")
+    slow = PROJECT / "lib" / "iptherm_sg13g2_slow_1p08V_125C_k.lib"
+    assert kfactor_cli(tmp_path, "--corner", "typ_1p20V_25C", "--lib", str(tmp_path),
+                       "--rungs-from", str(slow)) == cli.EXIT_ERROR
+    assert "is a k library of slow_1p08V_125C, not typ_1p20V_25C" in capsys.readouterr().err
+
+
+def test_gate_of_a_library_without_k_refused(tmp_path, capsys):
+    nominal = PROJECT / "lib" / "iptherm_sg13g2_typ_1p20V_25C.lib"
+    assert kfactor_cli(tmp_path, "--gate", str(nominal)) == cli.EXIT_ERROR
+    assert "is no iptherm k library" in capsys.readouterr().err

@@ -8,13 +8,13 @@ PROJECT = Path(__file__).resolve().parent.parent
 FAKE = PROJECT / "tests" / "cases" / "fake_python.sh"
 
 
-def make(tmp_path, target, characterize=0, device=0, pending=0, crossover=0, timing=0, replay=0):
+def make(tmp_path, target, characterize=0, device=0, pending=0, crossover=0, timing=0, replay=0, kfactor=0):
     calls = tmp_path / "calls"
     calls.touch()
     env = dict(os.environ, FAKE_CALLS=str(calls), FAKE_CHARACTERIZE_STATUS=str(characterize),
                FAKE_DEVICE_STATUS=str(device), FAKE_PENDING_STATUS=str(pending),
                FAKE_CROSSOVER_STATUS=str(crossover), FAKE_TIMING_STATUS=str(timing),
-               FAKE_REPLAY_STATUS=str(replay))
+               FAKE_REPLAY_STATUS=str(replay), FAKE_KFACTOR_STATUS=str(kfactor))
     run = subprocess.run(["make", "--no-print-directory", "-o", ".venv/ready", target, f"PYTHON={FAKE}",
                           "CORNERS=typ_1p20V_25C typ_0p90V_125C"],
                          cwd=PROJECT, env=env, capture_output=True, text=True)
@@ -80,3 +80,15 @@ def test_all_fails_with_the_replay(tmp_path):
     returncode, calls = make(tmp_path, "all", replay=1)
     assert returncode == 2
     assert "iptherm.cli replay" in calls[-1]
+
+
+@pytest.mark.parametrize("kfactor, pending, status, pending_runs", [(0, 0, 0, 0), (3, 0, 0, 1), (3, 1, 2, 1),
+                                                                     (1, 0, 2, 0)])
+def test_all_with_the_k_fit(tmp_path, kfactor, pending, status, pending_runs):
+    returncode, calls = make(tmp_path, "all", kfactor=kfactor, pending=pending)
+    assert returncode == status
+    assert count(calls, "iptherm.pending") == pending_runs
+    fit = [call for call in calls if "iptherm.cli kfactor" in call]
+    assert len(fit) == 1 and "--rungs-from lib/iptherm_sg13g2_typ_1p20V_25C_k.lib" in fit[0]
+    assert calls.index(fit[0]) > max(index for index, call in enumerate(calls) if " crossover" in call)
+    assert count(calls, "iptherm.timing") == (1 if status == 0 else 0)

@@ -6,6 +6,7 @@ case "$2 $3" in
     "iptherm.cli device") exit "${FAKE_DEVICE_STATUS:-0}" ;;
     "iptherm.cli crossover") exit "${FAKE_CROSSOVER_STATUS:-0}" ;;
     "iptherm.cli analytic") exit "${FAKE_ANALYTIC_STATUS:-0}" ;;
+    "iptherm.cli kfactor") exit "${FAKE_KFACTOR_STATUS:-0}" ;;
     "iptherm.cli replay") exit "${FAKE_REPLAY_STATUS:-0}" ;;
     "iptherm.crossreport "*) exit "${FAKE_REPORT_STATUS:-0}" ;;
     "iptherm.anreport "*) exit "${FAKE_REPORT_STATUS:-0}" ;;

@@ -14,7 +14,7 @@ Build steps 1 to 3, the device study, the crossover study, the analytic comparis
 | all twelve | `lib/` (committed) | `make release`, whose run line heads each file |
 | typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C with k factors | `lib/*_k.lib` (committed) | `make kfactors`; CI fits typ_1p20V_25C afresh into `build/lib` |
 
-`signoff run` judges all twelve corners on every landing: the three fresh libraries and the nine committed ones. Its `[[rebuilt]]` entries hold the committed libraries of the three sampled corners to the fresh ones within 1%. `lib/misses.json` records the cells that the release left out, each of which stands in `signoff/pending` with its measured error. `python bench/ci.py` runs `.ci/run` on a fresh clone of HEAD with an empty HOME and `taskset -c 0,1`, and writes its wall time by phase into "CI time, measured" in `reports/bench.md`; that section names the commit it ran. At commit 5f21bdf the run took 2,486 s (41.4 minutes): setup and tests 3.7, typ_1p20V_25C 7.5, typ_0p90V_125C 9.1, slow_1p08V_m40C 9.1, the crossover study 4.0, the device study, the timing flow and the path replay 0.9 together, and `signoff run` 7.1. `make release` runs four corners side by side with two workers each (`RELEASE_JOBS`, `RELEASE_WORKERS`), resumes from `build/release/cache` after an interruption, and writes the same libraries apart from their run line.
+`signoff run` judges all twelve corners on every landing: the three fresh libraries and the nine committed ones. Its `[[rebuilt]]` entries hold the committed libraries of the three sampled corners to the fresh ones within 1%. `lib/misses.json` records the cells that the release left out, each of which stands in `signoff/pending` with its measured error. `python bench/ci.py` runs `.ci/run` on a fresh clone of HEAD with an empty HOME and `taskset -c 0,1`, and writes its wall time by phase into "CI time, measured" in `reports/bench.md`; that section names the commit it ran. At commit bba4bae the run took 3,093 s (51.5 minutes): setup and tests 4.1, typ_1p20V_25C 8.0, typ_0p90V_125C 9.8, slow_1p08V_m40C 8.9, the crossover study 4.0, the typ_1p20V_25C k factor fit 4.3, the device study, the timing flow and the path replay 0.9 together, `signoff run` of `signoff/iptherm.toml` 9.2 and of `signoff/iptherm-k.toml` 2.3. `make release` runs four corners side by side with two workers each (`RELEASE_JOBS`, `RELEASE_WORKERS`), resumes from `build/release/cache` after an interruption, and writes the same libraries apart from their run line.
 
 ## Fresh machine
 

@@ -173,23 +173,25 @@ The verdict line was: OPEN.
 
 ## CI time, measured
 
-Run: `python bench/ci.py` on commit 5f21bdf, 2026-12-23: `bash .ci/run` on a fresh clone of that commit, with HOME set to an empty folder and `taskset -c 0,1`.
+Run: `python bench/ci.py` on commit bba4bae, 2026-12-23: `bash .ci/run` on a fresh clone of that commit, with HOME set to an empty folder and `taskset -c 0,1`.
 
 | phase | last line | wall s | minutes |
 |---|---|---|---|
-| setup and unit tests | `942 passed in 207.34s (0:03:27)` | 222 | 3.7 |
-| characterisation at typ_1p20V_25C | `typ_1p20V_25C: 7 cells in /tmp/iptherm-ci-qho3bbk_/clone/build/lib/iptherm_sg13g2_typ_1p20V_25C.lib` | 452 | 7.5 |
-| characterisation at typ_0p90V_125C | `typ_0p90V_125C: 7 cells in /tmp/iptherm-ci-qho3bbk_/clone/build/lib/iptherm_sg13g2_typ_0p90V_125C.lib` | 547 | 9.1 |
-| characterisation at slow_1p08V_m40C | `slow_1p08V_m40C: 7 cells in /tmp/iptherm-ci-qho3bbk_/clone/build/lib/iptherm_sg13g2_slow_1p08V_m40C.lib` | 544 | 9.1 |
-| device study | `mos_tt: /tmp/iptherm-ci-qho3bbk_/clone/build/device/tt.json` | 3 | 0.0 |
-| crossover study | `crossover tt: /tmp/iptherm-ci-qho3bbk_/clone/build/crossover/tt.json` | 239 | 4.0 |
-| timing flow | `pass  define_corners over 12 corners` | 16 | 0.3 |
-| path replay | `replay: 18 paths, worst error 7.23% against 10%` | 38 | 0.6 |
-| signoff run | `SIGNOFF PASS iptherm: 7 passed; not applicable: lock, goals` | 424 | 7.1 |
-| pending list | `pending: 4 rows, 0 misses, clean` | 0 | 0.0 |
-| all | exit status 0 | 2486 | 41.4 |
+| setup and unit tests | `1119 passed in 225.81s (0:03:45)` | 246 | 4.1 |
+| characterisation at typ_1p20V_25C | `typ_1p20V_25C: 7 cells in /tmp/iptherm-ci-utg6s_01/clone/build/lib/iptherm_sg13g2_typ_1p20V_25C.lib` | 478 | 8.0 |
+| characterisation at typ_0p90V_125C | `typ_0p90V_125C: 7 cells in /tmp/iptherm-ci-utg6s_01/clone/build/lib/iptherm_sg13g2_typ_0p90V_125C.lib` | 589 | 9.8 |
+| characterisation at slow_1p08V_m40C | `slow_1p08V_m40C: 7 cells in /tmp/iptherm-ci-utg6s_01/clone/build/lib/iptherm_sg13g2_slow_1p08V_m40C.lib` | 532 | 8.9 |
+| device study | `mos_tt: /tmp/iptherm-ci-utg6s_01/clone/build/device/tt.json` | 3 | 0.1 |
+| crossover study | `crossover tt: /tmp/iptherm-ci-utg6s_01/clone/build/crossover/tt.json` | 242 | 4.0 |
+| k factor fit | `kfactor typ_1p20V_25C: /tmp/iptherm-ci-utg6s_01/clone/build/lib/iptherm_sg13g2_typ_1p20V_25C_k.lib, range 5 C and 1.25%` | 261 | 4.3 |
+| timing flow | `pass  define_corners over 12 corners` | 12 | 0.2 |
+| path replay | `replay: 18 paths, worst error 7.23% against 10%` | 36 | 0.6 |
+| signoff run | `SIGNOFF PASS iptherm: 7 passed; not applicable: lock, goals` | 555 | 9.2 |
+| k signoff run | `SIGNOFF OPEN iptherm-k (not signed off): 5 passed; open: liberty; not applicable: lock, goals, faults` | 138 | 2.3 |
+| pending list | `pending: 4 rows, 2 misses, clean` | 0 | 0.0 |
+| all | exit status 0 | 3093 | 51.5 |
 
-The run took 41.4 minutes, within CI's 60 minutes. signoff's last line was: SIGNOFF PASS iptherm: 7 passed; not applicable: lock, goals
+The run took 51.5 minutes, within CI's 60 minutes. The last lines of the two signoff runs were: SIGNOFF PASS iptherm: 7 passed; not applicable: lock, goals and SIGNOFF OPEN iptherm-k (not signed off): 5 passed; open: liberty; not applicable: lock, goals, faults
 
 ## Past the cap
 

@@ -4,8 +4,8 @@ CELLS := sg13g2_inv_1 sg13g2_nand2_2 sg13g2_o21ai_1 sg13g2_a22oi_1 sg13g2_xnor2_
 PROCESSES := tt
 export PDK_ROOT ?= /opt/pdk
 
-# dependencies as pyproject.toml lists them; the package itself runs from the checkout
-DEPENDENCIES = $(shell python3 -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(chr(39) + d + chr(39) for d in p["dependencies"] + p["optional-dependencies"]["test"]))')
+# dependencies as pyproject.toml lists them, with the test and dask extras; the package itself runs from the checkout
+DEPENDENCIES = $(shell python3 -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; extras = p["optional-dependencies"]; print(" ".join(chr(39) + d + chr(39) for d in p["dependencies"] + extras["test"] + extras["dask"]))')
 
 .PHONY: all setup libs release kfactors kfactor-report study-corner derating-report device crossover device-report crossover-report analytic-report reference-report timing replay timing-report test signoff pending bench ci-time clean
 

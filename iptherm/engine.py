@@ -1,14 +1,17 @@
 import ctypes
 import hashlib
+import inspect
 import json
 import os
 import re
 import resource
 import shutil
 import signal
+import socket
 import subprocess
 import sys
 import tempfile
+import threading
 import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
@@ -117,6 +120,7 @@ def end_with_parent(signum):
 # WORKER
 _run_root = None
 _spice = None     # the ngspice run under way
+_folder_lock = threading.Lock()
 
 
 def _end_worker(signum, frame):
@@ -157,8 +161,24 @@ def run_spice(folder, env, log):
             _spice = None
 
 
-def run_job(job, spiceinit, env, failed_root, keep_raw=False, folder=None):
-    folder = Path(folder or _run_root)
+def worker_folder(runs):
+    """Run folder of this process where no pool initializer named one, as in a Dask worker.
+
+    The host is in the name because the workers of a cluster share the build folder and their process ids can
+    collide.
+    """
+    return Path(runs) / f"worker-{socket.gethostname()}-{os.getpid()}"
+
+
+def run_job(job, spiceinit, env, failed_root, keep_raw=False, folder=None, runs=None):
+    folder = Path(folder or _run_root or worker_folder(runs))
+
+    # a Dask worker started with more than one thread would otherwise run two decks in one folder
+    with _folder_lock:
+        return _run_in_folder(folder, job, spiceinit, env, failed_root, keep_raw)
+
+
+def _run_in_folder(folder, job, spiceinit, env, failed_root, keep_raw):
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("p*.raw"):
         old.unlink()
@@ -212,6 +232,17 @@ def run_job(job, spiceinit, env, failed_root, keep_raw=False, folder=None):
             "python_seconds": time.process_time() - started}
 
 
+def worker_facts(env, paths):
+    """The ngspice version that a Dask worker runs with env, and which of paths it cannot read."""
+    try:
+        result = subprocess.run(["ngspice", "-v"], env=env, capture_output=True, text=True)
+        version = result.stdout.strip() if result.returncode == 0 else None
+    except OSError:
+        version = None
+    missing = [path for path in paths if not os.access(path, os.R_OK)]
+    return {"ngspice": version, "missing": missing}
+
+
 class Engine:
     """Runs jobs on a pool of worker processes, each in its own run folder, with a result cache."""
 
@@ -242,9 +273,17 @@ class Engine:
             self.stop()
 
     def stop(self):
-        """End the workers and their ngspice runs now, and remove the workers' run folders."""
+        """End the workers and their ngspice runs now, and remove the workers' run folders.
+
+        Another executor, such as a Dask client's, only cancels the jobs that have not started. A deck that a
+        Dask worker has started runs to its end and its result is dropped, and the worker keeps its run folder.
+        """
         processes = list((getattr(self.executor, "_processes", None) or {}).values())
-        self.executor.shutdown(wait=False, cancel_futures=True)
+        if "cancel_futures" in inspect.signature(self.executor.shutdown).parameters:
+            self.executor.shutdown(wait=False, cancel_futures=True)
+        else:
+            # distributed's ClientExecutor cancels every job that it holds on shutdown(wait=False)
+            self.executor.shutdown(wait=False)
         for process in processes:
             if process.is_alive():
                 process.terminate()
@@ -287,7 +326,7 @@ class Engine:
             # a job asked for twice in one call runs once
             if key not in running:
                 running[key] = self.executor.submit(run_job, job, str(self.kit.spiceinit), self.env,
-                                                    str(self.failed), self.keep_raw)
+                                                    str(self.failed), self.keep_raw, runs=str(self.runs))
             futures[index] = (running[key], path)
         done = set()
         for index, (future, path) in futures.items():

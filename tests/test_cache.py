@@ -102,7 +102,7 @@ class Stub:
     def __init__(self):
         self.submitted = 0
 
-    def submit(self, function, job, *args):
+    def submit(self, function, job, *args, **options):
         self.submitted += 1
         future = Future()
         future.set_result({"points": [{"delay": 1.5e-11}] * len(job.points),

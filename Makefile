@@ -47,17 +47,19 @@ crossover: setup
 # every cell at every corner of the specification into lib/, committed with its run line
 RELEASE_CORNERS = $(shell python3 -c 'import tomllib; print(" ".join(c["name"] for c in tomllib.load(open("signoff/iptherm.limits.toml", "rb"))["corner"]))')
 
-# corners run side by side, each with RELEASE_WORKERS workers; status 3 is checked against the list after
+# corners run side by side, each with RELEASE_WORKERS workers or, with SCHEDULER=ADDRESS, on the workers of
+# that Dask scheduler; status 3 is checked against the list after
 # the commit is taken once, because the first corner's library already changes the tree
 RELEASE_COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null)$(shell git diff --quiet HEAD -- 2>/dev/null || echo ' with uncommitted changes')
 RELEASE_JOBS ?= 4
 RELEASE_WORKERS ?= 2
+RELEASE_POOL = $(if $(SCHEDULER),--scheduler $(SCHEDULER),--workers $(RELEASE_WORKERS))
 
 release: setup
 	@mkdir -p build/release
 	@printf '%s\n' $(RELEASE_CORNERS) | xargs -P $(RELEASE_JOBS) -I CORNER sh -c ' \
 		$(PYTHON) -m iptherm.cli characterize --corner CORNER --cells $(CELLS) --build build/release \
-			--lib lib --workers $(RELEASE_WORKERS) --command "make release" --commit "$(RELEASE_COMMIT)" \
+			--lib lib $(RELEASE_POOL) --command "make release" --commit "$(RELEASE_COMMIT)" \
 			> build/release/CORNER.out; \
 		status=$$?; cat build/release/CORNER.out; [ $$status -eq 0 ] || [ $$status -eq 3 ]' || exit 1
 	$(PYTHON) -m iptherm.pending --results build/release/results --collect

@@ -1,7 +1,10 @@
 import argparse
+import concurrent.futures
+import contextlib
 import datetime
 import hashlib
 import json
+import logging
 import math
 import signal
 import subprocess
@@ -20,7 +23,7 @@ from . import kit as kitmod
 from . import klib as klibmod
 from . import replay as replaymod
 from .characterize import POINTS_PER_DECK, CornerRun
-from .engine import Engine, EngineError, write_atomic
+from .engine import Engine, EngineError, ngspice_version, worker_facts, worker_folder, write_atomic
 from .liberty import library_name, write_library
 
 # EXIT STATUS
@@ -147,6 +150,94 @@ def read_json(path):
         raise UsageError(f"damaged result {path} ({error}); run its cell again with --cells") from None
 
 
+# DASK CLUSTER
+def first_line(error):
+    lines = str(error).strip().splitlines()
+    return lines[0] if lines else type(error).__name__
+
+
+def reason(error):
+    """Type and first line of an error that a Dask node sent back, which may name its type already."""
+    line = first_line(error)
+    return line if type(error) is Exception or type(error).__name__ in line else f"{type(error).__name__}: {line}"
+
+
+def connect(address, kit, build):
+    """A client of the Dask scheduler at address, once every worker is shown to run this kit and build."""
+    try:
+        import distributed
+    except ImportError as error:
+        raise UsageError(f"--scheduler needs the distributed package ({error}); make setup installs it") from None
+    try:
+        client = distributed.Client(address, set_as_default=False)
+    except (OSError, ValueError) as error:
+        raise UsageError(f"--scheduler {address}: no Dask scheduler answers ({first_line(error)})") from None
+    try:
+        check_workers(client, address, kit, build)
+    except BaseException:
+        client.close()
+        raise
+    return client
+
+
+def check_workers(client, address, kit, build):
+    threads = client.nthreads()
+    if not threads:
+        raise UsageError(f"--scheduler {address}: the scheduler has no worker")
+    for worker, count in sorted(threads.items()):
+        if count != 1:
+            raise UsageError(f"--scheduler {address}: worker {worker} has {count} threads; "
+                             "start every worker with --nthreads 1")
+
+    # the scheduler unpickles every job, so it must import iptherm as well as the workers
+    try:
+        client.run_on_scheduler(worker_folder, str(build / "run"))
+    except Exception as error:
+        raise UsageError(f"--scheduler {address}: the scheduler cannot run iptherm ({reason(error)})") from None
+
+    # the marker's random name shows that a worker sees this build folder and not one of its own
+    ours = ngspice_version()
+    files = [kit.spiceinit, kit.netlist] + list(kit.model_files) + list(kit.osdi_files)
+    with tempfile.NamedTemporaryFile(dir=build, prefix=".iptherm.scheduler.") as marker:
+        facts = client.run(worker_facts, kit.environment(), [str(path) for path in files] + [marker.name],
+                           on_error="return")
+    for worker, found in sorted(facts.items()):
+        if isinstance(found, BaseException):
+            raise UsageError(f"--scheduler {address}: worker {worker} cannot run iptherm ({reason(found)})")
+        if found["ngspice"] is None:
+            raise UsageError(f"--scheduler {address}: worker {worker} finds no ngspice on PATH")
+        if found["ngspice"] != ours:
+            raise UsageError(f"--scheduler {address}: worker {worker} runs {version_line(found['ngspice'])}, "
+                             f"not {version_line(ours)}")
+        if marker.name in found["missing"]:
+            raise UsageError(f"--scheduler {address}: worker {worker} does not share the build folder {build}")
+        if found["missing"]:
+            raise UsageError(f"--scheduler {address}: worker {worker} cannot read {found['missing'][0]}; "
+                             f"every worker needs the kit under PDK_ROOT={kit.pdk_root}")
+
+
+def version_line(text):
+    return next((line.strip("* ") for line in text.splitlines() if "ngspice-" in line), first_line(text))
+
+
+def disconnect(client):
+    # a client that closes while it reconnects to a lost scheduler logs a traceback of the cancelled attempt,
+    # so its logger is held quiet for the close and the run's own line says what happened
+    logger = logging.getLogger("distributed.client")
+    level = logger.level
+    logger.setLevel(logging.CRITICAL + 1)
+    try:
+        client.close()
+    finally:
+        logger.setLevel(level)
+
+
+def cluster_errors():
+    """Errors of a Dask cluster that loses a job, as against a job that fails."""
+    import distributed
+    return distributed.KilledWorker, concurrent.futures.CancelledError
+
+
 # CHARACTERIZE
 def corner_words(corner):
     """Supply and temperature of the corner, and why it is flagged where it lies outside the models' range."""
@@ -186,6 +277,8 @@ def characterize(args):
     args.where = corner.name
     if args.workers is not None and args.workers < 1:
         raise UsageError(f"--workers {args.workers}: give one or more")
+    if args.workers is not None and args.scheduler:
+        raise UsageError("--workers sizes the local pool; drop it with --scheduler, whose workers run the jobs")
     if args.points_per_deck < 1:
         raise UsageError(f"--points-per-deck {args.points_per_deck}: give one or more")
     kit = kitmod.Kit(args.kit)
@@ -205,8 +298,15 @@ def characterize(args):
     miss_file = folder / "misses.json"
     earlier = read_json(miss_file) if miss_file.exists() else []
     candidates = release + [name for name in wanted if name not in release]
+    cluster = contextlib.ExitStack()
+    executor, lost = None, ()
+    if args.scheduler:
+        client = connect(args.scheduler, kit, build)
+        cluster.callback(disconnect, client)
+        executor, lost = client.get_executor(pure=False), cluster_errors()
     try:
-        with Engine(kit, build=build, workers=args.workers, keep_raw=args.keep_raw) as engine:
+        with cluster, Engine(kit, build=build, workers=args.workers, keep_raw=args.keep_raw,
+                             executor=executor) as engine:
             # an earlier result made elsewhere is run again, never merged
             _, again = earlier_results(folder, [n for n in candidates if n not in wanted], corner, engine.kit_digest)
             for name, other in again.items():
@@ -219,6 +319,10 @@ def characterize(args):
             digest = engine.kit_digest
     except EngineError as error:
         print(f"iptherm: {error}", file=sys.stderr)
+        print(f"iptherm: {corner.name}: the run could not finish; {corner_words(corner)}", file=sys.stderr)
+        return EXIT_ERROR
+    except lost as error:
+        print(f"iptherm: --scheduler {args.scheduler}: the cluster lost a job ({reason(error)})", file=sys.stderr)
         print(f"iptherm: {corner.name}: the run could not finish; {corner_words(corner)}", file=sys.stderr)
         return EXIT_ERROR
 
@@ -576,6 +680,8 @@ def main(argv=None):
     run.add_argument("--kit", default=kitmod.KIT_NAME)
     run.add_argument("--build", default=str(kitmod.PROJECT / "build"))
     run.add_argument("--workers", type=int)
+    run.add_argument("--scheduler", help="address of a Dask scheduler whose workers run the jobs, in place of "
+                     "the local pool")
     run.add_argument("--keep-raw", action="store_true")
     run.add_argument("--points-per-deck", type=int, default=POINTS_PER_DECK,
                      help="transients that share one ngspice process and model load")

@@ -92,3 +92,16 @@ def test_all_with_the_k_fit(tmp_path, kfactor, pending, status, pending_runs):
     assert len(fit) == 1 and "--rungs-from lib/iptherm_sg13g2_typ_1p20V_25C_k.lib" in fit[0]
     assert calls.index(fit[0]) > max(index for index, call in enumerate(calls) if " crossover" in call)
     assert count(calls, "iptherm.timing") == (1 if status == 0 else 0)
+
+
+@pytest.mark.parametrize("scheduler, pool", [(None, "--workers 2"),
+                                             ("tcp://127.0.0.1:8786", "--scheduler tcp://127.0.0.1:8786")],
+                         ids=["local", "scheduler"])
+def test_release_passes_the_scheduler(scheduler, pool):
+    command = ["make", "--no-print-directory", "-n", "-o", ".venv/ready", "release"]
+    if scheduler:
+        command.append(f"SCHEDULER={scheduler}")
+    run = subprocess.run(command, cwd=PROJECT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert f"--lib lib {pool} --command" in run.stdout
+    assert ("--workers" in run.stdout) is (scheduler is None)

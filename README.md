@@ -26,7 +26,7 @@ Run the tests:
 
     make test
 
-Both create `.venv` in the checkout on first use and install the packages that `pyproject.toml` lists (NumPy, SciPy, Matplotlib, and pytest for the tests). PDK_ROOT defaults to /opt/pdk.
+Both create `.venv` in the checkout on first use and install the packages that `pyproject.toml` lists (NumPy, SciPy, Matplotlib, pytest for the tests, and dask and distributed for `--scheduler` and its tests). PDK_ROOT defaults to /opt/pdk.
 
 ## Tools
 
@@ -50,6 +50,7 @@ Both create `.venv` in the checkout on first use and install the packages that `
 | `--process --vdd --temp` | any other corner (tt, ss, ff, sf or fs), in V and C; named as the kit names its corners (typ, slow, fast), and by the process letters for the skewed ones |
 | `--cells` | cells to run; default the specification's seven |
 | `--workers` | worker processes; default one per core |
+| `--scheduler` | address of a Dask scheduler (`tcp://HOST:8786`) whose workers run the jobs in place of the local pool; refused with `--workers` |
 | `--keep-raw` | keep the raw files in the run folders |
 | `--points-per-deck` | transients that share one ngspice process and model load; default 96 |
 | `--lib` | folder for the library; default `build/lib` |
@@ -76,6 +77,36 @@ Ctrl-C (SIGINT) or SIGTERM ends the workers and their ngspice runs and prints on
 | 130, 143 | stopped by SIGINT or SIGTERM; the cache holds every finished job |
 
 `make libs`, `make device` and `make all` accept status 3 only when `python -m iptherm.pending`, run once at the end, finds every miss listed in `signoff/pending`.
+
+### Dask cluster
+
+`--scheduler` sends the jobs to the workers of a Dask distributed scheduler in place of the local pool. The jobs, decks and cache keys are the same, so the library is the same byte for byte. `tests/test_dask.py` checks this with a LocalCluster of two workers against `--workers 2` on sg13g2_inv_1 at typ_1p20V_25C. The scheduler and workers are started by the user, with the dashboard off and one thread per worker process:
+
+    dask scheduler --no-dashboard
+    dask worker tcp://HOST:8786 --nthreads 1 --nworkers 4 --no-dashboard
+    python -m iptherm.cli characterize --corner typ_0p90V_125C --scheduler tcp://HOST:8786
+
+Every machine of the cluster needs:
+- the kit under the same PDK_ROOT
+- the same ngspice at the same place on the PATH of the `characterize` command, because ngspice runs in that command's environment
+- this checkout importable in the scheduler and the workers, at the same path (`PYTHONPATH`) or installed with `pip install '.[dask]'`, because the scheduler unpickles every job
+- the build folder shared at the same path
+
+Each worker process runs its decks in its own run folder, `build/run/worker-<host>-<pid>`. The workers write only there and into `build/failed`, and the `characterize` command alone writes the cache and the library. Before any job is sent the command checks the cluster, and refuses with one line on stderr and exit status 1 in these cases:
+
+| refused | when |
+|---|---|
+| distributed is missing | `--scheduler` is given without the package |
+| no scheduler answers | within Dask's connect timeout (`distributed.comm.timeouts.connect`, 30 s by default) |
+| no worker | the scheduler has none |
+| a worker with more than one thread | it would run two decks in one run folder |
+| a node that cannot run iptherm | the scheduler or a worker cannot import it |
+| another ngspice | a worker finds none, or another version, on that PATH |
+| a file that a worker cannot read | a kit file, or a marker written into the build folder |
+
+A failed deck is named with its path, as with the local pool. A job that the cluster loses (its workers died, or the scheduler went away) ends the run with status 1. Ctrl-C cancels the jobs that have not started. A deck that a worker has already started runs to its end and its result is dropped. Note that `dask scheduler --no-dashboard` still answers Dask's health and metrics routes on its HTTP port (8787 by default, moved with `--dashboard-address`).
+
+`make release SCHEDULER=tcp://HOST:8786` passes `--scheduler` in place of `--workers $(RELEASE_WORKERS)`, with RELEASE_JOBS corners side by side as before. Without SCHEDULER nothing changes, and distributed is imported only when `--scheduler` is given.
 
 ### Device study
 
@@ -206,7 +237,7 @@ The result cache in `build/cache` is keyed by deck hash and holds derived data o
 | `crossover-report` | the crossover study at tt with the inv_1 map, at ss and ff, and `reports/crossover.md` |
 | `device-report` | the device study at tt, ss and ff, and `reports/device.md` |
 | `analytic-report` | the device study and the analytic comparison at tt, and `reports/analytic.md` |
-| `release` | every cell at every corner into `lib/` |
+| `release` | every cell at every corner into `lib/`, on the Dask scheduler at SCHEDULER where it is given |
 | `kfactors` | k factors at the three process nominals on the whole ladders into `lib/*_k.lib`, and `lib/k_misses.json` |
 | `kfactor-report` | `reports/kfactors.md` from the records of `kfactors` |
 | `study-corner` | the derating study's typ_1p35V_25C into `lib/study` |

@@ -4,8 +4,8 @@ CELLS := sg13g2_inv_1 sg13g2_nand2_2 sg13g2_o21ai_1 sg13g2_a22oi_1 sg13g2_xnor2_
 PROCESSES := tt
 export PDK_ROOT ?= /opt/pdk
 
-# dependencies as pyproject.toml lists them; the package itself runs from the checkout
-DEPENDENCIES = $(shell python3 -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(chr(39) + d + chr(39) for d in p["dependencies"] + p["optional-dependencies"]["test"]))')
+# dependencies as pyproject.toml lists them, with the test and dask extras; the package itself runs from the checkout
+DEPENDENCIES = $(shell python3 -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; extras = p["optional-dependencies"]; print(" ".join(chr(39) + d + chr(39) for d in p["dependencies"] + extras["test"] + extras["dask"]))')
 
 .PHONY: all setup libs release kfactors kfactor-report study-corner derating-report device crossover device-report crossover-report analytic-report reference-report timing replay timing-report test signoff pending bench ci-time clean
 
@@ -47,17 +47,19 @@ crossover: setup
 # every cell at every corner of the specification into lib/, committed with its run line
 RELEASE_CORNERS = $(shell python3 -c 'import tomllib; print(" ".join(c["name"] for c in tomllib.load(open("signoff/iptherm.limits.toml", "rb"))["corner"]))')
 
-# corners run side by side, each with RELEASE_WORKERS workers; status 3 is checked against the list after
+# corners run side by side, each with RELEASE_WORKERS workers or, with SCHEDULER=ADDRESS, on the workers of
+# that Dask scheduler; status 3 is checked against the list after
 # the commit is taken once, because the first corner's library already changes the tree
 RELEASE_COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null)$(shell git diff --quiet HEAD -- 2>/dev/null || echo ' with uncommitted changes')
 RELEASE_JOBS ?= 4
 RELEASE_WORKERS ?= 2
+RELEASE_POOL = $(if $(SCHEDULER),--scheduler $(SCHEDULER),--workers $(RELEASE_WORKERS))
 
 release: setup
 	@mkdir -p build/release
 	@printf '%s\n' $(RELEASE_CORNERS) | xargs -P $(RELEASE_JOBS) -I CORNER sh -c ' \
 		$(PYTHON) -m iptherm.cli characterize --corner CORNER --cells $(CELLS) --build build/release \
-			--lib lib --workers $(RELEASE_WORKERS) --command "make release" --commit "$(RELEASE_COMMIT)" \
+			--lib lib $(RELEASE_POOL) --command "make release" --commit "$(RELEASE_COMMIT)" \
 			> build/release/CORNER.out; \
 		status=$$?; cat build/release/CORNER.out; [ $$status -eq 0 ] || [ $$status -eq 3 ]' || exit 1
 	$(PYTHON) -m iptherm.pending --results build/release/results --collect

@@ -33,6 +33,9 @@ ARC_KEYS = ("pin", "index_1", "index_2", "rounds", "transients", "worst_probe", 
 STAT_KEYS = ("jobs", "points", "spice_seconds")
 PAST_CAP_HEADING = "## Past the cap"     # bench/past_cap.py
 CROSSOVER_HEADING = "## Crossover study"     # bench/crossover.py
+PROFILE_HEADING = "## Profile"     # bench/profile.py
+LEVERS_HEADING = "## Levers"     # bench/levers.py
+RELEASE_HEADING = "## Release cells, new code"
 
 
 class BenchError(RuntimeError):
@@ -250,14 +253,15 @@ def main(argv=None):
     parser.add_argument("--sample", action="store_true",
                         help=f"also run the CI sample of {len(CI_CORNERS)} corners on cores {CI_CPUS}")
     args = parser.parse_args(argv)
+    out = Path(args.out)
+    before = earlier_costs(out.read_text()) if out.exists() else None
     try:
-        text = bench(args, argv if argv is not None else sys.argv[1:])
+        text = bench(args, argv if argv is not None else sys.argv[1:], before)
     except BenchError as error:
         sys.exit(f"bench: {error}")
-    out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     # sections written by bench/ci.py and bench/past_cap.py
-    for heading in (ci.HEADING, PAST_CAP_HEADING, CROSSOVER_HEADING):
+    for heading in (ci.HEADING, PAST_CAP_HEADING, CROSSOVER_HEADING, PROFILE_HEADING, LEVERS_HEADING):
         kept = ci.section_of(out.read_text(), heading) if out.exists() else []
         if kept:
             text = ci.replace_section(text, heading, kept)
@@ -265,7 +269,19 @@ def main(argv=None):
     print(text)
 
 
-def bench(args, argv):
+def earlier_costs(text):
+    """Run line and CPU seconds per table point by corner of the report that this run replaces."""
+    run_line = next((line for line in text.splitlines() if line.startswith("Run: `python bench/run.py")), None)
+    section = ci.section_of(text, RELEASE_HEADING)
+    costs = {}
+    for line in section:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) == 8 and re.fullmatch(r"\d+\.\d+", cells[-1]):
+            costs[cells[0]] = (float(cells[2]), int(cells[6]))
+    return (run_line, costs) if run_line and costs else None
+
+
+def bench(args, argv, before=None):
     build = Path(args.build).resolve()
     own = build / "bench"
     workers = args.workers
@@ -324,7 +340,7 @@ def bench(args, argv):
     if commit_name() != commit:
         lines += [f"The tree changed during the run (at its end: {commit_name()}).", ""]
     lines += side_by_side(args, side, compared, baseline, own)
-    lines += release_section(args, release, build)
+    lines += release_section(args, release, build, before)
     lines += per_point_section(point_cell, point_corner, per_point, per_deck)
     lines += ci_section(args, release, sample)
     lines += device_section(device_runs)
@@ -381,7 +397,7 @@ def side_by_side(args, side, compared, baseline, own):
     return lines + [""]
 
 
-def release_section(args, release, build):
+def release_section(args, release, build, before=None):
     lines = ["## Release cells, new code", "",
              f"The new code characterised {count(len(args.cells), 'cell')} ({', '.join(args.cells)}) into {build}, "
              "each cell as its own command, one after the other, so that each cell's CPU time is its own. "
@@ -389,6 +405,26 @@ def release_section(args, release, build):
     corners = {corner: combine(release[corner, cell] for cell in args.cells) for corner in args.corners}
     for corner, part in corners.items():
         lines.append(totals_row(corner, part))
+    total = combine(corners.values())
+    lines += ["", f"Over the {count(len(corners), 'corner')}: {per(total.cpu, points_of(total))} CPU s per table "
+              "point."]
+    if before:
+        run_line, costs = before
+        lines += ["", f"The report that this run replaced gave these figures ({run_line[5:].rstrip('.')}):", "",
+                  "| corner | CPU s per table point before | now | now over before |", "|---|---|---|---|"]
+        for corner, part in corners.items():
+            if corner in costs:
+                old = costs[corner][0] / costs[corner][1]
+                new = part.cpu / points_of(part) if points_of(part) else None
+                lines.append(f"| {corner} | {old:.3f} | {per(part.cpu, points_of(part))} | "
+                             f"{f'{new / old:.2f}' if new else 'n/a'} |")
+        shared = [corner for corner in corners if corner in costs]
+        if shared:
+            old_cpu = sum(costs[corner][0] for corner in shared)
+            old_points = sum(costs[corner][1] for corner in shared)
+            new_part = combine(corners[corner] for corner in shared)
+            new = new_part.cpu / points_of(new_part)
+            lines.append(f"| all | {old_cpu / old_points:.3f} | {new:.3f} | {new / (old_cpu / old_points):.2f} |")
     lines += ["", "A table point is one slew and load of one side state, both edges. CPU seconds are those of "
               "the command and every process under it. The ngspice share is the CPU time of the ngspice "
               "runs over that total.", "",

@@ -25,7 +25,7 @@ TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
 
 # STIMULUS
-QUIET_STEPS = 10        # steps of quiet input before the edge
+QUIET_STEPS = 2         # steps of quiet input before the edge
 STEPS_PER_EDGE = 20     # time steps per output time constant, or per tenth of the ramp
 STEPS_PER_RAMP = 6      # at least, so that a fast edge into a heavy load is resolved
 MIN_STEP = 1e-13
@@ -35,7 +35,7 @@ MAX_STEP_CUTS = 2
 TAIL_TAUS = 4           # window after the ramp, in output time constants
 TAIL_TIME = 100e-12
 SELF_LOAD = 0.005e-12   # output's own capacitance, for the first window only
-POINTS_PER_DECK = 96
+POINTS_PER_DECK = 192
 MAX_DOUBLINGS = 5
 
 

@@ -49,6 +49,7 @@ class Run:
     stats: dict = field(default_factory=lambda: dict.fromkeys(STAT_KEYS, 0))
     results: dict = field(default_factory=dict)
     misses: list = field(default_factory=list)
+    points: int = 0     # table points, summed over corners where a cell's results overwrite each other
 
 
 # RESULT FILES
@@ -170,7 +171,8 @@ def characterize(code, build, corner, cells, workers, points_per_deck=None, cpus
     misses = [miss for miss in load_misses(folder / "misses.json") if miss["cell"] in cells]
     dropped = {miss["cell"] for miss in misses if miss.get("kind") == "cell"}
     results = {cell: load_result(folder / f"{cell}.json") for cell in cells if cell not in dropped}
-    return Run(wall, cpu, load_stats(folder / "stats.json"), results, misses)
+    points = sum(table_points(result) for result in results.values())
+    return Run(wall, cpu, load_stats(folder / "stats.json"), results, misses, points)
 
 
 def combine(runs):
@@ -182,11 +184,12 @@ def combine(runs):
             total.stats[key] += part.stats[key]
         total.results.update(part.results)
         total.misses += part.misses
+        total.points += part.points
     return total
 
 
 def points_of(part):
-    return sum(table_points(result) for result in part.results.values())
+    return part.points
 
 
 def clear(build, folders):

@@ -25,14 +25,14 @@ Decks
      - the power benches
      - the same points, with signoff's model header and netlist
 
-A deck serves up to 96 points from one model load. Its ``.control`` block alters the load capacitor and the input source, runs, writes ``p<k>.raw`` and destroys the plot, once per point. Temperature is never changed inside a deck. A deck of the crossover study can hold points at several supplies, and then every point alters the supply and the side sources as well. The static and drive decks loop over the supplies in the same way, so that every point gets its own window. A characterisation deck holds one supply and carries none of these alters.
+A deck serves up to 192 points from one model load. Its ``.control`` block alters the load capacitor and the input source, runs, writes ``p<k>.raw`` and destroys the plot, once per point. Temperature is never changed inside a deck. A deck of the crossover study can hold points at several supplies, and then every point alters the supply and the side sources as well. The static and drive decks loop over the supplies in the same way, so that every point gets its own window. A characterisation deck holds one supply and carries none of these alters.
 
 ngspice can abort the last step of a transient when rounding leaves a step of about 1e-22 s at the stop time ("Timestep too small" at the stop, seen once in the first crossover sweep at tt). A log whose only errors are such lines is accepted when every raw file of the deck reaches its own ``tran`` stop to one part in 1e9. Any other error, or a transient that ended short of its stop, still fails the deck.
 
 Stimulus and measurement
 ------------------------
 
-The input is a straight full-swing ramp that starts after ten time steps and lasts slew / 0.6, so that its 20 to 80% time equals the table index (slew derate 1, as the kit header declares). Side inputs are held by DC sources at the rails.
+The input is a straight full-swing ramp that starts after two time steps and lasts slew / 0.6, so that its 20 to 80% time equals the table index (slew derate 1, as the kit header declares). Side inputs are held by DC sources at the rails.
 
 .. list-table::
    :header-rows: 1

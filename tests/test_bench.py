@@ -33,6 +33,29 @@ def test_row_splits_transients_per_state(bench):
     assert row[8] == pytest.approx(86)
 
 
+@pytest.mark.parametrize("first, second", [((12, 10), (7, 7)), ((7, 7), (12, 10))])
+def test_points_over_corners_count_each_corner(bench, first, second):
+    # the same cell at two corners, keyed alike in the results
+    parts = []
+    for xs, ys in (first, second):
+        result = {"arcs": [arc("A", xs, ys)]}
+        parts.append(bench.Run(cpu=1.0, results={"sg13g2_inv_1": result}, points=bench.table_points(result)))
+    total = bench.combine(parts)
+    assert bench.points_of(total) == 12 * 10 + 7 * 7
+    assert bench.per(total.cpu, bench.points_of(total)) == f"{2 / 169:.3f}"
+
+
+def test_earlier_costs_read_from_the_release_table(bench):
+    text = "\n".join(["Run: `python bench/run.py --workers 2` on commit abc1234.", "", "## Release cells, new code", "",
+                      "| corner | wall s | CPU s | ngspice share | decks | transients | table points | CPU s per table point |",
+                      "|---|---|---|---|---|---|---|---|",
+                      "| typ_1p20V_25C | 534.2 | 1026.2 | 95% | 440 | 31938 | 4006 | 0.256 |", ""])
+    run_line, costs = bench.earlier_costs(text)
+    assert run_line.startswith("Run: `python bench/run.py")
+    assert costs == {"typ_1p20V_25C": (1026.2, 4006)}
+    assert bench.earlier_costs("## Release cells, new code\n") is None
+
+
 # CAP AND ROUNDS
 @pytest.mark.parametrize("xs, ys", [(12, 10), (10, 12)])
 def test_cap_on_either_axis(bench, xs, ys):

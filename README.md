@@ -52,7 +52,7 @@ Both create `.venv` in the checkout on first use and install the packages that `
 | `--workers` | worker processes; default one per core |
 | `--scheduler` | address of a Dask scheduler (`tcp://HOST:8786`) whose workers run the jobs in place of the local pool; refused with `--workers` |
 | `--keep-raw` | keep the raw files in the run folders |
-| `--points-per-deck` | transients that share one ngspice process and model load; default 96 |
+| `--points-per-deck` | transients that share one ngspice process and model load; default 192 |
 | `--lib` | folder for the library; default `build/lib` |
 | `--command`, `--commit` | what the library's run line names; default this command and the checkout's commit |
 

@@ -98,6 +98,42 @@ The worst, 14.1% of the bound, is a delay of sg13g2_mux2_1 S to X at fast_1p65V_
 
 A point whose output has not settled within 1% of its rail is run again with twice the window, at most five times, and then fails. A failed run raises with its deck, which is kept in ``build/failed``, and the last lines of its log.
 
+Cost of a transient
+-------------------
+
+``python bench/profile.py`` characterises sg13g2_inv_1, o21ai_1, a22oi_1 and mux2_1 at typ_1p20V_25C and typ_0p90V_125C with ngspice's ``rusage`` counters after every transient, and ``python bench/levers.py`` runs the seven cells on the kit's grid and its probes for one round under each candidate change. Both ran at commit a66e989, and their tables are in ``reports/bench.md`` (sections "Profile" and "Levers"). The figures below are theirs.
+
+The PSP models decide the cost. Device evaluation takes 57 to 81% of the CPU time, and matrix work only 2.5%, so a transient costs its time points times 2.4 to 2.6 Newton iterations times about 5 us per transistor. No time point was rejected. The rest goes to the operating point and setup (1.6 to 7.4%), the model load (1.9 to 8.4% at 192 transients per deck), the rest of ngspice (2.0 to 8.6%) and our own Python (2.5 to 14%, most of it on sg13g2_inv_1, whose transients are the cheapest).
+
+.. list-table::
+   :header-rows: 1
+
+   * - share of the time points
+     - typ_1p20V_25C
+     - typ_0p90V_125C
+   * - before the ramp
+     - 3.2 to 3.9%
+     - 2.3 to 3.2%
+   * - ramp, before the output leaves its rail by 1%
+     - 15 to 33%
+     - 8.6 to 23.5%
+   * - output moving
+     - 19 to 33%
+     - 27 to 35%
+   * - after the output has settled within 1%
+     - 45 to 49%
+     - 47 to 54%
+
+The tail after the output has settled is the largest share, and it is kept. It carries energy and input charge that the tables hold. Cutting each transient where the output lies within 1% of its rail, as a ``stop when`` would, leaves delay and slew exactly as they are, but moves the energy by up to 12.1% of the cycle (sg13g2_mux2_1) and the pin capacitance by up to 8.5%. Within 0.1% it still moves them by up to 2.2% and 1.4%. A window four times as long moves the energy by up to 2.9% of the cycle, so the window already defines the energy at that level, and a shorter one would take our tables further from the power bench's longer window than the 1.0% energy offset allows. The tail is also sampled at the step that the edge needs, because ngspice holds the OSDI devices at the maximum step throughout.
+
+The other candidates were measured or bounded as follows.
+
+- ngspice's own step control, with the maximum step a fiftieth of the window, takes 67 to 69 time points in place of 260 to 577, but moves delay or slew by 16 to 56% of the bound. The local truncation error of the OSDI devices does not hold the step during the edge. Not kept.
+- The kit's loads of one slew as parallel instances in one netlist would take 6.4 to 26 times the device evaluations of one run per load, because every instance is evaluated at the finest step and over the longest window of the group. Not built.
+- Both edges in one transient save at most the setup and operating point of the second edge (1.6 to 7.4%), and only on cells without a floating internal node. Not built.
+- A quiet start of two steps in place of ten saves 8 time points per transient. ngspice reaches its full step within about two steps of the start, so the samples from the ramp on stay where they were (delay and slew within 0.001% of the bound, energy within 0.001% of the cycle). Kept, and ``tests/test_deck_rules.py`` holds both.
+- 192 transients per deck in place of 96 take 38 to 40% fewer decks, and so fewer model loads (sg13g2_o21ai_1 at typ_1p20V_25C 38 decks in place of 62, inv_1 9 in place of 15). Kept.
+
 Grids and refinement
 --------------------
 

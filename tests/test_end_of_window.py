@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from iptherm import characterize
 from iptherm import engine as enginemod
 from iptherm.cells import SideState
 from iptherm.characterize import CornerRun
@@ -23,7 +24,9 @@ def test_reached_stop_of_an_empty_wave():
     assert not reached_stop(np.array([]), 1e-9)
 
 
-def aborted_job(kit, engine):
+def aborted_job(kit, engine, monkeypatch):
+    # the abort needs this exact stop, which the quiet start of ten steps gave
+    monkeypatch.setattr(characterize, "QUIET_STEPS", 10)
     corner = Corner("crossover_typ_0p60V_m40C", "tt", 0.6, -40.0)
     run = CornerRun(engine, kit, corner, [CELL], None)
     info = run.analyse([CELL], [0.6, 0.61])[CELL]
@@ -34,9 +37,9 @@ def aborted_job(kit, engine):
     return job
 
 
-def test_last_step_aborted_at_the_stop_is_measured(kit, tmp_path):
+def test_last_step_aborted_at_the_stop_is_measured(kit, tmp_path, monkeypatch):
     with Engine(kit, build=tmp_path / "build", workers=1) as engine:
-        job = aborted_job(kit, engine)
+        job = aborted_job(kit, engine, monkeypatch)
         outcome = enginemod.run_job(job, str(kit.spiceinit), engine.env, str(tmp_path / "failed"),
                                     folder=tmp_path / "run")
     assert "Timestep too small" in (tmp_path / "run" / "run.log").read_text()
@@ -45,7 +48,7 @@ def test_last_step_aborted_at_the_stop_is_measured(kit, tmp_path):
 
 def test_transient_short_of_its_stop_fails(kit, tmp_path, monkeypatch):
     with Engine(kit, build=tmp_path / "build", workers=1) as engine:
-        job = aborted_job(kit, engine)
+        job = aborted_job(kit, engine, monkeypatch)
     read = enginemod.raw.read_raw
 
     def cut(path):

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Rows 1 to 13 are the findings of the design review held on the plan before any design work, each fixed in the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names its key in ``signoff/pending``. Rows A to E were found later, while building step 1 and in a second reading of the plan. Row F changed the transition deck in step 3, and rows G to J are the findings of the review of that change, by short ngspice probes against a deck with a ten times finer step. Row K changed the refinement rule when the twelve corners were built, and rows L and M are the findings of its review, on synthetic arcs through ``probe_ratios`` and a replay of the 192 released arcs. Rows N and O were found by running the release as its users would, with a small design mapped by Yosys and timed by OpenSTA and the libraries set beside the kit's attribute by attribute. Rows P to R were found by running ``iptherm characterize`` on a fresh clone at commit 06807d1 as a new user would, with bad input, kit copies that each differ in one file, and interrupted runs. Row S was found while building the crossover study. Rows 14, 15, 17 and 18 are findings of the second round of the review and keep their numbers: 15 and 17 were built with the timing flow (Yosys mapping, OpenSTA paths and SDF), which found row T, 18 with the analytic comparison and 14 with the path replay. Rows 19 to 23 were built with the k factors, which found row U.
+Rows 1 to 13 are the findings of the design review held on the plan before any design work, each fixed in the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names its key in ``signoff/pending``. Rows A to E were found later, while building step 1 and in a second reading of the plan. Row F changed the transition deck in step 3, and rows G to J are the findings of the review of that change, by short ngspice probes against a deck with a ten times finer step. Row K changed the refinement rule when the twelve corners were built, and rows L and M are the findings of its review, on synthetic arcs through ``probe_ratios`` and a replay of the 192 released arcs. Rows N and O were found by running the release as its users would, with a small design mapped by Yosys and timed by OpenSTA and the libraries set beside the kit's attribute by attribute. Rows P to R were found by running ``iptherm characterize`` on a fresh clone at commit 06807d1 as a new user would, with bad input, kit copies that each differ in one file, and interrupted runs. Row S was found while building the crossover study. Rows 14, 15, 17 and 18 are findings of the second round of the review and keep their numbers: 15 and 17 were built with the timing flow (Yosys mapping, OpenSTA paths and SDF), which found row T, 18 with the analytic comparison and 14 with the path replay. Rows 19 to 23 were built with the k factors, which found row U. Rows V and W were found while the cost of a transient was measured.
 
 .. list-table::
    :header-rows: 1
@@ -227,3 +227,13 @@ Rows 1 to 13 are the findings of the design review held on the plan before any d
      - medium
      - The writer places every group at library level before the first cell, and a ``_k`` library holds no cell without k factors. The read-back fails a cell that names a missing or later group.
      - ``tests/test_klib.py`` (the groups stand before the cells; a cell naming no group and a missing group fail; the library reads clean in OpenSTA).
+   * - V
+     - Rows over all corners in ``bench/run.py``. The results of one cell at several corners share a key, so a combined run kept only the last corner's table points, and its "all" row gave the CPU time of three corners over the points of one. The 0.814 and 0.575 CPU s per table point of the report at commit 1fe1a3b were sums of the corners' own figures, not figures per point. Their ratio, 0.71, stood.
+     - low
+     - A run carries its table points, and a combined run sums them.
+     - ``tests/test_bench.py`` (one cell at two corners of unequal grids, in both orders).
+   * - W
+     - The window defines the energy. In the lever bench at commit a66e989 a window four times as long moved the internal energy by up to 2.9% of the cycle (sg13g2_a22oi_1 at typ_0p90V_125C), while delay and slew did not move. The energy offset of 1.0% that the energy margin subtracts was taken at one grid point of two cells against the power bench's longer window, so it need not bound every point.
+     - medium
+     - None yet. The power benches judge every cell at one grid point and three points between grid points, and pass within the specification's 5% at every built corner. A longer window would raise the cost of every transient by up to the same factor, so the energy's window is to be settled with the measurement of its offset over the whole grid.
+     - The "Levers" section of ``reports/bench.md``; the power benches in ``signoff run``.

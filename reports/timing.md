@@ -1,6 +1,6 @@
 # Timing through the tools
 
-This report comes from make timing-report at commit 5f21bdf on 2026-12-23. Yosys mapped each design of `designs/` with every library written, OpenSTA timed the netlists at the library's own corner and wrote their SDF with six digits, and a second session read that SDF back. The read-back column is the largest change of any input to output pair, rise and fall, longest and shortest, and the hand check is the worst stage or path delay recomputed from the Liberty tables at the slews and loads that the report prints.
+This report comes from make timing-report at commit 2453e46 on 2026-12-23. Yosys mapped each design of `designs/` with every library written, OpenSTA timed the netlists at the library's own corner and wrote their SDF with six digits, and a second session read that SDF back. The read-back column is the largest change of any input to output pair, rise and fall, longest and shortest, and the hand check is the worst stage or path delay recomputed from the Liberty tables at the slews and loads that the report prints.
 
 15 of 15 libraries map and time with no warning, and the SDF of 15 reads back within 1 ps.
 
@@ -73,7 +73,7 @@ Every one of the 12 libraries holds every cell, so no cell was excluded from the
 
 ## Paths replayed in ngspice
 
-The replay comes from iptherm replay --new-corners at commit 5f21bdf on 2026-12-23. The longest and the shortest path of each design were rebuilt from the kit's transistor netlists, with every side input tied to a level that sensitises its cell and a ramp at the input transition on the start input. OpenSTA timed the same path again with those side inputs held by `set_case_analysis`, so both take the timing group of the same state. The other fanout pins of every net on the path are capacitances at the library's value for the net's edge, as OpenSTA sums them, and that replay is held to 10%. The real fanout columns put the cells themselves there instead, in the states that the design gives them, and gate nothing. A pin held in a blocking state takes less charge than the library's switching value.
+The replay comes from iptherm replay --new-corners at commit 2453e46 on 2026-12-23. The longest and the shortest path of each design were rebuilt from the kit's transistor netlists, with every side input tied to a level that sensitises its cell and a ramp at the input transition on the start input. OpenSTA timed the same path again with those side inputs held by `set_case_analysis`, so both take the timing group of the same state. The other fanout pins of every net on the path are capacitances at the library's value for the net's edge, as OpenSTA sums them, and that replay is held to 10%. The real fanout columns put the cells themselves there instead, in the states that the design gives them, and gate nothing. A pin held in a blocking state takes less charge than the library's switching value.
 
 The worst error over the 54 paths is 7.23%, and with the real fanout 9.67%.
 

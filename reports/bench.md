@@ -219,3 +219,104 @@ Run: `python bench/crossover.py` on commit 989b233, 2026-12-23: `iptherm.cli cro
 | cached | 1.6 | 1.7 | 0 | 0 | 1569 | 0 | 0.0 |
 
 The study adds 3.6 minutes of wall time and 7.0 CPU-minutes to CI.
+
+## Profile
+
+Run: `python bench/profile.py --workers 2` on commit a66e989, 2026-12-23, 2 workers, each cell characterised alone from an empty cache with `rusage all` after every transient. The counters are ngspice's own CPU times and counts; the rest of ngspice is its CPU time outside its analyses and model load. Reading and measuring is the workers' Python time in `run_job`, planning and refinement that of the main process.
+
+| corner | cell | transients | decks | CPU s | ms per transient | time points per transient | iterations per time point | device load per iteration, us |
+|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | sg13g2_inv_1 | 1059 | 9 | 11.1 | 10.5 | 239 | 2.39 | 10.3 |
+| typ_1p20V_25C | sg13g2_o21ai_1 | 5199 | 38 | 140.1 | 27.0 | 283 | 2.49 | 28.8 |
+| typ_1p20V_25C | sg13g2_a22oi_1 | 11868 | 77 | 433.8 | 36.6 | 292 | 2.48 | 40.1 |
+| typ_1p20V_25C | sg13g2_mux2_1 | 4654 | 68 | 241.2 | 51.8 | 274 | 2.59 | 55.9 |
+| typ_0p90V_125C | sg13g2_inv_1 | 1062 | 10 | 16.0 | 15.1 | 286 | 2.37 | 13.7 |
+| typ_0p90V_125C | sg13g2_o21ai_1 | 5106 | 35 | 179.2 | 35.1 | 383 | 2.38 | 30.4 |
+| typ_0p90V_125C | sg13g2_a22oi_1 | 11868 | 77 | 546.0 | 46.0 | 406 | 2.37 | 38.9 |
+| typ_0p90V_125C | sg13g2_mux2_1 | 4217 | 62 | 254.5 | 60.4 | 308 | 2.50 | 62.0 |
+
+Share of the CPU time:
+
+| corner | cell | device load | matrix factor and solve | other time stepping | setup and operating point | model load | rest of ngspice (alter, write, destroy, start) | reading and measuring | planning and refinement |
+|---|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | sg13g2_inv_1 | 56.5% | 2.0% | 9.0% | 1.8% | 8.2% | 8.6% | 9.8% | 4.1% |
+| typ_1p20V_25C | sg13g2_o21ai_1 | 75.3% | 2.4% | 6.5% | 4.0% | 3.6% | 3.1% | 3.6% | 1.7% |
+| typ_1p20V_25C | sg13g2_a22oi_1 | 79.5% | 2.5% | 6.1% | 4.0% | 2.3% | 2.3% | 2.7% | 0.7% |
+| typ_1p20V_25C | sg13g2_mux2_1 | 76.6% | 2.5% | 4.8% | 7.4% | 3.6% | 2.3% | 2.1% | 0.6% |
+| typ_0p90V_125C | sg13g2_inv_1 | 61.4% | 1.9% | 9.3% | 1.6% | 8.4% | 7.1% | 7.5% | 2.8% |
+| typ_0p90V_125C | sg13g2_o21ai_1 | 78.7% | 2.4% | 7.0% | 2.1% | 2.6% | 2.5% | 3.2% | 1.5% |
+| typ_0p90V_125C | sg13g2_a22oi_1 | 81.4% | 2.5% | 6.5% | 2.8% | 1.9% | 2.0% | 2.3% | 0.6% |
+| typ_0p90V_125C | sg13g2_mux2_1 | 79.0% | 2.4% | 5.1% | 5.2% | 3.4% | 2.3% | 2.0% | 0.5% |
+
+Time points of the transition transients by what the output does: before the ramp starts (quiet), before the output leaves its rail by 1% of the supply, while it moves, and after it has settled within 1%. The step rule is the term that set each transient's step. A rerun is a transient whose result was thrown away, because the window was too short or the output edge had fewer than eight samples.
+
+| corner | cell | quiet | before | moving | after | step by tau | by ramp/10 | by ramp/6 | at the 20 ps cap | at the floor | rerun steps | window doubled | step cut |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | sg13g2_inv_1 | 3.9% | 18.7% | 29.5% | 48.0% | 43.2% | 23.3% | 5.8% | 27.7% | 0.0% | 0.1% | 0.0% | 0.1% |
+| typ_1p20V_25C | sg13g2_o21ai_1 | 3.3% | 15.2% | 32.6% | 48.9% | 38.9% | 18.3% | 7.4% | 35.4% | 0.0% | 0.0% | 0.0% | 0.0% |
+| typ_1p20V_25C | sg13g2_a22oi_1 | 3.2% | 14.8% | 33.1% | 48.9% | 38.6% | 15.0% | 8.1% | 38.3% | 0.0% | 0.0% | 0.0% | 0.0% |
+| typ_1p20V_25C | sg13g2_mux2_1 | 3.4% | 33.1% | 18.8% | 44.7% | 30.9% | 21.6% | 5.2% | 29.8% | 0.0% | 12.5% | 0.0% | 12.3% |
+| typ_0p90V_125C | sg13g2_inv_1 | 3.2% | 14.0% | 32.3% | 50.5% | 34.6% | 12.5% | 8.9% | 43.7% | 0.0% | 0.4% | 0.0% | 0.4% |
+| typ_0p90V_125C | sg13g2_o21ai_1 | 2.4% | 8.6% | 35.3% | 53.7% | 31.8% | 7.8% | 13.5% | 47.0% | 0.0% | 0.0% | 0.0% | 0.0% |
+| typ_0p90V_125C | sg13g2_a22oi_1 | 2.3% | 9.6% | 35.1% | 53.0% | 28.0% | 6.8% | 8.9% | 56.3% | 0.0% | 0.0% | 0.0% | 0.0% |
+| typ_0p90V_125C | sg13g2_mux2_1 | 3.0% | 23.5% | 26.8% | 46.7% | 32.3% | 13.6% | 7.3% | 43.5% | 0.0% | 3.3% | 0.0% | 3.2% |
+
+| corner | cell | ngspice CPU s per deck | model load per deck, s | rejected time points | operating point iterations per transient |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | sg13g2_inv_1 | 1.063 | 0.102 | 0.0% | 7.5 |
+| typ_1p20V_25C | sg13g2_o21ai_1 | 3.494 | 0.132 | 0.0% | 29.7 |
+| typ_1p20V_25C | sg13g2_a22oi_1 | 5.440 | 0.130 | 0.0% | 29.1 |
+| typ_1p20V_25C | sg13g2_mux2_1 | 3.451 | 0.129 | 0.0% | 62.1 |
+| typ_0p90V_125C | sg13g2_inv_1 | 1.439 | 0.135 | 0.0% | 8.5 |
+| typ_0p90V_125C | sg13g2_o21ai_1 | 4.882 | 0.133 | 0.0% | 15.4 |
+| typ_0p90V_125C | sg13g2_a22oi_1 | 6.889 | 0.138 | 0.0% | 25.6 |
+| typ_0p90V_125C | sg13g2_mux2_1 | 4.001 | 0.142 | 0.0% | 42.6 |
+
+## Levers
+
+Run: `python bench/levers.py --workers 3` on commit a66e989, 2026-12-23, 3 workers. Each cell was run on the kit's grid and its probes for one round, as the engine stands (the reference), with a window 4 times as long, and with ngspice's own step control (maximum step a 50th of the window) and with a quiet start of 10 steps before the ramp. Ending each transient where the output has settled was measured on the reference's own waveforms, cut at the first sample after the ramp where the output lies within the band of its rail, which is where a `stop when` would end it. Delay and slew are given in percent of the bound (5% or 2 ps), energy in percent of the cycle (rise plus fall) and capacitance in percent, each the worst over the points.
+
+| corner | cell | transients | time points per transient | longer window: timing, energy, capacitance | own step control: time points, timing, energy | quiet start of 10: time points, timing, energy, capacitance |
+|---|---|---|---|---|---|---|
+| typ_1p20V_25C | sg13g2_inv_1 | 338 | 260 | 0.00, 0.00, 0.01 | 67, 19.40, 1.66 | 268, 7.0e-04, 4.0e-05, 7.5e-05 |
+| typ_1p20V_25C | sg13g2_nand2_2 | 676 | 302 | 0.00, 1.02, 0.46 | 68, 16.32, 1.47 | 310, 5.9e-04, 7.7e-04, 8.6e-05 |
+| typ_1p20V_25C | sg13g2_o21ai_1 | 1690 | 341 | 0.00, 1.45, 0.57 | 68, 18.59, 1.71 | 349, 7.8e-04, 2.0e-05, 1.1e-04 |
+| typ_1p20V_25C | sg13g2_a22oi_1 | 4056 | 357 | 0.00, 1.71, 0.69 | 68, 19.52, 1.82 | 365, 7.0e-04, 9.9e-06, 1.1e-04 |
+| typ_1p20V_25C | sg13g2_xnor2_1 | 1352 | 336 | 0.00, 1.30, 0.66 | 68, 41.60, 3.55 | 344, 6.1e-04, 2.0e-05, 1.6e-04 |
+| typ_1p20V_25C | sg13g2_mux2_1 | 2028 | 268 | 0.00, 0.97, 0.57 | 68, 56.33, 3.75 | 276, 4.8e-04, 9.8e-06, 8.5e-05 |
+| typ_1p20V_25C | sg13g2_buf_8 | 338 | 268 | 0.00, 0.07, 0.06 | 68, 36.93, 2.38 | 276, 5.0e-04, 8.3e-06, 8.9e-05 |
+| typ_0p90V_125C | sg13g2_inv_1 | 338 | 358 | 0.00, 0.00, 0.01 | 68, 29.82, 1.08 | 366, 5.6e-04, 3.4e-06, 5.3e-05 |
+| typ_0p90V_125C | sg13g2_nand2_2 | 676 | 466 | 0.00, 1.74, 0.78 | 69, 21.09, 1.46 | 474, 2.8e-04, 1.5e-04, 1.1e-04 |
+| typ_0p90V_125C | sg13g2_o21ai_1 | 1690 | 541 | 0.00, 2.39, 0.98 | 69, 23.47, 1.23 | 549, 6.6e-04, 8.4e-06, 5.4e-05 |
+| typ_0p90V_125C | sg13g2_a22oi_1 | 4056 | 577 | 0.00, 2.86, 1.14 | 69, 27.51, 1.29 | 585, 8.0e-04, 1.1e-05, 5.6e-05 |
+| typ_0p90V_125C | sg13g2_xnor2_1 | 1352 | 532 | 0.00, 2.30, 1.04 | 69, 45.30, 2.67 | 540, 8.5e-04, 9.4e-06, 6.3e-05 |
+| typ_0p90V_125C | sg13g2_mux2_1 | 2028 | 359 | 0.00, 1.93, 1.21 | 69, 44.25, 2.33 | 367, 4.9e-04, 6.6e-06, 5.8e-05 |
+| typ_0p90V_125C | sg13g2_buf_8 | 338 | 357 | 0.00, 1.84, 1.56 | 69, 26.51, 2.05 | 365, 4.8e-04, 4.5e-06, 6.1e-05 |
+
+| corner | cell | end within 1%: time points kept, timing, energy, capacitance | end within 0.1%: time points kept, timing, energy, capacitance | parallel instances: device evaluations over one run each |
+|---|---|---|---|---|
+| typ_1p20V_25C | sg13g2_inv_1 | 54%, 0.00, 0.40, 0.35 | 62%, 0.00, 0.04, 0.05 | 10.57 |
+| typ_1p20V_25C | sg13g2_nand2_2 | 52%, 0.00, 2.60, 1.20 | 61%, 0.00, 0.94, 0.53 | 14.84 |
+| typ_1p20V_25C | sg13g2_o21ai_1 | 50%, 0.00, 2.44, 1.15 | 61%, 0.00, 1.00, 0.65 | 9.15 |
+| typ_1p20V_25C | sg13g2_a22oi_1 | 50%, 0.00, 2.57, 1.30 | 61%, 0.00, 1.02, 0.60 | 8.97 |
+| typ_1p20V_25C | sg13g2_xnor2_1 | 50%, 0.00, 3.41, 1.40 | 61%, 0.00, 1.89, 1.01 | 9.53 |
+| typ_1p20V_25C | sg13g2_mux2_1 | 56%, 0.00, 12.06, 8.53 | 64%, 0.00, 1.78, 1.28 | 11.36 |
+| typ_1p20V_25C | sg13g2_buf_8 | 57%, 0.00, 4.53, 3.64 | 65%, 0.00, 0.50, 0.41 | 24.57 |
+| typ_0p90V_125C | sg13g2_inv_1 | 48%, 0.00, 0.42, 0.36 | 57%, 0.00, 0.04, 0.05 | 9.35 |
+| typ_0p90V_125C | sg13g2_nand2_2 | 46%, 0.00, 3.05, 1.42 | 57%, 0.00, 1.39, 0.72 | 11.92 |
+| typ_0p90V_125C | sg13g2_o21ai_1 | 45%, 0.00, 3.33, 1.44 | 57%, 0.00, 1.36, 0.86 | 6.65 |
+| typ_0p90V_125C | sg13g2_a22oi_1 | 45%, 0.00, 3.37, 1.52 | 57%, 0.00, 1.53, 0.76 | 6.35 |
+| typ_0p90V_125C | sg13g2_xnor2_1 | 45%, 0.00, 3.45, 1.75 | 56%, 0.00, 2.15, 1.37 | 6.77 |
+| typ_0p90V_125C | sg13g2_mux2_1 | 50%, 0.00, 9.23, 6.71 | 60%, 0.00, 1.40, 1.03 | 9.28 |
+| typ_0p90V_125C | sg13g2_buf_8 | 51%, 0.00, 3.43, 2.81 | 60%, 0.00, 0.38, 0.32 | 25.80 |
+
+Deck size at typ_1p20V_25C, each cell characterised in full from an empty cache:
+
+| transients per deck | cell | decks | transients | CPU s | CPU s per table point |
+|---|---|---|---|---|---|
+| 96 | sg13g2_inv_1 | 15 | 1063 | 14.6 | 0.101 |
+| 96 | sg13g2_o21ai_1 | 62 | 5215 | 159.4 | 0.225 |
+| 192 | sg13g2_inv_1 | 9 | 1063 | 12.1 | 0.084 |
+| 192 | sg13g2_o21ai_1 | 38 | 5215 | 156.3 | 0.221 |
+| 384 | sg13g2_inv_1 | 7 | 1063 | 12.9 | 0.090 |
+| 384 | sg13g2_o21ai_1 | 28 | 5215 | 138.8 | 0.196 |

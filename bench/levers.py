@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import ci  # noqa: E402
-import profile as prof  # noqa: E402
+import spiceprofile as prof  # noqa: E402
 import run as runbench  # noqa: E402
 from iptherm import characterize, kit as kitmod, measure  # noqa: E402
 

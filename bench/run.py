@@ -33,7 +33,7 @@ ARC_KEYS = ("pin", "index_1", "index_2", "rounds", "transients", "worst_probe", 
 STAT_KEYS = ("jobs", "points", "spice_seconds")
 PAST_CAP_HEADING = "## Past the cap"     # bench/past_cap.py
 CROSSOVER_HEADING = "## Crossover study"     # bench/crossover.py
-PROFILE_HEADING = "## Profile"     # bench/profile.py
+PROFILE_HEADING = "## Profile"     # bench/spiceprofile.py
 LEVERS_HEADING = "## Levers"     # bench/levers.py
 RELEASE_HEADING = "## Release cells, new code"
 

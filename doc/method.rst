@@ -101,7 +101,7 @@ A point whose output has not settled within 1% of its rail is run again with twi
 Cost of a transient
 -------------------
 
-``python bench/profile.py`` characterises sg13g2_inv_1, o21ai_1, a22oi_1 and mux2_1 at typ_1p20V_25C and typ_0p90V_125C with ngspice's ``rusage`` counters after every transient, and ``python bench/levers.py`` runs the seven cells on the kit's grid and its probes for one round under each candidate change. Both ran at commit a66e989, and their tables are in ``reports/bench.md`` (sections "Profile" and "Levers"). The figures below are theirs.
+``python bench/spiceprofile.py`` characterises sg13g2_inv_1, o21ai_1, a22oi_1 and mux2_1 at typ_1p20V_25C and typ_0p90V_125C with ngspice's ``rusage`` counters after every transient, and ``python bench/levers.py`` runs the seven cells on the kit's grid and its probes for one round under each candidate change. Both ran at commit a66e989, and their tables are in ``reports/bench.md`` (sections "Profile" and "Levers"). The figures below are theirs.
 
 The PSP models decide the cost. Device evaluation takes 57 to 81% of the CPU time, and matrix work only 2.5%, so a transient costs its time points times 2.4 to 2.6 Newton iterations times about 5 us per transistor. No time point was rejected. The rest goes to the operating point and setup (1.6 to 7.4%), the model load (1.9 to 8.4% at 192 transients per deck), the rest of ngspice (2.0 to 8.6%) and our own Python (2.5 to 14%, most of it on sg13g2_inv_1, whose transients are the cheapest).
 

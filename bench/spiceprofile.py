@@ -11,7 +11,6 @@ import resource
 import shutil
 import subprocess
 import sys
-import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import replace
 from pathlib import Path
@@ -147,7 +146,6 @@ POINT_FIGURES = [phases]
 
 def profiled_run_job(job, spiceinit, env, failed_root, keep_raw=False, folder=None, runs=None):
     folder = Path(folder or enginemod._run_root)
-    started = time.process_time()
     if job.kind not in ("transition", "hidden"):
         outcome = run_job(job, spiceinit, env, failed_root, keep_raw=keep_raw, folder=folder)
         deck = {"label": job.label, "kind": "deck", "cell": job.label.split("/")[0], "spice": outcome["spice_seconds"],
@@ -158,6 +156,8 @@ def profiled_run_job(job, spiceinit, env, failed_root, keep_raw=False, folder=No
     outcome = run_job(job, spiceinit, env, failed_root, keep_raw=True, folder=folder)
     log = (folder / "run.log").read_text(errors="replace")
     found = NETLIST.search(log)
+    if not found:
+        raise ProfileError(f"{job.label}: the log gives no netlist loading time")
     steps = TRAN.findall(job.deck)
     ramps = PWL.findall(job.deck)
     values = counters(log)
@@ -187,9 +187,7 @@ def profiled_run_job(job, spiceinit, env, failed_root, keep_raw=False, folder=No
                         "samples": len(wave["time"]), "fate": fate, "result": kept, **figures})
     deck = {"label": job.label, "kind": "deck", "cell": job.points[0]["profile"]["cell"],
             "spice": outcome["spice_seconds"], "worker_python": outcome["python_seconds"],
-            "netlist": float(found.group(1)) if found else None,
-            "analysis": values[-1]["analysis"], "transients": len(job.points),
-            "profile_python": time.process_time() - started - outcome["python_seconds"]}
+            "netlist": float(found.group(1)), "analysis": values[-1]["analysis"], "transients": len(job.points)}
     with open(Path(_records) / f"{os.getpid()}.jsonl", "a") as handle:
         for record in records + [deck]:
             handle.write(json.dumps(record) + "\n")
@@ -280,10 +278,10 @@ def pct(value):
 
 def report(rows, argv, commit, date, workers):
     lines = [HEADING, "",
-             f"Run: `python bench/profile.py {' '.join(argv)}` on commit {commit}, {date}, {workers} workers, "
+             f"Run: `python bench/spiceprofile.py {' '.join(argv)}` on commit {commit}, {date}, {workers} workers, "
              "each cell characterised alone from an empty cache with `rusage all` after every transient. "
              "The counters are ngspice's own CPU times and counts; the rest of ngspice is its CPU time "
-             "outside its analyses and model load. Reading and measuring is the workers' Python time in "
+             "outside its analyses and model load, with the whole of the static and drive decks, which print no counters. Reading and measuring is the workers' Python time in "
              "`run_job`, planning and refinement that of the main process.", "",
              "| corner | cell | transients | decks | CPU s | ms per transient | time points per transient "
              "| iterations per time point | device load per iteration, us |",
@@ -330,7 +328,7 @@ def commit_name():
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    parser = argparse.ArgumentParser(prog="bench/profile.py")
+    parser = argparse.ArgumentParser(prog="bench/spiceprofile.py")
     parser.add_argument("--cells", nargs="+", default=list(CELLS))
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     parser.add_argument("--workers", type=int, default=2)

@@ -249,5 +249,5 @@ The result cache in `build/cache` is keyed by deck hash and holds derived data o
 | `test` | unit tests and the second-simulation checks |
 | `signoff` | `all`, then `signoff run` |
 | `pending` | prints `signoff/pending` and checks its rules |
-| `bench` | `bench/run.py`, which rewrites `reports/bench.md` and keeps its measured CI time |
+| `bench` | `bench/run.py`, which rewrites `reports/bench.md` and keeps the sections of the other benches |
 | `ci-time` | `bench/ci.py`: `.ci/run` on a fresh clone on two cores, timed by phase into `reports/bench.md` |

@@ -192,7 +192,7 @@ def test_node_that_cannot_import_iptherm_is_refused(tmp_path, bare_node):
 def test_lost_scheduler_ends_the_run(tmp_path):
     build = tmp_path / "build"
     with dask_nodes(tmp_path) as (address, (scheduler, _), _):
-        run = characterize(build, "--scheduler", address, wait=False)
+        run = characterize(build, "--scheduler", address, "--points-per-deck", "8", wait=False)
         wait_for_entries(run, build)
         scheduler.kill()
         _, err = run.communicate(timeout=120)
@@ -207,7 +207,9 @@ def test_lost_scheduler_ends_the_run(tmp_path):
 # CTRL-C
 def test_ctrl_c_cancels_the_jobs_on_the_cluster(tmp_path, cluster, client):
     build = tmp_path / "stopped"
-    run = characterize(build, "--scheduler", cluster.scheduler_address, wait=False)
+
+    # small decks keep the run going well past its first cache entry, so the signal lands inside it
+    run = characterize(build, "--scheduler", cluster.scheduler_address, "--points-per-deck", "8", wait=False)
     wait_for_entries(run, build)
     os.killpg(run.pid, signal.SIGINT)
     _, err = run.communicate(timeout=60)

@@ -43,11 +43,16 @@ def characterize(build, *options, env=None, wait=True):
     command = [sys.executable, "-m", "iptherm.cli", "characterize", "--corner", CORNER, "--cells", CELL,
                "--build", str(build), *RUN_LINE, *options]
     run = subprocess.Popen(command, cwd=PROJECT, env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                           text=True, start_new_session=True)
+                           text=True, start_new_session=True, preexec_fn=default_sigint)
     if not wait:
         return run
     out, err = run.communicate(timeout=900)
     return run.returncode, out, err
+
+
+def default_sigint():
+    # a shell that starts a job in the background ignores SIGINT for it, and the child inherits that
+    signal.signal(signal.SIGINT, signal.SIG_DFL)
 
 
 def free_port():

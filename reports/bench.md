@@ -1,48 +1,48 @@
 # Characterisation benchmark
 
-Run: `python bench/run.py --workers 2 --corners typ_1p20V_25C typ_0p90V_125C slow_1p08V_m40C` on commit 1fe1a3b, 4 cores with 2 workers, 2026-12-22, from empty caches.
+Run: `python bench/run.py --workers 2 --baseline edc07ff --corners typ_1p20V_25C typ_0p90V_125C slow_1p08V_m40C` on commit 0a722c5, 6 cores with 2 workers, 2026-12-23, from empty caches.
 
-The tree changed during the run (at its end: 1fe1a3b with uncommitted changes).
+The tree changed during the run (at its end: 4af74d0).
 
 ## Old and new code
 
-The old code is commit 3e2e7aa (24 transients per deck) and the new code is the work tree (96 per deck). Both characterised sg13g2_nand2_2 and sg13g2_o21ai_1 from an empty cache, one command per corner.
+The old code is commit edc07ff (96 transients per deck) and the new code is the work tree (192 per deck). Both characterised sg13g2_nand2_2 and sg13g2_o21ai_1 from an empty cache, one command per corner.
 
 | code | corner | wall s | CPU s | ngspice share | decks | transients | table points | CPU s per table point |
 |---|---|---|---|---|---|---|---|---|
-| old | typ_1p20V_25C | 112.2 | 220.5 | 97% | 275 | 6250 | 854 | 0.258 |
-| old | typ_0p90V_125C | 115.4 | 227.9 | 97% | 276 | 6190 | 846 | 0.269 |
-| old | slow_1p08V_m40C | 104.4 | 204.5 | 97% | 262 | 5854 | 802 | 0.255 |
-| new | typ_1p20V_25C | 88.7 | 171.8 | 94% | 95 | 7733 | 996 | 0.173 |
-| new | typ_0p90V_125C | 103.9 | 202.7 | 95% | 93 | 7592 | 984 | 0.206 |
-| new | slow_1p08V_m40C | 95.1 | 185.1 | 95% | 98 | 7510 | 973 | 0.190 |
+| old | typ_1p20V_25C | 93.8 | 182.2 | 93% | 88 | 7339 | 996 | 0.183 |
+| old | typ_0p90V_125C | 105.5 | 205.3 | 94% | 86 | 7246 | 984 | 0.209 |
+| old | slow_1p08V_m40C | 104.4 | 204.5 | 94% | 91 | 7168 | 973 | 0.210 |
+| new | typ_1p20V_25C | 98.3 | 187.9 | 93% | 53 | 7339 | 996 | 0.189 |
+| new | typ_0p90V_125C | 108.7 | 212.5 | 95% | 49 | 7246 | 984 | 0.216 |
+| new | slow_1p08V_m40C | 106.5 | 205.0 | 94% | 56 | 7168 | 973 | 0.211 |
 
 | corner | old CPU s per table point | new CPU s per table point | new over old |
 |---|---|---|---|
-| typ_1p20V_25C | 0.258 | 0.173 | 0.67 |
-| typ_0p90V_125C | 0.269 | 0.206 | 0.76 |
-| slow_1p08V_m40C | 0.255 | 0.190 | 0.75 |
-| all | 0.814 | 0.575 | 0.71 |
+| typ_1p20V_25C | 0.183 | 0.189 | 1.03 |
+| typ_0p90V_125C | 0.209 | 0.216 | 1.04 |
+| slow_1p08V_m40C | 0.210 | 0.211 | 1.00 |
+| all | 0.200 | 0.205 | 1.02 |
 
-14 of 15 arcs end on a different grid (other axis values, or another size).
+Old and new code end on the same grid for every arc (15 arcs).
 
 | corner | cell | pin | old grid | new grid | same axes |
 |---|---|---|---|---|---|
 | typ_1p20V_25C | sg13g2_nand2_2 | A | 12x12 | 12x12 | yes |
-| typ_1p20V_25C | sg13g2_nand2_2 | B | 12x10 | 12x12 | no |
-| typ_1p20V_25C | sg13g2_o21ai_1 | A1 | 12x10 | 12x11 | no |
-| typ_1p20V_25C | sg13g2_o21ai_1 | A2 | 11x10 | 12x12 | no |
-| typ_1p20V_25C | sg13g2_o21ai_1 | B1 | 12x10 | 12x12 | no |
-| typ_0p90V_125C | sg13g2_nand2_2 | A | 12x12 | 12x12 | no |
-| typ_0p90V_125C | sg13g2_nand2_2 | B | 12x11 | 12x12 | no |
-| typ_0p90V_125C | sg13g2_o21ai_1 | A1 | 10x10 | 12x11 | no |
-| typ_0p90V_125C | sg13g2_o21ai_1 | A2 | 11x10 | 12x11 | no |
-| typ_0p90V_125C | sg13g2_o21ai_1 | B1 | 12x10 | 12x12 | no |
-| slow_1p08V_m40C | sg13g2_nand2_2 | A | 12x11 | 12x12 | no |
-| slow_1p08V_m40C | sg13g2_nand2_2 | B | 12x10 | 12x12 | no |
-| slow_1p08V_m40C | sg13g2_o21ai_1 | A1 | 8x10 | 11x11 | no |
-| slow_1p08V_m40C | sg13g2_o21ai_1 | A2 | 11x10 | 12x11 | no |
-| slow_1p08V_m40C | sg13g2_o21ai_1 | B1 | 12x10 | 12x12 | no |
+| typ_1p20V_25C | sg13g2_nand2_2 | B | 12x12 | 12x12 | yes |
+| typ_1p20V_25C | sg13g2_o21ai_1 | A1 | 12x11 | 12x11 | yes |
+| typ_1p20V_25C | sg13g2_o21ai_1 | A2 | 12x12 | 12x12 | yes |
+| typ_1p20V_25C | sg13g2_o21ai_1 | B1 | 12x12 | 12x12 | yes |
+| typ_0p90V_125C | sg13g2_nand2_2 | A | 12x12 | 12x12 | yes |
+| typ_0p90V_125C | sg13g2_nand2_2 | B | 12x12 | 12x12 | yes |
+| typ_0p90V_125C | sg13g2_o21ai_1 | A1 | 12x11 | 12x11 | yes |
+| typ_0p90V_125C | sg13g2_o21ai_1 | A2 | 12x11 | 12x11 | yes |
+| typ_0p90V_125C | sg13g2_o21ai_1 | B1 | 12x12 | 12x12 | yes |
+| slow_1p08V_m40C | sg13g2_nand2_2 | A | 12x12 | 12x12 | yes |
+| slow_1p08V_m40C | sg13g2_nand2_2 | B | 12x12 | 12x12 | yes |
+| slow_1p08V_m40C | sg13g2_o21ai_1 | A1 | 11x11 | 11x11 | yes |
+| slow_1p08V_m40C | sg13g2_o21ai_1 | A2 | 12x11 | 12x11 | yes |
+| slow_1p08V_m40C | sg13g2_o21ai_1 | B1 | 12x12 | 12x12 | yes |
 
 ## Release cells, new code
 
@@ -50,9 +50,20 @@ The new code characterised 7 cells (sg13g2_inv_1, sg13g2_nand2_2, sg13g2_o21ai_1
 
 | corner | wall s | CPU s | ngspice share | decks | transients | table points | CPU s per table point |
 |---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | 534.2 | 1026.2 | 95% | 440 | 31938 | 4006 | 0.256 |
-| typ_0p90V_125C | 585.0 | 1143.6 | 96% | 412 | 30742 | 3984 | 0.287 |
-| slow_1p08V_m40C | 590.6 | 1149.7 | 96% | 423 | 30835 | 3959 | 0.290 |
+| typ_1p20V_25C | 520.4 | 979.4 | 94% | 256 | 30310 | 4006 | 0.244 |
+| typ_0p90V_125C | 584.3 | 1127.4 | 95% | 244 | 29486 | 3984 | 0.283 |
+| slow_1p08V_m40C | 548.2 | 1047.8 | 95% | 257 | 29694 | 3959 | 0.265 |
+
+Over the 3 corners: 0.264 CPU s per table point.
+
+The report that this run replaced gave these figures (`python bench/run.py --workers 2 --corners typ_1p20V_25C typ_0p90V_125C slow_1p08V_m40C` on commit 1fe1a3b, 4 cores with 2 workers, 2026-12-22, from empty caches):
+
+| corner | CPU s per table point before | now | now over before |
+|---|---|---|---|
+| typ_1p20V_25C | 0.256 | 0.244 | 0.95 |
+| typ_0p90V_125C | 0.287 | 0.283 | 0.99 |
+| slow_1p08V_m40C | 0.290 | 0.265 | 0.91 |
+| all | 0.278 | 0.264 | 0.95 |
 
 A table point is one slew and load of one side state, both edges. CPU seconds are those of the command and every process under it. The ngspice share is the CPU time of the ngspice runs over that total.
 
@@ -60,53 +71,53 @@ A probe is a transient off the final grid. The worst probe is the largest interp
 
 | corner | cell | pin | side states | grid | rounds | transients per state | probes per state | worst probe |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | sg13g2_inv_1 | A | 1 | 12x12 | 3 | 1108 | 820 | 82% |
-| typ_1p20V_25C | sg13g2_nand2_2 | A | 1 | 12x12 | 3 | 1130 | 842 | 89% |
-| typ_1p20V_25C | sg13g2_nand2_2 | B | 1 | 12x12 | 3 | 1130 | 842 | 70% |
-| typ_1p20V_25C | sg13g2_o21ai_1 | A1 | 1 | 12x11 | 3 | 1016 | 752 | 31% |
-| typ_1p20V_25C | sg13g2_o21ai_1 | A2 | 1 | 12x12 | 3 | 1108 | 820 | 37% |
-| typ_1p20V_25C | sg13g2_o21ai_1 | B1 | 3 | 12x12 | 3 | 1108 | 820 | 84% |
-| typ_1p20V_25C | sg13g2_a22oi_1 | A1 | 3 | 12x11 | 3 | 1016 | 752 | 42% |
-| typ_1p20V_25C | sg13g2_a22oi_1 | A2 | 3 | 12x11 | 3 | 1016 | 752 | 40% |
-| typ_1p20V_25C | sg13g2_a22oi_1 | B1 | 3 | 12x11 | 3 | 1016 | 752 | 67% |
-| typ_1p20V_25C | sg13g2_a22oi_1 | B2 | 3 | 12x12 | 3 | 1108 | 820 | 89% |
-| typ_1p20V_25C | sg13g2_xnor2_1 | A | 2 | 12x12 | 3 | 1108 | 820 | 35% |
-| typ_1p20V_25C | sg13g2_xnor2_1 | B | 2 | 12x12 | 3 | 1108 | 820 | 69% |
-| typ_1p20V_25C | sg13g2_mux2_1 | A0 | 2 | 10x10 | 3 | 778 | 578 | 60% |
-| typ_1p20V_25C | sg13g2_mux2_1 | A1 | 2 | 10x10 | 3 | 778 | 578 | 60% |
-| typ_1p20V_25C | sg13g2_mux2_1 | S | 2 | 8x10 | 3 | 622 | 462 | 47% |
-| typ_1p20V_25C | sg13g2_buf_8 | A | 1 | 11x10 | 3 | 824 | 604 | 55% |
-| typ_0p90V_125C | sg13g2_inv_1 | A | 1 | 12x12 | 3 | 1108 | 820 | 91% |
-| typ_0p90V_125C | sg13g2_nand2_2 | A | 1 | 12x12 | 3 | 1130 | 842 | 94% |
-| typ_0p90V_125C | sg13g2_nand2_2 | B | 1 | 12x12 | 3 | 1130 | 842 | 71% |
-| typ_0p90V_125C | sg13g2_o21ai_1 | A1 | 1 | 12x11 | 2 | 992 | 728 | 26% |
-| typ_0p90V_125C | sg13g2_o21ai_1 | A2 | 1 | 12x11 | 2 | 992 | 728 | 38% |
-| typ_0p90V_125C | sg13g2_o21ai_1 | B1 | 3 | 12x12 | 3 | 1108 | 820 | 61% |
-| typ_0p90V_125C | sg13g2_a22oi_1 | A1 | 3 | 12x11 | 2 | 992 | 728 | 34% |
-| typ_0p90V_125C | sg13g2_a22oi_1 | A2 | 3 | 12x11 | 2 | 992 | 728 | 29% |
-| typ_0p90V_125C | sg13g2_a22oi_1 | B1 | 3 | 12x11 | 3 | 1016 | 752 | 49% |
-| typ_0p90V_125C | sg13g2_a22oi_1 | B2 | 3 | 12x12 | 3 | 1108 | 820 | 54% |
-| typ_0p90V_125C | sg13g2_xnor2_1 | A | 2 | 12x12 | 3 | 1084 | 796 | 56% |
-| typ_0p90V_125C | sg13g2_xnor2_1 | B | 2 | 12x12 | 3 | 1084 | 796 | 77% |
-| typ_0p90V_125C | sg13g2_mux2_1 | A0 | 2 | 10x10 | 3 | 778 | 578 | 56% |
-| typ_0p90V_125C | sg13g2_mux2_1 | A1 | 2 | 10x10 | 3 | 778 | 578 | 56% |
-| typ_0p90V_125C | sg13g2_mux2_1 | S | 2 | 8x10 | 3 | 626 | 466 | 49% |
+| typ_1p20V_25C | sg13g2_inv_1 | A | 1 | 12x12 | 3 | 1058 | 770 | 82% |
+| typ_1p20V_25C | sg13g2_nand2_2 | A | 1 | 12x12 | 3 | 1058 | 770 | 89% |
+| typ_1p20V_25C | sg13g2_nand2_2 | B | 1 | 12x12 | 3 | 1058 | 770 | 70% |
+| typ_1p20V_25C | sg13g2_o21ai_1 | A1 | 1 | 12x11 | 3 | 966 | 702 | 31% |
+| typ_1p20V_25C | sg13g2_o21ai_1 | A2 | 1 | 12x12 | 3 | 1058 | 770 | 37% |
+| typ_1p20V_25C | sg13g2_o21ai_1 | B1 | 3 | 12x12 | 3 | 1058 | 770 | 84% |
+| typ_1p20V_25C | sg13g2_a22oi_1 | A1 | 3 | 12x11 | 3 | 966 | 702 | 42% |
+| typ_1p20V_25C | sg13g2_a22oi_1 | A2 | 3 | 12x11 | 3 | 966 | 702 | 40% |
+| typ_1p20V_25C | sg13g2_a22oi_1 | B1 | 3 | 12x11 | 3 | 966 | 702 | 67% |
+| typ_1p20V_25C | sg13g2_a22oi_1 | B2 | 3 | 12x12 | 3 | 1058 | 770 | 89% |
+| typ_1p20V_25C | sg13g2_xnor2_1 | A | 2 | 12x12 | 3 | 1058 | 770 | 35% |
+| typ_1p20V_25C | sg13g2_xnor2_1 | B | 2 | 12x12 | 3 | 1058 | 770 | 69% |
+| typ_1p20V_25C | sg13g2_mux2_1 | A0 | 2 | 10x10 | 3 | 722 | 522 | 60% |
+| typ_1p20V_25C | sg13g2_mux2_1 | A1 | 2 | 10x10 | 3 | 722 | 522 | 60% |
+| typ_1p20V_25C | sg13g2_mux2_1 | S | 2 | 8x10 | 3 | 570 | 410 | 47% |
+| typ_1p20V_25C | sg13g2_buf_8 | A | 1 | 11x10 | 3 | 798 | 578 | 55% |
+| typ_0p90V_125C | sg13g2_inv_1 | A | 1 | 12x12 | 3 | 1058 | 770 | 91% |
+| typ_0p90V_125C | sg13g2_nand2_2 | A | 1 | 12x12 | 3 | 1058 | 770 | 94% |
+| typ_0p90V_125C | sg13g2_nand2_2 | B | 1 | 12x12 | 3 | 1058 | 770 | 71% |
+| typ_0p90V_125C | sg13g2_o21ai_1 | A1 | 1 | 12x11 | 2 | 966 | 702 | 26% |
+| typ_0p90V_125C | sg13g2_o21ai_1 | A2 | 1 | 12x11 | 2 | 966 | 702 | 38% |
+| typ_0p90V_125C | sg13g2_o21ai_1 | B1 | 3 | 12x12 | 3 | 1058 | 770 | 61% |
+| typ_0p90V_125C | sg13g2_a22oi_1 | A1 | 3 | 12x11 | 2 | 966 | 702 | 34% |
+| typ_0p90V_125C | sg13g2_a22oi_1 | A2 | 3 | 12x11 | 2 | 966 | 702 | 29% |
+| typ_0p90V_125C | sg13g2_a22oi_1 | B1 | 3 | 12x11 | 3 | 966 | 702 | 49% |
+| typ_0p90V_125C | sg13g2_a22oi_1 | B2 | 3 | 12x12 | 3 | 1058 | 770 | 54% |
+| typ_0p90V_125C | sg13g2_xnor2_1 | A | 2 | 12x12 | 3 | 1058 | 770 | 56% |
+| typ_0p90V_125C | sg13g2_xnor2_1 | B | 2 | 12x12 | 3 | 1058 | 770 | 77% |
+| typ_0p90V_125C | sg13g2_mux2_1 | A0 | 2 | 10x10 | 3 | 722 | 522 | 56% |
+| typ_0p90V_125C | sg13g2_mux2_1 | A1 | 2 | 10x10 | 3 | 722 | 522 | 56% |
+| typ_0p90V_125C | sg13g2_mux2_1 | S | 2 | 8x10 | 3 | 570 | 410 | 49% |
 | typ_0p90V_125C | sg13g2_buf_8 | A | 1 | 10x10 | 3 | 722 | 522 | 52% |
-| slow_1p08V_m40C | sg13g2_inv_1 | A | 1 | 12x12 | 3 | 1108 | 820 | 68% |
-| slow_1p08V_m40C | sg13g2_nand2_2 | A | 1 | 12x12 | 3 | 1130 | 842 | 71% |
-| slow_1p08V_m40C | sg13g2_nand2_2 | B | 1 | 12x12 | 3 | 1126 | 838 | 51% |
-| slow_1p08V_m40C | sg13g2_o21ai_1 | A1 | 1 | 11x11 | 2 | 908 | 666 | 40% |
-| slow_1p08V_m40C | sg13g2_o21ai_1 | A2 | 1 | 12x11 | 2 | 992 | 728 | 32% |
-| slow_1p08V_m40C | sg13g2_o21ai_1 | B1 | 3 | 12x12 | 3 | 1108 | 820 | 60% |
-| slow_1p08V_m40C | sg13g2_a22oi_1 | A1 | 3 | 12x11 | 2 | 992 | 728 | 32% |
-| slow_1p08V_m40C | sg13g2_a22oi_1 | A2 | 3 | 11x11 | 2 | 908 | 666 | 35% |
-| slow_1p08V_m40C | sg13g2_a22oi_1 | B1 | 3 | 12x11 | 3 | 1016 | 752 | 53% |
-| slow_1p08V_m40C | sg13g2_a22oi_1 | B2 | 3 | 12x11 | 3 | 1016 | 752 | 59% |
-| slow_1p08V_m40C | sg13g2_xnor2_1 | A | 2 | 12x12 | 3 | 1084 | 796 | 45% |
-| slow_1p08V_m40C | sg13g2_xnor2_1 | B | 2 | 12x12 | 3 | 1084 | 796 | 55% |
-| slow_1p08V_m40C | sg13g2_mux2_1 | A0 | 2 | 9x12 | 3 | 808 | 592 | 39% |
-| slow_1p08V_m40C | sg13g2_mux2_1 | A1 | 2 | 9x12 | 3 | 808 | 592 | 39% |
-| slow_1p08V_m40C | sg13g2_mux2_1 | S | 2 | 9x9 | 3 | 630 | 468 | 36% |
+| slow_1p08V_m40C | sg13g2_inv_1 | A | 1 | 12x12 | 3 | 1058 | 770 | 68% |
+| slow_1p08V_m40C | sg13g2_nand2_2 | A | 1 | 12x12 | 3 | 1058 | 770 | 71% |
+| slow_1p08V_m40C | sg13g2_nand2_2 | B | 1 | 12x12 | 3 | 1058 | 770 | 51% |
+| slow_1p08V_m40C | sg13g2_o21ai_1 | A1 | 1 | 11x11 | 2 | 882 | 640 | 40% |
+| slow_1p08V_m40C | sg13g2_o21ai_1 | A2 | 1 | 12x11 | 2 | 966 | 702 | 32% |
+| slow_1p08V_m40C | sg13g2_o21ai_1 | B1 | 3 | 12x12 | 3 | 1058 | 770 | 60% |
+| slow_1p08V_m40C | sg13g2_a22oi_1 | A1 | 3 | 12x11 | 2 | 966 | 702 | 32% |
+| slow_1p08V_m40C | sg13g2_a22oi_1 | A2 | 3 | 11x11 | 2 | 882 | 640 | 35% |
+| slow_1p08V_m40C | sg13g2_a22oi_1 | B1 | 3 | 12x11 | 3 | 966 | 702 | 53% |
+| slow_1p08V_m40C | sg13g2_a22oi_1 | B2 | 3 | 12x11 | 3 | 966 | 702 | 59% |
+| slow_1p08V_m40C | sg13g2_xnor2_1 | A | 2 | 12x12 | 3 | 1058 | 770 | 45% |
+| slow_1p08V_m40C | sg13g2_xnor2_1 | B | 2 | 12x12 | 3 | 1058 | 770 | 55% |
+| slow_1p08V_m40C | sg13g2_mux2_1 | A0 | 2 | 9x12 | 3 | 782 | 566 | 39% |
+| slow_1p08V_m40C | sg13g2_mux2_1 | A1 | 2 | 9x12 | 3 | 782 | 566 | 39% |
+| slow_1p08V_m40C | sg13g2_mux2_1 | S | 2 | 9x9 | 3 | 578 | 416 | 36% |
 | slow_1p08V_m40C | sg13g2_buf_8 | A | 1 | 11x11 | 3 | 882 | 640 | 33% |
 
 Of the 48 arcs, 36 reached the cap of 12 values on an axis and 40 used all 3 rounds.
@@ -115,16 +126,16 @@ No cell or arc was left out.
 
 ## One ngspice run per point
 
-CharLib starts one ngspice process, with its own model load, for each point. The new code ran sg13g2_o21ai_1 at typ_1p20V_25C that way (`--points-per-deck 1`) and with its default of 96 points per deck, each from an empty cache.
+CharLib starts one ngspice process, with its own model load, for each point. The new code ran sg13g2_o21ai_1 at typ_1p20V_25C that way (`--points-per-deck 1`) and with its default of 192 points per deck, each from an empty cache.
 
 | transients per deck | wall s | CPU s | decks | transients | CPU s per transient |
 |---|---|---|---|---|---|
-| 1 | 462.6 | 920.6 | 5424 | 5438 | 0.1693 |
-| 96 | 75.4 | 148.1 | 67 | 5465 | 0.0271 |
+| 1 | 432.0 | 861.9 | 5201 | 5215 | 0.1653 |
+| 192 | 68.5 | 129.9 | 38 | 5215 | 0.0249 |
 
-Run alone, a transient takes 6.2 times the CPU time it takes in a deck of 96.
+Run alone, a transient takes 6.6 times the CPU time it takes in a deck of 192.
 
-The transient counts differ: 5438 run and 5448 kept with one point per deck, 5465 run and 5448 kept with 96.
+Both runs measured the same 5198 transients on their final grids and probes.
 
 ## CI time, estimated
 
@@ -132,15 +143,15 @@ The CI sample is 7 cells at typ_1p20V_25C, typ_0p90V_125C, slow_1p08V_m40C on 2 
 
 | cell | side states | CPU s per state at typ_1p20V_25C | CPU s per state at typ_0p90V_125C | CPU s per state at slow_1p08V_m40C | mean | CPU s at three corners |
 |---|---|---|---|---|---|---|
-| sg13g2_inv_1 | 1 | 13.80 | 14.31 | 13.41 | 13.84 | 42 |
-| sg13g2_nand2_2 | 2 | 20.65 | 22.32 | 22.52 | 21.83 | 131 |
-| sg13g2_o21ai_1 | 5 | 26.12 | 30.30 | 33.62 | 30.01 | 450 |
-| sg13g2_a22oi_1 | 12 | 34.59 | 42.12 | 39.65 | 38.79 | 1396 |
-| sg13g2_xnor2_1 | 4 | 44.95 | 50.22 | 48.10 | 47.76 | 573 |
-| sg13g2_mux2_1 | 6 | 37.84 | 35.24 | 38.93 | 37.34 | 672 |
-| sg13g2_buf_8 | 1 | 18.59 | 15.47 | 21.32 | 18.46 | 55 |
+| sg13g2_inv_1 | 1 | 12.39 | 19.00 | 13.37 | 14.92 | 45 |
+| sg13g2_nand2_2 | 2 | 19.78 | 26.97 | 21.07 | 22.61 | 136 |
+| sg13g2_o21ai_1 | 5 | 25.34 | 30.51 | 25.64 | 27.16 | 407 |
+| sg13g2_a22oi_1 | 12 | 33.42 | 40.95 | 36.26 | 36.88 | 1328 |
+| sg13g2_xnor2_1 | 4 | 39.35 | 49.83 | 45.09 | 44.76 | 537 |
+| sg13g2_mux2_1 | 6 | 37.32 | 32.58 | 38.56 | 36.15 | 651 |
+| sg13g2_buf_8 | 1 | 18.37 | 15.67 | 17.21 | 17.08 | 51 |
 
-Estimate: 55.3 CPU-minutes, or 27.7 minutes of wall time on 2 cores kept busy.
+Estimate: 52.6 CPU-minutes, or 26.3 minutes of wall time on 2 cores kept busy.
 The sample itself was not run (`--sample` runs it).
 
 ## Device study
@@ -149,49 +160,49 @@ The device study at tt (`iptherm.cli device --process tt`), as `make all` runs i
 
 | run | wall s | CPU s |
 |---|---|---|
-| empty cache | 2.3 | 4.3 |
-| cached | 0.7 | 1.2 |
+| empty cache | 2.8 | 5.6 |
+| cached | 0.8 | 1.8 |
 
 ## Signoff
 
-`signoff run signoff/iptherm.toml` took 253.2 s of wall time and exited with 0.
+`signoff run signoff/iptherm.toml` took 285.2 s of wall time and exited with 0.
 Its checks took (seconds, as report.json gives them):
 
 | check | seconds |
 |---|---|
-| lock | 0.0 |
-| logic | 56.9 |
-| liberty | 3.1 |
-| arcs | 173.8 |
-| reference | 10.0 |
-| spec | 169.9 |
-| rebuilt | 0.9 |
+| lock | 0.1 |
+| logic | 52.8 |
+| liberty | 2.1 |
+| arcs | 149.0 |
+| reference | 8.8 |
+| spec | 239.4 |
+| rebuilt | 0.7 |
 | goals | 0.0 |
-| faults | 77.7 |
+| faults | 44.1 |
 
-The verdict line was: OPEN.
+The verdict line was: PASS.
 
 ## CI time, measured
 
-Run: `python bench/ci.py` on commit bba4bae, 2026-12-23: `bash .ci/run` on a fresh clone of that commit, with HOME set to an empty folder and `taskset -c 0,1`.
+Run: `python bench/ci.py` on commit 4af74d0, 2026-12-24: `bash .ci/run` on a fresh clone of that commit, with HOME set to an empty folder and `taskset -c 0,1`.
 
 | phase | last line | wall s | minutes |
 |---|---|---|---|
-| setup and unit tests | `1119 passed in 225.81s (0:03:45)` | 246 | 4.1 |
-| characterisation at typ_1p20V_25C | `typ_1p20V_25C: 7 cells in /tmp/iptherm-ci-utg6s_01/clone/build/lib/iptherm_sg13g2_typ_1p20V_25C.lib` | 478 | 8.0 |
-| characterisation at typ_0p90V_125C | `typ_0p90V_125C: 7 cells in /tmp/iptherm-ci-utg6s_01/clone/build/lib/iptherm_sg13g2_typ_0p90V_125C.lib` | 589 | 9.8 |
-| characterisation at slow_1p08V_m40C | `slow_1p08V_m40C: 7 cells in /tmp/iptherm-ci-utg6s_01/clone/build/lib/iptherm_sg13g2_slow_1p08V_m40C.lib` | 532 | 8.9 |
-| device study | `mos_tt: /tmp/iptherm-ci-utg6s_01/clone/build/device/tt.json` | 3 | 0.1 |
-| crossover study | `crossover tt: /tmp/iptherm-ci-utg6s_01/clone/build/crossover/tt.json` | 242 | 4.0 |
-| k factor fit | `kfactor typ_1p20V_25C: /tmp/iptherm-ci-utg6s_01/clone/build/lib/iptherm_sg13g2_typ_1p20V_25C_k.lib, range 5 C and 1.25%` | 261 | 4.3 |
-| timing flow | `pass  define_corners over 12 corners` | 12 | 0.2 |
-| path replay | `replay: 18 paths, worst error 7.23% against 10%` | 36 | 0.6 |
-| signoff run | `SIGNOFF PASS iptherm: 7 passed; not applicable: lock, goals` | 555 | 9.2 |
-| k signoff run | `SIGNOFF OPEN iptherm-k (not signed off): 5 passed; open: liberty; not applicable: lock, goals, faults` | 138 | 2.3 |
+| setup and unit tests | `1166 passed in 284.13s (0:04:44)` | 308 | 5.1 |
+| characterisation at typ_1p20V_25C | `typ_1p20V_25C: 7 cells in /tmp/iptherm-ci-n4bxe2rg/clone/build/lib/iptherm_sg13g2_typ_1p20V_25C.lib` | 455 | 7.6 |
+| characterisation at typ_0p90V_125C | `typ_0p90V_125C: 7 cells in /tmp/iptherm-ci-n4bxe2rg/clone/build/lib/iptherm_sg13g2_typ_0p90V_125C.lib` | 519 | 8.7 |
+| characterisation at slow_1p08V_m40C | `slow_1p08V_m40C: 7 cells in /tmp/iptherm-ci-n4bxe2rg/clone/build/lib/iptherm_sg13g2_slow_1p08V_m40C.lib` | 483 | 8.1 |
+| device study | `mos_tt: /tmp/iptherm-ci-n4bxe2rg/clone/build/device/tt.json` | 3 | 0.0 |
+| crossover study | `crossover tt: /tmp/iptherm-ci-n4bxe2rg/clone/build/crossover/tt.json` | 208 | 3.5 |
+| k factor fit | `kfactor typ_1p20V_25C: /tmp/iptherm-ci-n4bxe2rg/clone/build/lib/iptherm_sg13g2_typ_1p20V_25C_k.lib, range 5 C and 1.25%` | 240 | 4.0 |
+| timing flow | `pass  define_corners over 12 corners` | 11 | 0.2 |
+| path replay | `replay: 18 paths, worst error 7.23% against 10%` | 29 | 0.5 |
+| signoff run | `SIGNOFF PASS iptherm: 7 passed; not applicable: lock, goals` | 403 | 6.7 |
+| k signoff run | `SIGNOFF OPEN iptherm-k (not signed off): 5 passed; open: liberty; not applicable: lock, goals, faults` | 96 | 1.6 |
 | pending list | `pending: 4 rows, 2 misses, clean` | 0 | 0.0 |
-| all | exit status 0 | 3093 | 51.5 |
+| all | exit status 0 | 2754 | 45.9 |
 
-The run took 51.5 minutes, within CI's 60 minutes. The last lines of the two signoff runs were: SIGNOFF PASS iptherm: 7 passed; not applicable: lock, goals and SIGNOFF OPEN iptherm-k (not signed off): 5 passed; open: liberty; not applicable: lock, goals, faults
+The run took 45.9 minutes, within CI's 60 minutes. The last lines of the two signoff runs were: SIGNOFF PASS iptherm: 7 passed; not applicable: lock, goals and SIGNOFF OPEN iptherm-k (not signed off): 5 passed; open: liberty; not applicable: lock, goals, faults
 
 ## Past the cap
 

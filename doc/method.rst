@@ -101,9 +101,9 @@ A point whose output has not settled within 1% of its rail is run again with twi
 Cost of a transient
 -------------------
 
-``python bench/spiceprofile.py`` characterises sg13g2_inv_1, o21ai_1, a22oi_1 and mux2_1 at typ_1p20V_25C and typ_0p90V_125C with ngspice's ``rusage`` counters after every transient, and ``python bench/levers.py`` runs the seven cells on the kit's grid and its probes for one round under each candidate change. Both ran at commit a66e989, and their tables are in ``reports/bench.md`` (sections "Profile" and "Levers"). The figures below are theirs.
+``python bench/spiceprofile.py`` characterises sg13g2_inv_1, o21ai_1, a22oi_1 and mux2_1 at typ_1p20V_25C and typ_0p90V_125C with ngspice's ``rusage`` counters after every transient, and ``python bench/levers.py`` runs the seven cells on the kit's grid and its probes for one round under each candidate change. The profile ran at commit 507266c and the lever bench at commit a66e989, with the same engine, and their tables are in ``reports/bench.md`` (sections "Profile" and "Levers"). The figures below are theirs.
 
-The PSP models decide the cost. Device evaluation takes 57 to 81% of the CPU time, and matrix work only 2.5%, so a transient costs its time points times 2.4 to 2.6 Newton iterations times about 5 us per transistor. No time point was rejected. The rest goes to the operating point and setup (1.6 to 7.4%), the model load (1.9 to 8.4% at 192 transients per deck), the rest of ngspice (2.0 to 8.6%) and our own Python (2.5 to 14%, most of it on sg13g2_inv_1, whose transients are the cheapest).
+The PSP models decide the cost. Device evaluation takes 57 to 81% of the CPU time, and matrix work only 2.5%, so a transient costs its time points times 2.4 to 2.6 Newton iterations times about 5 us per transistor. No time point was rejected. The rest goes to the operating point and setup (1.6 to 7.4%), the model load (1.9 to 8.0% at 192 transients per deck), the rest of ngspice (1.9 to 9.0%) and our own Python (2.6 to 13%, most of it on sg13g2_inv_1, whose transients are the cheapest).
 
 .. list-table::
    :header-rows: 1
@@ -171,7 +171,7 @@ The margin is half the specification's bound less the offset between our transit
      - 1.5%
      - 4.0%
 
-The offsets come from ``python bench/offset.py`` on the report of ``signoff run signoff/iptherm.toml``, for sg13g2_nand2_2 and sg13g2_o21ai_1 at typ_1p20V_25C and typ_0p90V_125C. It was run twice on 2026-12-22, on the libraries of the uncommitted tree before the first commit and on those that ``bench/run.py`` built at commit 04b56d9. At the 64 grid points of each run, the table (our deck) and signoff's ngspice differed by at most 0.619% and 0.593% where the percentage bound governs, and by 0.089 ps and 0.107 ps where the 2 ps floor does. With the coarser step and the seven cells, the third run, on the libraries that ``make libs`` built at commit 0699e7b, gave 0.683% and 0.159 ps at 328 grid points (the slew of sg13g2_inv_1 A to Y rise at typ_1p20V_25C, and of sg13g2_mux2_1 A1 to X fall, when A0&S). The fourth run judged all twelve corners, on the release that ``make release`` built at commit 7d440a1 and the sample that ``make libs`` built beside it, and gave 0.923% and 0.233 ps at 1,940 grid points (the slew of sg13g2_a22oi_1 A1 to Y fall at typ_0p90V_m40C, and of sg13g2_mux2_1 A1 to X fall at fast_1p32V_125C). At the worst points of both regimes our slews sit below signoff's. Its gear integration against our trapezoidal rule is a likely cause, which was not tested. The offsets above cover all four runs. signoff uses gear integration and ``reltol=1e-3`` where our decks use ngspice's defaults.
+The offsets come from ``python bench/offset.py`` on the report of ``signoff run signoff/iptherm.toml``, for sg13g2_nand2_2 and sg13g2_o21ai_1 at typ_1p20V_25C and typ_0p90V_125C. It was run twice on 2026-12-22, on the libraries of the uncommitted tree before the first commit and on those that ``bench/run.py`` built at commit 04b56d9. At the 64 grid points of each run, the table (our deck) and signoff's ngspice differed by at most 0.619% and 0.593% where the percentage bound governs, and by 0.089 ps and 0.107 ps where the 2 ps floor does. With the coarser step and the seven cells, the third run, on the libraries that ``make libs`` built at commit 0699e7b, gave 0.683% and 0.159 ps at 328 grid points (the slew of sg13g2_inv_1 A to Y rise at typ_1p20V_25C, and of sg13g2_mux2_1 A1 to X fall, when A0&S). The fourth run judged all twelve corners, on the release that ``make release`` built at commit 7d440a1 and the sample that ``make libs`` built beside it, and gave 0.923% and 0.233 ps at 1,940 grid points (the slew of sg13g2_a22oi_1 A1 to Y fall at typ_0p90V_m40C, and of sg13g2_mux2_1 A1 to X fall at fast_1p32V_125C). The fifth run judged all twelve corners again after the quiet start was cut to two steps, on the release that ``make release`` built at commit 5ef41f7 and the sample of the ``.ci/run`` of ``bench/ci.py`` at commit 4af74d0, and gave 0.923% and 0.233 ps at 1,824 grid points. At the worst points of both regimes our slews sit below signoff's. Its gear integration against our trapezoidal rule is a likely cause, which was not tested. The offsets above cover all five runs. signoff uses gear integration and ``reltol=1e-3`` where our decks use ngspice's defaults.
 
 The energy offset is the power benches' error at their grid point, where the table holds our own run and only the decks differ (the bench's time step is finer). In the ``signoff run`` of ``bench/run.py`` at commit 04b56d9 it was 0.515% and 0.875% for sg13g2_nand2_2 and 0.238% and 0.386% for sg13g2_o21ai_1, at typ_1p20V_25C and typ_0p90V_125C.
 

@@ -233,31 +233,31 @@ The study adds 3.6 minutes of wall time and 7.0 CPU-minutes to CI.
 
 ## Profile
 
-Run: `python bench/profile.py --workers 2` on commit a66e989, 2026-12-23, 2 workers, each cell characterised alone from an empty cache with `rusage all` after every transient. The counters are ngspice's own CPU times and counts; the rest of ngspice is its CPU time outside its analyses and model load. Reading and measuring is the workers' Python time in `run_job`, planning and refinement that of the main process.
+Run: `python bench/spiceprofile.py --workers 6` on commit 507266c, 2026-12-24, 6 workers, each cell characterised alone from an empty cache with `rusage all` after every transient. The counters are ngspice's own CPU times and counts; the rest of ngspice is its CPU time outside its analyses and model load, with the whole of the static and drive decks, which print no counters. Reading and measuring is the workers' Python time in `run_job`, planning and refinement that of the main process.
 
 | corner | cell | transients | decks | CPU s | ms per transient | time points per transient | iterations per time point | device load per iteration, us |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | sg13g2_inv_1 | 1059 | 9 | 11.1 | 10.5 | 239 | 2.39 | 10.3 |
-| typ_1p20V_25C | sg13g2_o21ai_1 | 5199 | 38 | 140.1 | 27.0 | 283 | 2.49 | 28.8 |
-| typ_1p20V_25C | sg13g2_a22oi_1 | 11868 | 77 | 433.8 | 36.6 | 292 | 2.48 | 40.1 |
-| typ_1p20V_25C | sg13g2_mux2_1 | 4654 | 68 | 241.2 | 51.8 | 274 | 2.59 | 55.9 |
-| typ_0p90V_125C | sg13g2_inv_1 | 1062 | 10 | 16.0 | 15.1 | 286 | 2.37 | 13.7 |
-| typ_0p90V_125C | sg13g2_o21ai_1 | 5106 | 35 | 179.2 | 35.1 | 383 | 2.38 | 30.4 |
-| typ_0p90V_125C | sg13g2_a22oi_1 | 11868 | 77 | 546.0 | 46.0 | 406 | 2.37 | 38.9 |
-| typ_0p90V_125C | sg13g2_mux2_1 | 4217 | 62 | 254.5 | 60.4 | 308 | 2.50 | 62.0 |
+| typ_1p20V_25C | sg13g2_inv_1 | 1059 | 9 | 9.7 | 9.2 | 239 | 2.39 | 9.2 |
+| typ_1p20V_25C | sg13g2_o21ai_1 | 5199 | 38 | 118.5 | 22.8 | 283 | 2.49 | 24.4 |
+| typ_1p20V_25C | sg13g2_a22oi_1 | 11868 | 77 | 346.5 | 29.2 | 292 | 2.48 | 31.7 |
+| typ_1p20V_25C | sg13g2_mux2_1 | 4654 | 68 | 198.5 | 42.7 | 274 | 2.59 | 45.8 |
+| typ_0p90V_125C | sg13g2_inv_1 | 1062 | 10 | 12.2 | 11.5 | 286 | 2.37 | 9.9 |
+| typ_0p90V_125C | sg13g2_o21ai_1 | 5106 | 35 | 147.5 | 28.9 | 383 | 2.38 | 25.1 |
+| typ_0p90V_125C | sg13g2_a22oi_1 | 11868 | 77 | 438.8 | 37.0 | 406 | 2.37 | 31.2 |
+| typ_0p90V_125C | sg13g2_mux2_1 | 4217 | 62 | 186.5 | 44.2 | 308 | 2.50 | 45.3 |
 
 Share of the CPU time:
 
 | corner | cell | device load | matrix factor and solve | other time stepping | setup and operating point | model load | rest of ngspice (alter, write, destroy, start) | reading and measuring | planning and refinement |
 |---|---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | sg13g2_inv_1 | 56.5% | 2.0% | 9.0% | 1.8% | 8.2% | 8.6% | 9.8% | 4.1% |
-| typ_1p20V_25C | sg13g2_o21ai_1 | 75.3% | 2.4% | 6.5% | 4.0% | 3.6% | 3.1% | 3.6% | 1.7% |
-| typ_1p20V_25C | sg13g2_a22oi_1 | 79.5% | 2.5% | 6.1% | 4.0% | 2.3% | 2.3% | 2.7% | 0.7% |
-| typ_1p20V_25C | sg13g2_mux2_1 | 76.6% | 2.5% | 4.8% | 7.4% | 3.6% | 2.3% | 2.1% | 0.6% |
-| typ_0p90V_125C | sg13g2_inv_1 | 61.4% | 1.9% | 9.3% | 1.6% | 8.4% | 7.1% | 7.5% | 2.8% |
-| typ_0p90V_125C | sg13g2_o21ai_1 | 78.7% | 2.4% | 7.0% | 2.1% | 2.6% | 2.5% | 3.2% | 1.5% |
-| typ_0p90V_125C | sg13g2_a22oi_1 | 81.4% | 2.5% | 6.5% | 2.8% | 1.9% | 2.0% | 2.3% | 0.6% |
-| typ_0p90V_125C | sg13g2_mux2_1 | 79.0% | 2.4% | 5.1% | 5.2% | 3.4% | 2.3% | 2.0% | 0.5% |
+| typ_1p20V_25C | sg13g2_inv_1 | 57.3% | 1.9% | 9.2% | 1.7% | 8.0% | 9.0% | 9.2% | 3.8% |
+| typ_1p20V_25C | sg13g2_o21ai_1 | 75.6% | 2.5% | 6.5% | 3.9% | 3.6% | 2.9% | 3.9% | 1.2% |
+| typ_1p20V_25C | sg13g2_a22oi_1 | 78.7% | 2.6% | 6.1% | 3.9% | 2.5% | 2.3% | 3.1% | 0.8% |
+| typ_1p20V_25C | sg13g2_mux2_1 | 76.3% | 2.6% | 4.8% | 7.4% | 3.6% | 2.5% | 2.2% | 0.6% |
+| typ_0p90V_125C | sg13g2_inv_1 | 58.7% | 1.9% | 9.5% | 1.6% | 7.7% | 7.7% | 8.8% | 4.1% |
+| typ_0p90V_125C | sg13g2_o21ai_1 | 79.0% | 2.6% | 7.0% | 1.9% | 2.9% | 2.6% | 3.1% | 0.9% |
+| typ_0p90V_125C | sg13g2_a22oi_1 | 81.3% | 2.7% | 6.5% | 2.7% | 1.9% | 1.9% | 2.4% | 0.6% |
+| typ_0p90V_125C | sg13g2_mux2_1 | 78.8% | 2.7% | 5.2% | 5.0% | 3.4% | 2.3% | 2.0% | 0.6% |
 
 Time points of the transition transients by what the output does: before the ramp starts (quiet), before the output leaves its rail by 1% of the supply, while it moves, and after it has settled within 1%. The step rule is the term that set each transient's step. A rerun is a transient whose result was thrown away, because the window was too short or the output edge had fewer than eight samples.
 
@@ -274,14 +274,14 @@ Time points of the transition transients by what the output does: before the ram
 
 | corner | cell | ngspice CPU s per deck | model load per deck, s | rejected time points | operating point iterations per transient |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | sg13g2_inv_1 | 1.063 | 0.102 | 0.0% | 7.5 |
-| typ_1p20V_25C | sg13g2_o21ai_1 | 3.494 | 0.132 | 0.0% | 29.7 |
-| typ_1p20V_25C | sg13g2_a22oi_1 | 5.440 | 0.130 | 0.0% | 29.1 |
-| typ_1p20V_25C | sg13g2_mux2_1 | 3.451 | 0.129 | 0.0% | 62.1 |
-| typ_0p90V_125C | sg13g2_inv_1 | 1.439 | 0.135 | 0.0% | 8.5 |
-| typ_0p90V_125C | sg13g2_o21ai_1 | 4.882 | 0.133 | 0.0% | 15.4 |
-| typ_0p90V_125C | sg13g2_a22oi_1 | 6.889 | 0.138 | 0.0% | 25.6 |
-| typ_0p90V_125C | sg13g2_mux2_1 | 4.001 | 0.142 | 0.0% | 42.6 |
+| typ_1p20V_25C | sg13g2_inv_1 | 0.939 | 0.086 | 0.0% | 7.5 |
+| typ_1p20V_25C | sg13g2_o21ai_1 | 2.959 | 0.112 | 0.0% | 29.7 |
+| typ_1p20V_25C | sg13g2_a22oi_1 | 4.323 | 0.111 | 0.0% | 29.1 |
+| typ_1p20V_25C | sg13g2_mux2_1 | 2.838 | 0.106 | 0.0% | 62.1 |
+| typ_0p90V_125C | sg13g2_inv_1 | 1.061 | 0.093 | 0.0% | 8.5 |
+| typ_0p90V_125C | sg13g2_o21ai_1 | 4.045 | 0.121 | 0.0% | 15.4 |
+| typ_0p90V_125C | sg13g2_a22oi_1 | 5.530 | 0.110 | 0.0% | 25.6 |
+| typ_0p90V_125C | sg13g2_mux2_1 | 2.930 | 0.102 | 0.0% | 42.6 |
 
 ## Levers
 

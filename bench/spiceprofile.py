@@ -22,14 +22,13 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import ci  # noqa: E402
-from iptherm import characterize, engine as enginemod, kit as kitmod, raw  # noqa: E402
+from iptherm import characterize, engine as enginemod, kit as kitmod, measure, raw  # noqa: E402
 from iptherm.characterize import CornerRun  # noqa: E402
 from iptherm.engine import Engine  # noqa: E402
 
 HEADING = "## Profile"
 CELLS = ("sg13g2_inv_1", "sg13g2_o21ai_1", "sg13g2_a22oi_1", "sg13g2_mux2_1")
 CORNERS = ("typ_1p20V_25C", "typ_0p90V_125C")
-SETTLE = 0.01           # of the supply, as measure.settled
 
 # ngspice's rusage counters, all summed over the deck so far
 COUNTERS = {
@@ -62,10 +61,10 @@ def with_rusage(deck):
 
 
 def step_rule(info, pin, state, point, ramp_per_slew):
-    """Which term of the step rule set a point's step, as CornerRun._edge chooses it."""
+    """Which term of the step rule set a point's step, and that step, as CornerRun._edge chooses them."""
     x, y, edge, _, forced, vdd = point
     if forced:
-        return "rerun"
+        return "rerun", min(max(forced, characterize.MIN_STEP), characterize.MAX_STEP)
     ramp = x * 1e-9 * ramp_per_slew
     final = dict(state.values)
     final[pin] = 1 if edge == "rise" else 0
@@ -79,14 +78,18 @@ def step_rule(info, pin, state, point, ramp_per_slew):
         rule = "20 ps cap"
     elif edge_step < characterize.MIN_STEP:
         rule = "0.1 ps floor"
-    return rule
+    return rule, min(max(edge_step, characterize.MIN_STEP), characterize.MAX_STEP)
 
 
 class ProfiledRun(CornerRun):
     def _profiled(self, job, info, owner, state, batch):
+        # the rule is worked out again here, so a step that differs from the deck's stops the bench
         points = []
-        for spec, point in zip(job.points, batch):
-            points.append({**spec, "profile": {"rule": step_rule(info, owner.pin, state, point, self.ramp_per_slew),
+        for spec, point, (written, _) in zip(job.points, batch, TRAN.findall(job.deck)):
+            rule, step = step_rule(info, owner.pin, state, point, self.ramp_per_slew)
+            if abs(step - float(written)) > 1e-3 * step:
+                raise ProfileError(f"{job.label}: the step rule gives {step:.4e} s, the deck {written} s")
+            points.append({**spec, "profile": {"rule": rule,
                                                "cell": owner.cell, "kind": job.kind, "state": state.label,
                                                "pin": owner.pin, "x": point[0], "y": point[1],
                                                "edge": point[2]}})
@@ -131,8 +134,8 @@ def phases(wave, spec):
     vdd = spec["vdd"]
     start = float(vout[0])
     final = vdd if start < vdd / 2 else 0.0
-    moved = np.nonzero(np.abs(vout - start) > SETTLE * vdd)[0]
-    away = np.nonzero(np.abs(vout - final) > SETTLE * vdd)[0]
+    moved = np.nonzero(np.abs(vout - start) > measure.SETTLE_FRACTION * vdd)[0]
+    away = np.nonzero(np.abs(vout - final) > measure.SETTLE_FRACTION * vdd)[0]
     first = int(moved[0]) if moved.size else len(t)
     last = int(away[-1]) + 1 if away.size else 0
     return {"quiet": int(np.count_nonzero(t < spec["t0"])),

@@ -81,7 +81,7 @@ def step_info(current):
 ])
 def test_step_rule_names_the_term_that_set_the_step(profile, current, slew, rule):
     point = (slew, 0.001, "rise", 1, None, 1.2)
-    assert profile.step_rule(step_info(current), "A", STATE, point, 1 / 0.6) == rule
+    assert profile.step_rule(step_info(current), "A", STATE, point, 1 / 0.6)[0] == rule
 
 
 @pytest.mark.parametrize("factor, rule", [(0.999, "tau"), (1.001, "ramp/10")])
@@ -90,12 +90,28 @@ def test_step_rule_just_either_side_of_tau_against_the_ramp(profile, factor, rul
     tau = (0.001e-12 + characterize.SELF_LOAD) * 1.2 / current
     slew = 10 * tau * factor * 0.6 * 1e9      # a tenth of the ramp at factor times tau
     point = (slew, 0.001, "rise", 1, None, 1.2)
-    assert profile.step_rule(step_info(current), "A", STATE, point, 1 / 0.6) == rule
+    assert profile.step_rule(step_info(current), "A", STATE, point, 1 / 0.6)[0] == rule
 
 
 def test_forced_step_is_a_rerun(profile):
     point = (0.1, 0.001, "rise", 1, 1e-13, 1.2)
-    assert profile.step_rule(step_info(1e-4), "A", STATE, point, 1 / 0.6) == "rerun"
+    assert profile.step_rule(step_info(1e-4), "A", STATE, point, 1 / 0.6) == ("rerun", 1e-13)
+    capped = (0.1, 0.001, "rise", 1, 3e-11, 1.2)
+    assert profile.step_rule(step_info(1e-4), "A", STATE, capped, 1 / 0.6) == ("rerun", characterize.MAX_STEP)
+
+
+@pytest.mark.parametrize("current, slew", [(2.9e-4, 0.01), (1e-2, 0.1), (1e-6, 0.05), (1e-7, 2.5), (1e-1, 0.0001)])
+def test_step_rule_gives_the_step_of_the_deck(profile, current, slew):
+    class Kit:
+        header = {"slew_upper_threshold_pct_rise": 80.0, "slew_lower_threshold_pct_rise": 20.0,
+                  "slew_derate_from_library": 1.0}
+    from iptherm import kit as kitmod
+    run = characterize.CornerRun(None, Kit(), kitmod.find_corner("typ_1p20V_25C"), ["sg13g2_inv_1"], "/nonexistent")
+    info = step_info(current)
+    point = (slew, 0.001, "rise", 1, None, 1.2)
+    lines, _, _, _ = run._edge(info, "A", STATE, point, False)
+    written = float(next(line for line in lines if line.startswith("tran ")).split()[1])
+    assert profile.step_rule(info, "A", STATE, point, run.ramp_per_slew)[1] == pytest.approx(written, rel=1e-3)
 
 
 # END AT SETTLE

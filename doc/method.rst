@@ -134,7 +134,7 @@ The other candidates were measured or bounded as follows.
 - A quiet start of two steps in place of ten saves 8 time points per transient. ngspice reaches its full step within about two steps of the start, so the samples from the ramp on stay where they were (delay and slew within 0.001% of the bound, energy within 0.001% of the cycle). Kept, and ``tests/test_deck_rules.py`` holds both.
 - 192 transients per deck in place of 96 take 38 to 40% fewer decks, and so fewer model loads (sg13g2_o21ai_1 at typ_1p20V_25C 38 decks in place of 62, inv_1 9 in place of 15). Kept.
 
-The release that ``make release`` made with these two changes at commit 5ef41f7 ends on the same grids as the one at commit f088424 at all twelve corners (no index line of ``lib/`` changed), so no arc reached the cap that had not before and every probe was run as before. Of the 429,949 numbers of the twelve libraries, 4,038 moved. The largest relative move, 4.6%, is a fall_power value of sg13g2_a22oi_1 B2 at slow_1p08V_m40C that lies next to zero (0.43 aJ before, 0.45 aJ after).
+The release that ``make release`` made with these two changes at commit 5ef41f7 ends on the same grids as the one at commit f088424 at all twelve corners (no index line of ``lib/`` changed), so no arc reached the cap that had not before and every probe was run as before. Of the 429,949 numbers of the twelve libraries, 4,038 moved, as a one-off script that is not committed counted them against the libraries at commit edc07ff. The largest relative move, 4.6%, is a fall_power value of sg13g2_a22oi_1 B2 at slow_1p08V_m40C that lies next to zero (0.43 aJ before, 0.45 aJ after).
 
 Grids and refinement
 --------------------

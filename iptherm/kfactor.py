@@ -57,12 +57,39 @@ def kit_points(kit, cell, positions):
     return [(xs[i], ys[j]) for i in positions for j in positions]
 
 
-def gate_points(kit, cell):
-    """The kit's even index points, and the centre of the kit's grid cell above and right of each."""
+def pin_grids(library):
+    """(transitions, loads) of every input pin of every cell, from its timing tables, which share one grid."""
+    grids = {}
+    for cell_group in library.find("cell"):
+        cell = cell_group.args[0]
+        for pin, _, timing in timing_groups(cell_group):
+            for table in TIMING_TABLES:
+                xs, ys, _ = libread.table(timing.one(table))
+                grid = (tuple(xs), tuple(ys))
+                if grids.setdefault((cell, pin), grid) != grid:
+                    raise KError(f"{cell} {pin}: {table} has another grid than the pin's other tables")
+    return grids
+
+
+def gate_points(kit, cell, grid):
+    """The kit's even index points, and centres of the library's own grid cells.
+
+    The centres take the first and the last interval of each axis and the interval above each even
+    index point, in every combination, so that the corners and the edges of the table are probed.
+    """
     even = kit_points(kit, cell, UNSEEN_POSITIONS)
-    xs, ys = kit.header["index_1"], kit.load_index(cell)
-    centres = [(0.5 * (xs[i] + xs[i + 1]), 0.5 * (ys[j] + ys[j + 1]))
-               for i in UNSEEN_POSITIONS for j in UNSEEN_POSITIONS]
+    xs, ys = grid
+    chosen = []
+    for axis, values in ((0, xs), (1, ys)):
+        if len(values) < 2:
+            raise KError(f"{cell}: a library axis of {len(values)} values has no interval")
+        starts = set()
+        for point in even:
+            if point[axis] not in values[:-1]:
+                raise KError(f"{cell}: the kit's index value {point[axis]:g} is no inner grid value of the library")
+            starts.add(values.index(point[axis]))
+        chosen.append(sorted(starts | {0, len(values) - 2}))
+    centres = [(0.5 * (xs[i] + xs[i + 1]), 0.5 * (ys[j] + ys[j + 1])) for i in chosen[0] for j in chosen[1]]
     return even + centres
 
 
@@ -85,11 +112,10 @@ def measure(engine, kit, process, vdd, temp, cells, points_of):
     wanted = []
     for name in cells:
         info = infos[name]
-        points = points_of(name)
         for pin in info["inputs"]:
             states = info["arcs"][pin]
             owner = Arc(name, pin, info["outputs"][0], states, [], [])
-            wanted += [(owner, state, x, y, edge, vdd) for state in states for x, y in points
+            wanted += [(owner, state, x, y, edge, vdd) for state in states for x, y in points_of(name, pin)
                        for edge in ("rise", "fall")]
     results, failed = run.measure_points(infos, wanted)
     if failed:
@@ -178,14 +204,15 @@ def fit_corner(engine, kit, corner, cells, temp_rungs, volt_rungs, progress=None
     """Runs at nominal and at every rung asked for, the fits, and the range among those rungs."""
     progress = progress or (lambda text: None)
     nominal, _ = measure(engine, kit, corner.process, corner.vdd, corner.temp, cells,
-                         lambda cell: fit_points(kit, cell))
+                         lambda cell, pin: fit_points(kit, cell))
     progress(f"iptherm: kfactor {corner.name}: nominal runs done")
     fits = {"temp": {}, "volt": {}}
     for axis, chosen in (("temp", temp_rungs), ("volt", volt_rungs)):
         for rung in chosen:
             runs = []
             for point in offsets(corner, axis, rung):
-                values, _ = measure(engine, kit, corner.process, *point, cells, lambda cell: fit_points(kit, cell))
+                values, _ = measure(engine, kit, corner.process, *point, cells,
+                                    lambda cell, pin: fit_points(kit, cell))
                 runs.append((point, values))
             fits[axis][rung] = fit_rung(nominal, runs, corner, axis, cells, kit)
             progress(f"iptherm: kfactor {corner.name}: {axis} rung {rung:g} fitted")
@@ -272,7 +299,7 @@ def compare(library, factors, corner, vdd, temp, values, states, points_of):
         for pin, when, timing in timing_groups(cell_group):
             for table in TIMING_TABLES:
                 xs, ys, rows = libread.table(timing.one(table))
-                for x, y in points_of(cell):
+                for x, y in points_of(cell, pin):
                     nominal = nldm.bilinear(xs, ys, rows, x, y)
                     derated = klib.derate(nominal, k[f"k_volt_{table}"], k[f"k_temp_{table}"],
                                           vdd - corner.vdd, temp - corner.temp)
@@ -304,11 +331,18 @@ def gate_library(engine, kit, path, progress=None):
     cells = [group.args[0] for group in library.find("cell")]
     if sorted(cells) != sorted(factors):
         raise KError(f"{path}: cells {sorted(cells)} and k factors {sorted(factors)} differ")
+    grids = pin_grids(library)
+
+    def points_of(cell, pin):
+        if (cell, pin) not in grids:
+            raise KError(f"{path}: {cell} input {pin} has no timing group")
+        return gate_points(kit, cell, grids[cell, pin])
+
     items = []
     for vdd, temp in range_conditions(library, corner):
-        values, infos = measure(engine, kit, corner.process, vdd, temp, cells, lambda cell: gate_points(kit, cell))
+        values, infos = measure(engine, kit, corner.process, vdd, temp, cells, points_of)
         states = {cell: info["arcs"] for cell, info in infos.items()}
-        items += compare(library, factors, corner, vdd, temp, values, states, lambda cell: gate_points(kit, cell))
+        items += compare(library, factors, corner, vdd, temp, values, states, points_of)
         progress(f"iptherm: kfactor gate {corner.name}: {vdd:g} V, {temp:g} C done")
     worst = worst_items(items)
     return {"library": str(path), "corner": corner.name, "items": len(items), "worst": worst,

@@ -112,13 +112,13 @@ def library(path):
 
 
 def corner_libraries(folder):
-    """The libraries of one corner each in folder; a k library holds the same tables as its nominal one."""
+    """The libraries of one corner each in folder; a k library at its nominal holds its nominal library's tables."""
     return [path for path in sorted(Path(folder).glob(f"{LIBRARY_PREFIX}*.lib")) if not path.stem.endswith("_k")]
 
 
 def written_libraries():
-    """Every library written: the committed release, then the fresh ones in build/lib."""
-    return [library(path) for folder in (COMMITTED, FRESH) for path in corner_libraries(folder)]
+    """Every library written, k libraries included: the committed release, then the fresh ones in build/lib."""
+    return [library(path) for folder in (COMMITTED, FRESH) for path in sorted(folder.glob(f"{LIBRARY_PREFIX}*.lib"))]
 
 
 def release_libraries():

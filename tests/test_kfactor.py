@@ -51,22 +51,39 @@ class FakeKit:
         return [0.1, 0.2, 0.3, 0.5, 0.8, 1.3, 2.1]
 
 
+# the library's own grid: the kit's values with more in the first and last intervals and inside
+GRID = ((1.0, 1.5, 2.0, 4.0, 6.0, 8.0, 16.0, 32.0, 48.0, 64.0), (0.1, 0.15, 0.2, 0.3, 0.5, 0.8, 1.3, 1.7, 2.1))
+
+
 def test_fit_and_gate_points():
     seen = kfactor.kit_points(FakeKit(), "cell", kfactor.FIT_POSITIONS)
-    gate = kfactor.gate_points(FakeKit(), "cell")
+    gate = kfactor.gate_points(FakeKit(), "cell", GRID)
     assert len(seen) == 16 and (1.0, 0.1) in seen and (64.0, 2.1) in seen
-    assert len(gate) == 18
+    assert len(gate) == 9 + 25
     assert (2.0, 0.2) in gate and (32.0, 1.3) in gate
-    # centres of the last interval of both axes
-    assert (48.0, 0.5 * (1.3 + 2.1)) in gate
+    # the first and the last grid cell of the library on both axes
+    for x, y in ((1.25, 0.125), (1.25, 1.9), (56.0, 0.125), (56.0, 1.9)):
+        assert (x, y) in gate
+    # the grid cells above the even index points, and the edges of the table at inner rows
+    assert (3.0, 0.25) in gate and (40.0, 1.5) in gate and (1.25, 0.65) in gate and (12.0, 1.9) in gate
+    # no other grid cell, no kit cell centre that the library splits, and nothing that the fit saw
+    assert (5.0, 0.4) not in gate and (5.0, 0.35) not in gate and (48.0, 1.7) not in gate
     assert not set(seen) & set(gate)
+
+
+def test_gate_points_off_the_library_grid_refused():
+    xs, ys = GRID
+    with pytest.raises(kfactor.KError, match="kit's index value 8 is no inner grid value"):
+        kfactor.gate_points(FakeKit(), "cell", (tuple(x for x in xs if x != 8.0), ys))
+    with pytest.raises(kfactor.KError, match="no interval"):
+        kfactor.gate_points(FakeKit(), "cell", (xs, (0.1,)))
 
 
 def test_index_of_other_size_refused():
     kit = FakeKit()
     kit.header = {"index_1": [1.0, 2.0]}
     with pytest.raises(kfactor.KError, match="not 7 by 7"):
-        kfactor.gate_points(kit, "cell")
+        kfactor.gate_points(kit, "cell", GRID)
 
 
 # GATE
@@ -108,6 +125,17 @@ def library():
     return libread.parse(LIBRARY.replace("TABLES_WHEN", tables(1.0)).replace("TABLES_DEFAULT", tables(1.1)))
 
 
+def test_pin_grids():
+    assert kfactor.pin_grids(library()) == {("sg13g2_nand2_2", "A"): ((1.0, 3.0), (0.1, 0.5))}
+
+
+def test_pin_of_two_grids_refused():
+    other = tables(1.1).replace('index_1 ("1, 3")', 'index_1 ("1, 4")', 1)
+    group = libread.parse(LIBRARY.replace("TABLES_WHEN", tables(1.0)).replace("TABLES_DEFAULT", other))
+    with pytest.raises(kfactor.KError, match="sg13g2_nand2_2 A: cell_rise has another grid"):
+        kfactor.pin_grids(group)
+
+
 FACTORS = {"sg13g2_nand2_2": {f"k_{axis}_{table}": value for axis, value in (("volt", -2.0), ("temp", 0.001))
                               for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}}
 STATES = {"sg13g2_nand2_2": {"A": [SideState("A", (("B", 1),), -1), SideState("A", (("B", 0),), -1)]}}
@@ -127,7 +155,7 @@ def derated_centre(scale):
 def test_gate_compares_as_opensta_derates():
     group = library()
     items = kfactor.compare(group, FACTORS, TYP, 1.215, 30.0, direct(derated_centre(1.0), derated_centre(1.1)),
-                            STATES, lambda cell: [(2.0, 0.3)])
+                            STATES, lambda cell, pin: [(2.0, 0.3)])
     assert len(items) == 8
     for item in items:
         assert item["error"] == pytest.approx(0.0, abs=1e-9)
@@ -140,7 +168,7 @@ def test_default_group_takes_the_slowest_state(order):
     values = [derated_centre(1.0), derated_centre(1.1)]
     states = {"sg13g2_nand2_2": {"A": [STATES["sg13g2_nand2_2"]["A"][i] for i in order]}}
     items = kfactor.compare(library(), FACTORS, TYP, 1.215, 30.0, direct(*values), states,
-                            lambda cell: [(2.0, 0.3)])
+                            lambda cell, pin: [(2.0, 0.3)])
     default = [item for item in items if item["when"] is None]
     assert all(item["direct_ns"] == pytest.approx(values[1]) for item in default)
 
@@ -151,7 +179,7 @@ def test_just_past_the_bound(share, missed):
     value = derated_centre(1.0)
     direct_value = value / (1 - share * 0.05)
     items = kfactor.compare(library(), FACTORS, TYP, 1.215, 30.0, direct(direct_value, direct_value / 1.1 * 1.1),
-                            STATES, lambda cell: [(2.0, 0.3)])
+                            STATES, lambda cell, pin: [(2.0, 0.3)])
     worst = kfactor.worst_items([item for item in items if item["when"] == "B"])["sg13g2_nand2_2"]
     assert (worst["error"] > 1) is missed
 
@@ -167,13 +195,13 @@ def test_when_that_matches_no_state():
     states = {"sg13g2_nand2_2": {"A": [SideState("A", (("B", 0),), -1)]}}
     with pytest.raises(kfactor.KError, match="matches 0 side states"):
         kfactor.compare(library(), FACTORS, TYP, 1.215, 30.0, direct(0.3, 0.3), states,
-                        lambda cell: [(2.0, 0.3)])
+                        lambda cell, pin: [(2.0, 0.3)])
 
 
 def test_missing_direct_value():
     with pytest.raises(kfactor.KError, match="no direct run"):
         kfactor.compare(library(), FACTORS, TYP, 1.215, 30.0, direct(0.3, 0.3, x=1.0), STATES,
-                        lambda cell: [(2.0, 0.3)])
+                        lambda cell, pin: [(2.0, 0.3)])
 
 
 def test_library_corner_and_range():

@@ -283,3 +283,15 @@ def test_k_library_is_no_corner_of_its_own(tmp_path):
         (tmp_path / f"{timing.LIBRARY_PREFIX}{name}.lib").write_text("")
     found = [path.stem for path in timing.corner_libraries(tmp_path)]
     assert found == [f"{timing.LIBRARY_PREFIX}slow_1p08V_125C", f"{timing.LIBRARY_PREFIX}typ_1p20V_25C"]
+
+
+def test_k_libraries_are_written_libraries(tmp_path, monkeypatch):
+    committed, fresh = tmp_path / "lib", tmp_path / "build"
+    for folder, names in ((committed, ("typ_1p20V_25C", "fast_1p32V_m40C_k")), (fresh, ("typ_1p20V_25C_k",))):
+        folder.mkdir()
+        for name in names:
+            (folder / f"{timing.LIBRARY_PREFIX}{name}.lib").write_text("")
+    monkeypatch.setattr(timing, "COMMITTED", committed)
+    monkeypatch.setattr(timing, "FRESH", fresh)
+    found = [(lib.corner, lib.source) for lib in timing.written_libraries()]
+    assert found == [("fast_1p32V_m40C_k", "committed"), ("typ_1p20V_25C", "committed"), ("typ_1p20V_25C_k", "fresh")]

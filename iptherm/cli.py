@@ -570,8 +570,8 @@ def kfactor(args):
     check_writable("--lib", folder)
     with Engine(kit, build=build, workers=args.workers) as engine:
         try:
-            record = kmod.fit_corner(engine, kit, corner, cells, temp_rungs, volt_rungs, progress)
-        except (kmod.KError, kmod.kfit.FitError) as error:
+            record = kmod.fit_corner(engine, kit, corner, cells, temp_rungs, volt_rungs, nominal, progress)
+        except (kmod.KError, kmod.kfit.FitError, klibmod.libread.LibertyError) as error:
             raise UsageError(f"k factors at {corner.name}: {error}") from None
         record["run"] = line
         left_out = sorted(record["range"]["left_out"])
@@ -597,10 +597,26 @@ def kfactor(args):
         rows = [(cell, kmod.left_out_row(record, cell)) for cell in left_out]
         rows += [(cell, kmod.miss_row(corner.name, record["gate"]["worst"][cell])) for cell in missed]
         record["misses"] = [{"kind": "k", "cell": cell, "corner": corner.name, "row": row} for cell, row in rows]
+
+        # a library that lost cells may be one that ABC cannot map
+        if out.exists():
+            try:
+                problems = kmod.mapping_problems(out, build / "kfactor" / "map" / corner.name)
+            except kmod.timing.FlowError as error:
+                raise UsageError(f"mapping {out}: {error}") from None
+            if problems:
+                out.unlink()
+                kept = [cell for cell in record["factors"] if cell not in missed]
+                row = kmod.unmapped_row(corner.name, kept, problems)
+                record["unmapped"] = problems
+                record["misses"].append({"kind": "k_library", "corner": corner.name, "row": row})
+                rows.append((None, row))
         write_atomic(build / "kfactor" / f"{corner.name}.json", json.dumps(record, indent=1))
     chosen = record["range"]
     if chosen["temp_rung"] is None:
         print(f"kfactor {corner.name}: no cell holds at the smallest rungs, so no k library is written")
+    elif "unmapped" in record:
+        print(f"kfactor {corner.name}: no k library is written, because Yosys cannot map with the cells that hold")
     else:
         print(f"kfactor {corner.name}: {out}, range {chosen['temp_rung']:g} C and {chosen['volt_rung']:g}%")
     for _, row in rows:

@@ -1,6 +1,8 @@
 import math
+import shutil
+from pathlib import Path
 
-from . import kfit, klib, libread, nldm
+from . import kfit, klib, libread, nldm, timing
 from .characterize import TIMING_TABLES, Arc, CornerRun
 from .kit import MODEL_RANGE_C, Corner, corner_name, find_corner
 from .liberty import library_name
@@ -91,6 +93,18 @@ def gate_points(kit, cell, grid):
         chosen.append(sorted(starts | {0, len(values) - 2}))
     centres = [(0.5 * (xs[i] + xs[i + 1]), 0.5 * (ys[j] + ys[j + 1])) for i in chosen[0] for j in chosen[1]]
     return even + centres
+
+
+def points_by_pin(kit, library, path):
+    """The gate's points of each cell input, on the library's own grids."""
+    grids = pin_grids(library)
+
+    def points_of(cell, pin):
+        if (cell, pin) not in grids:
+            raise KError(f"{path}: {cell} input {pin} has no timing group")
+        return gate_points(kit, cell, grids[cell, pin])
+
+    return points_of
 
 
 def fit_points(kit, cell):
@@ -200,11 +214,33 @@ def range_note(corner, temp_rung, volt_rung):
             f"{max(temps):g} C")
 
 
-def fit_corner(engine, kit, corner, cells, temp_rungs, volt_rungs, progress=None):
-    """Runs at nominal and at every rung asked for, the fits, and the range among those rungs."""
+def between_errors(library, corner, cells, values, states, points_of):
+    """Each nominal table's worst error at the gate's points against the runs at nominal, by cell and table."""
+    held = {group.args[0] for group in library.find("cell")}
+    absent = [cell for cell in cells if cell not in held]
+    if absent:
+        raise KError(f"{library.args[0]} holds no {absent[0]}")
+    unit = {cell: {f"k_{axis}_{table}": 0.0 for axis in AXES for table in TIMING_TABLES} for cell in cells}
+    out = {cell: {table: 0.0 for table in TIMING_TABLES} for cell in cells}
+    for item in compare(library, unit, corner, corner.vdd, corner.temp, values, states, points_of):
+        tables = out[item["cell"]]
+        tables[item["table"]] = max(tables[item["table"]], item["error"])
+    return out
+
+
+def fit_corner(engine, kit, corner, cells, temp_rungs, volt_rungs, library_path, progress=None):
+    """Runs at nominal and at every rung asked for, the fits, and the range among those rungs.
+
+    The nominal library gives the gate's points, at which the runs at nominal measure each table's own
+    error between grid points for the range rule.
+    """
     progress = progress or (lambda text: None)
-    nominal, _ = measure(engine, kit, corner.process, corner.vdd, corner.temp, cells,
-                         lambda cell, pin: fit_points(kit, cell))
+    library = libread.read(library_path)
+    gate_at = points_by_pin(kit, library, library_path)
+    nominal, infos = measure(engine, kit, corner.process, corner.vdd, corner.temp, cells,
+                             lambda cell, pin: list(dict.fromkeys(fit_points(kit, cell) + gate_at(cell, pin))))
+    states = {cell: info["arcs"] for cell, info in infos.items()}
+    between = between_errors(library, corner, cells, nominal, states, gate_at)
     progress(f"iptherm: kfactor {corner.name}: nominal runs done")
     fits = {"temp": {}, "volt": {}}
     for axis, chosen in (("temp", temp_rungs), ("volt", volt_rungs)):
@@ -216,14 +252,15 @@ def fit_corner(engine, kit, corner, cells, temp_rungs, volt_rungs, progress=None
                 runs.append((point, values))
             fits[axis][rung] = fit_rung(nominal, runs, corner, axis, cells, kit)
             progress(f"iptherm: kfactor {corner.name}: {axis} rung {rung:g} fitted")
-    chosen = kfit.choose_range(unseen_errors(fits, cells))
+    chosen = kfit.choose_range(unseen_errors(fits, cells), between)
     temp_rung, volt_rung = chosen.rungs or (None, None)
     record = {"corner": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
               "cells": list(cells), "temp_rungs": list(temp_rungs), "volt_rungs": list(volt_rungs),
               "offsets": {axis: {rung_key(rung): offsets(corner, axis, rung) for rung in fits[axis]}
                           for axis in AXES},
               "fits": {axis: {rung_key(rung): fits[axis][rung] for rung in fits[axis]} for axis in AXES},
-              "range": {"temp_rung": temp_rung, "volt_rung": volt_rung, "left_out": chosen.left_out,
+              "range": {"temp_rung": temp_rung, "volt_rung": volt_rung, "between": between,
+                        "left_out": chosen.left_out,
                         "sums": chosen.sums, "temp_stop": chosen.temp_stop, "volt_stop": chosen.volt_stop}}
     if chosen.rungs is not None:
         kept = [cell for cell in cells if cell not in chosen.left_out]
@@ -291,10 +328,13 @@ def direct_value(values, states, cell, pin, when, table, x, y):
 
 
 def compare(library, factors, corner, vdd, temp, values, states, points_of):
-    """Items of every timing table of every cell, derated to (vdd, temp) as OpenSTA derates it, against direct runs."""
+    """Items of every timing table of every cell with factors, derated to (vdd, temp) as OpenSTA derates it, against
+    direct runs."""
     items = []
     for cell_group in library.find("cell"):
         cell = cell_group.args[0]
+        if cell not in factors:
+            continue
         k = factors[cell]
         for pin, when, timing in timing_groups(cell_group):
             for table in TIMING_TABLES:
@@ -331,13 +371,7 @@ def gate_library(engine, kit, path, progress=None):
     cells = [group.args[0] for group in library.find("cell")]
     if sorted(cells) != sorted(factors):
         raise KError(f"{path}: cells {sorted(cells)} and k factors {sorted(factors)} differ")
-    grids = pin_grids(library)
-
-    def points_of(cell, pin):
-        if (cell, pin) not in grids:
-            raise KError(f"{path}: {cell} input {pin} has no timing group")
-        return gate_points(kit, cell, grids[cell, pin])
-
+    points_of = points_by_pin(kit, library, path)
     items = []
     for vdd, temp in range_conditions(library, corner):
         values, infos = measure(engine, kit, corner.process, vdd, temp, cells, points_of)
@@ -349,15 +383,43 @@ def gate_library(engine, kit, path, progress=None):
             "missed": sorted(cell for cell, item in worst.items() if item["error"] > 1)}
 
 
+# MAPPING
+def mapping_problems(path, folder):
+    """Yosys and ABC on every design of the timing flow with the library alone; the problems, or none."""
+    folder = Path(folder)
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    problems = []
+    for design in timing.DESIGNS:
+        netlist = folder / f"{design}.v"
+        _, found = timing.yosys_map(path, design, netlist, folder / f"{design}.yosys.log")
+        problems += found
+        if not netlist.exists():
+            problems.append(f"{design}: Yosys wrote no netlist")
+    return problems
+
+
+def unmapped_row(corner, cells, problems):
+    """A k library that Yosys cannot map, as a row of signoff/pending."""
+    return (f"iptherm-k:liberty:{corner}/present  no k library: Yosys cannot map the designs with the "
+            f"{len(cells)} cells that hold ({', '.join(sorted(cells))}): {problems[0]}")
+
+
 def left_out_row(record, cell):
-    """A cell that misses the range at the smallest rungs, as a row of signoff/pending with its errors."""
-    temp_rung, volt_rung = rung_key(kfit.TEMP_RUNGS_C[0]), rung_key(kfit.SUPPLY_RUNGS_PCT[0])
+    """A cell that misses the range at the smallest rungs run, as a row of signoff/pending with its errors."""
+    temp_rung, volt_rung = (min(record["fits"][axis], key=float) for axis in ("temp", "volt"))
     temp, volt = record["fits"]["temp"][temp_rung][cell], record["fits"]["volt"][volt_rung][cell]
-    table = max(TIMING_TABLES, key=lambda name: temp[name]["unseen_error"] + volt[name]["unseen_error"])
-    errors = temp[table]["unseen_error"], volt[table]["unseen_error"]
-    return (f"iptherm-k:liberty:{cell}/{record['corner']}/present  left out of the k library: {table} at the kit's "
-            f"even index points misses by {errors[0]:.2f} of the bound on the {temp_rung} C fit and {errors[1]:.2f} "
-            f"on the {volt_rung}% fit, {sum(errors):.2f} together, where 1 is 5% or 2 ps")
+    between = record["range"]["between"][cell]
+
+    def parts(name):
+        return between[name], temp[name]["unseen_error"], volt[name]["unseen_error"]
+
+    table = max(TIMING_TABLES, key=lambda name: sum(parts(name)))
+    errors = parts(table)
+    return (f"iptherm-k:liberty:{cell}/{record['corner']}/present  left out of the k library: {table} misses by "
+            f"{errors[0]:.2f} of the bound between the nominal table's grid points, {errors[1]:.2f} on the "
+            f"{temp_rung} C fit and {errors[2]:.2f} on the {volt_rung}% fit at the kit's even index points, "
+            f"{sum(errors):.2f} together, where 1 is 5% or 2 ps")
 
 
 def miss_row(corner, item):

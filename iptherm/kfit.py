@@ -6,8 +6,8 @@ from typing import NamedTuple
 from .characterize import BOUND_PCT, BOUND_PS
 
 # LADDERS
-TEMP_RUNGS_C = (5.0, 10.0, 20.0, 40.0)
-SUPPLY_RUNGS_PCT = (1.25, 2.5, 5.0, 10.0)
+TEMP_RUNGS_C = (1.25, 2.5, 5.0, 10.0, 20.0, 40.0)
+SUPPLY_RUNGS_PCT = (0.3125, 0.625, 1.25, 2.5, 5.0, 10.0)
 LADDERS = {"temp": TEMP_RUNGS_C, "volt": SUPPLY_RUNGS_PCT}
 UNITS = {"temp": " C", "volt": "%"}
 
@@ -134,19 +134,22 @@ def _check_samples(samples):
 
 
 # RANGE
-def choose_range(errors):
-    """The range rule on errors[cell][table][(axis, rung)], normalised so that 1.0 is the bound.
+def choose_range(errors, between):
+    """The range rule on errors[cell][table][(axis, rung)] and between[cell][table], with 1.0 the bound.
 
-    A cell's sum at (rt, rv) is the largest over its tables of the temp error at rt plus the volt
-    error at rv. A cell over 1 at the smallest pair leaves first. The range is then the widest
-    temperature rung at which some supply rung keeps every remaining cell at most 1, and the
-    widest such supply rung there.
+    between is each nominal table's own error between its grid points, which every derated value
+    carries. A cell's sum at (rt, rv) is the largest over its tables of that error plus the temp
+    error at rt plus the volt error at rv. A cell over 1 at the smallest pair leaves first. The
+    range is then the widest temperature rung at which some supply rung keeps every remaining cell
+    at most 1, and the widest such supply rung there.
     """
     temps, volts = _check_errors(errors)
+    _check_between(between, errors)
     cells = sorted(errors)
 
     def total(cell, temp, volt):
-        return max(table[("temp", temp)] + table[("volt", volt)] for table in errors[cell].values())
+        return max(between[cell][name] + table[("temp", temp)] + table[("volt", volt)]
+                   for name, table in errors[cell].items())
 
     smallest = {cell: total(cell, temps[0], volts[0]) for cell in cells}
     left_out = {cell: value for cell, value in smallest.items() if value > 1.0}
@@ -207,6 +210,18 @@ def _check_errors(errors):
         if not rungs:
             raise FitError(f"no cell has an error on the {axis} axis")
     return temps, volts
+
+
+def _check_between(between, errors):
+    if not isinstance(between, dict):
+        raise FitError("no errors between grid points")
+    for cell in sorted(errors):
+        for table in sorted(errors[cell]):
+            value = between.get(cell, {}).get(table)
+            if value is None:
+                raise FitError(f"{cell} {table} has no error between grid points")
+            if not _finite(value) or value < 0:
+                raise FitError(f"{cell} {table} holds {value!r} between grid points, not a finite error of 0 or more")
 
 
 def _rung(key):

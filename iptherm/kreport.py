@@ -80,9 +80,23 @@ def parse_stop(value, where):
     return text(value[0], where), number(value[1], where)
 
 
+def parse_between(entry, cells):
+    found = mapping(entry, "range between")
+    if sorted(found) != sorted(cells):
+        raise ValueError(f"range between holds the cells {sorted(found)}, not {sorted(cells)}")
+    between = {}
+    for cell in cells:
+        tables = mapping(found[cell], f"range between {cell}")
+        between[cell] = {table: number(tables[table], f"range between {cell} {table}") for table in TIMING_TABLES}
+        if any(value < 0 for value in between[cell].values()):
+            raise ValueError(f"range between {cell} holds a negative error")
+    return between
+
+
 def parse_range(entry, cells, rungs):
     chosen = {"temp_rung": optional(entry["temp_rung"], "range temp_rung"),
               "volt_rung": optional(entry["volt_rung"], "range volt_rung"),
+              "between": parse_between(entry["between"], cells),
               "left_out": {text(cell, "left_out"): number(value, f"left_out {cell}")
                            for cell, value in mapping(entry["left_out"], "left_out").items()},
               "sums": {text(cell, "sums"): number(value, f"sums {cell}")
@@ -171,7 +185,12 @@ def parse(data, corner):
         record["range_note"] = text(data["range_note"], "range_note")
         record["gate"] = parse_gate(data["gate"], corner)
     record["misses"] = [{"cell": text(entry["cell"], "misses cell"), "row": text(entry["row"], "misses row")}
-                        for entry in data["misses"]]
+                        for entry in data["misses"] if entry.get("kind") != "k_library"]
+    record["unmapped"] = [text(line, "unmapped") for line in data.get("unmapped", [])]
+    libraries = [text(entry["row"], "misses row") for entry in data["misses"] if entry.get("kind") == "k_library"]
+    if len(libraries) != bool(record["unmapped"]):
+        raise ValueError("a library miss stands without the mapping problems, or they without it")
+    record["library_row"] = libraries[0] if libraries else None
     return record
 
 
@@ -209,7 +228,7 @@ def check_range(record):
     errors = {cell: {table: {(axis, float(key)): fits[axis][key][cell][table]["unseen_error"]
                              for axis in AXES for key in fits[axis]}
                      for table in TIMING_TABLES} for cell in record["cells"]}
-    again = kfit.choose_range(errors)
+    again = kfit.choose_range(errors, chosen["between"])
     rungs = None if chosen["temp_rung"] is None else (chosen["temp_rung"], chosen["volt_rung"])
     if again.rungs != rungs:
         raise ValueError(f"the range rule gives the rungs {again.rungs}, not {rungs}")
@@ -326,16 +345,20 @@ def opening():
         "timing group of the cell and the offsets of the rung. It is then judged at the kit's even index points, "
         f"which the fit never saw. An error is |d0 (1 + k d) - d| over {BOUND_PCT:g}% of d or {BOUND_PS:g} ps, "
         "whichever is larger, so 1.00 is the bound.",
-        "A cell's sum at a pair of rungs is the largest, over its four tables, of the temperature error plus the "
-        "supply error at the even index points. Both are summed because a derated value carries both. A cell "
-        "whose sum exceeds 1 at the smallest pair leaves the `_k` library first, so that one cell cannot shrink "
-        "the range of the others to nothing. The range is then the widest temperature rung, and at it the widest "
-        "supply rung, at which every remaining cell sums to at most 1.",
+        "A derated value also carries the nominal table's own error between its grid points. The runs at "
+        "nominal therefore take the gate's points as well, and give each table's worst error there against the "
+        "nominal library. A cell's sum at a pair of rungs is the largest, over its four tables, of that error plus "
+        "the temperature error plus the supply error at the even index points. A cell whose sum exceeds 1 at the "
+        "smallest pair leaves the `_k` library first, so that one cell cannot shrink the range of the others to "
+        "nothing. The range is then the widest temperature rung, and at it the widest supply rung, at which every "
+        "remaining cell sums to at most 1.",
         "The gate sets every cell of a `_k` library, derated as OpenSTA derates it, against fresh direct ngspice "
         "runs at the diagonal corners of the range (two corners where the temperature ladder is one-sided). It "
-        f"compares them at the kit's even index points and at the centres between them, within {BOUND_PCT:g}% or "
-        f"{BOUND_PS:g} ps. A cell that misses leaves that library and stands in signoff/pending with its measured "
-        "error.",
+        "compares them at the kit's even index points and at the centres of the library's own grid cells in the "
+        "first and the last interval of each axis and in the interval above each even index point, in every "
+        f"combination, within {BOUND_PCT:g}% or {BOUND_PS:g} ps. A cell that misses leaves that library and stands "
+        "in signoff/pending with its measured error. A library that has lost cells must still map the designs of "
+        "the timing flow in Yosys, or it is not written and stands in signoff/pending itself.",
     ])
 
 
@@ -384,11 +407,18 @@ def left_out_part(record):
             items.append(f"- {cell}, which misses the gate by {item['error']:.2f} of the bound on {item['pin']} "
                          f"{item['table']} at {item['vdd']:g} V and {item['temp']:g} C "
                          f"(signoff/pending {rows[cell]})")
+    if record["library_row"] is not None:
+        items.append(f"- the library itself, because Yosys cannot map with the cells that hold "
+                     f"({record['unmapped'][0]}; signoff/pending {record['library_row'].split()[0]})")
     if not items:
         return "Every cell holds at the smallest pair and passes the gate, so the `_k` library holds all of them."
     kept = len(record["cells"]) - len(items)
-    first = (f"These cells are left out, so the `_k` library keeps {kept} of the {len(record['cells'])} cells:"
-             if kept else "Every cell is left out:")
+    if record["library_row"] is not None:
+        first = "No `_k` library is written:"
+    elif kept:
+        first = f"These cells are left out, so the `_k` library keeps {kept} of the {len(record['cells'])} cells:"
+    else:
+        first = "Every cell is left out:"
     return "\n".join([first, "", *items])
 
 
@@ -418,12 +448,14 @@ def errors_part(record):
             mark = " (range)" if rung_key(rung) == chosen_key(record, axis) else ""
             header.append(rung_text(axis, rung) + mark)
     ranged = chosen["temp_rung"] is not None
+    header.append("between grid points")
     if ranged:
         header.append("sum at range")
     rows = []
     for cell in record["cells"]:
         row = [cell] + [f"{worst_error(record, axis, rung_key(rung), cell):.2f}"
                         for axis in AXES for rung in record[f"{axis}_rungs"]]
+        row.append(f"{max(chosen['between'][cell].values()):.2f}")
         if ranged:
             row.append(f"{chosen['sums'][cell]:.2f}")
         rows.append(row)
@@ -432,7 +464,8 @@ def errors_part(record):
         "### Error at every rung",
         "",
         "Each entry is a cell's worst error at the even index points over its four tables, as a share of the "
-        "bound, with the temperature rungs first and then the supply rungs."
+        "bound, with the temperature rungs first and then the supply rungs. The column after them is the worst "
+        "error of the nominal tables at the gate's points, against the runs at nominal."
         + (" The rungs of the range are marked, and the last column is the cell's sum there." if ranged else ""),
         "",
         table(header, rows),

@@ -14,7 +14,10 @@ CELL_NAME = re.compile(r"\bsg13g2_\w+")
 ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 MEASURED = re.compile(r"\d(\.\d+)?\s*(%|ps|mV)")
 CELL_LEFT_OUT = re.compile(r"^([^*/?\[]+)/([^*/?\[]+)/present$")
-MISS_FIELDS = {"cell": ("cell", "corner"), "device": ("device", "length_um", "process"), "k": ("cell", "corner")}
+CORNER_LEFT_OUT = re.compile(r"^([^*/?\[]+)/present$")
+MISS_FIELDS = {"cell": ("cell", "corner"), "device": ("device", "length_um", "process"), "k": ("cell", "corner"),
+               "k_library": ("corner",)}
+K_KINDS = ("k", "k_library")
 K_NAME = "iptherm-k"
 
 
@@ -95,16 +98,16 @@ def read_config(path):
     return merged
 
 
-def check_misses(path, misses, kind):
-    """Misses of one kind as the runs write them; anything else names its file."""
+def check_misses(path, misses, kind, *others):
+    """Misses of one kind, or of the other kinds given, as the runs write them; anything else names its file."""
     if not isinstance(misses, list):
         raise PendingError(f"{path}: misses are not a list")
     for miss in misses:
-        if not isinstance(miss, dict) or miss.get("kind") != kind:
+        if not isinstance(miss, dict) or miss.get("kind") not in (kind, *others):
             raise PendingError(f"{path}: {json.dumps(miss)[:60]} is no {kind} miss")
-        absent = [name for name in MISS_FIELDS[kind] if name not in miss]
+        absent = [name for name in MISS_FIELDS[miss["kind"]] if name not in miss]
         if absent:
-            raise PendingError(f"{path}: a {kind} miss has no {absent[0]}")
+            raise PendingError(f"{path}: a {miss['kind']} miss has no {absent[0]}")
         if kind == "device" and not isinstance(miss["length_um"], (int, float)):
             raise PendingError(f"{path}: length_um {miss['length_um']!r} is not a number")
     return misses
@@ -171,14 +174,15 @@ def read_k(folder, committed):
         if not isinstance(data, dict) or not isinstance(data.get("corner"), str):
             raise PendingError(f"{path}: no corner")
         corners.add(data["corner"])
-        misses += check_misses(path, data.get("misses"), "k")
+        misses += check_misses(path, data.get("misses"), *K_KINDS)
     committed = Path(committed)
     if committed.exists():
         record = read_json(committed)
         if not isinstance(record, dict) or not isinstance(record.get("corners"), list):
             raise PendingError(f"{committed}: no list of corners")
         others = set(record["corners"]) - corners
-        misses += [miss for miss in check_misses(committed, record.get("misses"), "k") if miss["corner"] in others]
+        misses += [miss for miss in check_misses(committed, record.get("misses"), *K_KINDS)
+                   if miss["corner"] in others]
         corners |= others
     return misses, corners
 
@@ -188,6 +192,8 @@ def miss_keys(miss):
         return [f"plan:device:{miss['device']}/L{miss['length_um']:g}/{miss['process']}"]
     if miss["kind"] == "k":
         return [f"{K_NAME}:liberty:{miss['cell']}/{miss['corner']}/present"]
+    if miss["kind"] == "k_library":
+        return [f"{K_NAME}:liberty:{miss['corner']}/present"]
     return [f"iptherm:liberty:{miss['cell']}/{miss['corner']}/present"]
 
 
@@ -257,6 +263,9 @@ def check(rows, config, misses, corners_run, processes_run=(), others=(), other_
                 corner = CELL_LEFT_OUT.match(parts[2]).group(2)
                 measured = any(key in miss_keys(m) and "error" in m for m in misses)
                 problems += miss_row_problems(number, key, reason, corner, run, misses, measured)
+            elif check_name == "liberty" and len(parts) == 3 and CORNER_LEFT_OUT.match(parts[2]):
+                corner = CORNER_LEFT_OUT.match(parts[2]).group(1)
+                problems += miss_row_problems(number, key, reason, corner, run, misses, measured=False)
         else:
             problems.append(f"line {number}: {key} is not a key of this project")
 

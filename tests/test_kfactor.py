@@ -259,24 +259,62 @@ def test_k_volt_by_hand():
 
 
 # PENDING ROWS
-def fits_record(first, second):
+def fits_record(first, second, between=(0.0, 0.0)):
     tables = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
     entry = lambda error: {"k": 0.0, "fit_error": error, "unseen_error": error}
     temp = {table: entry(0.1) for table in tables}
     volt = {table: entry(0.1) for table in tables}
     temp["cell_fall"], volt["cell_fall"] = entry(first[0]), entry(first[1])
     temp["cell_rise"], volt["cell_rise"] = entry(second[0]), entry(second[1])
-    return {"corner": "fast_1p32V_m40C", "fits": {"temp": {"5": {"sg13g2_o21ai_1": temp}},
-                                                  "volt": {"1.25": {"sg13g2_o21ai_1": volt}}}}
+    shares = {table: 0.0 for table in tables}
+    shares["cell_fall"], shares["cell_rise"] = between
+    # a wider rung as well, which the row must not take
+    wide = {table: entry(3.0) for table in tables}
+    return {"corner": "fast_1p32V_m40C",
+            "fits": {"temp": {"5": {"sg13g2_o21ai_1": wide}, "1.25": {"sg13g2_o21ai_1": temp}},
+                     "volt": {"1.25": {"sg13g2_o21ai_1": wide}, "0.3125": {"sg13g2_o21ai_1": volt}}},
+            "range": {"between": {"sg13g2_o21ai_1": shares}}}
 
 
 @pytest.mark.parametrize("first, second, table, words", [
-    ((1.00, 1.73), (0.9, 0.3), "cell_fall", "1.00 of the bound on the 5 C fit and 1.73 on the 1.25% fit, 2.73"),
-    ((0.9, 0.3), (1.00, 1.73), "cell_rise", "1.00 of the bound on the 5 C fit and 1.73 on the 1.25% fit, 2.73")])
+    ((1.00, 1.73), (0.9, 0.3), "cell_fall", "0.00 of the bound between the nominal table's grid points, 1.00 on the "
+     "1.25 C fit and 1.73 on the 0.3125% fit at the kit's even index points, 2.73 together"),
+    ((0.9, 0.3), (1.00, 1.73), "cell_rise", "0.00 of the bound between the nominal table's grid points, 1.00 on the "
+     "1.25 C fit and 1.73 on the 0.3125% fit at the kit's even index points, 2.73 together")])
 def test_left_out_row_names_the_worst_table(first, second, table, words):
     row = kfactor.left_out_row(fits_record(first, second), "sg13g2_o21ai_1")
     assert row.startswith("iptherm-k:liberty:sg13g2_o21ai_1/fast_1p32V_m40C/present  ")
-    assert f"{table} at the kit's even index points misses by {words}" in row
+    assert f"{table} misses by {words}" in row
+
+
+@pytest.mark.parametrize("between, table", [((0.5, 0.0), "cell_fall"), ((0.0, 0.5), "cell_rise")])
+def test_left_out_row_counts_the_error_between_grid_points(between, table):
+    # both tables sum to 1.2 on the fits alone, so the error between grid points decides
+    row = kfactor.left_out_row(fits_record((0.6, 0.6), (0.7, 0.5), between), "sg13g2_o21ai_1")
+    assert f"{table} misses by 0.50 of the bound between" in row
+    assert "1.70 together" in row
+
+
+# MAPPING
+def test_k_library_without_a_two_input_gate_does_not_map(tmp_path):
+    # the five cells that fast_1p32V_m40C_k held at commit f38bda5
+    text = (PROJECT / "lib" / "iptherm_sg13g2_typ_1p20V_25C_k.lib").read_text()
+    for cell in ("sg13g2_nand2_2", "sg13g2_o21ai_1"):
+        start = text.index(f"  cell ({cell})")
+        end = text.index("\n  cell (", start + 1)
+        text = text[:start] + text[end + 1:]
+    library = tmp_path / "iptherm_sg13g2_typ_1p20V_25C_k.lib"
+    library.write_text(text)
+    problems = kfactor.mapping_problems(library, tmp_path / "map")
+    assert "adder.yosys.log: ERROR: ABC failed with status 6" in problems
+    assert "adder: Yosys wrote no netlist" in problems
+    row = kfactor.unmapped_row("typ_1p20V_25C", ["sg13g2_inv_1", "sg13g2_buf_8"], problems)
+    assert row.startswith("iptherm-k:liberty:typ_1p20V_25C/present  no k library: Yosys cannot map the designs "
+                          "with the 2 cells that hold (sg13g2_buf_8, sg13g2_inv_1): ")
+
+
+def test_whole_k_library_maps(tmp_path):
+    assert kfactor.mapping_problems(PROJECT / "lib" / "iptherm_sg13g2_typ_1p20V_25C_k.lib", tmp_path / "map") == []
 
 
 # COMMAND LINE

@@ -16,10 +16,15 @@ def table(k, offsets):
 
 
 def errors(temp, volt):
-    """One table of a cell: its error at each rung of both ladders."""
-    rungs = {("temp", rung): value for rung, value in zip(TEMP_RUNGS_C, temp)}
-    rungs.update({("volt", rung): value for rung, value in zip(SUPPLY_RUNGS_PCT, volt)})
+    """One table of a cell: its error at the four widest rungs of both ladders."""
+    rungs = {("temp", rung): value for rung, value in zip(TEMP_RUNGS_C[-4:], temp)}
+    rungs.update({("volt", rung): value for rung, value in zip(SUPPLY_RUNGS_PCT[-4:], volt)})
     return rungs
+
+
+def between(cells, value=0.0):
+    """The same error between grid points for every table."""
+    return {cell: {table: value for table in tables} for cell, tables in cells.items()}
 
 
 # FIT
@@ -88,16 +93,16 @@ def two_cells():
 
 def test_range_on_two_cells_in_either_order():
     cells = two_cells()
-    result = choose_range(cells)
+    result = choose_range(cells, between(cells))
     assert result.rungs == (10.0, 1.25)
     assert result.left_out == {}
     assert result.sums == {O21AI: pytest.approx(0.8), INVERTER: pytest.approx(0.3)}
     assert result.temp_stop == (O21AI, pytest.approx(1.2))
     assert result.volt_stop == (O21AI, pytest.approx(1.05))
-    assert choose_range(dict(reversed(cells.items()))) == result
+    assert choose_range(dict(reversed(cells.items())), between(cells)) == result
 
     # the inverter alone reaches 40 C, where no wider rung exists
-    alone = choose_range({INVERTER: cells[INVERTER]})
+    alone = choose_range({INVERTER: cells[INVERTER]}, between({INVERTER: cells[INVERTER]}))
     assert alone.rungs == (40.0, 5.0)
     assert alone.temp_stop is None
     assert alone.volt_stop == (INVERTER, pytest.approx(1.1))
@@ -106,7 +111,7 @@ def test_range_on_two_cells_in_either_order():
 def test_equal_sums_name_the_first_cell_in_either_order():
     cells = {name: {"cell_rise": errors((0.2, 0.4, 0.9, 0.9), (0.2, 0.7, 0.8, 0.9))} for name in (O21AI, INVERTER)}
     for order in (cells, dict(reversed(cells.items()))):
-        result = choose_range(order)
+        result = choose_range(order, between(order))
         assert result.rungs == (10.0, 1.25)
         assert result.temp_stop == (INVERTER, pytest.approx(1.1))
         assert result.volt_stop == (INVERTER, pytest.approx(1.1))
@@ -115,13 +120,13 @@ def test_equal_sums_name_the_first_cell_in_either_order():
 @pytest.mark.parametrize("volt, rungs", [(0.5, (10.0, 1.25)), (0.5 + 1e-9, (5.0, 1.25))])
 def test_sum_of_exactly_the_bound_passes(volt, rungs):
     cells = {INVERTER: {"cell_fall": errors((0.25, 0.5, 2.0, 2.0), (volt, 2.0, 2.0, 2.0))}}
-    assert choose_range(cells).rungs == rungs
+    assert choose_range(cells, between(cells)).rungs == rungs
 
 
 def test_cell_missing_the_smallest_pair_leaves_first():
     cells = two_cells()
     cells[O21AI]["cell_fall"][("temp", 5.0)] = 1.0
-    result = choose_range(cells)
+    result = choose_range(cells, between(cells))
     assert result.left_out == {O21AI: pytest.approx(1.3)}
     assert result.rungs == (40.0, 5.0)
     assert set(result.sums) == {O21AI, INVERTER}
@@ -132,7 +137,7 @@ def test_every_cell_missing_gives_no_range():
     cells = two_cells()
     for tables in cells.values():
         tables["cell_fall"][("volt", 1.25)] = 1.0
-    result = choose_range(cells)
+    result = choose_range(cells, between(cells))
     assert result.rungs is None
     assert set(result.left_out) == {O21AI, INVERTER}
     assert (result.sums, result.temp_stop, result.volt_stop) == ({}, None, None)
@@ -150,4 +155,41 @@ def test_range_refuses(damage, message):
     cells = two_cells()
     damage(cells)
     with pytest.raises(FitError, match=message):
-        choose_range(cells)
+        choose_range(cells, between(cells))
+
+
+@pytest.mark.parametrize("share, rungs", [(0.2, (10.0, 1.25)), (0.2 + 1e-9, (5.0, 1.25))])
+def test_error_between_grid_points_joins_the_sum(share, rungs):
+    # o21ai_1 cell_fall sums to 0.8 at (10 C, 1.25%) and to 0.6 at (5 C, 1.25%)
+    cells = two_cells()
+    found = choose_range(cells, dict(between(cells), **{O21AI: {"cell_fall": share, "cell_rise": 0.0}}))
+    assert found.rungs == rungs
+    assert found.sums[O21AI] == pytest.approx(share + (0.8 if rungs[0] == 10.0 else 0.6))
+
+
+@pytest.mark.parametrize("order", [("cell_fall", "cell_rise"), ("cell_rise", "cell_fall")])
+def test_error_between_grid_points_of_each_table_in_either_order(order):
+    # at (10 C, 1.25%) o21ai_1 cell_fall sums to 0.8 and cell_rise to 0.7, so 0.25 more takes only cell_fall past
+    cells = two_cells()
+    shares = {order[0]: 0.25, order[1]: 0.0}
+    found = choose_range(cells, dict(between(cells), **{O21AI: shares}))
+    if shares["cell_fall"]:
+        assert found.rungs == (5.0, 1.25)
+        assert found.sums[O21AI] == pytest.approx(0.85)
+    else:
+        assert found.rungs == (10.0, 1.25)
+        assert found.sums[O21AI] == pytest.approx(0.95)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda shares: shares[O21AI].pop("cell_rise"), "sg13g2_o21ai_1 cell_rise has no error between grid points"),
+    (lambda shares: shares.pop(INVERTER), "sg13g2_inv_1 cell_fall has no error between grid points"),
+    (lambda shares: shares[O21AI].update(cell_fall=-0.1), "not a finite error of 0 or more"),
+    (lambda shares: shares[O21AI].update(cell_fall="0.1"), "not a finite error of 0 or more"),
+])
+def test_error_between_grid_points_refused(damage, message):
+    cells = two_cells()
+    shares = between(cells)
+    damage(shares)
+    with pytest.raises(FitError, match=message):
+        choose_range(cells, shares)

@@ -68,7 +68,9 @@ def test_tables(written):
     cells = row(errors, "| sg13g2_inv_1 |")
     assert cells[header.index("5%")] == "0.90"
     assert cells[header.index("10 C (range)")] == "0.18"
-    assert cells[-1] == "0.48"
+    assert cells[header.index("between grid points")] == "0.02"
+    assert cells[-1] == "0.50"
+    assert row(errors, "| sg13g2_o21ai_1 |")[header.index("between grid points")] == "0.05"
 
 
 def test_range_and_gate(written):
@@ -76,8 +78,8 @@ def test_range_and_gate(written):
     typ = section(text, f"## {TYP}")
     header = row(section(typ, "### Error at every rung"), "| cell |")
     assert [name for name in header if name.endswith("(range)")] == ["10 C (range)", "2.5% (range)"]
-    assert "sg13g2_o21ai_1 sets the temperature rung, because at 20 C with 1.25% its sum is 1.05 of the bound." in typ
-    assert "sg13g2_inv_1 sets the supply rung, because at 5% with 10 C its sum is 1.08 of the bound." in typ
+    assert "sg13g2_o21ai_1 sets the temperature rung, because at 20 C with 0.3125% its sum is 1.10 of the bound." in typ
+    assert "sg13g2_inv_1 sets the supply rung, because at 5% with 10 C its sum is 1.10 of the bound." in typ
     assert "It spans 1.17 to 1.23 V and 15 to 35 C" in typ
     assert ("Its worst item is sg13g2_o21ai_1 A1 (when !A2&B1) cell_fall at 1.23 V, 35 C, 0.3294 ns and 0.0648 pF. "
             "There the derated value is 91.07 ps against 88.43 ps direct, 0.60 of the bound.") in typ
@@ -106,6 +108,10 @@ def damage(kind):
                 data["offsets"][axis] = {key: data["offsets"][axis][key]}
         elif kind == "range off its fits":
             data["fits"]["volt"]["5"]["sg13g2_inv_1"]["cell_rise"]["unseen_error"] = 0.5
+        elif kind == "range off its error between grid points":
+            data["range"]["between"]["sg13g2_o21ai_1"]["cell_fall"] = 0.2
+        elif kind == "no error between grid points":
+            del data["range"]["between"]["sg13g2_inv_1"]
     return change
 
 
@@ -114,6 +120,8 @@ def damage(kind):
     ("no unseen_error", "no entry 'unseen_error'"),
     ("one rung", "run `make kfactors`"),
     ("range off its fits", "range rule gives the rungs (10.0, 5.0)"),
+    ("range off its error between grid points", "range rule gives the rungs (10.0, 1.25)"),
+    ("no error between grid points", "range between holds the cells ['sg13g2_o21ai_1']"),
 ])
 def test_bad_record(tmp_path, capsys, kind, says):
     build = write_records(tmp_path / "build", damage(kind))

@@ -422,3 +422,32 @@ def test_committed_k_record(tmp_path, capsys):
     (tmp_path / "k_release.json").write_text(json.dumps({"corners": ["slow_1p08V_125C"], "misses": [miss]}))
     assert pending.main(args) == 0
     capsys.readouterr()
+
+
+# K LIBRARY THAT YOSYS CANNOT MAP
+K_LIBRARY_MISS = {"kind": "k_library", "corner": "typ_1p20V_25C"}
+K_LIBRARY_KEY = "iptherm-k:liberty:typ_1p20V_25C/present"
+K_LIBRARY_REASON = "no k library: Yosys cannot map the designs with the 5 cells that hold"
+
+
+def test_unmapped_k_library_listed(tmp_path, capsys):
+    args = project(tmp_path, [(K_LIBRARY_KEY, K_LIBRARY_REASON), (K_KEY, K_REASON)],
+                   k_misses=[K_LIBRARY_MISS, K_MISS])
+    assert pending.main(args) == 0
+    assert "2 misses, clean" in capsys.readouterr().out
+
+
+def test_unmapped_k_library_unlisted(tmp_path, capsys):
+    assert pending.main(project(tmp_path, [], k_misses=[K_LIBRARY_MISS])) == 1
+    assert f"miss not listed: {K_LIBRARY_KEY}" in capsys.readouterr().out
+
+
+def test_k_library_row_with_nothing_missed(tmp_path, capsys):
+    assert pending.main(project(tmp_path, [(K_LIBRARY_KEY, K_LIBRARY_REASON)], k_misses=[K_MISS])) == 1
+    out = capsys.readouterr().out
+    assert f"{K_LIBRARY_KEY} stands, but nothing of it missed" in out
+
+
+def test_k_library_miss_without_its_corner(tmp_path, capsys):
+    assert pending.main(project(tmp_path, [], k_misses=[{"kind": "k_library"}])) == 1
+    assert "a k_library miss has no corner" in capsys.readouterr().err

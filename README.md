@@ -144,7 +144,7 @@ The comparison fits the inverter delay of equations 7 to 9 of "Performance varia
 
     python -m iptherm.timing [--libs LIB ...] [--multi LIB ...]
 
-Yosys maps each design of `designs/` with every library written (`lib/` and `build/lib`), and OpenSTA times the netlists at that library's corner, writes their SDF with six digits and reads it back in a second session. One more OpenSTA session loads the twelve libraries of `lib/` with `define_corners`, on netlists mapped with only the cells that every library holds, and its log names any cell excluded. The Tcl and Yosys scripts are in `flow/`, and the results go to `build/timing` (`summary.json`, the mapped netlists, reports, SDF and logs of each library).
+Yosys maps each design of `designs/` with every library written (`lib/` and `build/lib`, the `_k` libraries among them), and OpenSTA times the netlists at that library's corner, writes their SDF with six digits and reads it back in a second session. One more OpenSTA session loads the twelve libraries of `lib/` with `define_corners`, on netlists mapped with only the cells that every library holds, and its log names any cell excluded. The Tcl and Yosys scripts are in `flow/`, and the results go to `build/timing` (`summary.json`, the mapped netlists, reports, SDF and logs of each library).
 
 | design | cells it reaches |
 |---|---|
@@ -167,17 +167,18 @@ The decks, reports and `summary.json` go to `build/replay`, and the runs go thro
     python -m iptherm.cli kfactor --corner typ_1p20V_25C [--cells ...] [--rungs-from LIB] [--lib FOLDER]
     python -m iptherm.cli kfactor --gate LIB ... [--bench]
 
-OpenSTA derates every table of a cell by (1 + k_volt dV)(1 + k_temp dT) from the library's nominal supply and temperature when the cell names a `scaling_factors` group and the instance's operating conditions differ from nominal (`set_pvt`, `set_operating_conditions`). A fit runs every side state of every cell at one of the three process nominals (typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C) and at the offsets of two ladders, temperature 5, 10, 20 and 40 C and supply 1.25, 2.5, 5 and 10%, on the odd and even index points of the kit's 7 by 7 grid. At slow_1p08V_125C and fast_1p32V_m40C the temperature ladder runs towards the inside of -40 to 125 C only.
+OpenSTA derates every table of a cell by (1 + k_volt dV)(1 + k_temp dT) from the library's nominal supply and temperature when the cell names a `scaling_factors` group and the instance's operating conditions differ from nominal (`set_pvt`, `set_operating_conditions`). A fit runs every side state of every cell at one of the three process nominals (typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C) and at the offsets of two ladders, temperature 1.25, 2.5, 5, 10, 20 and 40 C and supply 0.3125, 0.625, 1.25, 2.5, 5 and 10%, on the odd and even index points of the kit's 7 by 7 grid. The run at nominal also takes the gate's points on the nominal library's grids. At slow_1p08V_125C and fast_1p32V_m40C the temperature ladder runs towards the inside of -40 to 125 C only.
 
 | step | rule |
 |---|---|
 | fit | per rung, cell and table, the k that minimises the worst error over the odd index points, every timing group and both offsets; the error is normalised to 5% or 2 ps of the direct run |
-| range | the widest temperature rung, then the widest supply rung, at which for every cell and table the errors of the two fits at the even index points sum to at most the bound; a cell over it at the smallest pair leaves first |
+| range | the widest temperature rung, then the widest supply rung, at which for every cell and table the nominal table's own error at the gate's points and the errors of the two fits at the even index points sum to at most the bound; a cell over it at the smallest pair leaves first |
 | library | `iptherm_sg13g2_CORNER_k.lib`: the nominal library's tables, a `scaling_factors` group per cell with the factors of the chosen rungs, and operating_conditions at the corners of the range beside the nominal one, which stays the default |
 | checks | every k read back equals the fit; OpenSTA's `report_dcalc` under `set_pvt` at 0.9 V and 125 C equals the rule within 0.1% |
-| gate | at the corners of the range, every timing table derated by the rule against direct runs at the even index points and the centres of the grid cells beside them, within 5% or 2 ps |
+| gate | at the corners of the range, every timing table derated by the rule against direct runs at the kit's even index points and at the centres of the library's own grid cells in the first and the last interval of each axis and in the interval above each even index point, in every combination, within 5% or 2 ps |
+| mapping | Yosys maps the designs of the timing flow with the library alone |
 
-A cell that misses the range or the gate is left out of the `_k` library whole, because OpenSTA derates a cell without k factors by 1 without a word, and it is printed as a row `iptherm-k:liberty:CELL/CORNER/present` for `signoff/pending` with its error, with exit status 3. Power, capacitance and leakage carry no k factors. `make kfactors` fits the three nominals on the whole ladders from the committed nominal libraries into `lib/`, and `make kfactor-report` writes `reports/kfactors.md`. CI fits typ_1p20V_25C afresh at the committed library's rungs (`--rungs-from`) from the fresh nominal of `build/lib`, and `signoff run signoff/iptherm-k.toml` holds the committed library to it by `[[rebuilt]]` and runs the gate on all three committed `_k` libraries (`--gate`). The records go to `build/kfactor/<corner>.json`.
+A cell that misses the range or the gate is left out of the `_k` library whole, because OpenSTA derates a cell without k factors by 1 without a word, and it is printed as a row `iptherm-k:liberty:CELL/CORNER/present` for `signoff/pending` with its error, with exit status 3. A library that Yosys cannot map once cells have left is not written, and stands as `iptherm-k:liberty:CORNER/present` with the first problem that Yosys reported. Power, capacitance and leakage carry no k factors. `make kfactors` fits the three nominals on the whole ladders from the committed nominal libraries into `lib/`, and `make kfactor-report` writes `reports/kfactors.md`. CI fits typ_1p20V_25C afresh at the committed library's rungs (`--rungs-from`) from the fresh nominal of `build/lib`, and `signoff run signoff/iptherm-k.toml` holds the committed library to it by `[[rebuilt]]` and runs the gate on all three committed `_k` libraries (`--gate`). The records go to `build/kfactor/<corner>.json`.
 
 At the release run (`make kfactors` at commit 87f65d2, `reports/kfactors.md`) the range is 5 C and 1.25% at typ_1p20V_25C, set by o21ai_1, 10 C and 1.25% at slow_1p08V_125C, set by nand2_2, and 5 C and 1.25% at fast_1p32V_m40C, set by xnor2_1. At fast_1p32V_m40C nand2_2 and o21ai_1 miss even the smallest pair (1.54 and 2.73 of the bound), so that library holds five cells. The worst gate items are 0.91, 0.89 and 0.85 of the bound.
 

@@ -210,7 +210,7 @@ def range_note(corner, temp_rung, volt_rung):
     supplies = axis_values(corner, "volt", volt_rung)
     temps = axis_values(corner, "temp", temp_rung) + [corner.temp]
     return (f"k_volt fitted at {volt_rung:g}% and k_temp at {temp_rung:g} C from nominal, and held within 5% or 2 ps "
-            f"of direct ngspice runs from {min(supplies):g} to {max(supplies):g} V and from {min(temps):g} to "
+            f"of direct ngspice runs from {min(supplies):.10g} to {max(supplies):.10g} V and from {min(temps):g} to "
             f"{max(temps):g} C")
 
 

@@ -372,7 +372,7 @@ def range_paragraph(record):
     temps = [entry["temperature"] for entry in record["conditions"]] + [record["temp"]]
     sentences = [
         f"The range is {rung_text('temp', temp_rung)} and {rung_text('volt', volt_rung)}. It spans "
-        f"{min(voltages):g} to {max(voltages):g} V and {min(temps):g} to {max(temps):g} C, and the `_k` library "
+        f"{min(voltages):.10g} to {max(voltages):.10g} V and {min(temps):g} to {max(temps):g} C, and the `_k` library "
         f"holds operating_conditions at {listed([entry['name'] for entry in record['conditions']])} beside the "
         "nominal one."]
     temps_ladder, volts_ladder = record["temp_rungs"], record["volt_rungs"]

@@ -327,7 +327,7 @@ def kfactor_cli(tmp_path, *options):
 
 def test_rungs_of_the_committed_library():
     corner, cells, temp_rung, volt_rung = cli.k_rungs(COMMITTED_K)
-    assert (corner.name, temp_rung, volt_rung) == ("typ_1p20V_25C", 5.0, 1.25)
+    assert (corner.name, temp_rung, volt_rung) == ("typ_1p20V_25C", 2.5, 0.3125)
     assert len(cells) == 7
 
 
@@ -353,3 +353,7 @@ def test_gate_of_a_library_without_k_refused(tmp_path, capsys):
     nominal = PROJECT / "lib" / "iptherm_sg13g2_typ_1p20V_25C.lib"
     assert kfactor_cli(tmp_path, "--gate", str(nominal)) == cli.EXIT_ERROR
     assert "is no iptherm k library" in capsys.readouterr().err
+
+
+def test_range_note_gives_every_digit_of_the_supply():
+    assert "from 1.315875 to 1.324125 V" in kfactor.range_note(FAST, 1.25, 0.3125)

@@ -545,7 +545,7 @@ def kfactor(args):
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
         if not args.bench:
-            print(f"worst: {worst['cell']} {worst['pin']} {worst['table']} at {worst['vdd']:g} V, "
+            print(f"worst: {worst['cell']} {worst['pin']} {worst['table']} at {worst['vdd']:.10g} V, "
                   f"{worst['temp']:g} C, {worst['transition_ns']:g} ns, {worst['load_pf']:g} pF: "
                   f"{worst['error']:.3f} of the bound")
         return EXIT_BUILT if not figures["k_gate_cells_missed"] else EXIT_ERROR

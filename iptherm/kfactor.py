@@ -427,4 +427,4 @@ def miss_row(corner, item):
     return (f"iptherm-k:liberty:{item['cell']}/{corner}/present  left out of the k library: {item['pin']} "
             f"{item['table']} {100 * abs(item['derated_ns'] - item['direct_ns']) / abs(item['direct_ns']):.1f}% "
             f"off ngspice ({1e3 * item['derated_ns']:.4g} against {1e3 * item['direct_ns']:.4g} ps) at "
-            f"{item['vdd']:g} V, {item['temp']:g} C, {item['transition_ns']:.4g} ns, {item['load_pf']:.4g} pF")
+            f"{item['vdd']:.10g} V, {item['temp']:g} C, {item['transition_ns']:.4g} ns, {item['load_pf']:.4g} pF")

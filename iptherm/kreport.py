@@ -259,7 +259,7 @@ def check_range(record):
         corners = {(entry["voltage"], entry["temperature"]) for entry in record["conditions"]}
         for cell, item in record["gate"]["worst"].items():
             if (item["vdd"], item["temp"]) not in corners:
-                raise ValueError(f"gate worst {cell} lies at {item['vdd']:g} V, {item['temp']:g} C, which is no "
+                raise ValueError(f"gate worst {cell} lies at {item['vdd']:.10g} V, {item['temp']:g} C, which is no "
                                  "corner of the range")
         missed = record["gate"]["missed"]
     standing = sorted(miss["cell"] for miss in record["misses"])
@@ -405,7 +405,7 @@ def left_out_part(record):
         for cell in sorted(gate["missed"]):
             item = gate["worst"][cell]
             items.append(f"- {cell}, which misses the gate by {item['error']:.2f} of the bound on {item['pin']} "
-                         f"{item['table']} at {item['vdd']:g} V and {item['temp']:g} C "
+                         f"{item['table']} at {item['vdd']:.10g} V and {item['temp']:g} C "
                          f"(signoff/pending {rows[cell]})")
     if record["library_row"] is not None:
         items.append(f"- the library itself, because Yosys cannot map with the cells that hold "
@@ -485,7 +485,7 @@ def gate_part(record):
         "",
         f"The gate compared {gate['items']} derated values of {gate['library']} with direct runs at the "
         f"{len(record['conditions'])} corners of the range. Its worst item is {item['cell']} {item['pin']} "
-        f"({when}) {item['table']} at {item['vdd']:g} V, {item['temp']:g} C, {item['transition_ns']:g} ns and "
+        f"({when}) {item['table']} at {item['vdd']:.10g} V, {item['temp']:g} C, {item['transition_ns']:g} ns and "
         f"{item['load_pf']:g} pF. There the derated value is {ps(item['derated_ns'])} ps against "
         f"{ps(item['direct_ns'])} ps direct, {item['error']:.2f} of the bound.",
     ])

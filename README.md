@@ -180,7 +180,7 @@ OpenSTA derates every table of a cell by (1 + k_volt dV)(1 + k_temp dT) from the
 
 A cell that misses the range or the gate is left out of the `_k` library whole, because OpenSTA derates a cell without k factors by 1 without a word, and it is printed as a row `iptherm-k:liberty:CELL/CORNER/present` for `signoff/pending` with its error, with exit status 3. A library that Yosys cannot map once cells have left is not written, and stands as `iptherm-k:liberty:CORNER/present` with the first problem that Yosys reported. Power, capacitance and leakage carry no k factors. `make kfactors` fits the three nominals on the whole ladders from the committed nominal libraries into `lib/`, and `make kfactor-report` writes `reports/kfactors.md`. CI fits typ_1p20V_25C afresh at the committed library's rungs (`--rungs-from`) from the fresh nominal of `build/lib`, and `signoff run signoff/iptherm-k.toml` holds the committed library to it by `[[rebuilt]]` and runs the gate on all three committed `_k` libraries (`--gate`). The records go to `build/kfactor/<corner>.json`.
 
-At the release run (`make kfactors` at commit 87f65d2, `reports/kfactors.md`) the range is 5 C and 1.25% at typ_1p20V_25C, set by o21ai_1, 10 C and 1.25% at slow_1p08V_125C, set by nand2_2, and 5 C and 1.25% at fast_1p32V_m40C, set by xnor2_1. At fast_1p32V_m40C nand2_2 and o21ai_1 miss even the smallest pair (1.54 and 2.73 of the bound), so that library holds five cells. The worst gate items are 0.91, 0.89 and 0.85 of the bound.
+At the release run (`make kfactors` at commit 7ea808e, `reports/kfactors.md`) the range is 2.5 C and 0.3125% at typ_1p20V_25C, 2.5 C and 0.625% at slow_1p08V_125C, and 1.25 C and 0.3125% at fast_1p32V_m40C, each set by nand2_2. The nominal tables' own error at the gate's points takes 0.18 to 0.86 of the bound per cell, and leaves little room for the k rule. At fast_1p32V_m40C o21ai_1 misses even the smallest pair (1.25 of the bound, 0.56 of it between grid points), so that library holds six cells. The worst gate items are 0.81, 0.87 and 0.77 of the bound.
 
 ### Derating study
 
@@ -188,13 +188,13 @@ At the release run (`make kfactors` at commit 87f65d2, `reports/kfactors.md`) th
 
 The study sets the two practices by which tools reach a corner without a library against our own re-characterisation there. Each `_k` library is derated by OpenSTA's rule to every other locked corner of its process (nine pairs). The tables of typ_1p20V_25C and typ_1p50V_25C are interpolated linearly in supply at 1.35 V against `lib/study/iptherm_sg13g2_typ_1p35V_25C.lib`, a study corner that no signoff row locks (`make study-corner`). Both are compared at the kit's 7 by 7 index points, which are grid points of every library of ours. The direction of temperature is judged per arc of the crossover study at 0.9, 1.2 and 1.5 V, and the worst max path of each design is timed by OpenSTA on the `_k` library under `set_pvt` and on the committed library of each target. The study runs in the release run (`make derating-report`), and the `derating` bench of `signoff/iptherm-k.toml` prints its figures from `reports/derating/figures.json` once the sha256 of every library that it read matches.
 
-| figure (`make derating-report` at commit 7dfb6af, `reports/derating.md`) | value |
+| figure (`make derating-report` at commit ff98965, `reports/derating.md`) | value |
 |---|---|
-| k derating, worst error over the nine pairs | 1461% (fast_1p32V_m40C to fast_1p65V_m40C, xnor2_1 cell_fall at 2.5 ns and 1 fF) |
-| k derating within the same supply, typ_1p20V_25C to typ_1p20V_m40C | worst 19.3%, 67 to 86% of points within 5% or 2 ps per cell |
+| k derating, worst error over the nine pairs | 2758% (fast_1p32V_m40C to fast_1p65V_m40C, nand2_2 cell_rise at 1.263 ns and 1 fF) |
+| k derating within the same supply, typ_1p20V_25C to typ_1p20V_m40C | worst 19.2%, 66.5 to 85.7% of points within 5% or 2 ps per cell |
 | interpolation in supply at 1.35 V | worst 17.5%; 90 to 98% of each cell's points, and at least 74.5% of any one table's, within 5% or 2 ps |
 | direction of temperature wrong | 96 of 144 arc, supply and slope entries: none at 0.9 V, every one at 1.2 and 1.5 V |
-| worst max path under `set_pvt` | -43.8% (comparator at typ_1p50V_25C), 23 paths; four fast paths cannot be mapped onto the five cells of the fast `_k` library |
+| worst max path under `set_pvt` | -73.0% (adder at fast_1p65V_m40C), 27 paths |
 
 Every k_temp of cell_rise and cell_fall fitted at typ_1p20V_25C is negative. At 1.2 V, a little above the crossover, one table holds points of both slopes: inv_1 cell_rise at 1 fF falls with temperature and at 0.3 pF rises, and the minimax k lands on the falling side. Derating therefore makes every arc faster when hot at every supply, while our runs at the crossover study's reference points show the cells slow down when hot above their crossover, which lies between 0.96 and 1.11 V for every arc and slope. Interpolation between the shipped supplies holds far better than k derating across the kit's range.
 

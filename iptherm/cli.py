@@ -602,7 +602,7 @@ def kfactor(args):
         if out.exists():
             try:
                 problems = kmod.mapping_problems(out, build / "kfactor" / "map" / corner.name)
-            except kmod.timing.FlowError as error:
+            except kmod.flow.FlowError as error:
                 raise UsageError(f"mapping {out}: {error}") from None
             if problems:
                 out.unlink()

@@ -2,7 +2,8 @@ import math
 import shutil
 from pathlib import Path
 
-from . import kfit, klib, libread, nldm, timing
+from . import kfit, klib, libread, nldm
+from . import timing as flow
 from .characterize import TIMING_TABLES, Arc, CornerRun
 from .kit import MODEL_RANGE_C, Corner, corner_name, find_corner
 from .liberty import library_name
@@ -64,9 +65,9 @@ def pin_grids(library):
     grids = {}
     for cell_group in library.find("cell"):
         cell = cell_group.args[0]
-        for pin, _, timing in timing_groups(cell_group):
+        for pin, _, group in timing_groups(cell_group):
             for table in TIMING_TABLES:
-                xs, ys, _ = libread.table(timing.one(table))
+                xs, ys, _ = libread.table(group.one(table))
                 grid = (tuple(xs), tuple(ys))
                 if grids.setdefault((cell, pin), grid) != grid:
                     raise KError(f"{cell} {pin}: {table} has another grid than the pin's other tables")
@@ -390,9 +391,9 @@ def mapping_problems(path, folder):
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     problems = []
-    for design in timing.DESIGNS:
+    for design in flow.DESIGNS:
         netlist = folder / f"{design}.v"
-        _, found = timing.yosys_map(path, design, netlist, folder / f"{design}.yosys.log")
+        _, found = flow.yosys_map(path, design, netlist, folder / f"{design}.yosys.log")
         problems += found
         if not netlist.exists():
             problems.append(f"{design}: Yosys wrote no netlist")

@@ -357,3 +357,16 @@ def test_gate_of_a_library_without_k_refused(tmp_path, capsys):
 
 def test_range_note_gives_every_digit_of_the_supply():
     assert "from 1.315875 to 1.324125 V" in kfactor.range_note(FAST, 1.25, 0.3125)
+
+
+def test_mapping_without_yosys_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(kfactor.flow.FlowError, match="yosys is not on PATH"):
+        kfactor.mapping_problems(PROJECT / "lib" / "iptherm_sg13g2_typ_1p20V_25C_k.lib", tmp_path / "map")
+
+
+def test_mapping_of_a_garbled_library_fails(tmp_path):
+    library = tmp_path / "iptherm_sg13g2_typ_1p20V_25C_k.lib"
+    library.write_text("library (iptherm_sg13g2_typ_1p20V_25C_k) {\n  cell (sg13g2_inv_1) {\n")
+    problems = kfactor.mapping_problems(library, tmp_path / "map")
+    assert "adder: Yosys wrote no netlist" in problems

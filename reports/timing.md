@@ -1,8 +1,8 @@
 # Timing through the tools
 
-This report comes from make timing-report at commit 2453e46 on 2026-12-23. Yosys mapped each design of `designs/` with every library written, OpenSTA timed the netlists at the library's own corner and wrote their SDF with six digits, and a second session read that SDF back. The read-back column is the largest change of any input to output pair, rise and fall, longest and shortest, and the hand check is the worst stage or path delay recomputed from the Liberty tables at the slews and loads that the report prints.
+This report comes from make timing-report at commit 8373c74 on 2026-12-24. Yosys mapped each design of `designs/` with every library written, OpenSTA timed the netlists at the library's own corner and wrote their SDF with six digits, and a second session read that SDF back. The read-back column is the largest change of any input to output pair, rise and fall, longest and shortest, and the hand check is the worst stage or path delay recomputed from the Liberty tables at the slews and loads that the report prints.
 
-15 of 15 libraries map and time with no warning, and the SDF of 15 reads back within 1 ps.
+19 of 19 libraries map and time with no warning, and the SDF of 19 reads back within 1 ps.
 
 ## Worst path per library
 
@@ -10,19 +10,23 @@ This report comes from make timing-report at commit 2453e46 on 2026-12-23. Yosys
 |---|---|---|---|---|---|---|
 | fast_1p32V_125C | committed | adder: a[0] to carry_out | 976.7 | 0.003 | 0.0030 | pass |
 | fast_1p32V_m40C | committed | adder: a[0] to carry_out | 882.8 | 0.002 | 0.0025 | pass |
+| fast_1p32V_m40C_k | committed | adder: a[0] to sum[7] | 670.4 | 0.004 | 0.0039 | pass |
 | fast_1p65V_m40C | committed | adder: a[0] to carry_out | 624.4 | 0.002 | 0.0029 | pass |
 | slow_1p08V_125C | committed | adder: a[0] to carry_out | 1992.5 | 0.003 | 0.0038 | pass |
+| slow_1p08V_125C_k | committed | adder: a[0] to carry_out | 1992.5 | 0.003 | 0.0038 | pass |
 | slow_1p08V_m40C | committed | adder: a[0] to carry_out | 1976.1 | 0.002 | 0.0026 | pass |
 | slow_1p35V_125C | committed | adder: a[0] to carry_out | 1294.6 | 0.003 | 0.0031 | pass |
 | typ_0p90V_125C | committed | adder: a[0] to carry_out | 2388.8 | 0.002 | 0.0037 | pass |
 | typ_0p90V_m40C | committed | adder: a[0] to carry_out | 2690.9 | 0.002 | 0.0030 | pass |
 | typ_1p20V_125C | committed | adder: a[0] to carry_out | 1346.4 | 0.002 | 0.0034 | pass |
 | typ_1p20V_25C | committed | adder: a[0] to carry_out | 1300.5 | 0.002 | 0.0027 | pass |
+| typ_1p20V_25C_k | committed | adder: a[0] to carry_out | 1300.5 | 0.002 | 0.0027 | pass |
 | typ_1p20V_m40C | committed | adder: a[0] to carry_out | 1265.2 | 0.002 | 0.0024 | pass |
 | typ_1p50V_25C | committed | adder: a[0] to carry_out | 883.7 | 0.002 | 0.0036 | pass |
 | slow_1p08V_m40C | fresh | adder: a[0] to carry_out | 1976.1 | 0.002 | 0.0026 | pass |
 | typ_0p90V_125C | fresh | adder: a[0] to carry_out | 2388.8 | 0.002 | 0.0037 | pass |
 | typ_1p20V_25C | fresh | adder: a[0] to carry_out | 1300.5 | 0.002 | 0.0027 | pass |
+| typ_1p20V_25C_k | fresh | adder: a[0] to carry_out | 1300.5 | 0.002 | 0.0027 | pass |
 
 ## Beside the kit
 
@@ -73,7 +77,7 @@ Every one of the 12 libraries holds every cell, so no cell was excluded from the
 
 ## Paths replayed in ngspice
 
-The replay comes from iptherm replay --new-corners at commit 2453e46 on 2026-12-23. The longest and the shortest path of each design were rebuilt from the kit's transistor netlists, with every side input tied to a level that sensitises its cell and a ramp at the input transition on the start input. OpenSTA timed the same path again with those side inputs held by `set_case_analysis`, so both take the timing group of the same state. The other fanout pins of every net on the path are capacitances at the library's value for the net's edge, as OpenSTA sums them, and that replay is held to 10%. The real fanout columns put the cells themselves there instead, in the states that the design gives them, and gate nothing. A pin held in a blocking state takes less charge than the library's switching value.
+The replay comes from iptherm replay --new-corners at commit 8373c74 on 2026-12-24. The longest and the shortest path of each design were rebuilt from the kit's transistor netlists, with every side input tied to a level that sensitises its cell and a ramp at the input transition on the start input. OpenSTA timed the same path again with those side inputs held by `set_case_analysis`, so both take the timing group of the same state. The other fanout pins of every net on the path are capacitances at the library's value for the net's edge, as OpenSTA sums them, and that replay is held to 10%. The real fanout columns put the cells themselves there instead, in the states that the design gives them, and gate nothing. A pin held in a blocking state takes less charge than the library's switching value.
 
 The worst error over the 54 paths is 7.23%, and with the real fanout 9.67%.
 

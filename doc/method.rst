@@ -34,6 +34,8 @@ Stimulus and measurement
 
 The input is a straight full-swing ramp that starts after two time steps and lasts slew / 0.6, so that its 20 to 80% time equals the table index (slew derate 1, as the kit header declares). Side inputs are held by DC sources at the rails.
 
+Every edge starts from the DC operating point of its input vector, so the tables stand for a cell at rest. In sg13g2_a22oi_1, o21ai_1 and mux2_1 a node inside a series stack that no channel drives in the held state keeps the level left by an earlier edge, for a long time when cold. An edge that follows a recent opposite edge was seen to miss the 5% or 2 ps bound on such arcs.
+
 .. list-table::
    :header-rows: 1
 

@@ -384,6 +384,9 @@ def opening(studies, kit, run):
             "closed by linear interpolation in the last bracket",
             f"- a dense sweep from {supplies[0]:g} to {supplies[-1]:g} V in {step_mv:.3g} mV steps, with every "
             "sign change located by linear interpolation between neighbouring supplies"]),
+        "Each edge starts from the DC state of its input vector. After a recent opposite edge, the rise "
+        "crossovers of sg13g2_a22oi_1 A1 and A2 and the fall crossovers of sg13g2_mux2_1 A0 and A1 were seen to "
+        "move by more than the specification's 20 mV.",
         "An arc has a crossover only where the sweep finds exactly one sign change and the bisection "
         "closes on a root. Where f changes sign more than once or never, no crossover is claimed. "
         "A cell's crossover is the mean slope of its slowest arc, the arc whose reference state has the "

@@ -140,6 +140,8 @@ def test_arc_row(tmp_path, kit):
     # mean f = 45 V - 47.5 ps
     assert cells[6] == f"{47.5 / 45 + 1e-4:.4f} (0.1 mV)"
     assert "test run at commit abc1234" in text
+    before, rest = text.split("Each edge starts from the DC state of its input vector. After a recent opposite edge")
+    assert "in 10 mV steps" in before and rest.startswith(", the rise crossovers of sg13g2_a22oi_1 A1 and A2")
     for name in ("slopes_tt", "slopes_ss", "slopes_ff", "temperature_inv_1", "temperature_o21ai_1"):
         assert f"](crossover/{name}.png)" in text
         assert 0 < (out / "crossover" / f"{name}.png").stat().st_size < 150_000

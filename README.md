@@ -1,6 +1,6 @@
 # iptherm
 
-iptherm characterises IHP SG13G2 standard cells at supply and temperature corners that the kit does not ship. It runs ngspice in batch on the kit's own cell netlists and device models, measures the raw files with NumPy, and writes NLDM Liberty that OpenSTA and Yosys read. The units, thresholds, slew derate, `default_*` attributes (but the wire-load ones), footprints and starting index grids come from the kit's shipped typ_1p20V_25C library. Every table value comes from our own runs.
+iptherm characterises IHP SG13G2 standard cells at supply and temperature corners that the kit does not ship. It runs ngspice in batch on the kit's own cell netlists and device models, measures the raw files with NumPy, and writes NLDM Liberty that OpenSTA and Yosys read. The units, thresholds, slew derate, `default_*` attributes (but the wire-load ones), footprints and starting index grids come from the kit's shipped typ_1p20V_25C library. Every table value comes from our own runs, each edge starting from the DC state of its input vector (a cell at rest).
 
 A device study fits the threshold voltage and effective mobility of the kit's sg13_lv_nmos and sg13_lv_pmos against temperature, and finds the ZTC gate voltage of each channel length (reports/device.md).
 

@@ -184,25 +184,25 @@ The verdict line was: PASS.
 
 ## CI time, measured
 
-Run: `python bench/ci.py` on commit c52e9d3, 2026-12-24: `bash .ci/run` on a fresh clone of that commit, with HOME set to an empty folder and `taskset -c 0,1`.
+Run: `python bench/ci.py` on commit c773101, 2026-12-24: `bash .ci/run` on a fresh clone of that commit, with HOME set to an empty folder and `taskset -c 0,1`.
 
 | phase | last line | wall s | minutes |
 |---|---|---|---|
-| setup and unit tests | `1171 passed in 265.08s (0:04:25)` | 286 | 4.8 |
-| characterisation at typ_1p20V_25C | `typ_1p20V_25C: 7 cells in /tmp/iptherm-ci-b4gqii_d/clone/build/lib/iptherm_sg13g2_typ_1p20V_25C.lib` | 427 | 7.1 |
-| characterisation at typ_0p90V_125C | `typ_0p90V_125C: 7 cells in /tmp/iptherm-ci-b4gqii_d/clone/build/lib/iptherm_sg13g2_typ_0p90V_125C.lib` | 505 | 8.4 |
-| characterisation at slow_1p08V_m40C | `slow_1p08V_m40C: 7 cells in /tmp/iptherm-ci-b4gqii_d/clone/build/lib/iptherm_sg13g2_slow_1p08V_m40C.lib` | 478 | 8.0 |
-| device study | `mos_tt: /tmp/iptherm-ci-b4gqii_d/clone/build/device/tt.json` | 2 | 0.0 |
-| crossover study | `crossover tt: /tmp/iptherm-ci-b4gqii_d/clone/build/crossover/tt.json` | 209 | 3.5 |
-| k factor fit | `kfactor typ_1p20V_25C: /tmp/iptherm-ci-b4gqii_d/clone/build/lib/iptherm_sg13g2_typ_1p20V_25C_k.lib, range 5 C and 1.25%` | 244 | 4.1 |
-| timing flow | `pass  define_corners over 12 corners` | 12 | 0.2 |
-| path replay | `replay: 18 paths, worst error 7.23% against 10%` | 29 | 0.5 |
-| signoff run | `SIGNOFF PASS iptherm: 7 passed; not applicable: lock, goals` | 401 | 6.7 |
-| k signoff run | `SIGNOFF OPEN iptherm-k (not signed off): 5 passed; open: liberty; not applicable: lock, goals, faults` | 99 | 1.6 |
-| pending list | `pending: 4 rows, 2 misses, clean` | 0 | 0.0 |
-| all | exit status 0 | 2691 | 44.9 |
+| setup and unit tests | `1196 passed in 447.72s (0:07:27)` | 482 | 8.0 |
+| characterisation at typ_1p20V_25C | `typ_1p20V_25C: 7 cells in /tmp/iptherm-ci-v2_lcw7n/clone/build/lib/iptherm_sg13g2_typ_1p20V_25C.lib` | 559 | 9.3 |
+| characterisation at typ_0p90V_125C | `typ_0p90V_125C: 7 cells in /tmp/iptherm-ci-v2_lcw7n/clone/build/lib/iptherm_sg13g2_typ_0p90V_125C.lib` | 657 | 10.9 |
+| characterisation at slow_1p08V_m40C | `slow_1p08V_m40C: 7 cells in /tmp/iptherm-ci-v2_lcw7n/clone/build/lib/iptherm_sg13g2_slow_1p08V_m40C.lib` | 614 | 10.2 |
+| device study | `mos_tt: /tmp/iptherm-ci-v2_lcw7n/clone/build/device/tt.json` | 4 | 0.1 |
+| crossover study | `crossover tt: /tmp/iptherm-ci-v2_lcw7n/clone/build/crossover/tt.json` | 276 | 4.6 |
+| k factor fit | `kfactor typ_1p20V_25C: /tmp/iptherm-ci-v2_lcw7n/clone/build/lib/iptherm_sg13g2_typ_1p20V_25C_k.lib, range 2.5 C and 0.3125%` | 487 | 8.1 |
+| timing flow | `pass  define_corners over 12 corners` | 19 | 0.3 |
+| path replay | `replay: 18 paths, worst error 7.23% against 10%` | 42 | 0.7 |
+| signoff run | `SIGNOFF PASS iptherm: 7 passed; not applicable: lock, goals` | 509 | 8.5 |
+| k signoff run | `SIGNOFF OPEN iptherm-k (not signed off): 5 passed; open: liberty; not applicable: lock, goals, faults` | 182 | 3.0 |
+| pending list | `pending: 3 rows, 1 misses, clean` | 0 | 0.0 |
+| all | exit status 0 | 3831 | 63.8 |
 
-The run took 44.9 minutes, within CI's 60 minutes. The last lines of the two signoff runs were: SIGNOFF PASS iptherm: 7 passed; not applicable: lock, goals and SIGNOFF OPEN iptherm-k (not signed off): 5 passed; open: liberty; not applicable: lock, goals, faults
+The run took 63.8 minutes, over CI's 60 minutes. The last lines of the two signoff runs were: SIGNOFF PASS iptherm: 7 passed; not applicable: lock, goals and SIGNOFF OPEN iptherm-k (not signed off): 5 passed; open: liberty; not applicable: lock, goals, faults
 
 ## Past the cap
 

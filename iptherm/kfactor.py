@@ -390,13 +390,7 @@ def mapping_problems(path, folder):
     folder = Path(folder)
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    problems = []
-    for design in flow.DESIGNS:
-        netlist = folder / f"{design}.v"
-        _, found = flow.yosys_map(path, design, netlist, folder / f"{design}.yosys.log")
-        problems += found
-        if not netlist.exists():
-            problems.append(f"{design}: Yosys wrote no netlist")
+    _, problems = flow.map_designs(path, folder)
     return problems
 
 

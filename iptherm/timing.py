@@ -78,6 +78,20 @@ def sta(script, log, **variables):
     return run([tool("sta"), "-no_init", "-no_splash", "-exit", str(FLOW / script)], log, **variables)
 
 
+def map_designs(liberty, folder, designs=DESIGNS):
+    """Each design mapped with the library alone: the netlists written, by design, and the problems."""
+    netlists, problems = {}, []
+    for design in designs:
+        netlist = folder / f"{design}.v"
+        _, found = yosys_map(liberty, design, netlist, folder / f"{design}.yosys.log")
+        problems += found
+        if netlist.exists():
+            netlists[design] = netlist
+        else:
+            problems.append(f"{design}: Yosys wrote no netlist")
+    return netlists, problems
+
+
 INSTANCE = re.compile(r"^\s*(sg13g2_\w+)\s+\S+\s*\(", re.M)
 
 
@@ -282,13 +296,9 @@ def time_library(lib, out, designs=DESIGNS, kit=None):
 
     # MAPPING
     used = set()
-    for design in designs:
-        netlist = folder / f"{design}.v"
-        _, found = yosys_map(lib.path, design, netlist, folder / f"{design}.yosys.log")
-        problems += found
-        if not netlist.exists():
-            problems.append(f"{design}: Yosys wrote no netlist")
-            continue
+    netlists, found = map_designs(lib.path, folder, designs)
+    problems += found
+    for design, netlist in netlists.items():
         result["designs"][design] = {"cells": sorted(netlist_cells(netlist))}
         used |= netlist_cells(netlist)
     unused = sorted(set(cells) - used)

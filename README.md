@@ -14,7 +14,7 @@ Build steps 1 to 3, the device study, the crossover study, the analytic comparis
 | all twelve | `lib/` (committed) | `make release`, whose run line heads each file |
 | typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C with k factors | `lib/*_k.lib` (committed) | `make kfactors`; CI fits typ_1p20V_25C afresh into `build/lib` |
 
-`signoff run` judges all twelve corners on every landing: the three fresh libraries and the nine committed ones. Its `[[rebuilt]]` entries hold the committed libraries of the three sampled corners to the fresh ones within 1%. `lib/misses.json` records the cells that the release left out, each of which stands in `signoff/pending` with its measured error. `python bench/ci.py` runs `.ci/run` on a fresh clone of HEAD with an empty HOME and `taskset -c 0,1`, and writes its wall time by phase into "CI time, measured" in `reports/bench.md`; that section names the commit it ran. At commit c773101 the run took 3,831 s (63.8 minutes): setup and tests 8.0, typ_1p20V_25C 9.3, typ_0p90V_125C 10.9, slow_1p08V_m40C 10.2, the crossover study 4.6, the typ_1p20V_25C k factor fit 8.1, the device study, the timing flow and the path replay 1.1 together, `signoff run` of `signoff/iptherm.toml` 8.5 and of `signoff/iptherm-k.toml` 3.0. The same bench on commit f38bda5, run next on the same machine, took 3,468 s (57.8 minutes), with the k factor fit at 5.2 and the k signoff run at 2.3 minutes. Its characterisation phases, whose code is the same in both, took 20 to 34% longer than in the run at commit c52e9d3 (44.9 minutes in all). Neither the design budget of 52 minutes nor the target of 40 is met, and `plan:part:ci_time` stands in `signoff/pending`. A verified table point (one slew and load of one side state, both edges, with the probes of its final grid) costs 0.264 CPU seconds over the three sampled corners in `bench/run.py` at commit 0a722c5, where half the old code's cost would be 0.13, and `plan:part:half_cost` stands in `signoff/pending`. The method notes give the profile and the levers measured. `make release` runs four corners side by side with two workers each (`RELEASE_JOBS`, `RELEASE_WORKERS`), resumes from `build/release/cache` after an interruption, and writes the same libraries apart from their run line.
+`signoff run` judges all twelve corners on every landing: the three fresh libraries and the nine committed ones. Its `[[rebuilt]]` entries hold the committed libraries of the three sampled corners to the fresh ones within 1%. `lib/misses.json` records the cells that the release left out, each of which stands in `signoff/pending` with its measured error. `python bench/ci.py` runs `.ci/run` on a fresh clone of HEAD with an empty HOME and `taskset -c 0,1`, and writes its wall time by phase into "CI time, measured" in `reports/bench.md`; that section names the commit it ran. At commit c773101 the run took 3,831 s (63.8 minutes, over the specification's 60): setup and tests 8.0, typ_1p20V_25C 9.3, typ_0p90V_125C 10.9, slow_1p08V_m40C 10.2, the crossover study 4.6, the typ_1p20V_25C k factor fit 8.1, the device study, the timing flow and the path replay 1.1 together, `signoff run` of `signoff/iptherm.toml` 8.5 and of `signoff/iptherm-k.toml` 3.0. The same bench on commit f38bda5, run next on the same machine, took 3,468 s (57.8 minutes), with the k factor fit at 5.2 and the k signoff run at 2.3 minutes. The three characterisation phases of that run took 20 to 34% longer than in the same bench at commit c52e9d3 (44.9 minutes in all), whose characterisation code f38bda5 and c773101 keep unchanged. Neither the design budget of 52 minutes nor the target of 40 is met, and `plan:part:ci_time` stands in `signoff/pending`. A verified table point (one slew and load of one side state, both edges, with the probes of its final grid) costs 0.264 CPU seconds over the three sampled corners in `bench/run.py` at commit 0a722c5, where half the old code's cost would be 0.13, and `plan:part:half_cost` stands in `signoff/pending`. The method notes give the profile and the levers measured. `make release` runs four corners side by side with two workers each (`RELEASE_JOBS`, `RELEASE_WORKERS`), resumes from `build/release/cache` after an interruption, and writes the same libraries apart from their run line.
 
 ## Fresh machine
 

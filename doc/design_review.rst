@@ -238,7 +238,7 @@ Rows 1 to 13 are the findings of the design review held on the plan before any d
      - None yet. The power benches judge every cell at one grid point and three points between grid points, and pass within the specification's 5% at every built corner. A longer window would raise the cost of every transient by up to the same factor, so the energy's window is to be settled with the measurement of its offset over the whole grid.
      - The "Levers" section of ``reports/bench.md``; the power benches in ``signoff run``.
    * - X
-     - The k gate skipped the library's first and last intervals, where nand2_2 missed by 1.10 of the bound. fast_1p32V_m40C_k could not map in Yosys.
+     - The k gate skipped the library's first and last intervals, where nand2_2 missed by 1.10 of the bound at f38bda5. fast_1p32V_m40C_k failed Yosys mapping.
      - medium
      - Gate on the library's grid cells, range budgets table error.
      - ``tests/test_kfactor.py``, ``tests/test_kfit.py``, ``k_gate_worst``, ``timing_libraries_clean``.
